@@ -1,0 +1,71 @@
+# achene-loop
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+TOOL := $(BIN)/achene-loop
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := cap_multiplier
+DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
+	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
+
+.PHONY: all install tables design build netlists gds signoff results test lock clean
+
+# Main job: tables, sizing, schematics, layout and sign-off
+all: install tables design build signoff results
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+tables: install
+	$(TOOL) tables
+
+# Regenerate the committed design point, schematics and layout parameters
+design: install
+	$(TOOL) size
+	$(TOOL) schematic
+	$(TOOL) layout
+
+# Build netlists and GDS from the committed sources
+build: netlists gds
+
+netlists: $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/xschem build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	test -s $@
+
+gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: layout/%.tcl design/cp_filter.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+signoff:
+	signoff run signoff/cp_filter.toml
+
+# Short report of the last sign-off run, committed as doc/results.md
+results: install
+	$(TOOL) results
+
+# Tests: set-up, build from source, unit tests, then the whole sign-off
+test: install tables build
+	$(BIN)/pytest -v -s
+	signoff run signoff/cp_filter.toml
+
+# Copy the locked specification; CI never runs this
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

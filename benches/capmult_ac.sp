@@ -1,0 +1,32 @@
+capmult_ac: admittance of cap_multiplier at VMULT
+* The bias input is fed by an ideal current source of I0 until the charge pump exists, and TRIM is
+* tied to IREF, the pfet mirror's gate, which is its nominal value (the trim pfet then acts as its
+* share of the 19 x I0 source).
+.include design/cp_filter.params.spice
+.param vmult=0.9
+
+vdd vdd 0 {vdd}
+ibias iref 0 {iref}
+vmult vmult 0 dc {vmult} ac 1
+xdut vdd 0 iref iref vmult cap_multiplier
+
+* Reference MiM of the same size, bottom plate driven as in the cell
+vref ref 0 dc {vmult} ac 1
+xref 0 ref sky130_fd_pr__cap_mim_m3_1 w={mim_w} l={mim_l} mult={mim_units} m={mim_units}
+
+.control
+* Ceff at 1 kHz, against the reference
+ac lin 1 1e3 1e3
+let ceff_1k = imag(-i(vmult))/(2*pi*1e3)
+let ceff_ratio_1k = ceff_1k/(imag(-i(vref))/(2*pi*1e3))
+print ceff_ratio_1k
+* Write Ceff to a file for the post script, so that it is not printed as a figure
+print ceff_1k > ceff_1k.txt
+
+* Least lag of the impedance over the band, both ends included
+ac lin 481 20e3 500e3
+let lag = 180/pi*ph(-i(vmult))
+let phase_lag_min_deg = vecmin(lag)
+print phase_lag_min_deg
+.endc
+.end

@@ -1,0 +1,30 @@
+"""The committed generated files are what their generators make now."""
+
+from conftest import ROOT, tool
+
+
+def test_design_point_reproduces(tables_folder, tmp_path):
+    output = tmp_path / "cp_filter.json"
+    done = tool("size", "--output", output)
+    print(done.stdout[-2000:], done.stderr)
+    assert done.returncode == 0
+    for name in ("cp_filter.json", "cp_filter.params.spice"):
+        print(f"comparing design/{name}")
+        assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text(), f"design/{name} is stale: run 'make design'"
+
+
+def test_schematic_and_layout_parameters_reproduce(tmp_path):
+    assert tool("schematic", "--folder", tmp_path).returncode == 0
+    assert tool("layout", "--output", tmp_path / "cp_filter.tcl").returncode == 0
+    for made, committed in (("cap_multiplier.sch", "xschem/cap_multiplier.sch"), ("cap_multiplier.sym", "xschem/cap_multiplier.sym"),
+                            ("cp_filter.tcl", "design/cp_filter.tcl")):
+        print(f"comparing {committed}")
+        assert (tmp_path / made).read_text() == (ROOT / committed).read_text(), f"{committed} is stale: run 'make design'"
+
+
+def test_generated_files_name_their_generator():
+    for path in ("design/cp_filter.json", "design/cp_filter.params.spice", "design/cp_filter.tcl",
+                 "xschem/cap_multiplier.sch", "xschem/cap_multiplier.sym"):
+        first = (ROOT / path).read_text().split("\n", 1)[0]
+        print(f"{path}: {first}")
+        assert "achene-loop" in first and "do not edit" in first
