@@ -297,6 +297,14 @@ def candidate(targets, corners, tables, unit_width, current):
     return design
 
 
+def preferred(first, second):
+    """Whether the (unit width, I0) pair first beats second: less current, then the wider unit for matching."""
+    (first_width, first_current), (second_width, second_current) = first, second
+    if abs(first_current - second_current) > 1e-12:
+        return first_current < second_current
+    return first_width > second_width
+
+
 def meets_budget(design, corners):
     """Whether the two ends of the band together lose no more than the budget at these corners."""
     budget = design.t["lag_budget_deg"]
@@ -331,7 +339,7 @@ def size(targets, corners, sizing_corners, tables, kit="sky130"):
                 low_index = middle
             else:
                 high_index, found = middle, design
-        if best is None or found.current < best.current - 1e-12 or (abs(found.current - best.current) < 1e-12 and width > best.unit.w):
+        if best is None or preferred((found.unit.w, found.current), (best.unit.w, best.current)):
             best = found
     if best is None:
         raise DesignError(f"no unit width in {targets['unit_widths_um']} meets the {targets['lag_budget_deg']} deg budget "

@@ -11,7 +11,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 # Log lines that make a run's results worthless
 ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|"
-                    r"unable to open|too (few|many) parameters|could not find a valid modelname|no convergence",
+                    r"unable to open|too (few|many) parameters|too many args|could not find a valid modelname|no convergence",
                     re.I | re.M)
 
 

@@ -18,7 +18,7 @@ FOLDER = Path("build/tables")
 DEVICES = ("nfet", "pfet")
 LENGTHS = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0)
 # Finger widths; a lookup between them blends in 1/W, the course of the narrow-width effect
-WIDTHS = (0.5, 1.5, 5.0)
+WIDTHS = (0.5, 0.7, 1.0, 1.5, 3.0, 5.0)
 WIDTH = WIDTHS[-1]
 VGS = np.round(np.arange(0, 73) * 0.025, 6)
 VDS = np.round(np.arange(0, 37) * 0.05, 6)
@@ -61,7 +61,9 @@ def deck(corner, kit="sky130"):
     saves = [f"@m.x{device[0]}{w}_{l}.msky130_fd_pr__{device}_01v8[{quantity}]"
              for device, w, l in sweeps() for quantity in QUANTITIES]
     step_gs, step_ds = VGS[1] - VGS[0], VDS[1] - VDS[0]
-    lines += [".control", "set filetype=binary", "save " + " ".join(saves)]
+    # ngspice refuses a save command of too many arguments, so save in groups; each adds to the last
+    lines += [".control", "set filetype=binary"]
+    lines += ["save " + " ".join(saves[start:start + 200]) for start in range(0, len(saves), 200)]
     for index, vsb in enumerate(VSB):
         lines += [f"alter vb dc={-vsb:g}",
                   f"dc vg {VGS[0]:g} {VGS[-1]:g} {step_gs:g} vd {VDS[0]:g} {VDS[-1]:g} {step_ds:g}",

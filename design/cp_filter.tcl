@@ -4,7 +4,7 @@ set cm_mim [dict create w 25.88 l 25.88 nx 3 ny 3]
 set cm_device [dict create \
     MN {kind nfet w 20 l 0.5 nf 4} \
     MC {kind nfet w 2 l 0.5 nf 1} \
-    MP {kind pfet w 12.51 l 1 nf 3} \
+    MP {kind pfet w 12 l 1 nf 3} \
     MPC {kind pfet w 6 l 0.5 nf 2} \
     MPB {kind pfet w 3 l 1 nf 1} \
     MNBT {kind nfet w 0.5 l 0.5 nf 1} \

@@ -45,13 +45,15 @@ def unit_mirror_model(table, current, frequency=500e3, capacitance=12.2e-12):
     return float(capmult.lag_deg(y))
 
 
-def test_unit_mirror_model_matches_ngspice(every, tmp_path):
+@pytest.mark.parametrize("frequency, low, high", [(500e3, 50, 60), (20e3, 70, 89)])
+def test_unit_mirror_model_matches_ngspice(every, tmp_path, frequency, low, high):
+    # At 500 kHz the pole sets the lag, at 20 kHz the output conductance of MN1
     corners, found = every
     corner = spec.corner("ss_hot")
-    simulated = unit_mirror_lag(tmp_path, corner, 3.5e-6)
-    modelled = unit_mirror_model(found["ss_hot"], 3.5e-6)
-    print(f"unit mirror at ss_hot, I0 = 3.5 uA, 500 kHz: ngspice {simulated:.2f} deg, model {modelled:.2f} deg")
-    assert 50 < simulated < 60
+    simulated = unit_mirror_lag(tmp_path, corner, 3.5e-6, frequency)
+    modelled = unit_mirror_model(found["ss_hot"], 3.5e-6, frequency)
+    print(f"unit mirror at ss_hot, I0 = 3.5 uA, {frequency / 1e3:g} kHz: ngspice {simulated:.2f} deg, model {modelled:.2f} deg")
+    assert low < simulated < high
     assert modelled == pytest.approx(simulated, abs=1.5)
 
 
@@ -106,6 +108,12 @@ def test_error_sigma_against_hand_calculation(every):
     assert design.error_sigma(corner, pelgrom) == pytest.approx(hand, rel=1e-6)
     assert capmult.pelgrom_vth() == pytest.approx(pelgrom)
 
+    # Systematic part: the output conductance across the wider swing of VMULT from node A
+    swing = max(abs(0.4 - figures["v_a"]), abs(1.4 - figures["v_a"]))
+    print(f"systematic error at tt: tool {design.systematic_error(corner) * 1e6:.3f} uA, "
+          f"hand {figures['gout_ns'] * 1e-3 * swing:.3f} uA")
+    assert design.systematic_error(corner) == pytest.approx(figures["gout_ns"] * 1e-9 * swing, rel=1e-6)
+
 
 def test_design_point_is_consistent():
     data = designpoint.read()
@@ -114,3 +122,12 @@ def test_design_point_is_consistent():
         assert figures["lag_min_deg"] >= 60, name
         assert figures["budget_used_deg"] <= data["lag_budget_deg"], name
     assert data["mim"]["w"] <= 30 and data["mim"]["l"] <= 30
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((10, 5.5e-6), (20, 5.25e-6), False), ((20, 5.25e-6), (10, 5.5e-6), True),
+    ((10, 5.5e-6), (20, 5.5e-6), False), ((20, 5.5e-6), (10, 5.5e-6), True),
+    ((20, 5.75e-6), (8, 5.5e-6), False), ((8, 5.5e-6), (20, 5.75e-6), True)])
+def test_preferred_design_in_both_orders(first, second, expected):
+    print(f"{first} against {second}: {'first' if expected else 'second'} wins")
+    assert capmult.preferred(first, second) is expected

@@ -7,26 +7,32 @@ import pytest
 from achene_loop import ngspice, spec, tables
 
 
-@pytest.mark.parametrize("device, vgs, vds", [("nfet", 0.71, 0.93), ("pfet", 0.88, 0.47)])
-def test_table_point_matches_operating_point(tables_folder, tmp_path, device, vgs, vds):
+# Quantities compared, with the relative error allowed; gds is steep in VDS between grid lines
+TOLERANCES = {"id": 0.05, "gm": 0.05, "gds": 0.15, "vth": 0.02, "vdsat": 0.05, "cgg": 0.05}
+
+
+@pytest.mark.parametrize("device, width, vgs, vds", [("nfet", 5.0, 0.71, 0.93), ("pfet", 5.0, 0.88, 0.47),
+                                                     ("nfet", 0.9, 0.83, 0.21)])
+def test_table_point_matches_operating_point(tables_folder, tmp_path, device, width, vgs, vds):
     corner = spec.corner("tt")
     table = tables.load([corner], tables_folder)["tt"]
-    looked_up = table.at(device, 0.5, tables.WIDTH, vgs, vds)
+    looked_up = table.at(device, 0.5, width, vgs, vds)
 
     # Second simulation: one device at the same bias, off the table's grid
     sign = 1 if device == "nfet" else -1
     deck = "\n".join([
         "* one operating point", *ngspice.model_lines(corner), f".temp {corner.temp:g}",
         f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}",
-        f"x1 d g 0 0 sky130_fd_pr__{device}_01v8 w={tables.WIDTH:g} l=0.5 nf=1 mult=1 m=1",
-        ".control", "op", f"print @m.x1.msky130_fd_pr__{device}_01v8[id] @m.x1.msky130_fd_pr__{device}_01v8[gm]",
+        f"x1 d g 0 0 sky130_fd_pr__{device}_01v8 w={width:g} l=0.5 nf=1 ad={width * 0.29:g} as={width * 0.29:g} "
+        f"pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} nrd={0.29 / width:g} nrs={0.29 / width:g} mult=1 m=1",
+        ".control", "op", "print " + " ".join(f"@m.x1.msky130_fd_pr__{device}_01v8[{name}]" for name in TOLERANCES),
         ".endc", ".end", ""])
     log = ngspice.run(deck, tmp_path, "op")
-    current = abs(float(re.search(r"\[id\] = (\S+)", log)[1]))
-    gm = float(re.search(r"\[gm\] = (\S+)", log)[1])
-    print(f"{device}: table ID {looked_up.id:.4g} A, gm {looked_up.gm:.4g} S; op ID {current:.4g} A, gm {gm:.4g} S")
-    assert looked_up.id == pytest.approx(current, rel=0.05)
-    assert looked_up.gm == pytest.approx(gm, rel=0.05)
+    for name, tolerance in TOLERANCES.items():
+        simulated = abs(float(re.search(rf"\[{name}\] = (\S+)", log)[1]))
+        value = getattr(looked_up, name)
+        print(f"{device} W={width}: {name} table {value:.4g}, operating point {simulated:.4g}")
+        assert value == pytest.approx(simulated, rel=tolerance), name
 
 
 def test_current_lookup_inverts_table(tables_folder):

@@ -42,7 +42,7 @@ The corners come from the locked limits file, `signoff/cp_filter.limits.toml`, a
 
 ### Tables
 
-One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and three finger widths (0.5, 1.5 and 5 um), swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the finger widths in 1/W, because the narrow-width effect of the 0.5 um bias devices moves their current by about 20 %. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
+One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
 
 ### Sizing the multiplier
 
@@ -61,11 +61,11 @@ With C = 12.2 pF, the default until the loop equations arrive, the committed des
 | I0 | 5.5 uA |
 | Mirror unit (MN0, MN1, dummies) | nfet W = 20 um (4 fingers), L = 0.5 um |
 | nfet cascode unit | W = 2 um, L = 0.5 um |
-| pfet source unit | W = 12.51 um (3 fingers), L = 1 um |
+| pfet source unit | W = 12 um (3 fingers), L = 1 um |
 | pfet cascode unit | W = 6 um (2 fingers), L = 0.5 um |
 | MiM | 9 units of 25.88 um by 25.88 um |
 | Trim | 4 pfet units, for a predicted error sigma of 4.0 uA |
-| VDD current | 118.7 uA at tt, predicted |
+| VDD current | 118.8 uA at tt, predicted |
 
 ### Layout
 
@@ -85,12 +85,13 @@ With C = 12.2 pF, the default until the loop equations arrive, the committed des
 
 | File | What it checks |
 |---|---|
-| `tests/test_tables.py` | A table point (ID and gm) against a direct ngspice operating point; the MiM fit against the kit's parameters |
-| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance and error sigma against hand calculations |
+| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters |
+| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
 | `tests/test_reproduction.py` | The committed design point, schematics and layout parameters against a fresh run of their generators |
+| `tests/test_bench.py` | The bench's measurements on stand-ins of known admittance, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_post.py` | The post script of capmult_ac against a hand calculation, and with a missing or garbled input |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
