@@ -25,8 +25,11 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e ".[test]"
 	touch $@
 
-tables: install
+tables: build/tables/.done
+
+build/tables/.done: $(VENV)/.installed signoff/cp_filter.limits.toml achene_loop/tables.py achene_loop/ngspice.py
 	$(TOOL) tables
+	touch $@
 
 # Regenerate the committed design point, schematics and layout parameters
 design: install

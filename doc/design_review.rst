@@ -85,8 +85,8 @@ holds. A finding whose cover is marked "not built yet" has its open item in ``si
    * - 9
      - The MiM for C and C3 needs about 17,500 to 18,000 um2, not 15,000.
      - Degrades the area stretch row
-     - Transistors, the servo capacitor and R go under the MiM. In cap_multiplier the transistors
-       already sit under the MiM array.
+     - Transistors, the servo capacitor and R go under the MiM. In the committed cap_multiplier
+       layout, 754 of the 1,371 um2 of diffusion lie under the MiM array.
      - Not built yet: ``cp_filter.area_um2``.
    * - 10
      - The phase detector's half-period sampling delay takes the example loop's margin from 60 to
