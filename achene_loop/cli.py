@@ -63,7 +63,7 @@ def _layout(args):
 def _results(args):
     if not (args.source / "report.json").is_file():
         raise DesignError(f"{args.source} holds no sign-off report; run 'make signoff' first")
-    print(f"results: wrote {report.write(args.source, args.output)}")
+    print(f"results: wrote {report.write(args.source, args.output, args.name)}")
 
 
 def main(argv=None):
@@ -96,6 +96,7 @@ def main(argv=None):
     command = commands.add_parser("results", help="short report of the last sign-off run")
     command.add_argument("--signoff-run", dest="source", default=report.RUN, type=Path, help="signoff's run folder")
     command.add_argument("--output", default=report.PATH, type=Path)
+    command.add_argument("--name", default="the last sign-off run", help="words that name the run in the report")
     command.set_defaults(run=_results)
 
     args = parser.parse_args(argv)
