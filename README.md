@@ -93,6 +93,7 @@ With C = 12.2 pF, the default until the loop equations arrive, the committed des
 | `tests/test_reproduction.py` | The committed design point, schematics and layout parameters against a fresh run of their generators |
 | `tests/test_bench.py` | The bench's measurements on stand-ins of known admittance, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_post.py` | The post script of capmult_ac against a hand calculation, and with a missing or garbled input |
+| `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
 
