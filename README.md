@@ -103,13 +103,13 @@ Each stage of CI has a budget that leaves the whole run well inside 60 minutes o
 
 | Stage | Budget on 2 cores | 2 cores | 8 cores |
 |---|---|---|---|
-| Python set-up (`.venv` from PyPI) | 3 min | 59 s | not timed apart |
-| Tables, 7 corners of 156 devices | 6 min | 232 s | about 60 s |
-| Netlists and GDS | 1 min | 2 s | not timed apart |
-| pytest | 3 min | 65 s | 65 s |
+| Python set-up (`.venv` from PyPI) | 3 min | 59 s | 65 s |
+| Tables, 7 corners of 156 devices | 6 min | 232 s | 59 s |
+| Netlists and GDS | 1 min | 2 s | 2 s |
+| pytest | 3 min | 65 s | 68 s |
 | `signoff run`, whole | 5 min | about 110 s | about 40 s |
 | Sizing (`make design`, not part of CI) | 2 min | not timed | 22 s |
-| CI in all | 20 min | 468 s | 218 s |
+| CI in all | 20 min | 468 s | 236 s |
 
 ## Timed CI runs
 
@@ -118,7 +118,7 @@ Both runs were made on this machine (8 cores, 24 GiB) on 2026-12-20, each on a f
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
 | `taskset -c 0,1 bash .ci/run` | eb719f4 | 2 | 468 s | 47 tests passed; `SIGNOFF OPEN`, every failure on the pending list |
-| `bash .ci/run` | f62b9be | 8 | 218 s | 47 tests passed; `SIGNOFF OPEN`, every failure on the pending list |
+| `bash .ci/run` | 38459d6 | 8 | 236 s | 50 tests passed; `SIGNOFF OPEN`, every failure on the pending list |
 
 In both clones signoff's lock check had nothing to compare, because the clones were not beside the shared folder; in the working tree `signoff lock` passes. `doc/results.md` is the spec table of the 2-core run.
 
