@@ -61,8 +61,6 @@ def _layout(args):
 
 
 def _results(args):
-    if not (args.source / "report.json").is_file():
-        raise DesignError(f"{args.source} holds no sign-off report; run 'make signoff' first")
     print(f"results: wrote {report.write(args.source, args.output, args.name)}")
 
 

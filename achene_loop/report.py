@@ -11,6 +11,8 @@ PATH = Path("doc/results.md")
 
 
 def text(run=RUN, name="the last sign-off run"):
+    if not (Path(run) / "report.json").is_file():
+        raise DesignError(f"{run} holds no sign-off report; run 'make signoff' first")
     try:
         report = json.loads((Path(run) / "report.json").read_text())
         table = (Path(run) / "spec/table.md").read_text().strip()

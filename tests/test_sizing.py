@@ -131,3 +131,24 @@ def test_design_point_is_consistent():
 def test_preferred_design_in_both_orders(first, second, expected):
     print(f"{first} against {second}: {'first' if expected else 'second'} wins")
     assert capmult.preferred(first, second) is expected
+
+
+def test_budget_just_past_its_limit(every):
+    corners, found = every
+    hot = [spec.corner("ss_hot")]
+    used = capmult.candidate(targets_at_default_c(), corners, found, UNIT_WIDTH, 5.75e-6).figures(hot[0])["budget_used_deg"]
+    for budget, expected in ((used - 0.01, False), (used + 0.01, True)):
+        design = capmult.candidate(targets_at_default_c() | {"lag_budget_deg": budget}, corners, found, UNIT_WIDTH, 5.75e-6)
+        print(f"budget {budget:.3f} deg against {used:.3f} deg used: {'meets' if expected else 'misses'}")
+        assert capmult.meets_budget(design, hot) is expected
+
+
+@pytest.mark.parametrize("side, units", [(29.99, 4), (30.01, 6)])
+def test_mim_units_just_past_the_largest_side(every, side, units):
+    # Four units of this side at the typical corner; past 30 um the array needs more units
+    corners, found = every
+    table = found["tt"]
+    capacitance = table.mim_capacitance(side, side, 4)
+    array = capmult.mim_array({"capacitance_pf": capacitance * 1e12, "mim_unit_max_um": 30}, table)
+    print(f"{capacitance * 1e12:.4f} pF: {array}")
+    assert array["units"] == units and array["w"] <= 30

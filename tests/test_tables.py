@@ -54,3 +54,10 @@ def test_unknown_length_is_refused(tables_folder):
     table = tables.load([spec.corner("tt")], tables_folder)["tt"]
     with pytest.raises(spec.DesignError, match="not in the tables"):
         table.at("nfet", 0.45, 1.0, 0.7, 0.9)
+
+
+def test_garbled_table_is_refused(tmp_path):
+    path = tmp_path / "tt.npz"
+    path.write_bytes(b"not a table")
+    with pytest.raises(spec.DesignError, match="unreadable device table"):
+        tables.Table(path)

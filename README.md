@@ -85,8 +85,8 @@ With C = 12.2 pF, the default until the loop equations arrive, the committed des
 
 | File | What it checks |
 |---|---|
-| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters |
-| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders |
+| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters; a garbled table |
+| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
