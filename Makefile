@@ -3,7 +3,8 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-TOOL := $(BIN)/achene-loop
+# Run the package from this tree, so that a patched copy runs its own code
+TOOL := $(BIN)/python -m achene_loop
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -12,10 +13,10 @@ CELLS := cap_multiplier
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
-.PHONY: all install tables design build netlists gds signoff results test lock clean
+.PHONY: all install tables design loop sizing build netlists gds checks signoff results test lock clean
 
-# Main job: tables, sizing, schematics, layout and sign-off
-all: install tables design build signoff results
+# Main job: tables, loop, sizing, schematics, layout, checks and sign-off
+all: install tables design build checks signoff results
 
 install: $(VENV)/.installed
 
@@ -32,7 +33,14 @@ build/tables/.done: $(VENV)/.installed signoff/cp_filter.limits.toml achene_loop
 	touch $@
 
 # Regenerate the committed design point, schematics and layout parameters
-design: install
+design: loop sizing
+
+# Solve the loop filter, which sets C in the design point
+loop: install
+	$(TOOL) loop
+
+# Size the cells at the design point's C; a fault's build starts here
+sizing: install
 	$(TOOL) size
 	$(TOOL) schematic
 	$(TOOL) layout
@@ -54,6 +62,10 @@ build/gds/%.gds: layout/%.tcl design/cp_filter.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+# Layout checks that extraction cannot see
+checks: gds
+	$(BIN)/python checks/centroid.py build/gds/cap_multiplier.gds --design design/cp_filter.json
+
 signoff:
 	signoff run signoff/cp_filter.toml
 
@@ -62,7 +74,7 @@ results: install
 	$(TOOL) results
 
 # Tests: set-up, build from source, unit tests, then the whole sign-off
-test: install tables build
+test: install tables build checks
 	$(BIN)/pytest -v -s
 	signoff run signoff/cp_filter.toml
 

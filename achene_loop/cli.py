@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, designpoint, layout, report, schematic, spec, tables
+from . import capmult, designpoint, layout, loop, report, schematic, spec, tables
 from .spec import DesignError
 
 
@@ -14,15 +14,67 @@ def _tables(args):
     tables.build_all(chosen, args.tables, args.jobs)
 
 
+def _loop(args):
+    targets = spec.targets(args.targets)
+    every = spec.corners(args.limits)
+    limits = spec.read_toml(args.limits)
+    found = tables.load(every, args.tables)
+    sizing = spec.sizing_corners(every)
+
+    # Size the multiplier for each probed C
+    def size_at(capacitance_pf):
+        design = capmult.size(targets["cap_multiplier"] | {"capacitance_pf": capacitance_pf}, every, sizing, found)
+        predicted = {corner.name: design.figures(corner) for corner in every}
+        supply = max(figures["supply_ua"] for figures in predicted.values())
+        return supply, {name: figures["ceff_ratio_1k"] for name, figures in predicted.items()}, design.mim["w"]
+
+    print(f"loop: N = {targets['loop']['divide_ratio']}, M = {targets['cap_multiplier']['ratio']}, "
+          f"Icp from {targets['loop']['icp_range_ua'][0]:g} to {targets['loop']['icp_range_ua'][1]:g} uA", flush=True)
+    result = loop.solve(limits, targets, every, found, size_at)
+    section = loop.record(result, every)
+    section["c3_mim"] = capmult.mim_array({"capacitance_pf": section["c3_pf"],
+                                           "mim_unit_max_um": targets["cap_multiplier"]["mim_unit_max_um"]},
+                                          found[loop._typical_name(every)])
+    data = designpoint.with_loop(args.output, section)
+    Path(args.output).write_text(designpoint.text(data))
+    _loop_report(section)
+    print(f"loop: wrote the loop values into {args.output}")
+
+
+def _loop_report(section):
+    print(f"loop: Icp = {section['icp_ua']:g} uA, C1 = {section['c1_pf']:g} pF (C = {section['capacitance_pf']:g} pF at "
+          f"Ceff/C = {section['ratio_nominal']:g}), R = {section['r_kohm']:g} kOhm, C3 = {section['c3_pf']:g} pF")
+    print(f"loop: zero {section['zero_khz']:g} kHz, crossover {section['crossover_khz']:g} kHz, pole {section['pole_khz']:g} kHz "
+          f"at {section['kvco_mhz_per_v']:g} MHz/V; without C3, damping {section['second_order']['damping']:g} and "
+          f"natural frequency {section['second_order']['natural_khz']:g} kHz")
+    for reference, row in section["nominal"].items():
+        print(f"loop: nominal at {reference} MHz: margin {row['margin_deg']:.2f} deg")
+    ranges = section["ranges"]
+    print(f"loop: ranges: Kvco {ranges['kvco_mhz']} MHz/V, fref {ranges['fref_mhz']} MHz, R x{ranges['r_factor']}, "
+          f"MiM x{ranges['mim_factor']}, Ceff/C {ranges['ceff_ratio']}")
+    print(f"loop: {'Kvco':>5} {'fref':>5} {'R':>6} {'MiM':>6} {'Ceff/C':>7} {'zero':>7} {'cross':>7} {'pole':>7} {'margin':>7}")
+    for row in sorted(section["table"], key=lambda row: row["margin_deg"]):
+        print(f"loop: {row['kvco_mhz']:5g} {row['fref_mhz']:5g} {row['r_factor']:6.3f} {row['mim_factor']:6.3f} "
+              f"{row['ceff_ratio']:7.2f} {row['zero_khz']:7.1f} {row['crossover_khz']:7.1f} {row['pole_khz']:7.1f} "
+              f"{row['margin_deg']:7.2f}")
+    supply = section["supply"]
+    print(f"loop: supply {supply['total_ua']:g} uA at Icp {supply['icp_ua']:g} uA (multiplier {supply['multiplier_ua']:g} uA), "
+          f"budget {supply['budget_ua']:g} uA under the {supply['limit_ua']:g} uA row")
+    for miss in section["misses"]:
+        print(f"loop: miss: {miss}")
+
+
 def _size(args):
     targets = spec.targets(args.targets)["cap_multiplier"]
     every = spec.corners(args.limits)
     found = tables.load(every, args.tables)
     sizing = spec.sizing_corners(every)
-    print(f"size: cap_multiplier, M = {targets['ratio']}, C = {targets['capacitance_pf']} pF, "
+    loop_section = designpoint.loop_values(args.loop)
+    targets = targets | {"capacitance_pf": loop_section["capacitance_pf"]}
+    print(f"size: cap_multiplier, M = {targets['ratio']}, C = {targets['capacitance_pf']} pF from the loop values, "
           f"sized at {', '.join(corner.name for corner in sizing)}", flush=True)
     design = capmult.size(targets, every, sizing, found)
-    data = designpoint.build(design, every, args.limits, args.targets, args.tables)
+    data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section)
 
     # Write only once everything is known
     output = Path(args.output)
@@ -75,7 +127,14 @@ def main(argv=None):
     command.add_argument("--jobs", type=int, default=None, help="corners run at once (default: the cores)")
     command.set_defaults(run=_tables)
 
-    command = commands.add_parser("size", help="size cap_multiplier and write the design point")
+    command = commands.add_parser("loop", help="solve the loop filter and write its values into the design point")
+    command.add_argument("--targets", default=spec.TARGETS, type=Path)
+    command.add_argument("--tables", default=tables.FOLDER, type=Path)
+    command.add_argument("--output", default=designpoint.PATH, type=Path)
+    command.set_defaults(run=_loop)
+
+    command = commands.add_parser("size", help="size cap_multiplier at the loop's C and write the design point")
+    command.add_argument("--loop", default=designpoint.PATH, type=Path, help="design point that holds the loop values")
     command.add_argument("--targets", default=spec.TARGETS, type=Path)
     command.add_argument("--tables", default=tables.FOLDER, type=Path)
     command.add_argument("--output", default=designpoint.PATH, type=Path)

@@ -36,7 +36,7 @@ def instances(ratio, trim):
     ]
 
 
-def build(design, corners, limits_path, targets_path, tables_folder):
+def build(design, corners, limits_path, targets_path, tables_folder, loop):
     """The design point as a dict, with predictions and the rows they miss."""
     ratio, trim = design.ratio, design.trim["units"]
     predictions = {corner.name: {key: round(float(value), 6) for key, value in design.figures(corner).items()}
@@ -49,11 +49,11 @@ def build(design, corners, limits_path, targets_path, tables_folder):
         if figures["lag_min_deg"] < 60:
             misses.append(f"impedance_phase at {name}: predicted {figures['lag_min_deg']:.2f} deg, at least 60")
     return {
-        "generated": f"by achene-loop size from {targets_path}, {limits_path} and {tables_folder}; do not edit",
+        "generated": f"by achene-loop loop and achene-loop size from {targets_path}, {limits_path} and {tables_folder}; do not edit",
         "cell": "cap_multiplier",
         "ports": list(PORTS),
         "ratio": ratio,
-        "capacitance_pf": t["capacitance_pf"],
+        "capacitance_pf": loop["capacitance_pf"],
         "i0_ua": round(design.current * 1e6, 6),
         "vmult": t["vmult"],
         "ceff_frequency_khz": t["ceff_frequency_khz"],
@@ -68,6 +68,7 @@ def build(design, corners, limits_path, targets_path, tables_folder):
         "trim": {key: (round(float(value), 6) if isinstance(value, float) else value) for key, value in design.trim.items()},
         "prediction": predictions,
         "misses": misses,
+        "loop": loop,
     }
 
 
@@ -83,6 +84,35 @@ def params_text(data):
              f".param mim_w={mim['w']} mim_l={mim['l']} mim_units={mim['units']}",
              f".param iref={data['i0_ua']}u"]
     return "\n".join(lines) + "\n"
+
+
+def loop_values(path=PATH):
+    """The loop step's section of the design point, which sets C."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path}: no design point; run 'achene-loop loop' first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DesignError(f"{path}: not valid JSON ({error})") from None
+    loop = data.get("loop") if isinstance(data, dict) else None
+    if not isinstance(loop, dict) or not isinstance(loop.get("capacitance_pf"), (int, float)) or loop["capacitance_pf"] <= 0:
+        raise DesignError(f"{path}: no loop values with a positive capacitance_pf; run 'achene-loop loop' first")
+    return loop
+
+
+def with_loop(path, loop):
+    """The design point with its loop section replaced, or a new one holding only that section."""
+    path = Path(path)
+    data = {}
+    if path.is_file():
+        try:
+            data = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise DesignError(f"{path}: not valid JSON ({error}); remove it or fix it first") from None
+    data.setdefault("generated", "by achene-loop loop and achene-loop size; do not edit")
+    data["loop"] = loop
+    return data
 
 
 def read(path=PATH):

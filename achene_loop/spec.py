@@ -85,9 +85,15 @@ def sizing_corners(every):
     return [one for one in every if one.temp == hottest or one.cap == "high"]
 
 
+# Every key that the loop step reads
+LOOP_KEYS = (
+    "divide_ratio", "crossover_khz", "crossover_step_khz", "spread_step", "icp_range_ua", "icp_step_ua",
+    "supply_fixed_ua", "supply_per_icp", "supply_margin_ua",
+)
+
 # Every key that the multiplier's sizing reads
 CAP_MULTIPLIER_KEYS = (
-    "ratio", "capacitance_pf", "vmult", "vmult_range", "ceff_frequency_khz", "band_khz", "lag_budget_deg",
+    "ratio", "vmult", "vmult_range", "ceff_frequency_khz", "band_khz", "lag_budget_deg",
     "unit_length_um", "unit_widths_um", "current_range_ua", "current_step_ua", "finger_max_um", "width_grid_um",
     "drain_v", "cascode_length_um", "cascode_vdsat_max_v", "pfet_unit_length_um", "pfet_vdsat_max_v",
     "bias_fraction", "bias_lengths_um", "bias_width_min_um", "bias_width_grid_um", "wiring_ff",
@@ -102,6 +108,11 @@ def targets(path=TARGETS):
         raise DesignError(f"{path}: no [cap_multiplier] table")
     if missing := [key for key in CAP_MULTIPLIER_KEYS if key not in table]:
         raise DesignError(f"{path}: [cap_multiplier] lacks {', '.join(missing)}")
+    loop = data.get("loop")
+    if not isinstance(loop, dict):
+        raise DesignError(f"{path}: no [loop] table")
+    if missing := [key for key in LOOP_KEYS if key not in loop]:
+        raise DesignError(f"{path}: [loop] lacks {', '.join(missing)}")
     if not isinstance(table["ratio"], int) or table["ratio"] < 1:
         raise DesignError(f"{path}: ratio must be a whole number of at least 1, not {table['ratio']!r}")
     return data

@@ -4,10 +4,12 @@ from conftest import ROOT, tool
 
 
 def test_design_point_reproduces(tables_folder, tmp_path):
+    # Loop values first, then the sizing that reads them, as 'make design' runs them
     output = tmp_path / "cp_filter.json"
-    done = tool("size", "--output", output)
-    print(done.stdout[-2000:], done.stderr)
-    assert done.returncode == 0
+    for step in (("loop", "--output", output), ("size", "--loop", output, "--output", output)):
+        done = tool(*step)
+        print(done.stdout[-2000:], done.stderr)
+        assert done.returncode == 0
     for name in ("cp_filter.json", "cp_filter.params.spice"):
         print(f"comparing design/{name}")
         assert (tmp_path / name).read_text() == (ROOT / "design" / name).read_text(), f"design/{name} is stale: run 'make design'"

@@ -152,3 +152,13 @@ def test_mim_units_just_past_the_largest_side(every, side, units):
     array = capmult.mim_array({"capacitance_pf": capacitance * 1e12, "mim_unit_max_um": 30}, table)
     print(f"{capacitance * 1e12:.4f} pF: {array}")
     assert array["units"] == units and array["w"] <= 30
+
+
+def test_committed_ceff_prediction_against_hand_calculation():
+    # Hand: far below the mirror's pole Ceff = C (M + 1), with C the MiM plus its plates' 5 % coupling
+    data = designpoint.read()
+    for corner in ("tt", "ss_hot"):
+        figures = data["prediction"][corner]
+        hand = figures["c_mim_pf"] * 1.05 * (data["ratio"] + 1)
+        print(f"{corner}: predicted Ceff {figures['ceff_pf']:.2f} pF, hand {hand:.2f} pF")
+        assert figures["ceff_pf"] == pytest.approx(hand, rel=0.002)
