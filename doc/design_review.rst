@@ -1,10 +1,12 @@
 Design review findings
 ======================
 
-The Release 1 plan went through a review that worked each failing case by hand and with short
-ngspice runs before any cell was drawn. This page keeps the findings in the project's terms: what
+The Release 1 plan went through three reviews that worked each failing case by hand and with
+short ngspice runs: findings 1 to 10 before any cell was drawn, and findings 11 to 19 after the
+first cap_multiplier had been built. This page keeps the findings in the project's terms: what
 fails, how much it matters, what the design does about it, and which test or run shows that it
-holds. A finding whose cover is marked "not built yet" has its open item in ``signoff/pending``.
+holds. A finding whose cover is marked "not built yet" or "not done yet" has its open item in
+``signoff/pending`` or in the README's list of open work.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +60,14 @@ holds. A finding whose cover is marked "not built yet" has its open item in ``si
      - The two design-point faults undo themselves when the design point is regenerated, or are
        stopped by a reproduction check inside the build.
      - Blocks release
-     - The reproduction check runs only in pytest on the clean tree
-       (``tests/test_reproduction.py``); the build never runs it. A design point whose ratio
-       disagrees with its unit counts is refused.
-     - ``tests/test_inputs.py``: ``test_inconsistent_design_point_is_rejected``. Not built yet: the
-       fault entries themselves.
+     - M = 9 goes into ``design/targets.toml``. The fault's build, ``make sizing build``, regenerates
+       the design point with ``achene-loop size`` (which takes C from the committed loop values),
+       the schematic, the layout parameters, the netlist and the GDS. The reproduction check runs
+       only in pytest on the clean tree (``tests/test_reproduction.py``), and a design point whose
+       ratio disagrees with its unit counts is refused. The bench reads the reference MiM size
+       from the regenerated ``design/cp_filter.params.spice``.
+     - Fault ``mirror_ratio_9`` in ``signoff run``: row ``ceff_ratio`` fails at all seven corners
+       (10.48 to 10.63). ``tests/test_inputs.py``: ``test_inconsistent_design_point_is_rejected``.
    * - 6
      - The dummy-branch buffer at ss, -40 C and 1.62 V has a gap from about 0.49 to 0.65 V where
        neither half of a 0.5 um complementary pair conducts.
@@ -92,5 +97,78 @@ holds. A finding whose cover is marked "not built yet" has its open item in ``si
      - The phase detector's half-period sampling delay takes the example loop's margin from 60 to
        about 56.5 deg.
      - Cosmetic
-     - The loop solver includes the delay; targets of 55 deg nominal and 45 deg over the ranges.
-     - Not built yet: the loop solver and its test.
+     - ``achene-loop loop`` includes the delay, at 8 and 12 MHz. The targets of 55 deg nominal and
+       45 deg over the ranges are read from the locked rows ``loop_margin_nominal`` and
+       ``loop_margin``.
+     - ``tests/test_loop.py``: ``test_example_margin_without_and_with_the_delay`` (60 deg, and
+       56.625 deg at 8 MHz against the hand figure of 60 - 3.375 deg). Not built yet: row
+       ``loop_margin_nominal`` on the built filter.
+   * - 11
+     - Servo lock-up at a rail: with the trim at an extreme, an input stage that cuts off near a
+       rail never moves the trim, while every DC row still passes.
+     - Blocks lock
+     - A two-sided trim and an input stage that integrates with the right sign from VSS to VDD.
+     - Not built yet: row ``servo_recovery``.
+   * - 12
+     - No row saw the servo's dynamics, and a fast servo takes about 9 deg of loop margin.
+     - Degrades the loop margin
+     - Servo bias of a few nA and a 100 pF MOS integrator, sized for 100 Hz.
+     - Not built yet: row ``servo_unity_gain``.
+   * - 13
+     - At VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has 0.22 V of headroom and
+       loses its output resistance.
+     - Blocks the crossing
+     - Not fixed yet. The multiplier was re-sized at the loop's C with the same cascoded source.
+     - ``signoff run``: row ``ceff_ratio_supply`` is met (least 20.88), row
+       ``impedance_phase_supply`` is not (least lag 19.5 deg at ff_hot, VDD = 1.62 V,
+       VMULT = 1.4 V) and stays in ``signoff/pending``.
+   * - 14
+     - At the joint extreme (Kvco = 100 MHz/V, R 20 % low, MiM 11.5 % low, Ceff = 16 C) the
+       example loop has 40.6 deg of margin.
+     - Blocks the 45 deg target
+     - ``achene-loop loop`` searches the nominal crossover (100 to 200 kHz in 5 kHz steps) and the
+       spread of the zero and pole about it for the least C1 that holds 45 deg at every joint
+       extreme and 55 deg at the nominal point. It chose a 200 kHz crossover with the zero and pole
+       5.82 times below and above it. At Icp = 6.5 uA this gives C1 = 290.6 pF (C = 13.84 pF),
+       R = 15.94 kOhm and C3 = 8.84 pF, with 45.03 deg at the worst extreme. The multiplier's I0
+       and the supply follow from that C.
+     - ``tests/test_loop.py``: ``test_example_at_the_joint_extreme_of_the_review`` (40.6 deg, zero
+       71 kHz, crossover 79 kHz), ``test_worst_extreme_found_in_either_order``,
+       ``test_margin_just_past_its_limit_is_a_miss``. Not built yet: row ``loop_margin``.
+   * - 15
+     - RC extraction with a tap ring around every transistor makes each AC run about 20 times
+       slower.
+     - Blocks RC extraction in CI
+     - Not done yet. cap_multiplier is still drawn with a ring per transistor and extracted with
+       capacitance only.
+     - Not built yet: the timed 2-core CI run with RC extraction.
+   * - 16
+     - A servo slewing at 10 to 20 V/s from a wound-up integrator takes 65 to 73 ms to recover.
+     - Blocks a row
+     - An integrator clamped to the trim's conducting range, and a slew boost above about 40 mV
+       across R.
+     - Not built yet: row ``servo_recovery`` and its tail-current fault.
+   * - 17
+     - ngspice 45 drops the temperature coefficients of res_xhigh_po, so R reads the same at every
+       temperature.
+     - Blocks a row in silicon
+     - ``achene-loop loop`` takes R's spread from the card: the sheet resistance of each res
+       corner and the body's tc1 and tc2. The card writes tc1 as -1.47e-3 - 5e-7 rs, which is
+       -2.47e-3/K at the nominal 2,000 ohm/sq. The spread is therefore 0.679 (ff_hot) to 1.366
+       (ss_cold) times R at tt, wider than the 0.76 to 1.28 of the plan, which took -1.47e-3/K as
+       the typical tc1. The loop is sized for the card's spread.
+     - ``tests/test_loop.py``: ``test_resistor_spread_against_the_card`` (a hand evaluation of the
+       card at ss_cold, ff_hot and tt_hot) and
+       ``test_ngspice_drops_the_resistors_temperature_coefficients`` (the kit's resistor moves by
+       less than 0.5 % from 27 C to -40 C and 125 C, where the card moves it by more than 10 %).
+       Not built yet: the R correction in the post scripts of ``cpf_loop`` and ``cpf_dc``.
+   * - 18
+     - ``cpf_start`` timed from crossing to crossing misses the stuck phase.
+     - Blocks a row
+     - Time from release, with a transient that ends first counted as a failure.
+     - Not built yet: row ``servo_recovery``.
+   * - 19
+     - A servo sweep at 0.4, 0.9 and 1.4 V misses the overlap of a complementary input pair.
+     - Cosmetic
+     - Sweep VCTRL in 50 mV steps and print the largest unity-gain frequency.
+     - Not built yet: row ``servo_unity_gain``.

@@ -9,14 +9,14 @@ achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and 
 | `signoff` | The project's sign-off: DRC, LVS, extraction, and the benches held against the specification at every corner. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`. |
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | Device models (`libs.tech/combined/sky130.lib.spice`), Magic's device generators, xschem symbols |
 | ngspice, xschem, Magic, netgen | Tables and benches, schematic netlists, layout |
-| Python 3.11 with venv, GNU make | The tool, in `.venv`, with numpy, scipy, sympy, jinja2, spicelib and pytest from PyPI |
+| Python 3.11 with venv, GNU make | The tool, in `.venv`, with numpy, scipy, sympy, jinja2, spicelib, klayout and pytest from PyPI |
 
 ## Set-up
 
 Two commands do all the set-up on a fresh machine:
 
 ```
-make        # the main job on the default design: tables, sizing, schematics, layout, signoff run
+make        # the main job on the default design: tables, loop, sizing, schematics, layout, checks, signoff run
 make test   # installs what it needs, builds from source, runs the tests and the whole sign-off
 ```
 
@@ -29,51 +29,103 @@ Each step writes a file that the next one reads.
 | Step | Command | Output |
 |---|---|---|
 | Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area |
-| Sizing | `achene-loop size` | `design/cp_filter.json` (the design point) and `design/cp_filter.params.spice` (sizes that the benches read) |
+| Loop | `achene-loop loop` | Icp, C1, R, C3, the zero, pole, crossover and margins over the ranges, and the supply current, written into the design point `design/cp_filter.json` |
+| Sizing | `achene-loop size` | the rest of `design/cp_filter.json`, at the C of the loop values, and `design/cp_filter.params.spice` (sizes that the benches read) |
 | Schematics | `achene-loop schematic` | `xschem/cap_multiplier.sch` and `.sym` |
 | Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` |
 | Netlists and GDS | `make build` | `build/xschem/cap_multiplier.spice` and `build/gds/cap_multiplier.gds` |
+| Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, on the built GDS |
 | Sign-off | `make signoff` | `build/signoff/cp_filter/`, with `spec/table.md` |
 | Report | `achene-loop results` | `doc/results.md` from the last sign-off run |
 
-`make design` runs the sizing, schematic and layout-parameter steps, which rewrite committed files. `make build` and `make test` never rewrite them; the test `tests/test_reproduction.py` checks that the generators still make the committed files, so run `make design` and commit after you change a target or the tool.
+`make design` runs the loop, sizing, schematic and layout-parameter steps, which rewrite committed files; `make sizing` runs all but the loop step, which is how a fault's build regenerates the design point. `make build` and `make test` never rewrite them; the test `tests/test_reproduction.py` checks that the generators still make the committed files, so run `make design` and commit after you change a target or the tool.
 
-The corners come from the locked limits file, `signoff/cp_filter.limits.toml`, and are never retyped. `make lock` copies the locked specification from the shared folder; CI never runs it. The tool refuses a kit that is not on the machine, a corner that is not in the limits file, a missing or stale table and a garbled targets file, with a message and without writing anything.
+The corners, and the Kvco and reference ranges, margins, least Ceff ratio and supply limit that the loop step holds, come from the locked limits file, `signoff/cp_filter.limits.toml`, and are never retyped. `make lock` copies the locked specification from the shared folder; CI never runs it. The tool refuses a kit that is not on the machine, a corner that is not in the limits file, a missing or stale table and a garbled targets file, with a message and without writing anything.
 
 ### Tables
 
 One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
 
+### Loop filter
+
+The loop is the third-order charge-pump loop: R in series with C1 = Ceff, the multiplied capacitor, and C3 from VCTRL to ground, with the open-loop gain Icp Kvco Z(s)/(N s) for Kvco in Hz/V and the phase detector's half-period delay exp(-s/(2 fref)). `achene_loop/loop.py` writes it in sympy. Without C3 its closed-loop poles give the damping and natural frequency of equations 4.3 and 4.4 of the HIFU catheter dissertation (Section 4.2), which a test checks symbolically. For a crossover fc at the nominal Kvco with the zero at fc/x and the pole at fc x, sympy solves the unit-gain condition for the total capacitance, which gives
+
+C1 = Icp Kvco (x^2 - 1)/(N wc^2 x), C3 = Icp Kvco/(N wc^2 x), R = N wc x^2/(Icp Kvco (x^2 - 1)).
+
+`achene-loop loop` then works in three steps:
+
+1. Shape. Over crossovers from 100 to 200 kHz in 5 kHz steps it finds the least spread x (0.01 steps) that holds 55 deg at the nominal point (200 MHz/V, at 8 and 12 MHz) and 45 deg at every joint extreme of Kvco (100 and 300 MHz/V), the reference (8 and 12 MHz), R, the MiM and the multiplier's Ceff ratio (from 16 to its highest predicted value). The nominal zero and every crossover must also stay in the multiplier's band of 20 to 500 kHz. Of these it keeps the shape with the least C1. The shape does not depend on Icp, because C1 and C3 scale with it and R with its inverse.
+2. Spreads. R's spread comes from the res_xhigh_po card: the sheet resistance of each res corner and the body's tc1 and tc2 at each corner's temperature, because ngspice 45 drops those coefficients from the kit's subcircuit. The MiM's spread comes from the tables' fit of the cap_mim_m3_1 model at each corner.
+3. Icp. For each probed Icp on a 0.5 uA grid from 4 to 10 uA it sizes the multiplier at C = C1/Ceff ratio and adds the plan's figures for the cells not sized yet (IBIAS 10 uA, the buffer 40 uA, the servo 1 uA and the charge pump's branches at 6 Icp). It keeps the largest Icp whose total stays 15 uA under the 250 uA of row 6, because the charge pump's noise and the static phase error from any leak fall relative to Icp. It repeats while the multiplier's predicted Ceff ratio or MiM unit moves the spreads.
+
+The committed loop values, from `make design` on 2026-12-20 (`design/cp_filter.json`, key `loop`):
+
+| Item | Value |
+|---|---|
+| Icp | 6.5 uA |
+| C1 = Ceff | 290.6 pF, from C = 13.84 pF at a predicted Ceff ratio of 21.0 |
+| R | 15.94 kOhm |
+| C3 | 8.84 pF (6 MiM units of 26.99 um) |
+| Zero, crossover, pole at 200 MHz/V | 34.4 kHz, 200 kHz, 1164 kHz |
+| Margin at the nominal point | 66.0 deg at 8 MHz, 67.5 deg at 12 MHz |
+| R over the corners, from the card | 0.679 (ff_hot) to 1.366 (ss_cold) times R at tt |
+| MiM over the corners | 0.884 to 1.122 times its value at tt |
+| Worst joint extreme | 45.04 deg at 100 MHz/V, 8 MHz, R x0.679, MiM x0.884, Ceff = 16 C (crossover 88 kHz, zero 75 kHz) |
+| Highest crossover over the extremes | 382 kHz, at 300 MHz/V with R x1.366 and the MiM low |
+| Supply current, predicted | 225.1 uA at Icp = 6.5 uA, of which the multiplier takes 135.1 uA. The next step, 7 uA, would need 239.1 uA |
+
+The least C1 puts the worst extreme on the 45 deg limit with nothing to spare, and the crossover at the top of its range, since C1 falls as 1/fc^2. The card's R spread is wider than the 0.76 to 1.28 of the plan: the card writes tc1 as -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at the nominal 2,000 ohm/sq, where the plan took -1.47e-3/K. With the wider spread the zero and pole sit 5.82 times either side of the crossover, not the 3.73 of a 60 deg loop, and C1 at 150 kHz would have been 60 % above the plan's example. `achene-loop loop` prints the margin at every joint extreme and writes them under `loop.table`.
+
 ### Sizing the multiplier
 
 The capacitor C runs from VMULT (bottom plate) to node A, the input of the sense unit MN0. MN1, 19 units wide, sinks 19 times the capacitor current from VMULT, so VMULT sees C (M + 1) below the mirror's pole. Both mirrors are low-voltage cascode mirrors: the drains of MN0, MN1 and of the pfet source units sit near 0.15 V, set by bias stacks that replicate the cascodes over a linear-region device. The 19 x I0 source is 15 pfet units plus the trim pfet MPT, four units wide, whose gate is the TRIM input; at the nominal trim voltage, which is the mirror's own gate voltage, MPT carries four units' current.
 
-`achene-loop size` reads `design/targets.toml`. For each unit width in the targets it finds the least I0 on a 0.25 uA grid for which the lag lost at 20 kHz and at 500 kHz together stays within one 30 deg budget at the hot corners and the high-capacitance corners, using the admittance
+`achene-loop size` reads `design/targets.toml` and takes C from the loop values in the design point (`--loop` names another design point). For each unit width in the targets it finds the least I0 on a 0.25 uA grid for which the lag lost at 20 kHz and at 500 kHz together stays within one 30 deg budget at the hot corners and the high-capacitance corners, using the admittance
 
 Y = sC (gm0 (M + 1) + s Ca) / (gm0 + s (C + Ca)) + 1/ro
 
 with gm0, Ca and ro from the tables at the solved bias of every branch. Ca holds the gates of the 20 units, the two cascode drains on node A and a wiring allowance; the wiring allowance (150 fF) and the plates' own coupling (5 % of C) were read from the extracted layout. The least I0 wins, then the widest unit. It then sizes the trim for four sigma of the DC error current predicted from the kit's Vth mismatch coefficients, picks the MiM array (the fewest units of at most 30 um by 30 um, in a near-square grid) and the exact 1:19 common-centroid pattern (MN0 at the centre of a 5 x 5 core, five inner dummies whose offsets sum to zero, and a ring of dummies). The design point is written even when a prediction misses a row; the miss is printed.
 
-With C = 12.2 pF, the default until the loop equations arrive, the committed design point has:
+At the loop's C = 13.84 pF the committed design point, from the same `make design` run, has:
 
 | Item | Value |
 |---|---|
-| I0 | 5.5 uA |
+| I0 | 6.25 uA |
 | Mirror unit (MN0, MN1, dummies) | nfet W = 20 um (4 fingers), L = 0.5 um |
 | nfet cascode unit | W = 2 um, L = 0.5 um |
-| pfet source unit | W = 12 um (3 fingers), L = 1 um |
-| pfet cascode unit | W = 6 um (2 fingers), L = 0.5 um |
-| MiM | 9 units of 25.88 um by 25.88 um |
-| Trim | 4 pfet units, for a predicted error sigma of 4.0 uA |
-| VDD current | 118.8 uA at tt, predicted |
+| pfet source unit | W = 14.01 um (3 fingers), L = 1 um |
+| pfet cascode unit | W = 7 um (2 fingers), L = 0.5 um |
+| MiM | 9 units of 27.58 um by 27.58 um |
+| Trim | 4 pfet units, for a predicted error sigma of 4.4 uA |
+| VDD current | 134.9 uA at tt, predicted |
 
 ### Layout
 
-`layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it.
+`layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
 
 ### Benches
 
 `benches/capmult_ac.sp` holds VMULT at `{vmult}` (0.9 V by default) and prints `ceff_ratio_1k`, Ceff at 1 kHz over a reference cap_mim_m3_1 of the design point's size in the same run, and `phase_lag_min_deg`, the least lag from 20 to 500 kHz. Its post script, `benches/capmult_post.py`, prints `ceff_to_prediction` against the design point's prediction for the corner. Until the charge pump exists, the bias input is fed by an ideal current source in the bench and TRIM is tied to IREF.
+
+### Centroid check
+
+`checks/centroid.py` reads the built GDS with KLayout's Python module, not the pattern in the design point. It extracts the transistors and nets from the layers, groups the fingers of each unit by their diffusion, and takes as mirror units the nfets of the design point's unit size. A unit whose gate, drain and source share one net is a dummy. The others must form two groups by drain net, of 1 and M units, which are MN0 and MN1 whatever order they are found in. It then finds the grid pitch from the unit centres and prints the array as it found it, with the centroid offset of MN1 from MN0 in pitches.
+
+```
+.venv/bin/python checks/centroid.py build/gds/cap_multiplier.gds --design design/cp_filter.json
+```
+
+It fails when either offset is above 0.02 pitch (one MN1 unit moved by one place shifts the centroid by 1/19 = 0.053 pitch), when a place of the outer ring holds no dummy or a place inside holds no unit, and when the counts or nets disagree with the design point. It exits 1 on a failed check and 2 on a file it cannot read. `make checks` runs it, and `make test` runs `make checks`.
+
+### Faults
+
+Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.toml`. Each patch in `tests/faults` says in its first lines that it is a deliberate test bug, and `signoff run` plants it in a copy of the project, rebuilds and checks that the named item fails.
+
+| Fault | Patch | Build | Must fail |
+|---|---|---|---|
+| `mirror_ratio_9` | M = 9 in `design/targets.toml` | `make sizing build`: the design point at the committed loop values, schematic, layout parameters, netlist and GDS | row `ceff_ratio` at the corners |
+| `mim_via_removed` | one MiM unit drawn without its top-plate via | `make gds` | `lvs` |
+| `metal_spacing` | the metal3 trunks at a 0.85 um pitch, 0.25 um apart | `make gds` | `drc` |
 
 ## Results
 
@@ -86,11 +138,13 @@ With C = 12.2 pF, the default until the loop equations arrive, the committed des
 | File | What it checks |
 |---|---|
 | `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters; a garbled table |
-| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits |
+| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
+| `tests/test_loop.py` | The loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
+| `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
-| `tests/test_reproduction.py` | The committed design point, schematics and layout parameters against a fresh run of their generators |
+| `tests/test_reproduction.py` | The committed design point (loop values included), schematics and layout parameters against a fresh run of their generators |
 | `tests/test_bench.py` | The bench's measurements on stand-ins of known admittance, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_post.py` | The post script of capmult_ac against a hand calculation, and with a missing or garbled input |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
