@@ -20,6 +20,7 @@ def _loop(args):
     limits = spec.read_toml(args.limits)
     found = tables.load(every, args.tables)
     sizing = spec.sizing_corners(every)
+    before = designpoint.existing(args.output)
 
     # Size the multiplier for each probed C
     def size_at(capacitance_pf):
@@ -35,7 +36,7 @@ def _loop(args):
     section["c3_mim"] = capmult.mim_array({"capacitance_pf": section["c3_pf"],
                                            "mim_unit_max_um": targets["cap_multiplier"]["mim_unit_max_um"]},
                                           found[loop._typical_name(every)])
-    data = designpoint.with_loop(args.output, section)
+    data = designpoint.with_loop(before, section)
     Path(args.output).write_text(designpoint.text(data))
     _loop_report(section)
     print(f"loop: wrote the loop values into {args.output}")

@@ -101,8 +101,8 @@ def loop_values(path=PATH):
     return loop
 
 
-def with_loop(path, loop):
-    """The design point with its loop section replaced, or a new one holding only that section."""
+def existing(path):
+    """The design point that the loop step will update, or an empty one."""
     path = Path(path)
     data = {}
     if path.is_file():
@@ -110,6 +110,14 @@ def with_loop(path, loop):
             data = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise DesignError(f"{path}: not valid JSON ({error}); remove it or fix it first") from None
+        if not isinstance(data, dict):
+            raise DesignError(f"{path}: not a design point (no object at the top); remove it or fix it first")
+    return data
+
+
+def with_loop(data, loop):
+    """The design point with its loop section replaced."""
+    data = dict(data)
     data.setdefault("generated", "by achene-loop loop and achene-loop size; do not edit")
     data["loop"] = loop
     return data

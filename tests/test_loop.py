@@ -168,6 +168,15 @@ def test_largest_icp_within_the_supply_budget(every, budget, chosen):
     assert totals[chosen] <= budget < totals[chosen + 0.5]
 
 
+def test_loop_into_a_garbled_design_point_fails(tmp_path):
+    output = tmp_path / "cp_filter.json"
+    output.write_text('{"loop": [1, 2,\n')
+    done = tool("loop", "--output", output)
+    print(done.stderr)
+    assert done.returncode != 0 and "not valid JSON" in done.stderr
+    assert output.read_text() == '{"loop": [1, 2,\n'
+
+
 def test_loop_without_its_targets_fails(tmp_path):
     targets = tmp_path / "targets.toml"
     text = (ROOT / "design/targets.toml").read_text()
@@ -182,8 +191,11 @@ def test_loop_without_its_targets_fails(tmp_path):
 def test_size_without_loop_values_fails(tmp_path):
     empty = tmp_path / "empty.json"
     empty.write_text('{"generated": "test"}\n')
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"loop": {"capacitance_pf": 13.8,\n')
     output = tmp_path / "cp_filter.json"
-    for source, words in ((tmp_path / "none.json", "no design point"), (empty, "no loop values")):
+    for source, words in ((tmp_path / "none.json", "no design point"), (empty, "no loop values"),
+                          (garbled, "not valid JSON")):
         done = tool("size", "--loop", source, "--output", output)
         print(done.stderr)
         assert done.returncode != 0 and words in done.stderr
