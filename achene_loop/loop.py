@@ -353,11 +353,10 @@ def solve(limits, targets, corners, tables, size_at, kit="sky130"):
         raise DesignError("the loop and the multiplier's predicted ratio did not agree after 4 passes")
 
     figures = judge(values, ranges)
-    bound = max((current for current, probed in probes.items() if probed[3] <= limit), default=None)
     return {
         "values": values, "ranges": ranges, "crossover_hz": frequency, "spread": spread, "figures": figures,
         "capacitance_pf": capacitance_pf, "icp_ua": chosen, "multiplier_supply_ua": supply, "supply_ua": total,
-        "supply_budget_ua": budget, "supply_limit_ua": limit, "icp_bound_ua": bound,
+        "supply_budget_ua": budget, "supply_limit_ua": limit,
         "probes": {current: {"capacitance_pf": probed[1], "multiplier_supply_ua": probed[2], "supply_ua": probed[3]}
                    for current, probed in sorted(probes.items())},
     }

@@ -129,7 +129,7 @@ Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the last committed sign-off run. In that run drc, lvs and pex pass for cap_multiplier, and rows `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase` and `ceff_prediction` are met at all seven corners (the mismatch row at tt over 40 samples). Every other row, cell, fault and view of the specification is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit 1ff9638, at the loop's C. In that run drc, lvs and pex pass for cap_multiplier, and rows `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase`, `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply` are met at all seven corners (the mismatch row at tt over 40 samples). The worst lag is 62.35 deg at ss_hot and the least Ceff ratio over the samples 20.22. The three faults are caught. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 19.5 deg at ff_hot. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -153,28 +153,27 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget that leaves the whole run well inside 60 minutes on 2 cores. The measured times come from the two runs below.
+Each stage of CI has a budget that leaves the whole run well inside 60 minutes on 2 cores. The measured times come from the two runs below. pytest grew from about 65 s to 3.5 min, because the reproduction test now runs the loop step, which sizes the multiplier at five values of Icp. pytest runs its cases one after another, so more cores do not shorten it. `signoff run` now also plants the three faults.
 
-| Stage | Budget on 2 cores | 2 cores | 8 cores |
+| Stage | Budget on 2 cores | 2 cores | 6 cores |
 |---|---|---|---|
-| Python set-up (`.venv` from PyPI) | 3 min | 59 s | 65 s |
-| Tables, 7 corners of 156 devices | 6 min | 232 s | 59 s |
+| Python set-up (`.venv` from PyPI) | 3 min | 60 s | 57 s |
+| Tables, 7 corners of 156 devices | 6 min | 215 s | 87 s |
 | Netlists and GDS | 1 min | 2 s | 2 s |
-| pytest | 3 min | 65 s | 68 s |
-| `signoff run`, whole | 5 min | about 110 s | about 40 s |
-| Sizing (`make design`, not part of CI) | 2 min | not timed | 22 s |
-| CI in all | 20 min | 468 s | 236 s |
+| Centroid check, pytest and `signoff run`, whole | 10 min | 443 s (pytest 214 s) | 328 s (pytest 205 s) |
+| Loop and sizing (`make design`, not part of CI) | 3 min | not timed | 122 s on 8 cores |
+| CI in all | 20 min | 720 s | 474 s |
 
 ## Timed CI runs
 
-Both runs were made on this machine (8 cores, 24 GiB) on 2026-12-20, each on a fresh clone of main, with `bash .ci/run` from an empty HOME.
+Both runs were made at the same time on this machine (8 cores, 24 GiB) on 2026-12-20, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` | eb719f4 | 2 | 468 s | 47 tests passed; `SIGNOFF OPEN`, every failure on the pending list |
-| `bash .ci/run` | 38459d6 | 8 | 236 s | 50 tests passed; `SIGNOFF OPEN`, every failure on the pending list |
+| `taskset -c 0,1 bash .ci/run` | 1ff9638 | 2 | 720 s | 90 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
+| `taskset -c 2-7 bash .ci/run` | 1ff9638 | 6 | 474 s | 90 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
 
-In both clones signoff's lock check had nothing to compare, because the clones were not beside the shared folder; in the working tree `signoff lock` passes. `doc/results.md` is the spec table of the 2-core run.
+`doc/results.md` is the spec table of the 2-core run.
 
 ## Notes
 
