@@ -86,16 +86,23 @@ def params_text(data):
     return "\n".join(lines) + "\n"
 
 
-def loop_values(path=PATH):
-    """The loop step's section of the design point, which sets C."""
+def _load(path, step):
+    """The design point's JSON object; a missing or garbled file is refused."""
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"{path}: no design point; run 'achene-loop loop' first")
+        raise DesignError(f"{path}: no design point; run 'achene-loop {step}' first")
     try:
         data = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DesignError(f"{path}: not valid JSON ({error})") from None
-    loop = data.get("loop") if isinstance(data, dict) else None
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: not a design point (no object at the top)")
+    return data
+
+
+def loop_values(path=PATH):
+    """The loop step's section of the design point, which sets C."""
+    loop = _load(path, "loop").get("loop")
     if not isinstance(loop, dict) or not isinstance(loop.get("capacitance_pf"), (int, float)) or loop["capacitance_pf"] <= 0:
         raise DesignError(f"{path}: no loop values with a positive capacitance_pf; run 'achene-loop loop' first")
     return loop
@@ -103,16 +110,7 @@ def loop_values(path=PATH):
 
 def existing(path):
     """The design point that the loop step will update, or an empty one."""
-    path = Path(path)
-    data = {}
-    if path.is_file():
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise DesignError(f"{path}: not valid JSON ({error}); remove it or fix it first") from None
-        if not isinstance(data, dict):
-            raise DesignError(f"{path}: not a design point (no object at the top); remove it or fix it first")
-    return data
+    return _load(path, "loop") if Path(path).is_file() else {}
 
 
 def with_loop(data, loop):
@@ -125,13 +123,7 @@ def with_loop(data, loop):
 
 def read(path=PATH):
     """The design point, refused where its ratio, counts and pattern disagree."""
-    path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"{path}: no design point; run 'achene-loop size' first")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not valid JSON ({error})") from None
+    data = _load(path, "size")
     for key in ("ratio", "devices", "instances", "mim", "pattern", "prediction", "i0_ua"):
         if key not in data:
             raise DesignError(f"{path}: no {key!r}")
