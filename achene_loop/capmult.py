@@ -9,7 +9,7 @@ from scipy import optimize
 
 from . import pattern
 from .ngspice import library
-from .spec import DesignError
+from .spec import DesignError, typical_corner
 
 # Sweep of the impedance phase over the band
 BAND_POINTS = 61
@@ -169,10 +169,7 @@ class Sizing:
         self._figures = {}
 
     def typical_corner(self):
-        for corner in self.corners:
-            if corner.process == "tt" and corner.cap == "typ" and corner.temp == 27:
-                return corner
-        raise DesignError("the limits have no typical corner (tt, typical passives, 27 C)")
+        return typical_corner(self.corners)
 
     def devices(self):
         return {"MN": self.unit, "MC": self.ncascode, "MP": self.punit, "MPC": self.pcascode, "MPB": self.pbias,

@@ -35,7 +35,7 @@ def _loop(args):
     section = loop.record(result, every)
     section["c3_mim"] = capmult.mim_array({"capacitance_pf": section["c3_pf"],
                                            "mim_unit_max_um": targets["cap_multiplier"]["mim_unit_max_um"]},
-                                          found[loop._typical_name(every)])
+                                          found[spec.typical_corner(every).name])
     data = designpoint.with_loop(before, section)
     Path(args.output).write_text(designpoint.text(data))
     _loop_report(section)

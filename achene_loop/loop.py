@@ -10,7 +10,7 @@ import sympy
 from scipy import optimize
 
 from .ngspice import library
-from .spec import DesignError
+from .spec import DesignError, typical_corner
 
 # Symbols of the third-order loop
 s, w = sympy.symbols("s omega")
@@ -141,19 +141,15 @@ def resistor_spread(corners, kit="sky130"):
         step = corner.temp - tnom
         return rs * (1 + tc1 * step + tc2 * step ** 2)
 
-    typical = [one for one in corners if one.process == "tt" and one.res == "typ" and one.temp == 27]
-    if not typical:
-        raise DesignError("the limits have no typical corner (tt, typical passives, 27 C)")
-    return {corner.name: value(corner) / value(typical[0]) for corner in corners}
+    typical = typical_corner(corners)
+    return {corner.name: value(corner) / value(typical) for corner in corners}
 
 
-def mim_spread(tables, side):
+def mim_spread(tables, side, typical):
     """A MiM unit's capacitance at each corner over the typical corner's."""
-    typical = [name for name, table in tables.items() if table.meta["corner"]["process"] == "tt"
-               and table.meta["corner"].get("cap", "typ") == "typ" and table.meta["corner"]["temp"] == 27]
-    if not typical:
-        raise DesignError("no table of the typical corner for the MiM spread")
-    base = tables[typical[0]].mim_capacitance(side, side)
+    if typical not in tables:
+        raise DesignError(f"no table of the typical corner {typical} for the MiM spread")
+    base = tables[typical].mim_capacitance(side, side)
     return {name: table.mim_capacitance(side, side) / base for name, table in tables.items()}
 
 
@@ -269,7 +265,7 @@ def ranges_from(limits, targets, corners, tables, ratios, ratio_nominal, mim_sid
     except (KeyError, TypeError, IndexError, ValueError) as error:
         raise DesignError(f"the loop rows of the limits lack their Kvco, reference or margin ({error!r})") from None
     resistor = resistor_spread(corners, kit)
-    capacitor = mim_spread(tables, mim_side)
+    capacitor = mim_spread(tables, mim_side, typical_corner(corners).name)
     loop, band = targets["loop"], targets["cap_multiplier"]["band_khz"]
     return Ranges(
         divide=int(loop["divide_ratio"]), gain_nominal=gain_nominal, gains=(min(gains), max(gains)),
@@ -342,9 +338,10 @@ def solve(limits, targets, corners, tables, size_at, kit="sky130"):
                 top = middle
         chosen = currents[bottom]
         values, capacitance_pf, supply, total, ratios, side = probes[chosen]
-        found = {"ratios": (least_ratio, max(ratios.values())), "nominal": ratios[_typical_name(corners)], "side": side}
-        spread_now = mim_spread(tables, found["side"])
-        spread_then = mim_spread(tables, guess["side"])
+        found = {"ratios": (least_ratio, max(ratios.values())), "nominal": ratios[typical_corner(corners).name], "side": side}
+        typical = typical_corner(corners).name
+        spread_now = mim_spread(tables, found["side"], typical)
+        spread_then = mim_spread(tables, guess["side"], typical)
         if (abs(found["nominal"] / guess["nominal"] - 1) < 2e-3 and abs(found["ratios"][1] / guess["ratios"][1] - 1) < 2e-3
                 and all(abs(spread_now[name] / spread_then[name] - 1) < 2e-3 for name in spread_now)):
             break
@@ -361,12 +358,6 @@ def solve(limits, targets, corners, tables, size_at, kit="sky130"):
                    for current, probed in sorted(probes.items())},
     }
 
-
-def _typical_name(corners):
-    for corner in corners:
-        if corner.process == "tt" and corner.res == "typ" and corner.cap == "typ" and corner.temp == 27:
-            return corner.name
-    raise DesignError("the limits have no typical corner (tt, typical passives, 27 C)")
 
 
 def record(result, corners):

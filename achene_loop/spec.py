@@ -79,6 +79,14 @@ def corner(name, path=LIMITS):
     return known[name]
 
 
+def typical_corner(every):
+    """The corner of typical transistors and passives at 27 C."""
+    for one in every:
+        if one.process == "tt" and one.res == "typ" and one.cap == "typ" and one.temp == 27:
+            return one
+    raise DesignError("the limits have no typical corner (tt, typical passives, 27 C)")
+
+
 def sizing_corners(every):
     """The hot corners and the high-capacitance corners, where the multiplier's pole is lowest."""
     hottest = max(one.temp for one in every)

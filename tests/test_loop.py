@@ -81,6 +81,31 @@ def test_resistor_spread_against_the_card():
     assert spread["tt"] == 1.0
 
 
+@pytest.mark.parametrize("damage, words", [
+    ("no models file", "no resbody card"), ("card without tc2", "no resbody card"),
+    ("no high corner", "no sheet resistance")])
+def test_missing_or_garbled_resistor_card_fails(tmp_path, monkeypatch, damage, words):
+    # A copy of the card's two files, damaged one way
+    kit = ngspice.library().parent / "continuous"
+    folder = tmp_path / "continuous"
+    folder.mkdir()
+    for name in ("parameters_res_nom.spice", "parameters_res_high.spice", "parameters_res_low.spice",
+                 "models_resistors.spice"):
+        (folder / name).write_text((kit / name).read_text())
+    if damage == "no models file":
+        (folder / "models_resistors.spice").unlink()
+    elif damage == "card without tc2":
+        path = folder / "models_resistors.spice"
+        path.write_text(re.sub(r"(\.model\s+resbody\s+r\s+tc1\s*=\s*\{[^}]*\})\s+tc2\s*=\s*\S+", r"\1", path.read_text()))
+    else:
+        (folder / "parameters_res_high.spice").write_text("* empty\n")
+    monkeypatch.setattr(loop, "library", lambda kit="sky130": tmp_path / "sky130.lib.spice")
+    with pytest.raises(loop.DesignError) as error:
+        loop.resistor_spread(spec.corners())
+    print(f"{damage}: {error.value}")
+    assert words in str(error.value)
+
+
 @pytest.mark.parametrize("temp", [-40, 125])
 def test_ngspice_drops_the_resistors_temperature_coefficients(tmp_path, temp):
     # The kit's res_xhigh_po against a plain resistor with the card's coefficients. Should a later
@@ -103,7 +128,7 @@ def test_ngspice_drops_the_resistors_temperature_coefficients(tmp_path, temp):
 def test_mim_spread_against_the_card(every):
     # Hand: C = ca (side + dw)^2 with ca 2.23 fF/um2 and dw 0.245 um at high caps, 2.0 and 0.15 typical
     corners, found = every
-    spread = loop.mim_spread(found, 27.58)
+    spread = loop.mim_spread(found, 27.58, "tt")
     hand = 2.23 / 2.0 * ((27.58 + 0.245) / (27.58 + 0.15)) ** 2
     print(f"ss_hot: MiM x{spread['ss_hot']:.4f}, hand x{hand:.4f}")
     assert spread["ss_hot"] == pytest.approx(hand, rel=0.003)
