@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := cap_multiplier
+CELLS := cap_multiplier charge_pump
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
@@ -28,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 
 tables: build/tables/.done
 
-build/tables/.done: $(VENV)/.installed signoff/cp_filter.limits.toml achene_loop/tables.py achene_loop/ngspice.py
+build/tables/.done: $(VENV)/.installed signoff/cp_filter.limits.toml achene_loop/tables.py achene_loop/mismatch.py achene_loop/ngspice.py
 	$(TOOL) tables
 	touch $@
 

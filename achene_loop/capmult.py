@@ -2,13 +2,11 @@
 
 import dataclasses
 import math
-import re
 
 import numpy as np
 from scipy import optimize
 
 from . import pattern
-from .ngspice import library
 from .spec import DesignError, typical_corner
 
 # Sweep of the impedance phase over the band
@@ -60,18 +58,6 @@ def lag_deg(y):
 def cascode_gout(cascode, unit):
     """Output conductance of a cascode over its unit: gds_c gds_u / (gm_c + gds_c + gds_u)."""
     return cascode.gds * unit.gds / (cascode.gm + cascode.gds + unit.gds)
-
-
-def pelgrom_vth(kit="sky130"):
-    """The kit's Vth mismatch coefficients in V um, read from its global model parameters."""
-    text = (library(kit).parent / "continuous/models_global.spice").read_text()
-    found = {}
-    for device in ("nfet", "pfet"):
-        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}_01v8\s*=\s*(\S+)", text)
-        if not match:
-            raise DesignError(f"the kit's models_global.spice has no Vth mismatch coefficient for {device}_01v8")
-        found[device] = float(match[1])
-    return found
 
 
 def stack(table, top, bottom, current):
@@ -308,7 +294,7 @@ def meets_budget(design, corners):
     return all(design.figures(corner)["budget_used_deg"] <= budget for corner in corners)
 
 
-def size(targets, corners, sizing_corners, tables, kit="sky130"):
+def size(targets, corners, sizing_corners, tables, pelgrom):
     """The unit width and least I0 that meet the lag budget, then trim, pattern and predictions."""
     low, high = targets["current_range_ua"]
     step = targets["current_step_ua"]
@@ -344,15 +330,15 @@ def size(targets, corners, sizing_corners, tables, kit="sky130"):
 
     best.sizing_corners = sizing_corners
 
-    # Trim device, as whole pfet units at the nominal trim voltage
-    pelgrom = pelgrom_vth(kit)
+    # Trim device, as whole pfet units at the nominal trim voltage, from the measured Pelgrom coefficients
+    pelgrom = {"nfet": pelgrom.vth("nfet", best.unit.l), "pfet": pelgrom.vth("pfet", best.punit.l)}
     sigma = max(best.error_sigma(corner, pelgrom) for corner in corners)
     systematic = max(best.systematic_error(corner) for corner in corners)
     trim_units = math.ceil((targets["trim_sigmas"] * sigma + systematic) / best.current - 1e-9)
     if not 1 <= trim_units < best.ratio:
         raise DesignError(f"the trim needs {trim_units} units, which the {best.ratio} units of the source cannot hold")
     best.trim = {"units": trim_units, "error_sigma_ua": sigma * 1e6, "systematic_ua": systematic * 1e6,
-                 "sigmas": targets["trim_sigmas"], "pelgrom_vth_mv_um": {k: v * 1e3 for k, v in pelgrom.items()}}
+                 "sigmas": targets["trim_sigmas"], "pelgrom_vth_mv_um": {k: round(v * 1e3, 4) for k, v in pelgrom.items()}}
 
     core = targets.get("pattern_core") or next(size for size in range(3, 99, 2) if size * size - 1 >= best.ratio)
     best.pattern = pattern.common_centroid(best.ratio, core, targets["pattern_ring"])

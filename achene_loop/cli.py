@@ -4,14 +4,15 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, designpoint, layout, loop, report, schematic, spec, tables
+from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, spec, tables
 from .spec import DesignError
 
 
 def _tables(args):
     every = spec.corners(args.limits)
     chosen = [spec.corner(name, args.limits) for name in args.corner] if args.corner else every
-    tables.build_all(chosen, args.tables, args.jobs)
+    typical = spec.typical_corner(every) if not args.corner else None
+    tables.build_all(chosen, args.tables, args.jobs, mismatch_corner=typical)
 
 
 def _loop(args):
@@ -20,11 +21,12 @@ def _loop(args):
     limits = spec.read_toml(args.limits)
     found = tables.load(every, args.tables)
     sizing = spec.sizing_corners(every)
+    pelgrom = mismatch.Pelgrom(args.tables)
     before = designpoint.existing(args.output)
 
     # Size the multiplier for each probed C
     def size_at(capacitance_pf):
-        design = capmult.size(targets["cap_multiplier"] | {"capacitance_pf": capacitance_pf}, every, sizing, found)
+        design = capmult.size(targets["cap_multiplier"] | {"capacitance_pf": capacitance_pf}, every, sizing, found, pelgrom)
         predicted = {corner.name: design.figures(corner) for corner in every}
         supply = max(figures["supply_ua"] for figures in predicted.values())
         return supply, {name: figures["ceff_ratio_1k"] for name, figures in predicted.items()}, design.mim["w"]
@@ -66,7 +68,8 @@ def _loop_report(section):
 
 
 def _size(args):
-    targets = spec.targets(args.targets)["cap_multiplier"]
+    every_target = spec.targets(args.targets)
+    targets = every_target["cap_multiplier"]
     every = spec.corners(args.limits)
     found = tables.load(every, args.tables)
     sizing = spec.sizing_corners(every)
@@ -74,8 +77,14 @@ def _size(args):
     targets = targets | {"capacitance_pf": loop_section["capacitance_pf"]}
     print(f"size: cap_multiplier, M = {targets['ratio']}, C = {targets['capacitance_pf']} pF from the loop values, "
           f"sized at {', '.join(corner.name for corner in sizing)}", flush=True)
-    design = capmult.size(targets, every, sizing, found)
-    data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section)
+    pelgrom = mismatch.Pelgrom(args.tables)
+    design = capmult.size(targets, every, sizing, found, pelgrom)
+
+    # Charge pump at the loop's Icp, with the multiplier's I0 as its third output
+    print(f"size: charge_pump, Icp = {loop_section['icp_ua']:g} uA, I0 = {design.current * 1e6:g} uA", flush=True)
+    pump = chargepump.size(every_target["charge_pump"], every, found, pelgrom, loop_section["icp_ua"] * 1e-6, design.current)
+    data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
+                             chargepump.record(pump, every))
 
     # Write only once everything is known
     output = Path(args.output)
@@ -99,6 +108,24 @@ def _report(data):
               f"{figures['lag_high_deg']:9.2f} {figures['budget_used_deg']:7.2f} {figures['v_a']:6.3f} "
               f"{figures['v_d0']:6.3f} {figures['supply_ua']:7.1f}")
     for miss in data["misses"]:
+        print(f"size: predicted miss: {miss}")
+    if "charge_pump" in data:
+        _pump_report(data["charge_pump"])
+
+
+def _pump_report(pump):
+    devices = ", ".join(f"{name} {size['w']:g}/{size['l']:g}" + (f" nf {size['nf']}" if size["nf"] > 1 else "")
+                        for name, size in pump["devices"].items())
+    print(f"size: charge_pump W/L: {devices}")
+    print(f"size: charge_pump fingers {pump['fingers']}; mismatch sigma {pump['sigma_cold_pct']:.3f} % at the cold corners "
+          f"against {pump['sigma_target_pct']:.3f} %")
+    print(f"size: {'corner':8} {'Icp uA':>7} {'sys %':>6} {'range %':>8} {'sigma %':>8} {'VCN':>6} {'VCP':>6} "
+          f"{'buf lo':>7} {'buf hi':>7} {'IDD uA':>7}")
+    for name, figures in pump["prediction"].items():
+        print(f"size: {name:8} {figures['icp_ua']:7.3f} {figures['systematic_pct']:6.3f} {figures['range_pct']:8.3f} "
+              f"{figures['mismatch_sigma_pct']:8.3f} {figures['vcn']:6.3f} {figures['vcp']:6.3f} "
+              f"{figures['buffer_low_v']:7.3f} {figures['buffer_high_v']:7.3f} {figures['supply_ua']:7.1f}")
+    for miss in pump["misses"]:
         print(f"size: predicted miss: {miss}")
 
 

@@ -36,7 +36,7 @@ def instances(ratio, trim):
     ]
 
 
-def build(design, corners, limits_path, targets_path, tables_folder, loop):
+def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=None):
     """The design point as a dict, with predictions and the rows they miss."""
     ratio, trim = design.ratio, design.trim["units"]
     predictions = {corner.name: {key: round(float(value), 6) for key, value in design.figures(corner).items()}
@@ -69,7 +69,7 @@ def build(design, corners, limits_path, targets_path, tables_folder, loop):
         "prediction": predictions,
         "misses": misses,
         "loop": loop,
-    }
+    } | ({"charge_pump": pump} if pump is not None else {})
 
 
 def text(data):

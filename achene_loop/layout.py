@@ -25,7 +25,22 @@ def text(data):
     lines += [f"    {row}" for row in data["pattern"]]
     lines.append("}")
     lines.append(f"set cm_ports {{{' '.join(data['ports'])}}}")
+    if "charge_pump" in data:
+        lines += ["", *_cell_lines("cp", data["charge_pump"])]
     return "\n".join(lines) + "\n"
+
+
+def _cell_lines(prefix, cell):
+    lines = [f"set {prefix}_device [dict create \\"]
+    for name, size in cell["devices"].items():
+        lines.append(f"    {name} {{kind {size['kind']} w {size['w']:g} l {size['l']:g} nf {size['nf']}}} \\")
+    lines.append("]")
+    lines.append(f"set {prefix}_instances {{")
+    for row in cell["instances"]:
+        lines.append("    {" + " ".join(f"{key} {row[key]}" for key in ("name", "class", "drain", "gate", "source", "bulk", "m")) + "}")
+    lines.append("}")
+    lines.append(f"set {prefix}_ports {{{' '.join(cell['ports'])}}}")
+    return lines
 
 
 def write(data, path=PATH):

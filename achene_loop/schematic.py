@@ -1,4 +1,4 @@
-"""xschem schematic and symbol of cap_multiplier."""
+"""xschem schematics and symbols of the sized cells."""
 
 from pathlib import Path
 
@@ -43,13 +43,14 @@ def schematic_text(data):
             label(x + ex, y + ey, row[role], role == "gate")
 
     # MiM with its top plate on A
-    mim = data["mim"]
-    x, y = (len(data["instances"]) % COLUMNS) * PITCH_X, (len(data["instances"]) // COLUMNS) * PITCH_Y
-    devices.append({"symbol": "sky130_fd_pr/cap_mim_m3_1.sym", "x": x, "y": y,
-                    "attributes": f"name=C1 W={mim['w']:g} L={mim['l']:g} MF={mim['units']} model=cap_mim_m3_1 spiceprefix=X"})
-    for (py, ey), net in (((-30, -60), "A"), ((30, 60), "VMULT")):
-        wires.append({"x1": x, "y1": y + py, "x2": x, "y2": y + ey, "net": net})
-        label(x, y + ey, net, True)
+    if "mim" in data:
+        mim = data["mim"]
+        x, y = (len(data["instances"]) % COLUMNS) * PITCH_X, (len(data["instances"]) // COLUMNS) * PITCH_Y
+        devices.append({"symbol": "sky130_fd_pr/cap_mim_m3_1.sym", "x": x, "y": y,
+                        "attributes": f"name=C1 W={mim['w']:g} L={mim['l']:g} MF={mim['units']} model=cap_mim_m3_1 spiceprefix=X"})
+        for (py, ey), net in (((-30, -60), "A"), ((30, 60), "VMULT")):
+            wires.append({"x1": x, "y1": y + py, "x2": x, "y2": y + ey, "net": net})
+            label(x, y + ey, net, True)
 
     pins = [{"x": -300, "y": index * 40, "net": net} for index, net in enumerate(data["ports"])]
     return _environment().get_template("cell.sch.j2").render(
@@ -70,7 +71,10 @@ def symbol_text(data):
 def write(data, folder=FOLDER):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    outputs = {folder / f"{data['cell']}.sch": schematic_text(data), folder / f"{data['cell']}.sym": symbol_text(data)}
+    outputs = {}
+    for cell in [data] + ([data["charge_pump"]] if "charge_pump" in data else []):
+        outputs[folder / f"{cell['cell']}.sch"] = schematic_text(cell)
+        outputs[folder / f"{cell['cell']}.sym"] = symbol_text(cell)
     for path, content in outputs.items():
         path.write_text(content)
     return list(outputs)

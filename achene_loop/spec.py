@@ -109,6 +109,18 @@ CAP_MULTIPLIER_KEYS = (
 )
 
 
+# Every key that the charge pump's sizing reads
+CHARGE_PUMP_KEYS = (
+    "ibias_ua", "reference_fingers", "vctrl", "vctrl_range", "vdd_range", "mismatch_limit_pct", "systematic_max_pct",
+    "mismatch_sigmas", "source_lengths_um", "source_finger_min_um", "finger_max_um", "width_grid_um", "drain_n_v",
+    "drain_p_v", "source_vdsat_margin_v", "pfet_fingers", "cascode_length_um", "cascode_vdsat_max_v", "switch_drop_v",
+    "bias_fingers", "bias_pfet", "bias_lengths_um", "bias_width_min_um", "bias_width_grid_um", "switch_nfet", "switch_pfet",
+    "buffer_nfet_pair", "buffer_pfet_pair", "buffer_nfet_load", "buffer_pfet_load", "buffer_tail_ua",
+    "buffer_tail_length_um", "buffer_diode_ratio", "buffer_diode_vgs_v", "capacitor_nfet", "capacitor_pfet",
+    "inverter_nfet", "inverter_pfet",
+)
+
+
 def targets(path=TARGETS):
     data = read_toml(path)
     table = data.get("cap_multiplier")
@@ -121,6 +133,11 @@ def targets(path=TARGETS):
         raise DesignError(f"{path}: no [loop] table")
     if missing := [key for key in LOOP_KEYS if key not in loop]:
         raise DesignError(f"{path}: [loop] lacks {', '.join(missing)}")
+    pump = data.get("charge_pump")
+    if not isinstance(pump, dict):
+        raise DesignError(f"{path}: no [charge_pump] table")
+    if missing := [key for key in CHARGE_PUMP_KEYS if key not in pump]:
+        raise DesignError(f"{path}: [charge_pump] lacks {', '.join(missing)}")
     if not isinstance(table["ratio"], int) or table["ratio"] < 1:
         raise DesignError(f"{path}: ratio must be a whole number of at least 1, not {table['ratio']!r}")
     return data

@@ -122,10 +122,20 @@ def build(corner, folder=FOLDER, kit="sky130"):
     return target
 
 
-def build_all(corners, folder=FOLDER, jobs=None, kit="sky130"):
+def build_all(corners, folder=FOLDER, jobs=None, kit="sky130", mismatch_corner=None):
+    """Sweep the corners, and run the Pelgrom deck at the mismatch corner beside them."""
+    from . import mismatch
+
     jobs = jobs or os.cpu_count() or 1
     print(f"tables: {len(corners)} corners, {jobs} at a time, {len(DEVICES)} devices x {len(WIDTHS)} widths "
           f"x {len(LENGTHS)} lengths a deck", flush=True)
+
+    def pelgrom(device):
+        start = time.monotonic()
+        print(f"tables: Pelgrom coefficients of {device} at {mismatch_corner.name} started", flush=True)
+        found = mismatch.measure(mismatch_corner, device, folder, kit)
+        print(f"tables: Pelgrom coefficients of {device} done in {time.monotonic() - start:.0f} s", flush=True)
+        return found
 
     def one(corner):
         start = time.monotonic()
@@ -135,7 +145,15 @@ def build_all(corners, folder=FOLDER, jobs=None, kit="sky130"):
         return path
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, corners))
+        runs = {device: pool.submit(pelgrom, device) for device in DEVICES} if mismatch_corner else {}
+        paths = list(pool.map(one, corners))
+        if runs:
+            found = {device: run.result() for device, run in runs.items()}
+            paths.append(mismatch.write(mismatch_corner, found, folder))
+            for device, value in mismatch.kit_vth(kit).items():
+                print(f"tables: {device} Vth coefficient {found[device]['4'] * 1e3:.3f} mV um at L = 4 um, "
+                      f"the kit's card {value * 1e3:.3f} mV um before its geometry factors", flush=True)
+        return paths
 
 
 @dataclasses.dataclass

@@ -1,12 +1,14 @@
 capmult_ac: admittance of cap_multiplier at VMULT
-* The bias input is fed by an ideal current source of I0 until the charge pump exists, and TRIM is
-* tied to IREF, the pfet mirror's gate, which is its nominal value (the trim pfet then acts as its
-* share of the 19 x I0 source).
+* The multiplier's bias comes from the charge pump's IMULT output, with IBIAS from an ideal source
+* and both switches off. TRIM is tied to IREF, the pfet mirror's gate, which is its nominal value
+* (the trim pfet then acts as its share of the 19 x I0 source).
 .include design/cp_filter.params.spice
 .param vmult=0.9
 
 vdd vdd 0 {vdd}
-ibias iref 0 {iref}
+ibias vdd ibias 10u
+vcpctrl cpctrl 0 0.9
+xcp vdd 0 ibias 0 0 cpctrl iref charge_pump
 vmult vmult 0 dc {vmult} ac 1
 xdut vdd 0 iref iref vmult cap_multiplier
 

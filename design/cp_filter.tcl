@@ -3,11 +3,11 @@
 set cm_mim [dict create w 27.58 l 27.58 nx 3 ny 3]
 set cm_device [dict create \
     MN {kind nfet w 20 l 0.5 nf 4} \
-    MC {kind nfet w 2 l 0.5 nf 1} \
-    MP {kind pfet w 14.01 l 1 nf 3} \
+    MC {kind nfet w 2.5 l 0.5 nf 1} \
+    MP {kind pfet w 14.49 l 1 nf 3} \
     MPC {kind pfet w 7 l 0.5 nf 2} \
     MPB {kind pfet w 3.5 l 1 nf 1} \
-    MNBT {kind nfet w 0.5 l 0.5 nf 1} \
+    MNBT {kind nfet w 0.6 l 0.5 nf 1} \
     MNBB {kind nfet w 0.8 l 4 nf 1} \
     MPBT {kind pfet w 1.75 l 0.5 nf 1} \
     MPBB {kind pfet w 0.85 l 1 nf 1} \
@@ -42,3 +42,83 @@ set cm_pattern {
     DDDDDDD
 }
 set cm_ports {VDD VSS IREF TRIM VMULT}
+
+set cp_device [dict create \
+    NR {kind nfet w 230 l 8 nf 20} \
+    NRC {kind nfet w 10 l 0.5 nf 1} \
+    NO {kind nfet w 149.5 l 8 nf 13} \
+    NOC {kind nfet w 6.5 l 0.5 nf 1} \
+    PO {kind pfet w 304 l 8 nf 16} \
+    POC {kind pfet w 16 l 0.5 nf 1} \
+    NM {kind nfet w 149.5 l 8 nf 13} \
+    NMC {kind nfet w 6.5 l 0.5 nf 1} \
+    PX {kind pfet w 3 l 2 nf 1} \
+    NBT {kind nfet w 1.5 l 0.5 nf 1} \
+    NBB {kind nfet w 0.6 l 4 nf 1} \
+    NB {kind nfet w 34.5 l 8 nf 3} \
+    PBT {kind pfet w 3.7 l 0.5 nf 1} \
+    PBB {kind pfet w 1.3 l 2 nf 1} \
+    SP {kind pfet w 2 l 0.15 nf 1} \
+    SN {kind nfet w 1 l 0.15 nf 1} \
+    BNI {kind nfet w 20 l 0.5 nf 1} \
+    BPI {kind pfet w 20 l 0.35 nf 1} \
+    BNL {kind nfet w 4 l 1 nf 1} \
+    BPL {kind pfet w 40 l 0.25 nf 1} \
+    CN {kind nfet w 10 l 5 nf 1} \
+    CP {kind pfet w 10 l 5 nf 1} \
+    IN {kind nfet w 0.5 l 0.15 nf 1} \
+    IP {kind pfet w 1 l 0.15 nf 1} \
+    BNS {kind nfet w 30 l 1 nf 2} \
+    BPS {kind pfet w 35 l 1 nf 2} \
+    BND {kind nfet w 6 l 1 nf 1} \
+    BPD {kind pfet w 7 l 1 nf 1} \
+]
+set cp_instances {
+    {name MNR class NR drain NR gate IBIAS source VSS bulk VSS m 1}
+    {name MNRC class NRC drain IBIAS gate VCN source NR bulk VSS m 1}
+    {name MND class NO drain NDS gate IBIAS source VSS bulk VSS m 1}
+    {name MNDC class NOC drain NDD gate VCN source NDS bulk VSS m 1}
+    {name MNP class NO drain NPS gate IBIAS source VSS bulk VSS m 1}
+    {name MNPC class NOC drain PR gate VCN source NPS bulk VSS m 1}
+    {name MPR class PO drain PRS gate PR source VDD bulk VDD m 1}
+    {name MPRC class POC drain PR gate VCP source PRS bulk VDD m 1}
+    {name MPU class PO drain PUS gate PR source VDD bulk VDD m 1}
+    {name MPUC class POC drain PUD gate VCP source PUS bulk VDD m 1}
+    {name MNM class NM drain NMS gate IBIAS source VSS bulk VSS m 1}
+    {name MNMC class NMC drain IMULT gate VCN source NMS bulk VSS m 1}
+    {name MNX class NB drain BPX gate IBIAS source VSS bulk VSS m 1}
+    {name MPX class PX drain BPX gate BPX source VDD bulk VDD m 1}
+    {name MPB class PX drain VCN gate BPX source VDD bulk VDD m 1}
+    {name MNBT class NBT drain VCN gate VCN source XN bulk VSS m 1}
+    {name MNBB class NBB drain XN gate VCN source VSS bulk VSS m 1}
+    {name MNB class NB drain VCP gate IBIAS source VSS bulk VSS m 1}
+    {name MPBT class PBT drain VCP gate VCP source XP bulk VDD m 1}
+    {name MPBB class PBB drain XP gate VCP source VDD bulk VDD m 1}
+    {name MSU class SP drain VCTRL gate UPB source PUD bulk VDD m 1}
+    {name MSUD class SP drain VDM gate UPT source PUD bulk VDD m 1}
+    {name MSD class SN drain VCTRL gate DNT source NDD bulk VSS m 1}
+    {name MSDD class SN drain VDM gate DNB source NDD bulk VSS m 1}
+    {name MBN1 class BNI drain BNL gate VCTRL source BNT bulk VSS m 1}
+    {name MBN2 class BNI drain VDM gate VDM source BNT bulk VSS m 1}
+    {name MBNT class BNS drain BNT gate BNG source VSS bulk VSS m 1}
+    {name MBP3 class BPL drain BNL gate BNL source VDD bulk VDD m 1}
+    {name MBP4 class BPL drain VDM gate BNL source VDD bulk VDD m 1}
+    {name MBP1 class BPI drain BPL gate VCTRL source BPT bulk VDD m 1}
+    {name MBP2 class BPI drain VDM gate VDM source BPT bulk VDD m 1}
+    {name MBPT class BPS drain BPT gate PR source VDD bulk VDD m 1}
+    {name MBPD class BPD drain BNG gate PR source VDD bulk VDD m 1}
+    {name MBND class BND drain BNG gate BNG source VSS bulk VSS m 1}
+    {name MBN3 class BNL drain BPL gate BPL source VSS bulk VSS m 1}
+    {name MBN4 class BNL drain VDM gate BPL source VSS bulk VSS m 1}
+    {name MCN class CN drain VSS gate VDM source VSS bulk VSS m 1}
+    {name MCP class CP drain VDD gate VDM source VDD bulk VDD m 1}
+    {name MIU1N class IN drain UPB gate UP source VSS bulk VSS m 1}
+    {name MIU1P class IP drain UPB gate UP source VDD bulk VDD m 1}
+    {name MIU2N class IN drain UPT gate UPB source VSS bulk VSS m 1}
+    {name MIU2P class IP drain UPT gate UPB source VDD bulk VDD m 1}
+    {name MID1N class IN drain DNB gate DN source VSS bulk VSS m 1}
+    {name MID1P class IP drain DNB gate DN source VDD bulk VDD m 1}
+    {name MID2N class IN drain DNT gate DNB source VSS bulk VSS m 1}
+    {name MID2P class IP drain DNT gate DNB source VDD bulk VDD m 1}
+}
+set cp_ports {VDD VSS IBIAS UP DN VCTRL IMULT}

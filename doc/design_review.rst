@@ -3,7 +3,8 @@ Design review findings
 
 The Release 1 plan went through three reviews that worked each failing case by hand and with
 short ngspice runs: findings 1 to 10 before any cell was drawn, and findings 11 to 19 after the
-first cap_multiplier had been built. This page keeps the findings in the project's terms: what
+first cap_multiplier had been built. Findings 11 to 14 are also the four cases of the second
+reading of the plan against the specification. This page keeps the findings in the project's terms: what
 fails, how much it matters, what the design does about it, and which test or run shows that it
 holds. A finding whose cover is marked "not built yet" or "not done yet" has its open item in
 ``signoff/pending`` or in the README's list of open work.
@@ -22,8 +23,8 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        Icp, so some parts could not lock, and a leak row without mismatch would not show it.
      - Blocks release
      - ``dc_servo`` trims the source through the trim pfet (MPT) until no DC current flows in R.
-       The trim pfet is sized now, for four sigma of the error current predicted from the kit's
-       Vth mismatch coefficients.
+       The trim pfet is sized now, for four sigma of the error current predicted from the Vth
+       mismatch coefficients of the tool's own ``tt_mm`` runs (4.99 uA, four units).
      - Not built yet: ``cpf_dc.leak_pct`` at every corner and over 40 samples, and the Release 2
        lock bench.
    * - 2
@@ -32,7 +33,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - Blocks row 4
      - ``achene-loop size`` picks I0 at the hot and high-capacitance corners from the full
        admittance, with Ca from the tables, the cascode and pfet drains and the extracted wiring,
-       and one 30 deg budget shared by 20 kHz and 500 kHz. It chose I0 = 5.5 uA. The MiM's bottom
+       and one 30 deg budget shared by 20 kHz and 500 kHz, on a 0.5 uA grid of the charge pump's
+       reference fingers. At the loop's C it chose I0 = 6.5 uA, which the charge pump's IMULT
+       output supplies. The MiM's bottom
        plate is on VMULT.
      - ``tests/test_sizing.py``: ``test_unit_mirror_model_matches_ngspice`` (the model against
        ngspice for the unit mirror at ss_hot, I0 = 3.5 uA, W = 10 um, L = 0.5 um) and
@@ -53,9 +56,21 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - With a sigma of 0.6 % and 0.5 % systematic mismatch, all 40 samples of row 1 pass only 78 %
        of the time, and a sigma from 40 samples misses 0.8 to 1.2 by chance.
      - Blocks row 1 by chance
-     - Size the charge pump for a sigma of at most (2 % - systematic)/3.7 at the cold corners;
-       judge the sigma prediction on 400 copies in one deck.
-     - Not built yet: rows ``mismatch_0v9_mc`` and ``mismatch_prediction``, and ``make mc``.
+     - ``achene-loop size`` searches the source fingers for the least gate area whose predicted
+       sigma, from gm/ID in the tables and the Vth coefficients of the tool's own ``tt_mm`` runs, is
+       at most (2 % - 0.25 %)/3.7 = 0.473 % at each cold corner. It chose 8 um long fingers,
+       11.5 um wide for the nfets and 19 um for the pfets, and predicts 0.472 % at ff_cold. The
+       wide-swing cascodes keep the systematic part at 0.9 V at most 0.094 % in ``signoff run``.
+       The sigma prediction cannot be judged on 400 copies in one deck: ngspice 45 takes about
+       0.8 MB for each of the kit's transistors, Magic extracts 137 a copy, and 400 copies would
+       need about 44 GB (25 copies took 63 s and 2.8 GB, 50 copies 222 s and 5.5 GB).
+     - ``signoff run``: rows ``mismatch_0v9`` (at most 0.094 % at ss_cold) and ``mismatch_0v9_mc``
+       (at most 0.977 % over 40 samples) are met; the stretch row ``mismatch_sigma_samples``, the
+       sigma of the signed mismatch over the 40 samples against the prediction, reads 0.99.
+       ``tests/test_chargepump.py``: the measured Vth coefficients against the kit's at L = 4 um,
+       and the sigma against a hand sum of the four devices. Not built yet: row
+       ``mismatch_prediction`` (cp_mc is written and its post script tested, but does not fit
+       ngspice) and ``make mc``.
    * - 5
      - The two design-point faults undo themselves when the design point is regenerated, or are
        stopped by a reproduction check inside the build.
@@ -72,8 +87,16 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - The dummy-branch buffer at ss, -40 C and 1.62 V has a gap from about 0.49 to 0.65 V where
        neither half of a 0.5 um complementary pair conducts.
      - Degrades a stretch row
-     - The tables reach 0.15 um for a minimum-length input pair.
-     - Not built yet: the crossing run at ss, -40 C, 1.62 V.
+     - The tables reach 0.15 um, and the tool predicts, at VDD = 1.62 V, the range of VCTRL where
+       neither pair's tail is saturated (0.435 to 0.710 V at ss_cold for the chosen buffer). Run,
+       the buffer follows across that range anyway, because each pair conducts with its tail
+       out of saturation. A 0.15 um pfet pair held the dummy node within 24 to 55 mV at 1.8 V; a
+       0.35 um pair with a 0.25 um pfet load and a 1 um nfet load holds it within 10.6 to 20 mV
+       at 1.8 V and 49 mV at the crossing, so the 0.35 um pair was kept.
+     - ``signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`` on the
+       extracted cell: ``dummy_error_mv`` 49.4 with both switches off over 0.4 to 1.4 V, and
+       ``mismatch_range_pct`` 0.49; at ff_hot and 1.62 V, 16.8 mV and 1.01 %. Not built yet: the
+       charge-sharing step of ``cpf_tran``.
    * - 7
      - The multiplier's noise current, about 184 pA/sqrt(Hz) at 10 kHz, dominates the loop's
        in-band phase noise.
@@ -84,8 +107,10 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - CI time: about 250 ngspice runs of 5 to 7 s model loading each would not fit 60 minutes on
        2 cores as first planned.
      - Blocks release on 2 cores
-     - One ngspice deck a corner for the tables, run in parallel over the cores; the design faults
-       name the corner rows; a time budget per stage.
+     - One ngspice deck a corner for the tables, run in parallel over the cores; the Pelgrom
+       decks run beside them; the design faults name the corner rows; a time budget per stage.
+       The 400-copy mismatch deck is left out of the configuration (finding 4), because it
+       would not fit the machine at all.
      - The time budget and the timed CI runs in the README.
    * - 9
      - The MiM for C and C3 needs about 17,500 to 18,000 um2, not 15,000.
@@ -119,9 +144,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        loses its output resistance.
      - Blocks the crossing
      - Not fixed yet. The multiplier was re-sized at the loop's C with the same cascoded source.
-     - ``signoff run``: row ``ceff_ratio_supply`` is met (least 20.88), row
-       ``impedance_phase_supply`` is not (least lag 19.5 deg at ff_hot, VDD = 1.62 V,
-       VMULT = 1.4 V) and stays in ``signoff/pending``.
+     - ``signoff run``, with the multiplier biased by the charge pump: row ``ceff_ratio_supply``
+       is met (least 20.89), row ``impedance_phase_supply`` is not (least lag 18.3 deg at ff_hot,
+       VDD = 1.62 V, VMULT = 1.4 V) and stays in ``signoff/pending``.
    * - 14
      - At the joint extreme (Kvco = 100 MHz/V, R 20 % low, MiM 11.5 % low, Ceff = 16 C) the
        example loop has 40.6 deg of margin.

@@ -12,10 +12,12 @@ from achene_loop import designpoint, ngspice, spec
 from conftest import CASES, ROOT
 
 BENCH = ROOT / "benches/capmult_ac.sp"
+PUMP = ROOT / "build/xschem/charge_pump.spice"
 
 
 def run_bench(folder, stand_in):
-    """The bench's own lines, with models at tt, the design point's sizes and a stand-in for the cell."""
+    """The bench's own lines, with models at tt, the design point's sizes, the charge pump's schematic and a stand-in
+    for the multiplier."""
     data = designpoint.read()
     mim = data["mim"]
     # The kit's nominal MiM: 2 fF/um2 on sides grown by 0.15 um
@@ -24,7 +26,7 @@ def run_bench(folder, stand_in):
     body = [line.replace("design/", f"{ROOT}/design/") if line.startswith(".include") else line for line in lines[1:]]
     body = [re.sub(r" cap_multiplier$", f" {stand_in}", line) for line in body]
     deck = "\n".join([lines[0], *ngspice.model_lines(spec.corner("tt")), ".param vdd=1.8", f".param cref={cref}",
-                      f".include {CASES / 'capmult_fakes.spice'}", *body, ""])
+                      f".include {CASES / 'capmult_fakes.spice'}", f".include {PUMP}", *body, ""])
     log = ngspice.run(deck, folder, "bench")
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
     print(f"{stand_in}: {values}")
@@ -48,7 +50,9 @@ def test_post_script_reads_the_bench(tmp_path):
     run_bench(tmp_path, "fake_parallel")
     data = designpoint.read()
     simulated = float((tmp_path / "ceff_1k.txt").read_text().split("=")[1])
-    done = subprocess.run([sys.executable, str(ROOT / "benches/capmult_post.py")], cwd=ROOT, capture_output=True, text=True,
+    arguments = ["ceff_1k.txt", "ceff_1k", "prediction.CORNER.ceff_pf", "1e-12", "ceff_to_prediction"]
+    done = subprocess.run([sys.executable, str(ROOT / "benches/prediction_post.py"), *arguments], cwd=ROOT,
+                          capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt"})
     print(done.stdout, done.stderr)
     hand = simulated / (data["prediction"]["tt"]["ceff_pf"] * 1e-12)

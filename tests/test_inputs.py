@@ -18,7 +18,8 @@ def test_missing_corner_table_fails_and_writes_nothing(tables_folder, tmp_path):
 
 def test_garbled_targets_fail_and_write_nothing(tables_folder, tmp_path):
     output = tmp_path / "cp_filter.json"
-    for case, words in (("garbled.targets.toml", "not valid TOML"), ("incomplete.targets.toml", "lacks")):
+    for case, words in (("garbled.targets.toml", "not valid TOML"), ("incomplete.targets.toml", "lacks"),
+                        ("no_pump.targets.toml", "no [charge_pump] table")):
         done = tool("size", "--targets", CASES / case, "--output", output)
         print(done.stderr)
         assert done.returncode != 0 and words in done.stderr

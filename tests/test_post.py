@@ -1,4 +1,4 @@
-"""The post script of capmult_ac."""
+"""The prediction post script of capmult_ac and cp_dc."""
 
 import json
 import os
@@ -9,17 +9,19 @@ import pytest
 
 from conftest import ROOT
 
-SCRIPT = ROOT / "benches/capmult_post.py"
+SCRIPT = ROOT / "benches/prediction_post.py"
+PUMP_POST = ROOT / "benches/cp_dc_post.py"
+CEFF = ["ceff_1k.txt", "ceff_1k", "prediction.CORNER.ceff_pf", "1e-12", "ceff_to_prediction"]
 
 
-def run_post(folder, corner, design=None):
+def run_post(folder, corner, design=None, arguments=CEFF):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
     cwd = ROOT
     if design is not None:
         (folder / "design").mkdir(exist_ok=True)
         (folder / "design/cp_filter.json").write_text(json.dumps(design))
         cwd = folder
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=cwd, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=cwd, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     return done
 
@@ -30,6 +32,57 @@ def test_ratio_against_hand_calculation(tmp_path):
     done = run_post(tmp_path, "tt", {"prediction": {"tt": {"ceff_pf": 210.0}}})
     assert done.returncode == 0
     assert done.stdout.strip() == "ceff_to_prediction = 1.1"
+
+
+def run_pump_post(folder, corner, design=None):
+    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
+    cwd = ROOT
+    if design is not None:
+        (folder / "design").mkdir(exist_ok=True)
+        (folder / "design/cp_filter.json").write_text(json.dumps(design))
+        cwd = folder
+    done = subprocess.run([sys.executable, str(PUMP_POST)], cwd=cwd, env=environment, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    return done
+
+
+PUMP_DESIGN = {"charge_pump": {"prediction": {"ss_cold": {"icp_ua": 6.5, "mismatch_sigma_pct": 0.4}}}}
+
+
+@pytest.mark.parametrize("signed, ratio", [("3.000000e-01", "0.75"), ("-3.000000e-01", "-0.75")])
+def test_pump_ratios_against_hand_calculation(tmp_path, signed, ratio):
+    # 5.85 uA against 6.5 uA is 0.9; a signed mismatch of 0.3 % against a sigma of 0.4 % is 0.75, either sign
+    (tmp_path / "cp_dc.txt").write_text(f"icp = 5.850000e-06\nmismatch_signed = {signed}\n")
+    done = run_pump_post(tmp_path, "ss_cold", PUMP_DESIGN)
+    assert done.returncode == 0
+    assert done.stdout.split("\n")[:2] == ["icp_to_prediction = 0.9", f"mismatch_to_sigma = {ratio}"]
+
+
+def test_committed_pump_predictions_are_read(tmp_path):
+    predicted = json.loads((ROOT / "design/cp_filter.json").read_text())["charge_pump"]["prediction"]["tt_hot"]
+    (tmp_path / "cp_dc.txt").write_text(f"icp = {predicted['icp_ua'] * 1e-6:.9e}\n"
+                                        f"mismatch_signed = {predicted['mismatch_sigma_pct']:.9e}\n")
+    done = run_pump_post(tmp_path, "tt_hot")
+    assert done.returncode == 0
+    values = [float(line.split("=")[1]) for line in done.stdout.split("\n")[:2]]
+    assert values == pytest.approx([1.0, 1.0], rel=1e-6)
+
+
+@pytest.mark.parametrize("content", [None, "", "icp = 6.5e-06\n", "mismatch_signed = 0.1\nicp = 6.5e-06\n",
+                                     "icp = 6.5e-06\nmismatch_signed = nan\n", "icp = -6.5e-06\nmismatch_signed = 0.1\n",
+                                     "icp = 6.5e-06\nmismatch_signed = x\n"])
+def test_missing_or_garbled_pump_values_fail(tmp_path, content):
+    if content is not None:
+        (tmp_path / "cp_dc.txt").write_text(content)
+    done = run_pump_post(tmp_path, "ss_cold", PUMP_DESIGN)
+    assert done.returncode != 0 and "error" in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_pump_without_prediction_fails(tmp_path):
+    (tmp_path / "cp_dc.txt").write_text("icp = 6.5e-06\nmismatch_signed = 0.1\n")
+    done = run_pump_post(tmp_path, "tt", PUMP_DESIGN)
+    assert done.returncode != 0 and "no prediction" in done.stderr
 
 
 def test_committed_prediction_is_read(tmp_path):
@@ -53,4 +106,4 @@ def test_missing_or_garbled_value_fails(tmp_path, content):
 def test_unknown_corner_fails(tmp_path):
     (tmp_path / "ceff_1k.txt").write_text("ceff_1k = 2.3e-10\n")
     done = run_post(tmp_path, "nosuch")
-    assert done.returncode != 0 and "no Ceff prediction" in done.stderr
+    assert done.returncode != 0 and "no prediction" in done.stderr

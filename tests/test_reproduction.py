@@ -2,6 +2,8 @@
 
 from conftest import ROOT, tool
 
+CELLS = ("cap_multiplier", "charge_pump")
+
 
 def test_design_point_reproduces(tables_folder, tmp_path):
     # Loop values first, then the sizing that reads them, as 'make design' runs them
@@ -18,15 +20,15 @@ def test_design_point_reproduces(tables_folder, tmp_path):
 def test_schematic_and_layout_parameters_reproduce(tmp_path):
     assert tool("schematic", "--folder", tmp_path).returncode == 0
     assert tool("layout", "--output", tmp_path / "cp_filter.tcl").returncode == 0
-    for made, committed in (("cap_multiplier.sch", "xschem/cap_multiplier.sch"), ("cap_multiplier.sym", "xschem/cap_multiplier.sym"),
-                            ("cp_filter.tcl", "design/cp_filter.tcl")):
+    made_files = [(f"{cell}.{kind}", f"xschem/{cell}.{kind}") for cell in CELLS for kind in ("sch", "sym")]
+    for made, committed in made_files + [("cp_filter.tcl", "design/cp_filter.tcl")]:
         print(f"comparing {committed}")
         assert (tmp_path / made).read_text() == (ROOT / committed).read_text(), f"{committed} is stale: run 'make design'"
 
 
 def test_generated_files_name_their_generator():
-    for path in ("design/cp_filter.json", "design/cp_filter.params.spice", "design/cp_filter.tcl",
-                 "xschem/cap_multiplier.sch", "xschem/cap_multiplier.sym"):
+    for path in ["design/cp_filter.json", "design/cp_filter.params.spice", "design/cp_filter.tcl"] + [
+            f"xschem/{cell}.{kind}" for cell in CELLS for kind in ("sch", "sym")]:
         first = (ROOT / path).read_text().split("\n", 1)[0]
         print(f"{path}: {first}")
         assert "achene-loop" in first and "do not edit" in first

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from achene_loop import capmult, designpoint, ngspice, spec, tables
+from achene_loop import capmult, designpoint, mismatch, ngspice, spec, tables
 
 UNIT_WIDTH, UNIT_LENGTH, FINGERS = 10.0, 0.5, 2
 
@@ -106,7 +106,7 @@ def test_error_sigma_against_hand_calculation(every):
     hand = 19 * 5e-6 * math.hypot(sense, source) * math.sqrt(20 / 19)
     print(f"error sigma at tt: tool {design.error_sigma(corner, pelgrom) * 1e6:.3f} uA, hand {hand * 1e6:.3f} uA")
     assert design.error_sigma(corner, pelgrom) == pytest.approx(hand, rel=1e-6)
-    assert capmult.pelgrom_vth() == pytest.approx(pelgrom)
+    assert mismatch.kit_vth() == pytest.approx(pelgrom)
 
     # Systematic part: the output conductance across the wider swing of VMULT from node A
     swing = max(abs(0.4 - figures["v_a"]), abs(1.4 - figures["v_a"]))

@@ -1,0 +1,40 @@
+cp_dc: UP and DOWN currents of charge_pump over VCTRL
+* One copy, so that a mismatch sample compares its own UP and DOWN sources. UPON and DNON set
+* which inputs are high.
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vupon upon 0 1
+vdnon dnon 0 0
+bup up 0 v = v(vdd) * v(upon)
+bdn dn 0 v = v(vdd) * v(dnon)
+vctrl vctrl 0 0.9
+vimult imult 0 1.2
+xdut vdd 0 ibias up dn vctrl imult charge_pump
+
+.control
+* UP on, then DN on, over the control range in 50 mV steps; 0.9 V is step 10
+dc vctrl 0.4 1.4 0.05
+let iup = i(vctrl)
+alter vupon dc = 0
+alter vdnon dc = 1
+dc vctrl 0.4 1.4 0.05
+let idn = -i(vctrl)
+
+* Both off, where the buffer holds the dummy node for the next switching
+alter vdnon dc = 0
+dc vctrl 0.4 1.4 0.05
+let dummy = abs(v(xdut.vdm) - v(vctrl))
+
+* Figures at 0.9 V and over the range, as shares of Icp at 0.9 V
+let icp = (dc1.iup[10] + dc2.idn[10]) / 2
+let mismatch_0v9_pct = 100 * abs(dc1.iup[10] - dc2.idn[10]) / icp
+let mismatch_range_pct = 100 * vecmax(abs(dc1.iup - dc2.idn)) / icp
+let mismatch_signed = 100 * (dc1.iup[10] - dc2.idn[10]) / icp
+let dummy_error_mv = 1000 * vecmax(dummy)
+print mismatch_0v9_pct mismatch_range_pct dummy_error_mv
+* Icp and the signed mismatch go to a file for the post script, so that they are not figures
+print icp > cp_dc.txt
+print mismatch_signed >> cp_dc.txt
+.endc
+.end

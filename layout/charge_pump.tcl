@@ -1,0 +1,161 @@
+# Charge pump layout
+
+# Paths
+set cell_name charge_pump
+set parameter_file design/cp_filter.tcl
+set mag_dir build/mag
+set gds_file build/gds/charge_pump.gds
+
+# Read parameters
+puts "charge_pump: reading $parameter_file"
+source $parameter_file
+file mkdir $mag_dir [file dirname $gds_file]
+
+# Remove the old top cell
+file delete -force $mag_dir/$cell_name.mag
+
+# Library
+source layout/library.tcl
+
+# Device classes
+puts "charge_pump: generating transistor units"
+set class_unit [dict create]
+dict for {class size} $cp_device {
+    dict set class_unit $class [transistor_unit sky130_fd_pr__[dict get $size kind]_01v8 \
+        [dict get $size w] [dict get $size l] [dict get $size nf]]
+}
+
+# Order nets
+# Ports first, then the mirror and bias nets, so that their tracks sit low in each channel.
+set net_order [concat $cp_ports {IBIAS VCN VCP PR VDM}]
+foreach instance $cp_instances {
+    foreach role {drain gate source bulk} {
+        if {[dict get $instance $role] ni $net_order} {
+            lappend net_order [dict get $instance $role]
+        }
+    }
+}
+
+# List the devices by kind
+set devices_n {}
+set devices_p {}
+foreach instance $cp_instances {
+    set class [dict get $instance class]
+    set units [repeat_device [dict get $instance m] $class [dict get $instance gate] \
+        [dict get $instance drain] [dict get $instance source] [dict get $instance bulk]]
+    if {[dict get $cp_device $class kind] eq "nfet"} {
+        lappend devices_n {*}$units
+    } else {
+        lappend devices_p {*}$units
+    }
+}
+
+# Pack rows
+# Rows are as wide as the widest device, or about the square root of twice the devices' area.
+set device_area 0
+set widest 0
+foreach item [concat $devices_n $devices_p] {
+    set device_area [expr {$device_area + double([unit_width $item]) * [unit_height $item]}]
+    set widest [expr {max($widest, [unit_width $item])}]
+}
+set row_limit [expr {max($widest, int(sqrt(2.0 * $device_area)))}]
+set rows_n [pack_rows $devices_n $row_limit]
+set rows_p [pack_rows $devices_p $row_limit]
+set rows [concat $rows_n $rows_p]
+puts "charge_pump: [llength $rows_n] nfet rows and [llength $rows_p] pfet rows"
+
+# Stack rows and channels
+# The gap between the nfet and pfet rows holds the top of the substrate ring, the well gap and the
+# bottom of the n-well ring.
+set ring_pitch [expr {$ring_width + $ring_clearance}]
+set ring_gap [expr {2 * $ring_pitch + $ring_well_enclosure + $ring_clearance}]
+set top [stack_rows $rows $ring_gap]
+set change_y [dict get $track_y kind_change]
+
+# Start the top cell
+puts "charge_pump: placing transistors"
+load $cell_name
+snap internal
+set block_right [place_rows $rows]
+
+# Draw a tap ring
+# The tap and its contacts run along the four sides, with plain tap at the corners as in the
+# device generator's own rings; local interconnect covers it all.
+proc draw_ring {tap contact x1 y1 x2 y2} {
+    global ring_width ring_contact_gap
+    set xi1 [expr {$x1 + $ring_width}]
+    set yi1 [expr {$y1 + $ring_width}]
+    set xi2 [expr {$x2 - $ring_width}]
+    set yi2 [expr {$y2 - $ring_width}]
+    foreach side [list [list $x1 $y1 $x2 $yi1] [list $x1 $yi2 $x2 $y2] \
+            [list $x1 $y1 $xi1 $y2] [list $xi2 $y1 $x2 $y2]] {
+        draw_rect $tap {*}$side
+        draw_rect locali {*}$side
+    }
+    set gap $ring_contact_gap
+    draw_rect $contact [expr {$x1 + $gap}] $y1 [expr {$x2 - $gap}] $yi1
+    draw_rect $contact [expr {$x1 + $gap}] $yi2 [expr {$x2 - $gap}] $y2
+    draw_rect $contact $x1 [expr {$y1 + $gap}] $xi1 [expr {$y2 - $gap}]
+    draw_rect $contact $xi2 [expr {$y1 + $gap}] $x2 [expr {$y2 - $gap}]
+}
+
+# Tie a ring to its trunk
+# A metal1 pad on the ring's corner side, then via1 and a metal2 strap to the trunk's column.
+proc tie_ring {net x y trunk_x} {
+    global mcon_size via1_size via2_size track_width track_end
+    set half [expr {$track_width / 2}]
+    draw_rect viali [expr {$x - $mcon_size / 2}] [expr {$y - $mcon_size / 2}] \
+        [expr {$x + $mcon_size / 2}] [expr {$y + $mcon_size / 2}]
+    draw_via1 $x $y
+    draw_rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw_rect metal2 [expr {$x - $via1_size / 2 - $track_end}] [expr {$y - $half}] \
+        [expr {$trunk_x + $via2_size / 2 + $track_end}] [expr {$y + $half}]
+    draw_square via2 $trunk_x $y $via2_size
+    extend_trunk $net $y
+}
+
+# Guard rings
+# A p+ substrate ring around the nfet rows and an n+ ring in the n-well around the pfet rows.
+puts "charge_pump: drawing the guard rings"
+set ring_left [expr {-$ring_pitch}]
+set ring_right [expr {$block_right + $ring_pitch}]
+set n_bottom [expr {-$ring_pitch}]
+set n_top [expr {$change_y + $ring_pitch}]
+set p_bottom [expr {$n_top + $ring_well_enclosure + $ring_clearance}]
+set p_top [expr {$top + $ring_pitch}]
+draw_ring psubdiff psubdiffcont $ring_left $n_bottom $ring_right $n_top
+draw_ring nsubdiff nsubdiffcont $ring_left $p_bottom $ring_right $p_top
+draw_rect nwell [expr {$ring_left - $ring_well_enclosure}] [expr {$p_bottom - $ring_well_enclosure}] \
+    [expr {$ring_right + $ring_well_enclosure}] [expr {$p_top + $ring_well_enclosure}]
+
+# Trunk columns
+set trunk_nets $cp_ports
+dict for {key xs} $track_vias {
+    lappend trunk_nets [lindex $key 2]
+}
+set trunk_nets [ordered_nets [lsort -unique $trunk_nets]]
+set trunk_start [expr {$ring_right + $ring_well_enclosure + $mim_clearance + $trunk_width / 2}]
+trunk_columns $trunk_nets $trunk_start
+
+# Draw tracks to trunks
+puts "charge_pump: routing tracks and trunks"
+route_tracks
+set tie_x [expr {$ring_right - $ring_width / 2}]
+tie_ring VSS $tie_x [expr {$n_bottom + $ring_width / 2}] [dict get $trunk_x VSS]
+tie_ring VDD $tie_x [expr {$p_top - $ring_width / 2}] [dict get $trunk_x VDD]
+
+# Draw the trunks
+draw_trunks $trunk_nets 0
+
+# Label ports on trunks
+puts "charge_pump: labelling ports"
+label_ports $cp_ports
+
+# Check the rules
+drc check
+drc catchup
+drc count total
+
+# Write the results
+finish_cell $cell_name $gds_file
+quit -noprompt

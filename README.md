@@ -1,6 +1,6 @@
 # achene-loop
 
-achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. The first cell built is `cap_multiplier`, which carries the loop filter's large capacitor.
+achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Two of its four cells are built: `cap_multiplier`, which carries the loop filter's large capacitor, and `charge_pump`, which also biases the multiplier.
 
 ## What you need
 
@@ -28,12 +28,12 @@ Each step writes a file that the next one reads.
 
 | Step | Command | Output |
 |---|---|---|
-| Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area |
+| Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area; `build/tables/pelgrom.json`: the Vth mismatch coefficients from the tool's own mismatch runs |
 | Loop | `achene-loop loop` | Icp, C1, R, C3, the zero, pole, crossover and margins over the ranges, and the supply current, written into the design point `design/cp_filter.json` |
-| Sizing | `achene-loop size` | the rest of `design/cp_filter.json`, at the C of the loop values, and `design/cp_filter.params.spice` (sizes that the benches read) |
-| Schematics | `achene-loop schematic` | `xschem/cap_multiplier.sch` and `.sym` |
-| Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` |
-| Netlists and GDS | `make build` | `build/xschem/cap_multiplier.spice` and `build/gds/cap_multiplier.gds` |
+| Sizing | `achene-loop size` | the rest of `design/cp_filter.json` (the multiplier at the C of the loop values, and the charge pump under the key `charge_pump` at the loop's Icp), and `design/cp_filter.params.spice` (sizes that the benches read) |
+| Schematics | `achene-loop schematic` | `xschem/cap_multiplier.sch`, `xschem/charge_pump.sch` and their `.sym` |
+| Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` and `layout/charge_pump.tcl` |
+| Netlists and GDS | `make build` | `build/xschem/CELL.spice` and `build/gds/CELL.gds` for both cells |
 | Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, on the built GDS |
 | Sign-off | `make signoff` | `build/signoff/cp_filter/`, with `spec/table.md` |
 | Report | `achene-loop results` | `doc/results.md` from the last sign-off run |
@@ -45,6 +45,8 @@ The corners, and the Kvco and reference ranges, margins, least Ceff ratio and su
 ### Tables
 
 One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
+
+The same step measures the Vth mismatch coefficients that the sizing uses. Two more decks at the typical corner, with the kit's mismatch switched on (its `tt_mm` section) and a fixed seed, hold 400 copies of each device at six lengths from 0.15 to 8 um, 20 um wide, and read Vth from one operating point. The coefficient is the spread of Vth times sqrt(W L), written to `build/tables/pelgrom.json`; a lookup interpolates it in 1/L. The kit writes its coefficients (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with geometry factors near 1 for wide, long devices, and `tests/test_chargepump.py` holds the measured figures at L = 4 um within 10 % of the card's (3.216 against 3.305 mV um, and 5.853 against 5.881 mV um, in the run of 2026-12-20). Each coefficient carries about 3.5 % of sampling error.
 
 ### Loop filter
 
@@ -72,7 +74,7 @@ The committed loop values, from `make design` on 2026-12-20 (`design/cp_filter.j
 | MiM over the corners | 0.884 to 1.122 times its value at tt |
 | Worst joint extreme | 45.04 deg at 100 MHz/V, 8 MHz, R x0.679, MiM x0.884, Ceff = 16 C (crossover 88 kHz, zero 75 kHz) |
 | Highest crossover over the extremes | 382 kHz, at 300 MHz/V with R x1.366 and the MiM low |
-| Supply current, predicted | 225.1 uA at Icp = 6.5 uA, of which the multiplier takes 135.1 uA. The next step, 7 uA, would need 239.1 uA |
+| Supply current, predicted | 230.5 uA at Icp = 6.5 uA, of which the multiplier takes 140.5 uA. The next step, 7 uA, would need 244.0 uA |
 
 The least C1 puts the worst extreme on the 45 deg limit with nothing to spare, and the crossover at the top of its range, since C1 falls as 1/fc^2. The card's R spread is wider than the 0.76 to 1.28 of the plan: the card writes tc1 as -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at the nominal 2,000 ohm/sq, where the plan took -1.47e-3/K. With the wider spread the zero and pole sit 5.82 times either side of the crossover, not the 3.73 of a 60 deg loop, and C1 at 150 kHz would have been 60 % above the plan's example. `achene-loop loop` prints the margin at every joint extreme and writes them under `loop.table`.
 
@@ -80,32 +82,74 @@ The least C1 puts the worst extreme on the 45 deg limit with nothing to spare, a
 
 The capacitor C runs from VMULT (bottom plate) to node A, the input of the sense unit MN0. MN1, 19 units wide, sinks 19 times the capacitor current from VMULT, so VMULT sees C (M + 1) below the mirror's pole. Both mirrors are low-voltage cascode mirrors: the drains of MN0, MN1 and of the pfet source units sit near 0.15 V, set by bias stacks that replicate the cascodes over a linear-region device. The 19 x I0 source is 15 pfet units plus the trim pfet MPT, four units wide, whose gate is the TRIM input; at the nominal trim voltage, which is the mirror's own gate voltage, MPT carries four units' current.
 
-`achene-loop size` reads `design/targets.toml` and takes C from the loop values in the design point (`--loop` names another design point). For each unit width in the targets it finds the least I0 on a 0.25 uA grid for which the lag lost at 20 kHz and at 500 kHz together stays within one 30 deg budget at the hot corners and the high-capacitance corners, using the admittance
+`achene-loop size` reads `design/targets.toml` and takes C from the loop values in the design point (`--loop` names another design point). For each unit width in the targets it finds the least I0 on a 0.5 uA grid, a whole number of the charge pump's reference fingers (IBIAS over 20), which mirror it, for which the lag lost at 20 kHz and at 500 kHz together stays within one 30 deg budget at the hot corners and the high-capacitance corners, using the admittance
 
 Y = sC (gm0 (M + 1) + s Ca) / (gm0 + s (C + Ca)) + 1/ro
 
-with gm0, Ca and ro from the tables at the solved bias of every branch. Ca holds the gates of the 20 units, the two cascode drains on node A and a wiring allowance; the wiring allowance (150 fF) and the plates' own coupling (5 % of C) were read from the extracted layout. The least I0 wins, then the widest unit. It then sizes the trim for four sigma of the DC error current predicted from the kit's Vth mismatch coefficients, picks the MiM array (the fewest units of at most 30 um by 30 um, in a near-square grid) and the exact 1:19 common-centroid pattern (MN0 at the centre of a 5 x 5 core, five inner dummies whose offsets sum to zero, and a ring of dummies). The design point is written even when a prediction misses a row; the miss is printed.
+with gm0, Ca and ro from the tables at the solved bias of every branch. Ca holds the gates of the 20 units, the two cascode drains on node A and a wiring allowance; the wiring allowance (150 fF) and the plates' own coupling (5 % of C) were read from the extracted layout. The least I0 wins, then the widest unit. It then sizes the trim for four sigma of the DC error current predicted from the measured Vth mismatch coefficients, picks the MiM array (the fewest units of at most 30 um by 30 um, in a near-square grid) and the exact 1:19 common-centroid pattern (MN0 at the centre of a 5 x 5 core, five inner dummies whose offsets sum to zero, and a ring of dummies). The design point is written even when a prediction misses a row; the miss is printed.
 
-At the loop's C = 13.84 pF the committed design point, from the same `make design` run, has:
+At the loop's C = 13.84 pF the committed design point, from `make design` on 2026-12-20, has:
 
 | Item | Value |
 |---|---|
-| I0 | 6.25 uA |
+| I0 | 6.5 uA |
 | Mirror unit (MN0, MN1, dummies) | nfet W = 20 um (4 fingers), L = 0.5 um |
-| nfet cascode unit | W = 2 um, L = 0.5 um |
-| pfet source unit | W = 14.01 um (3 fingers), L = 1 um |
+| nfet cascode unit | W = 2.5 um, L = 0.5 um |
+| pfet source unit | W = 14.49 um (3 fingers), L = 1 um |
 | pfet cascode unit | W = 7 um (2 fingers), L = 0.5 um |
 | MiM | 9 units of 27.58 um by 27.58 um |
-| Trim | 4 pfet units, for a predicted error sigma of 4.4 uA |
-| VDD current | 134.9 uA at tt, predicted |
+| Trim | 4 pfet units, for a predicted error sigma of 4.99 uA |
+| VDD current | 140.2 uA at tt, predicted |
+
+### Sizing the charge pump
+
+IBIAS (10 uA) is sunk into the reference MNR, 20 nfet fingers whose gate is the IBIAS node itself, with the cascode MNRC between them (a wide-swing cascode mirror). The DOWN source MND and MNP, which sets the UP side's reference, are 13 fingers of the same size, so Icp = 13/20 of IBIAS; MNP's current feeds the wide-swing pfet reference MPR, and the UP source MPU is a copy of MPR. A fourth output, MNM, sinks the multiplier's I0 from its IREF pin through its own cascode, so the multiplier is biased by this reference mirror and I0 sits on the same 0.5 uA grid. Every output has a cascode, and the cascode gates VCN and VCP come from bias stacks of the kind used in the multiplier. The nfet stack is fed through a small pfet mirror from an nfet copy of the reference, not from the pfet mirror's gate, because a loop through the pfet mirror (VCN sets MNP's current, which sets the gate that feeds VCN) has a second operating point with no current, and ngspice settled there at ss_hot in the first schematic.
+
+The UP and DOWN currents are steered by pfet and nfet switches (W = 2 um and 1 um, L = 0.15 um), one to VCTRL and one to the dummy node VDM. Two inverters on each input make the complement and the true signal with one inverter delay between them. A buffer holds VDM at VCTRL: an nfet pair into a pfet mirror and a pfet pair into an nfet mirror, both outputs on VDM, with 10 uA tails taken from the pfet mirror's gate (the nfet tail through a diode branch) and an nfet and a pfet MOS capacitor on VDM.
+
+The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and MPU, set the random mismatch; MNR is common to both. `achene-loop size` searches source fingers (L from 1 to 8 um, widths on a 0.5 um grid up to 20 um, and 8, 12 or 16 pfet fingers) for the least gate area of the whole nfet mirror and the two pfet sources whose sigma at each cold corner, the sum over the four devices of (gm/ID sigma(Vth))^2, stays within (2 % - 0.25 %)/3.7 = 0.473 %, while Vdsat stays 50 mV under the 0.2 V drop across each source at the hot corners. It then solves the bias of every branch at every corner with the tables and predicts Icp, the systematic mismatch at 0.9 V and at the ends of 0.4 to 1.4 V, the sigma at each corner, the VDD and IBIAS current, and the range of VCTRL over which each input pair of the buffer keeps its tail in saturation at VDD = 1.62 V. From `make design` on 2026-12-20:
+
+| Item | Value |
+|---|---|
+| Source fingers | nfet 11.5 um by 8 um (20 in MNR, 13 in MND, MNP and MNM), pfet 19 um by 8 um (16 in MPR and in MPU) |
+| Gate area of the four mismatch devices | 2 x 1,196 um2 of nfet and 2 x 2,432 um2 of pfet |
+| Cascodes | nfet 0.5 um per finger (MNDC 6.5/0.5), pfet 16/0.5 |
+| Predicted Icp | 6.500 to 6.503 uA over the corners |
+| Predicted systematic mismatch | at most 0.050 % at 0.9 V, at most 0.152 % over 0.4 to 1.4 V |
+| Predicted sigma of the mismatch | 0.472 % at ff_cold (target 0.473 %), 0.385 % at tt |
+| Predicted VDD plus IBIAS current | 38.6 to 50.0 uA |
+
+The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.435 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows: in the schematic runs made while sizing (both switches off, VCTRL from 0.4 to 1.4 V), the largest abs(VDM - VCTRL) was 10.6 to 20 mV at the seven corners at 1.8 V and 15 to 49 mV at 1.62 V, 49 mV at ss_cold. The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
+
+### Ports of charge_pump
+
+| Port | Direction | Type | Range | Purpose |
+|---|---|---|---|---|
+| VDD | supply | power | 1.62 to 1.98 V | supply |
+| VSS | supply | ground | 0 V | ground and substrate |
+| IBIAS | input | current | 10 uA sunk | reference current into the diode-connected mirror |
+| UP | input | 1.8 V CMOS | VSS to VDD | high sources Icp into VCTRL |
+| DN | input | 1.8 V CMOS | VSS to VDD | high sinks Icp from VCTRL |
+| VCTRL | output | current | 0.4 to 1.4 V | the loop filter node |
+| IMULT | output | current | 6.5 uA sunk, above about 0.3 V | bias of cap_multiplier, into its IREF pin |
 
 ### Layout
 
-`layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
+The procedures that both cells use (the rule values, generating and saving a device, packing and stacking rows with their channels, placing them, the trunks and the port labels) are in `layout/library.tcl`, which each cell script sources; the move left the cap_multiplier layout unchanged to the coordinate. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
+
+`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into three, each device in its own tap ring as the generator draws it, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows, and an n+ ring in an n-well tied to VDD surrounds the pfet rows; both are drawn in tap and local interconnect only, so the metal2 tracks cross them to the trunks. The cell is 231 by 231 um (48,860 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
 ### Benches
 
-`benches/capmult_ac.sp` holds VMULT at `{vmult}` (0.9 V by default) and prints `ceff_ratio_1k`, Ceff at 1 kHz over a reference cap_mim_m3_1 of the design point's size in the same run, and `phase_lag_min_deg`, the least lag from 20 to 500 kHz. Its post script, `benches/capmult_post.py`, prints `ceff_to_prediction` against the design point's prediction for the corner. Until the charge pump exists, the bias input is fed by an ideal current source in the bench and TRIM is tied to IREF.
+`benches/capmult_ac.sp` holds VMULT at `{vmult}` (0.9 V by default) and prints `ceff_ratio_1k`, Ceff at 1 kHz over a reference cap_mim_m3_1 of the design point's size in the same run, and `phase_lag_min_deg`, the least lag from 20 to 500 kHz. Its post script, `benches/prediction_post.py`, prints `ceff_to_prediction` against the design point's prediction for the corner. The multiplier's bias comes from the extracted charge_pump's IMULT output, with IBIAS from the bench's current source and both switches off, and TRIM is tied to IREF.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
+| `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
+| `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
+
+The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: Magic extracts the cell as 137 transistors, one for each finger, and ngspice 45 takes about 0.8 MB for each of the kit's transistors, so 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine, and the 400 copies would need about 44 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
 ### Centroid check
 
@@ -125,7 +169,7 @@ Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 |---|---|---|---|
 | `mirror_ratio_9` | M = 9 in `design/targets.toml` | `make sizing build`: the design point at the committed loop values, schematic, layout parameters, netlist and GDS | row `ceff_ratio` at the corners |
 | `mim_via_removed` | one MiM unit drawn without its top-plate via | `make gds` | `lvs` |
-| `metal_spacing` | the metal3 trunks at a 0.85 um pitch, 0.25 um apart | `make gds` | `drc` |
+| `metal_spacing` | the metal3 trunks of cap_multiplier at a 0.85 um pitch, 0.25 um apart, set in the cell script over the library's rule | `make gds` | `drc` |
 
 ## Results
 
@@ -142,11 +186,14 @@ Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_loop.py` | The loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
+| `tests/test_chargepump.py` | The measured Vth mismatch coefficients against the kit's card at L = 4 um; their interpolation in 1/L and a length outside them; a missing or garbled coefficient file; Icp at tt against 10 uA x 13/20 by hand; the sigma against a hand sum over the four devices; a sigma target just under the chosen design's figure, and one out of reach; the worst variance taken corner by corner, with unequal values in both orders; an Icp off the reference finger grid; the committed design point against its own targets |
+| `tests/test_chargepump_op.py` | The predicted VCN, VCP, IBIAS and pfet mirror gate voltages, VDD plus IBIAS current and IMULT current against an ngspice operating point of the schematic at tt, ss_hot and ff_cold |
+| `tests/test_cp_mc_post.py` | The cp_mc generator against the committed deck, and its post script: a hand-computed sigma, ratios just inside and outside 0.8 and 1.2, unequal sigma in both orders, shuffled copies and swapped files, fewer or more than 400 values, a duplicate, a garbled line, a missing file, a wrong-signed current and a missing prediction |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
-| `tests/test_inputs.py` | A missing or stale table, a garbled targets file, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
-| `tests/test_reproduction.py` | The committed design point (loop values included), schematics and layout parameters against a fresh run of their generators |
-| `tests/test_bench.py` | The bench's measurements on stand-ins of known admittance, one with its least lag at 20 kHz and one at 500 kHz |
-| `tests/test_post.py` | The post script of capmult_ac against a hand calculation, and with a missing or garbled input |
+| `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
+| `tests/test_reproduction.py` | The committed design point (loop and charge pump included), both cells' schematics and symbols, and the layout parameters against a fresh run of their generators |
+| `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
+| `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
