@@ -35,7 +35,7 @@ def kit_vth(kit="sky130"):
 def deck(corner, device, kit="sky130"):
     """COPIES devices of one kind at each length and one bias, with the kit's mismatch switched on."""
     lines = [f"* achene-loop Pelgrom coefficients of {device}_01v8 at corner {corner.name} with mismatch",
-             *ngspice.model_lines(corner, kit, mismatch=True), f".temp {corner.temp:g}",
+             *ngspice.model_lines(corner, kit, mismatch=True), f".temp {corner.temp:g}", f".option seed={SEED}",
              f"vg gate 0 {BIAS_V:g}", f"vd drain 0 {BIAS_V:g}", f"vgp gatep 0 {-BIAS_V:g}", f"vdp drainp 0 {-BIAS_V:g}"]
     saves = []
     nodes = "drain gate 0 0" if device == "nfet" else "drainp gatep 0 0"
@@ -72,7 +72,7 @@ def coefficients(raw_path, device):
 def measure(corner, device, folder=FOLDER, kit="sky130"):
     """Run one device's mismatch deck in its own folder."""
     work = Path(folder) / f"pelgrom_{device}"
-    ngspice.run(deck(corner, device, kit), work, "pelgrom", seed=SEED)
+    ngspice.run(deck(corner, device, kit), work, "pelgrom")
     return coefficients(work / "pelgrom.raw", device)
 
 

@@ -43,14 +43,13 @@ def model_lines(corner, kit="sky130", mismatch=False):
     return lines
 
 
-def run(deck_text, folder, name="run", seed=None):
+def run(deck_text, folder, name="run"):
     """Run one deck in its own folder with one thread; returns the log text, or raises on any error line."""
     if not shutil.which("ngspice"):
         raise DesignError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # Set the seed before the deck is read, where the kit's mismatch parameters are drawn
-    (folder / ".spiceinit").write_text(SPICEINIT + (f"set rndseed={seed}\n" if seed is not None else ""))
+    (folder / ".spiceinit").write_text(SPICEINIT)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(deck_text)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

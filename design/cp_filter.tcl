@@ -44,18 +44,18 @@ set cm_pattern {
 set cm_ports {VDD VSS IREF TRIM VMULT}
 
 set cp_device [dict create \
-    NR {kind nfet w 230 l 8 nf 20} \
+    NR {kind nfet w 220 l 8 nf 20} \
     NRC {kind nfet w 10 l 0.5 nf 1} \
-    NO {kind nfet w 149.5 l 8 nf 13} \
+    NO {kind nfet w 143 l 8 nf 13} \
     NOC {kind nfet w 6.5 l 0.5 nf 1} \
-    PO {kind pfet w 304 l 8 nf 16} \
+    PO {kind pfet w 320 l 8 nf 16} \
     POC {kind pfet w 16 l 0.5 nf 1} \
-    NM {kind nfet w 149.5 l 8 nf 13} \
+    NM {kind nfet w 143 l 8 nf 13} \
     NMC {kind nfet w 6.5 l 0.5 nf 1} \
     PX {kind pfet w 3 l 2 nf 1} \
     NBT {kind nfet w 1.5 l 0.5 nf 1} \
     NBB {kind nfet w 0.6 l 4 nf 1} \
-    NB {kind nfet w 34.5 l 8 nf 3} \
+    NB {kind nfet w 33 l 8 nf 3} \
     PBT {kind pfet w 3.7 l 0.5 nf 1} \
     PBB {kind pfet w 1.3 l 2 nf 1} \
     SP {kind pfet w 2 l 0.15 nf 1} \
@@ -69,9 +69,9 @@ set cp_device [dict create \
     IN {kind nfet w 0.5 l 0.15 nf 1} \
     IP {kind pfet w 1 l 0.15 nf 1} \
     BNS {kind nfet w 30 l 1 nf 2} \
-    BPS {kind pfet w 35 l 1 nf 2} \
+    BPS {kind pfet w 36.5 l 1 nf 2} \
     BND {kind nfet w 6 l 1 nf 1} \
-    BPD {kind pfet w 7 l 1 nf 1} \
+    BPD {kind pfet w 7.3 l 1 nf 1} \
 ]
 set cp_instances {
     {name MNR class NR drain NR gate IBIAS source VSS bulk VSS m 1}

@@ -59,14 +59,14 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - ``achene-loop size`` searches the source fingers for the least gate area whose predicted
        sigma, from gm/ID in the tables and the Vth coefficients of the tool's own ``tt_mm`` runs, is
        at most (2 % - 0.25 %)/3.7 = 0.473 % at each cold corner. It chose 8 um long fingers,
-       11.5 um wide for the nfets and 19 um for the pfets, and predicts 0.472 % at ff_cold. The
-       wide-swing cascodes keep the systematic part at 0.9 V at most 0.094 % in ``signoff run``.
+       11 um wide for the nfets and 20 um for the pfets, and predicts 0.472 % at ff_cold. The
+       wide-swing cascodes keep the systematic part at 0.9 V at most 0.092 % in ``signoff run``.
        The sigma prediction cannot be judged on 400 copies in one deck: ngspice 45 takes about
        0.8 MB for each of the kit's transistors, Magic extracts 137 a copy, and 400 copies would
        need about 44 GB (25 copies took 63 s and 2.8 GB, 50 copies 222 s and 5.5 GB).
-     - ``signoff run``: rows ``mismatch_0v9`` (at most 0.094 % at ss_cold) and ``mismatch_0v9_mc``
-       (at most 0.977 % over 40 samples) are met; the stretch row ``mismatch_sigma_samples``, the
-       sigma of the signed mismatch over the 40 samples against the prediction, reads 0.99.
+     - ``signoff run``: rows ``mismatch_0v9`` (at most 0.092 % at ss_cold) and ``mismatch_0v9_mc``
+       (at most 1.20 % over 40 samples) are met; the stretch row ``mismatch_sigma_samples``, the
+       sigma of the signed mismatch over the 40 samples against the prediction, reads 1.00.
        ``tests/test_chargepump.py``: the measured Vth coefficients against the kit's at L = 4 um,
        and the sigma against a hand sum of the four devices. Not built yet: row
        ``mismatch_prediction`` (cp_mc is written and its post script tested, but does not fit
@@ -88,14 +88,15 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        neither half of a 0.5 um complementary pair conducts.
      - Degrades a stretch row
      - The tables reach 0.15 um, and the tool predicts, at VDD = 1.62 V, the range of VCTRL where
-       neither pair's tail is saturated (0.435 to 0.710 V at ss_cold for the chosen buffer). Run,
+       neither pair's tail is saturated (0.438 to 0.710 V at ss_cold for the chosen buffer). Run,
        the buffer follows across that range anyway, because each pair conducts with its tail
        out of saturation. A 0.15 um pfet pair held the dummy node within 24 to 55 mV at 1.8 V; a
        0.35 um pair with a 0.25 um pfet load and a 1 um nfet load holds it within 10.6 to 20 mV
        at 1.8 V and 49 mV at the crossing, so the 0.35 um pair was kept.
      - ``signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`` on the
-       extracted cell: ``dummy_error_mv`` 49.4 with both switches off over 0.4 to 1.4 V, and
-       ``mismatch_range_pct`` 0.49; at ff_hot and 1.62 V, 16.8 mV and 1.01 %. Not built yet: the
+       extracted cell: ``dummy_error_mv`` 49.3 with both switches off over 0.4 to 1.4 V, and
+       ``mismatch_range_pct`` 0.48; at ff_hot and 1.62 V, 16.8 mV and 0.99 %. At the seven
+       corners at 1.8 V ``signoff run`` gives 10.6 to 20.2 mV. Not built yet: the
        charge-sharing step of ``cpf_tran``.
    * - 7
      - The multiplier's noise current, about 184 pA/sqrt(Hz) at 10 kHz, dominates the loop's

@@ -46,7 +46,7 @@ The corners, and the Kvco and reference ranges, margins, least Ceff ratio and su
 
 One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
 
-The same step measures the Vth mismatch coefficients that the sizing uses. Two more decks at the typical corner, with the kit's mismatch switched on (its `tt_mm` section) and a fixed seed, hold 400 copies of each device at six lengths from 0.15 to 8 um, 20 um wide, and read Vth from one operating point. The coefficient is the spread of Vth times sqrt(W L), written to `build/tables/pelgrom.json`; a lookup interpolates it in 1/L. The kit writes its coefficients (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with geometry factors near 1 for wide, long devices, and `tests/test_chargepump.py` holds the measured figures at L = 4 um within 10 % of the card's (3.216 against 3.305 mV um, and 5.853 against 5.881 mV um, in the run of 2026-12-20). Each coefficient carries about 3.5 % of sampling error.
+The same step measures the Vth mismatch coefficients that the sizing uses. Two more decks at the typical corner, with the kit's mismatch switched on (its `tt_mm` section) and a fixed seed, hold 400 copies of each device at six lengths from 0.15 to 8 um, 20 um wide, and read Vth from one operating point. The coefficient is the spread of Vth times sqrt(W L), written to `build/tables/pelgrom.json`; a lookup interpolates it in 1/L. The kit writes its coefficients (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with geometry factors near 1 for wide, long devices, and `tests/test_chargepump.py` holds the measured figures at L = 4 um within 10 % of the card's (3.361 against 3.305 mV um, and 5.958 against 5.881 mV um, in the run of 2026-12-20). Each coefficient carries about 3.5 % of sampling error.
 
 ### Loop filter
 
@@ -111,15 +111,15 @@ The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and M
 
 | Item | Value |
 |---|---|
-| Source fingers | nfet 11.5 um by 8 um (20 in MNR, 13 in MND, MNP and MNM), pfet 19 um by 8 um (16 in MPR and in MPU) |
-| Gate area of the four mismatch devices | 2 x 1,196 um2 of nfet and 2 x 2,432 um2 of pfet |
+| Source fingers | nfet 11 um by 8 um (20 in MNR, 13 in MND, MNP and MNM), pfet 20 um by 8 um (16 in MPR and in MPU) |
+| Gate area of the four mismatch devices | 2 x 1,144 um2 of nfet and 2 x 2,560 um2 of pfet |
 | Cascodes | nfet 0.5 um per finger (MNDC 6.5/0.5), pfet 16/0.5 |
 | Predicted Icp | 6.500 to 6.503 uA over the corners |
-| Predicted systematic mismatch | at most 0.050 % at 0.9 V, at most 0.152 % over 0.4 to 1.4 V |
-| Predicted sigma of the mismatch | 0.472 % at ff_cold (target 0.473 %), 0.385 % at tt |
-| Predicted VDD plus IBIAS current | 38.6 to 50.0 uA |
+| Predicted systematic mismatch | at most 0.049 % at 0.9 V, at most 0.150 % over 0.4 to 1.4 V |
+| Predicted sigma of the mismatch | 0.472 % at ff_cold (target 0.473 %), 0.386 % at tt |
+| Predicted VDD plus IBIAS current | 38.5 to 49.8 uA |
 
-The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.435 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows: in the schematic runs made while sizing (both switches off, VCTRL from 0.4 to 1.4 V), the largest abs(VDM - VCTRL) was 10.6 to 20 mV at the seven corners at 1.8 V and 15 to 49 mV at 1.62 V, 49 mV at ss_cold. The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
+The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.438 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows. With both switches off and VCTRL from 0.4 to 1.4 V, the largest abs(VDM - VCTRL) of the extracted cell is 10.6 to 20.2 mV at the seven corners in `signoff run`, and 49.3 mV at ss_cold and 16.8 mV at ff_hot with VDD = 1.62 V (`signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`). The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
 
 ### Ports of charge_pump
 
@@ -137,7 +137,7 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 The procedures that both cells use (the rule values, generating and saving a device, packing and stacking rows with their channels, placing them, the trunks and the port labels) are in `layout/library.tcl`, which each cell script sources; the move left the cap_multiplier layout unchanged to the coordinate. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
 
-`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into three, each device in its own tap ring as the generator draws it, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows, and an n+ ring in an n-well tied to VDD surrounds the pfet rows; both are drawn in tap and local interconnect only, so the metal2 tracks cross them to the trunks. The cell is 231 by 231 um (48,860 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into three, each device in its own tap ring as the generator draws it, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows, and an n+ ring in an n-well tied to VDD surrounds the pfet rows; both are drawn in tap and local interconnect only, so the metal2 tracks cross them to the trunks. The cell is 216 by 225 um (48,645 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
 ### Benches
 
