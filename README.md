@@ -173,7 +173,7 @@ Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit 1ff9638, at the loop's C. In that run drc, lvs and pex pass for cap_multiplier, and rows `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase`, `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply` are met at all seven corners (the mismatch row at tt over 40 samples). The worst lag is 62.35 deg at ss_hot and the least Ceff ratio over the samples 20.22. The three faults are caught. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 19.5 deg at ff_hot. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit 727f886. In that run drc, lvs and pex pass for cap_multiplier and charge_pump. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.092 %, at ss_cold), `mismatch_0v9_mc` (at most 1.20 % over 40 samples), `mismatch_range` (at most 0.150 %), `supply_sensitivity` (at most 0.059 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, now biased by the charge pump, meets `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase` (worst lag 63.3 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. The three faults of the multiplier are caught. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 18.3 deg at ff_hot. Row `mismatch_prediction` has no bench in the configuration (see Benches); its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.00. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -200,27 +200,26 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget that leaves the whole run well inside 60 minutes on 2 cores. The measured times come from the two runs below. pytest grew from about 65 s to 3.5 min, because the reproduction test now runs the loop step, which sizes the multiplier at five values of Icp. pytest runs its cases one after another, so more cores do not shorten it. `signoff run` now also plants the three faults.
+Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores, with room for the servo, the top cell and RC extraction, which are not built yet. The measured times come from the run below. The tables stage now also runs the two Pelgrom decks of 2,400 transistors each, and `signoff run` spends most of its time on the 40 mismatch samples of cp_dc and capmult_ac. pytest runs its cases one after another, so more cores do not shorten it.
 
-| Stage | Budget on 2 cores | 2 cores | 6 cores |
-|---|---|---|---|
-| Python set-up (`.venv` from PyPI) | 3 min | 60 s | 57 s |
-| Tables, 7 corners of 156 devices | 6 min | 215 s | 87 s |
-| Netlists and GDS | 1 min | 2 s | 2 s |
-| Centroid check, pytest and `signoff run`, whole | 10 min | 443 s (pytest 214 s) | 328 s (pytest 205 s) |
-| Loop and sizing (`make design`, not part of CI) | 3 min | not timed | 122 s on 8 cores |
-| CI in all | 20 min | 720 s | 474 s |
+| Stage | Budget on 2 cores | 2 cores |
+|---|---|---|
+| Python set-up (`.venv` from PyPI) | 3 min | 62 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 6 min | 275 s |
+| Netlists and GDS | 1 min | 4 s |
+| Layout checks, pytest and `signoff run`, whole | 20 min | 878 s (pytest 276 s, spec 498 s, faults 101 s) |
+| Loop and sizing (`make design`, not part of CI) | 3 min | about 80 s on 8 cores |
+| CI in all | 30 min | 1,219 s |
 
 ## Timed CI runs
 
-Both runs were made at the same time on this machine (8 cores, 24 GiB) on 2026-12-20, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT.
+The run was made on this machine (8 cores, 24 GiB) on 2026-12-20, on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on cores 2 to 7 at the same time.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` | 1ff9638 | 2 | 720 s | 90 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
-| `taskset -c 2-7 bash .ci/run` | 1ff9638 | 6 | 474 s | 90 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
+| `taskset -c 0,1 bash .ci/run` | 727f886 | 2 | 1,219 s | 152 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
 
-`doc/results.md` is the spec table of the 2-core run.
+`doc/results.md` is the spec table of this run. The earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
