@@ -13,7 +13,7 @@ CELLS := cap_multiplier charge_pump
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
-.PHONY: all install tables design loop sizing build netlists gds checks signoff results test lock clean
+.PHONY: all install tables design loop sizing build netlists gds checks guard-ring signoff results test lock clean
 
 # Main job: tables, loop, sizing, schematics, layout, checks and sign-off
 all: install tables design build checks signoff results
@@ -63,8 +63,12 @@ build/gds/%.gds: layout/%.tcl design/cp_filter.tcl
 	test -s $@
 
 # Layout checks that extraction cannot see
-checks: gds
+checks: gds guard-ring
 	$(BIN)/python checks/centroid.py build/gds/cap_multiplier.gds --design design/cp_filter.json
+
+# Guard rings of the charge pump; a fault's command runs this on its own build
+guard-ring: build/gds/charge_pump.gds
+	$(BIN)/python checks/guard_ring.py build/gds/charge_pump.gds
 
 signoff:
 	signoff run signoff/cp_filter.toml

@@ -1,6 +1,7 @@
 """Sizing of the charge pump."""
 
 import dataclasses
+import itertools
 import math
 
 import numpy as np
@@ -14,19 +15,21 @@ PORTS = ("VDD", "VSS", "IBIAS", "UP", "DN", "VCTRL", "IMULT")
 
 @dataclasses.dataclass(frozen=True)
 class Finger:
-    """One finger of a mirror source, which carries one share of the reference current."""
+    """The fingers of a mirror source that carry one share of the reference current, per of them."""
 
     kind: str
     w: float
     l: float
+    per: int = 1
 
     def device(self, count):
-        return Device(self.kind, round(self.w * count, 3), self.l, count)
+        return Device(self.kind, round(self.w * count * self.per, 3), self.l, count * self.per)
 
 
-def instances():
+def instances(multiples=None):
     """Every device of charge_pump: name, class, drain, gate, source, bulk and m."""
-    return [
+    multiples = multiples or {}
+    return [row[:6] + (multiples.get(row[1], 1),) for row in [
         # Reference and DOWN source, with their cascodes
         ("MNR", "NR", "NR", "IBIAS", "VSS", "VSS", 1),
         ("MNRC", "NRC", "IBIAS", "VCN", "NR", "VSS", 1),
@@ -82,15 +85,28 @@ def instances():
         ("MID1P", "IP", "DNB", "DN", "VDD", "VDD", 1),
         ("MID2N", "IN", "DNT", "DNB", "VSS", "VSS", 1),
         ("MID2P", "IP", "DNT", "DNB", "VDD", "VDD", 1),
-    ]
+    ]]
 
 
-def _fixed(entry, name):
+# Shortest length at which the generator can draw several fingers, with gate contacts on one side
+FINGER_LENGTH_MIN_UM = 0.26
+
+
+def _fixed(entry, name, finger_max):
+    """A device of the targets as [kind, W, L], and how many copies in parallel make it.
+
+    A device wider than finger_max is split into fingers, or, below the shortest length that
+    takes fingers, into copies.
+    """
     try:
         kind, width, length = entry
-        return Device(str(kind), float(width), float(length), 1)
+        kind, width, length = str(kind), float(width), float(length)
     except (TypeError, ValueError):
         raise DesignError(f"[charge_pump] {name} must be [kind, W, L], not {entry!r}") from None
+    parts = max(1, math.ceil(width / finger_max - 1e-9))
+    if parts == 1 or length >= FINGER_LENGTH_MIN_UM:
+        return Device(kind, width, length, parts), 1
+    return Device(kind, round(width / parts, 3), length, 1), parts
 
 
 class ChargePump:
@@ -126,7 +142,7 @@ class ChargePump:
         switch = t["switch_drop_v"]
         vdd = typical_corner(self.corners).vdd
 
-        # Cascode fingers, one per source finger, saturated at the ends of the control range
+        # Cascodes per share of the reference current, saturated at the ends of the control range
         n_cascode = width_for_vdsat(every, "nfet", length, self.share, low - switch - drain_n, drain_n, limit, grid, 1e9)
         self.ncascode = Finger("nfet", n_cascode.w, length)
         pshare = self.icp / self.pcount
@@ -147,8 +163,9 @@ class ChargePump:
         vsg = drain_p + typical.diode_vgs("pfet", length, self.ptop.w, self.nbias_current, drain_p)
         self.pbottom = linear_device(typical, "pfet", lengths, vsg, drain_p, self.nbias_current, least, bias_grid)
 
-        # Buffer tails, the pfet one from the pfet mirror's gate and the nfet one through a diode
-        self.tail = None
+        # Buffer tails, the pfet one from the pfet mirror's gate and the nfet one through a diode;
+        # they join the device list once sized
+        self.tails_sized = False
         op = self.operating_point(typical_corner(self.corners), t["vctrl"])
         tail = t["buffer_tail_ua"] * 1e-6
         length = t["buffer_tail_length_um"]
@@ -158,7 +175,7 @@ class ChargePump:
         self.ndiode = self._sized_for(typical, "nfet", length, None, None, tail / ratio)
         self.ntail = Device("nfet", round(self.ndiode.w * ratio, 3), length,
                             max(1, math.ceil(self.ndiode.w * ratio / self.finger_max - 1e-9)))
-        self.tail = True
+        self.tails_sized = True
         self._figures = {}
 
     def _sized_for(self, table, kind, length, vgs, vds, current):
@@ -175,23 +192,34 @@ class ChargePump:
             width = max(grid, round(current / density / grid) * grid)
         return Device(kind, round(width, 3), length, max(1, math.ceil(width / self.finger_max - 1e-9)))
 
-    def devices(self):
+    def fixed(self):
+        """The devices that the targets size, each with its count of copies."""
         t = self.t
+        names = {"PX": "bias_pfet", "SP": "switch_pfet", "SN": "switch_nfet", "BNI": "buffer_nfet_pair",
+                 "BPI": "buffer_pfet_pair", "BNL": "buffer_nfet_load", "BPL": "buffer_pfet_load",
+                 "CN": "capacitor_nfet", "CP": "capacitor_pfet", "IN": "inverter_nfet", "IP": "inverter_pfet"}
+        return {name: _fixed(t[key], key, self.finger_max) for name, key in names.items()}
+
+    def multiples(self):
+        return {name: count for name, (_, count) in self.fixed().items() if count > 1}
+
+    def devices(self):
         casc = lambda finger, count: Device(finger.kind, round(finger.w * count, 3), finger.l,
                                             max(1, math.ceil(finger.w * count / self.finger_max - 1e-9)))
+        fixed = {name: device for name, (device, _) in self.fixed().items()}
         return {
             "NR": self.nfinger.device(self.count), "NRC": casc(self.ncascode, self.count),
             "NO": self.nfinger.device(self.out), "NOC": casc(self.ncascode, self.out),
             "PO": self.pfinger.device(self.pcount), "POC": casc(self.pcascode, self.pcount),
             "NM": self.nfinger.device(self.multiplier), "NMC": casc(self.ncascode, self.multiplier),
-            "PX": _fixed(t["bias_pfet"], "bias_pfet"), "NBT": self.ntop, "NBB": self.nbottom,
+            "NBT": self.ntop, "NBB": self.nbottom,
             "NB": self.nfinger.device(self.bias_fingers), "PBT": self.ptop, "PBB": self.pbottom,
-            "SP": _fixed(t["switch_pfet"], "switch_pfet"), "SN": _fixed(t["switch_nfet"], "switch_nfet"),
-            "BNI": _fixed(t["buffer_nfet_pair"], "buffer_nfet_pair"), "BPI": _fixed(t["buffer_pfet_pair"], "buffer_pfet_pair"),
-            "BNL": _fixed(t["buffer_nfet_load"], "buffer_nfet_load"), "BPL": _fixed(t["buffer_pfet_load"], "buffer_pfet_load"),
-            "CN": _fixed(t["capacitor_nfet"], "capacitor_nfet"), "CP": _fixed(t["capacitor_pfet"], "capacitor_pfet"),
-            "IN": _fixed(t["inverter_nfet"], "inverter_nfet"), "IP": _fixed(t["inverter_pfet"], "inverter_pfet"),
-        } | ({"BNS": self.ntail, "BPS": self.ptail, "BND": self.ndiode, "BPD": self.pdiode} if self.tail else {})
+        } | fixed | self.tail_devices()
+
+    def tail_devices(self):
+        if not self.tails_sized:
+            return {}
+        return {"BNS": self.ntail, "BPS": self.ptail, "BND": self.ndiode, "BPD": self.pdiode}
 
     def operating_point(self, corner, vctrl, vdd=None):
         """DC bias of the mirrors at one corner with VCTRL held, by fixed-point iteration."""
@@ -334,22 +362,23 @@ def pfinger_counts(targets):
     return counts
 
 
-def source_candidates(targets, tables, pelgrom, kind, current, count, cold, hot, drain):
+def source_candidates(targets, tables, pelgrom, kind, current, count, cold, hot, drain, pers=(1,)):
     """(area, worst variance at each cold corner, finger) of each source finger within the Vdsat limit."""
     found = []
     limit = drain - targets["source_vdsat_margin_v"]
-    for length in targets["source_lengths_um"]:
-        for width in np.arange(targets["source_finger_min_um"], targets["finger_max_um"] + 1e-9, targets["width_grid_um"]):
-            finger = Finger(kind, round(float(width), 3), length)
-            device = finger.device(count)
-            try:
-                if any(held(tables[corner.name], device, current, drain).vdsat > limit for corner in hot):
-                    continue
-                variances = [(held(tables[corner.name], device, current, drain).gm_id
-                              * pelgrom.sigma_vth(kind, device.w, device.l)) ** 2 for corner in cold]
-            except DesignError:
+    for length, width, per in itertools.product(
+            targets["source_lengths_um"],
+            np.arange(targets["source_finger_min_um"], targets["finger_max_um"] + 1e-9, targets["width_grid_um"]), pers):
+        finger = Finger(kind, round(float(width), 3), length, per)
+        device = finger.device(count)
+        try:
+            if any(held(tables[corner.name], device, current, drain).vdsat > limit for corner in hot):
                 continue
-            found.append((device.w * device.l, variances, finger))
+            variances = [(held(tables[corner.name], device, current, drain).gm_id
+                          * pelgrom.sigma_vth(kind, device.w, device.l)) ** 2 for corner in cold]
+        except DesignError:
+            continue
+        found.append((device.w * device.l, variances, finger))
     if not found:
         raise DesignError(f"no {kind} source finger keeps Vdsat under {limit:.3f} V at the hot corners")
     return found
@@ -367,7 +396,10 @@ def size(targets, corners, tables, pelgrom, icp, i0):
     target = (targets["mismatch_limit_pct"] - targets["systematic_max_pct"]) / targets["mismatch_sigmas"] / 100
     share = targets["ibias_ua"] * 1e-6 / targets["reference_fingers"]
     out = whole_fingers(icp, share, "Icp")
-    ncand = source_candidates(targets, tables, pelgrom, "nfet", icp, out, cold, hot, targets["drain_n_v"])
+    pers = targets["nfet_fingers_per_share"]
+    if not isinstance(pers, list) or not pers or any(not isinstance(per, int) or per < 1 for per in pers):
+        raise DesignError(f"[charge_pump] nfet_fingers_per_share must list whole numbers of at least 1, not {pers!r}")
+    ncand = source_candidates(targets, tables, pelgrom, "nfet", icp, out, cold, hot, targets["drain_n_v"], pers)
     pcand = [(count, one) for count in pfinger_counts(targets)
              for one in source_candidates(targets, tables, pelgrom, "pfet", icp, count, cold, hot, targets["drain_p_v"])]
 
@@ -422,7 +454,8 @@ def record(design, corners):
         "pelgrom_vth_mv_um": {kind: round(design.pelgrom.vth(kind, finger.l) * 1e3, 4)
                               for kind, finger in (("nfet", design.nfinger), ("pfet", design.pfinger))},
         "devices": {name: device.as_dict() for name, device in design.devices().items()},
-        "instances": [dict(zip(("name", "class", "drain", "gate", "source", "bulk", "m"), row)) for row in instances()],
+        "instances": [dict(zip(("name", "class", "drain", "gate", "source", "bulk", "m"), row))
+                      for row in instances(design.multiples())],
         "prediction": predictions,
         "misses": misses,
     }

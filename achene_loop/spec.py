@@ -113,11 +113,11 @@ CAP_MULTIPLIER_KEYS = (
 CHARGE_PUMP_KEYS = (
     "ibias_ua", "reference_fingers", "vctrl", "vctrl_range", "vdd_range", "mismatch_limit_pct", "systematic_max_pct",
     "mismatch_sigmas", "source_lengths_um", "source_finger_min_um", "finger_max_um", "width_grid_um", "drain_n_v",
-    "drain_p_v", "source_vdsat_margin_v", "pfet_fingers", "cascode_length_um", "cascode_vdsat_max_v", "switch_drop_v",
-    "bias_fingers", "bias_pfet", "bias_lengths_um", "bias_width_min_um", "bias_width_grid_um", "switch_nfet", "switch_pfet",
-    "buffer_nfet_pair", "buffer_pfet_pair", "buffer_nfet_load", "buffer_pfet_load", "buffer_tail_ua",
-    "buffer_tail_length_um", "buffer_diode_ratio", "buffer_diode_vgs_v", "capacitor_nfet", "capacitor_pfet",
-    "inverter_nfet", "inverter_pfet",
+    "drain_p_v", "source_vdsat_margin_v", "nfet_fingers_per_share", "pfet_fingers", "cascode_length_um",
+    "cascode_vdsat_max_v", "switch_drop_v", "bias_fingers", "bias_pfet", "bias_lengths_um", "bias_width_min_um",
+    "bias_width_grid_um", "switch_nfet", "switch_pfet", "buffer_nfet_pair", "buffer_pfet_pair", "buffer_nfet_load",
+    "buffer_pfet_load", "buffer_tail_ua", "buffer_tail_length_um", "buffer_diode_ratio", "buffer_diode_vgs_v",
+    "capacitor_nfet", "capacitor_pfet", "inverter_nfet", "inverter_pfet",
 )
 
 

@@ -8,19 +8,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-PASS = 0
-FAIL = 1
-UNREADABLE = 2
+from gds import Failed, Unreadable, extract, read_layout, verdict
+
 SIZE_MATCH = 0.01
 GRID_TOLERANCE_UM = 0.01
-
-
-class Unreadable(Exception):
-    pass
-
-
-class Failed(Exception):
-    pass
 
 
 def say(text):
@@ -56,101 +47,9 @@ def read_design(path):
     return float(width), float(length), int(fingers), int(ratio)
 
 
-def read_layout(path, cell_name):
-    """The layout and its named cell."""
-    if not path.is_file():
-        raise Unreadable(f"{path}: GDS file not found")
-    with path.open("rb") as handle:
-        head = handle.read(4)
-
-    # Check the GDS header record
-    # KLayout also reads OASIS, DXF and CIF, so a text file could otherwise pass as a layout.
-    if len(head) < 4 or head[2:4] != b"\x00\x02":
-        raise Unreadable(f"{path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).splitlines()[0]
-        raise Unreadable(f"{path}: GDS file cannot be read ({reason})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        names = sorted(item.name for item in layout.top_cells())
-        raise Unreadable(f"{path}: GDS holds no cell {cell_name} (top cells {', '.join(names) or 'none'})")
-    return layout, cell
-
-
-def extract(layout, cell):
-    """The extraction, its top circuit and the diffusion islands."""
-    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-    def drawn(layer, datatype, name):
-        return extraction.make_polygon_layer(layout.layer(layer, datatype), name)
-
-    diff = drawn(65, 20, "diff")
-    tap = drawn(65, 44, "tap")
-    poly = drawn(66, 20, "poly")
-    licon = drawn(66, 44, "licon")
-    li1 = drawn(67, 20, "li1")
-    mcon = drawn(67, 44, "mcon")
-    met1 = drawn(68, 20, "met1")
-    via1 = drawn(68, 44, "via1")
-    met2 = drawn(69, 20, "met2")
-    via2 = drawn(69, 44, "via2")
-    met3 = drawn(70, 20, "met3")
-    via3 = drawn(70, 44, "via3")
-    met4 = drawn(71, 20, "met4")
-    nwell = drawn(64, 20, "nwell")
-    nsdm = drawn(93, 44, "nsdm")
-    psdm = drawn(94, 20, "psdm")
-    capm = drawn(89, 44, "capm")
-    labels = {
-        "li1": extraction.make_text_layer(layout.layer(67, 5), "li1_label"),
-        "met1": extraction.make_text_layer(layout.layer(68, 5), "met1_label"),
-        "met2": extraction.make_text_layer(layout.layer(69, 5), "met2_label"),
-        "met3": extraction.make_text_layer(layout.layer(70, 5), "met3_label"),
-        "met4": extraction.make_text_layer(layout.layer(71, 5), "met4_label"),
-    }
-
-    # The kit's deck leaves the substrate empty and joins it globally, as here.
-    substrate = extraction.make_layer("substrate")
-
-    # Derive gates and diffusions as in the kit's deck
-    source_drain = diff - poly - tap
-    gate = poly & diff
-    ngate = (gate & nsdm) - nwell - psdm
-    nsd = ((source_drain & nsdm) - nwell).interacting(ngate)
-    pgate = (gate & psdm & nwell) - nsdm
-    psd = (source_drain & psdm & nwell).interacting(pgate)
-    ptap = (tap & psdm) - nwell
-    ntap = tap & nsdm & nwell
-
-    # Keep the MiM top plate's via3 off the bottom plate
-    met3_open = met3 - capm
-    for region, name in ((ngate, "ngate"), (nsd, "nsd"), (pgate, "pgate"), (psd, "psd"),
-                         (ptap, "ptap"), (ntap, "ntap"), (met3_open, "met3_open")):
-        extraction.register(region, name)
-
-    # Extract devices
-    extraction.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"),
-                               {"SD": nsd, "G": ngate, "tG": poly, "W": substrate})
-    extraction.extract_devices(db.DeviceExtractorMOS4Transistor("pfet"),
-                               {"SD": psd, "G": pgate, "tG": poly, "W": nwell})
-
-    # Connect layers
-    stack = [licon, li1, mcon, met1, via1, met2, via2, met3_open, via3, met4]
-    for layer in [poly, nsd, psd, ptap, ntap, nwell, substrate, *stack]:
-        extraction.connect(layer)
-    for lower, upper in zip(stack, stack[1:]):
-        extraction.connect(lower, upper)
-    for layer in (poly, nsd, psd, ptap, ntap):
-        extraction.connect(layer, licon)
-    extraction.connect(substrate, ptap)
-    extraction.connect(nwell, ntap)
-    for name, layer in (("li1", li1), ("met1", met1), ("met2", met2), ("met3", met3_open), ("met4", met4)):
-        extraction.connect(layer, labels[name])
-    extraction.connect_global(substrate, "SUBSTRATE")
-    extraction.extract_netlist()
+def extract_units(layout, cell):
+    """The extraction, its flattened top circuit and the diffusion islands."""
+    extraction, layers = extract(layout, cell)
 
     # Flatten the netlist, not the layout
     # Devices then follow the order of the cell's instances, so the scan below meets units in
@@ -158,7 +57,7 @@ def extract(layout, cell):
     netlist = extraction.netlist()
     netlist.flatten()
     circuit = netlist.circuit_by_name(cell.name)
-    islands = [polygon.to_dtype(layout.dbu) for polygon in diff.each_merged()]
+    islands = [polygon.to_dtype(layout.dbu) for polygon in layers["diff"].each_merged()]
     return extraction, circuit, islands
 
 
@@ -237,7 +136,7 @@ def run(arguments):
 
     # Extract and group fingers
     # The circuit belongs to the extraction, which must stay alive while it is read.
-    extraction, circuit, islands = extract(layout, cell)
+    extraction, circuit, islands = extract_units(layout, cell)
     names = {net.cluster_id: net.expanded_name() for net in circuit.each_net()}
     units, counts = group_units(circuit, islands)
     say(f"extracted {counts['nfet'] + counts['pfet']} devices "
@@ -367,15 +266,7 @@ def main():
     arguments = parser.parse_args()
     if not math.isfinite(arguments.bound) or arguments.bound < 0:
         parser.error(f"--bound {arguments.bound} is not a non-negative number")
-    try:
-        run(arguments)
-    except Unreadable as error:
-        say(f"cannot read input: {error}")
-        return UNREADABLE
-    except Failed as error:
-        say(f"FAIL: {error}")
-        return FAIL
-    return PASS
+    return verdict(run, arguments, say)
 
 
 if __name__ == "__main__":

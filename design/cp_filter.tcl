@@ -44,32 +44,32 @@ set cm_pattern {
 set cm_ports {VDD VSS IREF TRIM VMULT}
 
 set cp_device [dict create \
-    NR {kind nfet w 220 l 8 nf 20} \
+    NR {kind nfet w 220 l 8 nf 40} \
     NRC {kind nfet w 10 l 0.5 nf 1} \
-    NO {kind nfet w 143 l 8 nf 13} \
+    NO {kind nfet w 143 l 8 nf 26} \
     NOC {kind nfet w 6.5 l 0.5 nf 1} \
-    PO {kind pfet w 320 l 8 nf 16} \
-    POC {kind pfet w 16 l 0.5 nf 1} \
-    NM {kind nfet w 143 l 8 nf 13} \
+    PO {kind pfet w 320 l 8 nf 32} \
+    POC {kind pfet w 16 l 0.5 nf 2} \
+    NM {kind nfet w 143 l 8 nf 26} \
     NMC {kind nfet w 6.5 l 0.5 nf 1} \
-    PX {kind pfet w 3 l 2 nf 1} \
     NBT {kind nfet w 1.5 l 0.5 nf 1} \
     NBB {kind nfet w 0.6 l 4 nf 1} \
-    NB {kind nfet w 33 l 8 nf 3} \
+    NB {kind nfet w 33 l 8 nf 6} \
     PBT {kind pfet w 3.7 l 0.5 nf 1} \
     PBB {kind pfet w 1.3 l 2 nf 1} \
+    PX {kind pfet w 3 l 2 nf 1} \
     SP {kind pfet w 2 l 0.15 nf 1} \
     SN {kind nfet w 1 l 0.15 nf 1} \
-    BNI {kind nfet w 20 l 0.5 nf 1} \
-    BPI {kind pfet w 20 l 0.35 nf 1} \
+    BNI {kind nfet w 20 l 0.5 nf 2} \
+    BPI {kind pfet w 20 l 0.35 nf 2} \
     BNL {kind nfet w 4 l 1 nf 1} \
-    BPL {kind pfet w 40 l 0.25 nf 1} \
+    BPL {kind pfet w 10 l 0.25 nf 1} \
     CN {kind nfet w 10 l 5 nf 1} \
     CP {kind pfet w 10 l 5 nf 1} \
     IN {kind nfet w 0.5 l 0.15 nf 1} \
     IP {kind pfet w 1 l 0.15 nf 1} \
-    BNS {kind nfet w 30 l 1 nf 2} \
-    BPS {kind pfet w 36.5 l 1 nf 2} \
+    BNS {kind nfet w 30 l 1 nf 3} \
+    BPS {kind pfet w 36.5 l 1 nf 4} \
     BND {kind nfet w 6 l 1 nf 1} \
     BPD {kind pfet w 7.3 l 1 nf 1} \
 ]
@@ -101,8 +101,8 @@ set cp_instances {
     {name MBN1 class BNI drain BNL gate VCTRL source BNT bulk VSS m 1}
     {name MBN2 class BNI drain VDM gate VDM source BNT bulk VSS m 1}
     {name MBNT class BNS drain BNT gate BNG source VSS bulk VSS m 1}
-    {name MBP3 class BPL drain BNL gate BNL source VDD bulk VDD m 1}
-    {name MBP4 class BPL drain VDM gate BNL source VDD bulk VDD m 1}
+    {name MBP3 class BPL drain BNL gate BNL source VDD bulk VDD m 4}
+    {name MBP4 class BPL drain VDM gate BNL source VDD bulk VDD m 4}
     {name MBP1 class BPI drain BPL gate VCTRL source BPT bulk VDD m 1}
     {name MBP2 class BPI drain VDM gate VDM source BPT bulk VDD m 1}
     {name MBPT class BPS drain BPT gate PR source VDD bulk VDD m 1}

@@ -59,14 +59,16 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - ``achene-loop size`` searches the source fingers for the least gate area whose predicted
        sigma, from gm/ID in the tables and the Vth coefficients of the tool's own ``tt_mm`` runs, is
        at most (2 % - 0.25 %)/3.7 = 0.473 % at each cold corner. It chose 8 um long fingers,
-       11 um wide for the nfets and 20 um for the pfets, and predicts 0.472 % at ff_cold. The
-       wide-swing cascodes keep the systematic part at 0.9 V at most 0.092 % in ``signoff run``.
+       5.5 um wide for the nfets (two to each 0.5 uA share) and 10 um for the pfets, and
+       predicts 0.472 % at ff_cold. The
+       wide-swing cascodes keep the systematic part at 0.9 V at most 0.089 % in ``signoff run``.
        The sigma prediction cannot be judged on 400 copies in one deck: ngspice 45 takes about
-       0.8 MB for each of the kit's transistors, Magic extracts 137 a copy, and 400 copies would
-       need about 44 GB (25 copies took 63 s and 2.8 GB, 50 copies 222 s and 5.5 GB).
-     - ``signoff run``: rows ``mismatch_0v9`` (at most 0.092 % at ss_cold) and ``mismatch_0v9_mc``
-       (at most 1.20 % over 40 samples) are met; the stretch row ``mismatch_sigma_samples``, the
-       sigma of the signed mismatch over the 40 samples against the prediction, reads 1.00.
+       0.8 MB for each of the kit's transistors and Magic extracts one a finger, 249 a copy now
+       (with 137 a copy, 25 copies took 63 s and 2.8 GB, 50 copies 222 s and 5.5 GB), so 400
+       copies would need about 80 GB.
+     - ``signoff run``: rows ``mismatch_0v9`` (at most 0.089 % at ss_cold) and ``mismatch_0v9_mc``
+       (at most 0.80 % over 40 samples) are met; the stretch row ``mismatch_sigma_samples``, the
+       sigma of the signed mismatch over the 40 samples against the prediction, reads 1.03.
        ``tests/test_chargepump.py``: the measured Vth coefficients against the kit's at L = 4 um,
        and the sigma against a hand sum of the four devices. Not built yet: row
        ``mismatch_prediction`` (cp_mc is written and its post script tested, but does not fit
@@ -75,14 +77,18 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - The two design-point faults undo themselves when the design point is regenerated, or are
        stopped by a reproduction check inside the build.
      - Blocks release
-     - M = 9 goes into ``design/targets.toml``. The fault's build, ``make sizing build``, regenerates
-       the design point with ``achene-loop size`` (which takes C from the committed loop values),
-       the schematic, the layout parameters, the netlist and the GDS. The reproduction check runs
+     - M = 9 goes into ``design/targets.toml``, and the halved UP source into a patch of
+       ``achene_loop/chargepump.py`` that gives MPU half the fingers of MPR and leaves its
+       cascode alone. Each fault's build, ``make sizing build``, regenerates the design point with
+       ``achene-loop size`` (which takes C and Icp from the committed loop values), the
+       schematics, the layout parameters, the netlists and the GDS. The reproduction check runs
        only in pytest on the clean tree (``tests/test_reproduction.py``), and a design point whose
        ratio disagrees with its unit counts is refused. The bench reads the reference MiM size
        from the regenerated ``design/cp_filter.params.spice``.
-     - Fault ``mirror_ratio_9`` in ``signoff run``: row ``ceff_ratio`` fails at all seven corners
-       (10.48 to 10.63). ``tests/test_inputs.py``: ``test_inconsistent_design_point_is_rejected``.
+     - ``signoff run``: fault ``mirror_ratio_9`` fails row ``ceff_ratio`` at all seven corners
+       (10.48 to 10.62), and fault ``up_source_half_width`` fails row ``mismatch_0v9`` at all
+       seven (66.30 to 66.36 %). ``tests/test_inputs.py``:
+       ``test_inconsistent_design_point_is_rejected``.
    * - 6
      - The dummy-branch buffer at ss, -40 C and 1.62 V has a gap from about 0.49 to 0.65 V where
        neither half of a 0.5 um complementary pair conducts.
@@ -94,9 +100,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        0.35 um pair with a 0.25 um pfet load and a 1 um nfet load holds it within 10.6 to 20 mV
        at 1.8 V and 49 mV at the crossing, so the 0.35 um pair was kept.
      - ``signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`` on the
-       extracted cell: ``dummy_error_mv`` 49.3 with both switches off over 0.4 to 1.4 V, and
-       ``mismatch_range_pct`` 0.48; at ff_hot and 1.62 V, 16.8 mV and 0.99 %. At the seven
-       corners at 1.8 V ``signoff run`` gives 10.6 to 20.2 mV. Not built yet: the
+       extracted cell: ``dummy_error_mv`` 45.8 with both switches off over 0.4 to 1.4 V, and
+       ``mismatch_range_pct`` 0.48; at ff_hot and 1.62 V, 16.5 mV and 0.99 %. At the seven
+       corners at 1.8 V ``signoff run`` gives 10.6 to 20.0 mV. Not built yet: the
        charge-sharing step of ``cpf_tran``.
    * - 7
      - The multiplier's noise current, about 184 pA/sqrt(Hz) at 10 kHz, dominates the loop's
@@ -198,3 +204,10 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - Cosmetic
      - Sweep VCTRL in 50 mV steps and print the largest unity-gain frequency.
      - Not built yet: row ``servo_unity_gain``.
+
+The four layout faults of the plan are caught as well: ``mim_via_removed`` and
+``up_switch_short`` by lvs, ``metal_spacing`` by drc, and ``guard_ring_deleted`` by the project's
+guard-ring check (``checks/guard_ring.py``), which extraction cannot stand in for. For the last
+one the charge pump's devices carry no tap rings of their own: the guard rings, joined by tap
+rows between the rows of devices, are the only taps, so a deleted ring leaves 153 nfet gates
+outside any closed ring on VSS.

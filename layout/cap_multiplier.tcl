@@ -1,21 +1,7 @@
 # Capacitance multiplier layout
 
-# Paths
+# Library, which reads the parameters
 set cell_name cap_multiplier
-set parameter_file design/cp_filter.tcl
-set mag_dir build/mag
-set gds_file build/gds/cap_multiplier.gds
-
-# Read parameters
-puts "cap_multiplier: reading $parameter_file"
-source $parameter_file
-file mkdir $mag_dir [file dirname $gds_file]
-
-# Remove the old top cell
-# Otherwise load reads the last run's cell back instead of starting empty.
-file delete -force $mag_dir/$cell_name.mag
-
-# Library
 source layout/library.tcl
 set port_order $cm_ports
 

@@ -1,28 +1,17 @@
 # Charge pump layout
 
-# Paths
+# Library, which reads the parameters
 set cell_name charge_pump
-set parameter_file design/cp_filter.tcl
-set mag_dir build/mag
-set gds_file build/gds/charge_pump.gds
-
-# Read parameters
-puts "charge_pump: reading $parameter_file"
-source $parameter_file
-file mkdir $mag_dir [file dirname $gds_file]
-
-# Remove the old top cell
-file delete -force $mag_dir/$cell_name.mag
-
-# Library
 source layout/library.tcl
 
 # Device classes
+# The devices have no tap rings of their own; the guard rings and the tap rows between the rows
+# tie their bodies.
 puts "charge_pump: generating transistor units"
 set class_unit [dict create]
 dict for {class size} $cp_device {
     dict set class_unit $class [transistor_unit sky130_fd_pr__[dict get $size kind]_01v8 \
-        [dict get $size w] [dict get $size l] [dict get $size nf]]
+        [dict get $size w] [dict get $size l] [dict get $size nf] 0]
 }
 
 # Order nets
@@ -66,10 +55,11 @@ puts "charge_pump: [llength $rows_n] nfet rows and [llength $rows_p] pfet rows"
 
 # Stack rows and channels
 # The gap between the nfet and pfet rows holds the top of the substrate ring, the well gap and the
-# bottom of the n-well ring.
+# bottom of the n-well ring; the gap between two rows of a kind holds a tap row.
 set ring_pitch [expr {$ring_width + $ring_clearance}]
 set ring_gap [expr {2 * $ring_pitch + $ring_well_enclosure + $ring_clearance}]
-set top [stack_rows $rows $ring_gap]
+set tap_gap [expr {$ring_width + 2 * $ring_clearance}]
+set top [stack_rows $rows $ring_gap $tap_gap]
 set change_y [dict get $track_y kind_change]
 
 # Start the top cell
@@ -114,9 +104,21 @@ proc tie_ring {net x y trunk_x} {
     extend_trunk $net $y
 }
 
+# Draw a tap row across a ring
+# Its ends join the ring's sides, so each row of devices sits in a closed ring of its own.
+proc draw_tap_row {tap contact x1 x2 y} {
+    global ring_width ring_contact_gap
+    set y1 [expr {$y - $ring_width / 2}]
+    set y2 [expr {$y1 + $ring_width}]
+    draw_rect $tap $x1 $y1 $x2 $y2
+    draw_rect locali $x1 $y1 $x2 $y2
+    draw_rect $contact [expr {$x1 + $ring_contact_gap}] $y1 [expr {$x2 - $ring_contact_gap}] $y2
+}
+
 # Guard rings
-# A p+ substrate ring around the nfet rows and an n+ ring in the n-well around the pfet rows.
-puts "charge_pump: drawing the guard rings"
+# A p+ substrate ring around the nfet rows and an n+ ring in the n-well around the pfet rows,
+# with tap rows between the rows of each.
+puts "charge_pump: drawing the guard rings and tap rows"
 set ring_left [expr {-$ring_pitch}]
 set ring_right [expr {$block_right + $ring_pitch}]
 set n_bottom [expr {-$ring_pitch}]
@@ -127,6 +129,14 @@ draw_ring psubdiff psubdiffcont $ring_left $n_bottom $ring_right $n_top
 draw_ring nsubdiff nsubdiffcont $ring_left $p_bottom $ring_right $p_top
 draw_rect nwell [expr {$ring_left - $ring_well_enclosure}] [expr {$p_bottom - $ring_well_enclosure}] \
     [expr {$ring_right + $ring_well_enclosure}] [expr {$p_top + $ring_well_enclosure}]
+foreach tap_row $tap_rows {
+    lassign $tap_row kind y
+    if {$kind eq "n"} {
+        draw_tap_row psubdiff psubdiffcont $ring_left $ring_right $y
+    } else {
+        draw_tap_row nsubdiff nsubdiffcont $ring_left $ring_right $y
+    }
+}
 
 # Trunk columns
 set trunk_nets $cp_ports

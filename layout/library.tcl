@@ -1,5 +1,20 @@
 # Layout library of the achene-loop cells
-# Each cell script sets cell_name, mag_dir and the net order, then sources this file.
+# Each cell script sets cell_name and then sources this file, which reads the design's layout
+# parameters and clears the cell's old view.
+
+# Paths
+set parameter_file design/cp_filter.tcl
+set mag_dir build/mag
+set gds_file build/gds/$cell_name.gds
+
+# Read parameters
+puts "$cell_name: reading $parameter_file"
+source $parameter_file
+file mkdir $mag_dir [file dirname $gds_file]
+
+# Remove the old top cell
+# Otherwise load reads the last run's cell back instead of starting empty.
+file delete -force $mag_dir/$cell_name.mag
 
 # Grid helpers
 # Magic's internal unit for sky130A is 5 nm; every coordinate below counts those units.
@@ -173,13 +188,14 @@ proc save_generated {cell} {
 # Transistor units
 set transistor_cache [dict create]
 
-proc transistor_unit {model width length fingers} {
+# With guard 0 the device has no tap ring of its own, and the cell's tap rows and rings tie its body.
+proc transistor_unit {model width length fingers {guard 1}} {
     global transistor_cache
 
     # Split the width per finger
     # The schematic's W is the total over nf fingers, while the generator's w is per finger.
     set finger_width [expr {round($width / double($fingers) * 100.0) / 100.0}]
-    set key [list $model $finger_width $length $fingers]
+    set key [list $model $finger_width $length $fingers $guard]
     if {[dict exists $transistor_cache $key]} {
         return [dict get $transistor_cache $key]
     }
@@ -188,7 +204,7 @@ proc transistor_unit {model width length fingers} {
     }
     set cell [magic::gencell_makecell sky130::$model \
         w $finger_width l $length nf $fingers m 1 \
-        guard 1 topc 1 botc 0 full_metal 1 viagl 100 \
+        guard $guard topc 1 botc 0 full_metal 1 viagl 100 \
         viasrc 100 viadrn 100 viagate 100]
     set rects [save_generated $cell]
 
@@ -205,7 +221,7 @@ proc transistor_unit {model width length fingers} {
             lappend rings $group
         }
     }
-    if {[llength $strips] != $fingers + 1 || [llength $gates] == 0 || [llength $rings] != 1} {
+    if {[llength $strips] != $fingers + 1 || [llength $gates] == 0 || [llength $rings] != $guard} {
         error "layout: unexpected terminals in $cell"
     }
 
@@ -267,13 +283,17 @@ proc unit_height {device} {
 
 # Rows
 # A row holds its devices with their x offsets, and the nets of its gate and diffusion tracks.
+# A device without a ring of its own needs no track for its body.
 proc make_row {devices offsets} {
     set gate_nets {}
     set diffusion_nets {}
     set height 0
     foreach item $devices {
         lappend gate_nets [dict get $item gate]
-        lappend diffusion_nets [dict get $item drain] [dict get $item source] [dict get $item bulk]
+        lappend diffusion_nets [dict get $item drain] [dict get $item source]
+        if {[dict get $item geometry ring] ne ""} {
+            lappend diffusion_nets [dict get $item bulk]
+        }
         set height [expr {max($height, [unit_height $item])}]
     }
     return [dict create devices $devices offsets $offsets \
@@ -309,11 +329,13 @@ proc pack_rows {devices limit} {
 # Stack rows and channels
 # Each channel holds the gate tracks of the row below, then the diffusion tracks of the row above,
 # so gate stubs rising and diffusion legs falling never meet on metal1. Where the device kind
-# changes, well_gap goes below the gate tracks and the ring_gap argument above them.
-proc stack_rows {rows {ring_gap 0}} {
-    global channel_margin well_gap track_pitch track_width track_y row_bottoms
+# changes, well_gap goes below the gate tracks and the ring_gap argument above them; between rows
+# of one kind the tap_gap argument does, and tap_rows records the kind and centre of each gap.
+proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
+    global channel_margin well_gap track_pitch track_width track_y row_bottoms tap_rows
     set track_y [dict create]
     set row_bottoms {}
+    set tap_rows {}
     set cursor 0
     set previous_gate_nets {}
     set previous_kind ""
@@ -331,6 +353,9 @@ proc stack_rows {rows {ring_gap 0}} {
         if {$change && $ring_gap > 0} {
             set cursor [expr {$cursor + $ring_gap}]
             dict set track_y kind_change [expr {$cursor - $ring_gap}]
+        } elseif {$previous_kind ne "" && $tap_gap > 0} {
+            lappend tap_rows [list $previous_kind [expr {$cursor + $tap_gap / 2}]]
+            set cursor [expr {$cursor + $tap_gap}]
         }
         foreach net [dict get $row diffusion_nets] {
             dict set track_y [list $row_index diffusion $net] [expr {$cursor + $track_width / 2}]
@@ -379,8 +404,9 @@ proc place_rows {rows} {
             set block_right [expr {max($block_right, $offset + $ex2 - $ex1)}]
 
             # Connect drains, sources, ring
+            set ring [dict get $unit ring]
             foreach role {drain source bulk} strips [list [dict get $unit drains] \
-                    [dict get $unit sources] [list [dict get $unit ring]]] {
+                    [dict get $unit sources] [expr {$ring eq "" ? {} : [list $ring]}]] {
                 set key [list $row_index diffusion [dict get $item $role]]
                 foreach strip $strips {
                     dict lappend track_vias $key [draw_leg $strip $origin_x $origin_y \

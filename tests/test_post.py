@@ -14,14 +14,14 @@ PUMP_POST = ROOT / "benches/cp_dc_post.py"
 CEFF = ["ceff_1k.txt", "ceff_1k", "prediction.CORNER.ceff_pf", "1e-12", "ceff_to_prediction"]
 
 
-def run_post(folder, corner, design=None, arguments=CEFF):
+def run_post(folder, corner, design=None, arguments=CEFF, script=SCRIPT):
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
     cwd = ROOT
     if design is not None:
         (folder / "design").mkdir(exist_ok=True)
         (folder / "design/cp_filter.json").write_text(json.dumps(design))
         cwd = folder
-    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=cwd, env=environment, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(script), *arguments], cwd=cwd, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     return done
 
@@ -35,15 +35,7 @@ def test_ratio_against_hand_calculation(tmp_path):
 
 
 def run_pump_post(folder, corner, design=None):
-    environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
-    cwd = ROOT
-    if design is not None:
-        (folder / "design").mkdir(exist_ok=True)
-        (folder / "design/cp_filter.json").write_text(json.dumps(design))
-        cwd = folder
-    done = subprocess.run([sys.executable, str(PUMP_POST)], cwd=cwd, env=environment, capture_output=True, text=True)
-    print(done.stdout, done.stderr)
-    return done
+    return run_post(folder, corner, design, [], PUMP_POST)
 
 
 PUMP_DESIGN = {"charge_pump": {"prediction": {"ss_cold": {"icp_ua": 6.5, "mismatch_sigma_pct": 0.4}}}}

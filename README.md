@@ -34,7 +34,7 @@ Each step writes a file that the next one reads.
 | Schematics | `achene-loop schematic` | `xschem/cap_multiplier.sch`, `xschem/charge_pump.sch` and their `.sym` |
 | Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` and `layout/charge_pump.tcl` |
 | Netlists and GDS | `make build` | `build/xschem/CELL.spice` and `build/gds/CELL.gds` for both cells |
-| Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, on the built GDS |
+| Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, and the guard-ring check of the charge pump, `checks/guard_ring.py`, on the built GDS |
 | Sign-off | `make signoff` | `build/signoff/cp_filter/`, with `spec/table.md` |
 | Report | `achene-loop results` | `doc/results.md` from the last sign-off run |
 
@@ -107,11 +107,11 @@ IBIAS (10 uA) is sunk into the reference MNR, 20 nfet fingers whose gate is the 
 
 The UP and DOWN currents are steered by pfet and nfet switches (W = 2 um and 1 um, L = 0.15 um), one to VCTRL and one to the dummy node VDM. Two inverters on each input make the complement and the true signal with one inverter delay between them. A buffer holds VDM at VCTRL: an nfet pair into a pfet mirror and a pfet pair into an nfet mirror, both outputs on VDM, with 10 uA tails taken from the pfet mirror's gate (the nfet tail through a diode branch) and an nfet and a pfet MOS capacitor on VDM.
 
-The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and MPU, set the random mismatch; MNR is common to both. `achene-loop size` searches source fingers (L from 1 to 8 um, widths on a 0.5 um grid up to 20 um, and 8, 12 or 16 pfet fingers) for the least gate area of the whole nfet mirror and the two pfet sources whose sigma at each cold corner, the sum over the four devices of (gm/ID sigma(Vth))^2, stays within (2 % - 0.25 %)/3.7 = 0.473 %, while Vdsat stays 50 mV under the 0.2 V drop across each source at the hot corners. It then solves the bias of every branch at every corner with the tables and predicts Icp, the systematic mismatch at 0.9 V and at the ends of 0.4 to 1.4 V, the sigma at each corner, the VDD and IBIAS current, and the range of VCTRL over which each input pair of the buffer keeps its tail in saturation at VDD = 1.62 V. From `make design` on 2026-12-20:
+The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and MPU, set the random mismatch; MNR is common to both. `achene-loop size` searches source fingers (L from 1 to 8 um, widths on a 0.5 um grid up to 10 um, one to three nfet fingers to a share, and 8 to 32 pfet fingers) for the least gate area of the whole nfet mirror and the two pfet sources whose sigma at each cold corner, the sum over the four devices of (gm/ID sigma(Vth))^2, stays within (2 % - 0.25 %)/3.7 = 0.473 %, while Vdsat stays 50 mV under the 0.2 V drop across each source at the hot corners. It then solves the bias of every branch at every corner with the tables and predicts Icp, the systematic mismatch at 0.9 V and at the ends of 0.4 to 1.4 V, the sigma at each corner, the VDD and IBIAS current, and the range of VCTRL over which each input pair of the buffer keeps its tail in saturation at VDD = 1.62 V. From `make design` on 2026-12-20:
 
 | Item | Value |
 |---|---|
-| Source fingers | nfet 11 um by 8 um (20 in MNR, 13 in MND, MNP and MNM), pfet 20 um by 8 um (16 in MPR and in MPU) |
+| Source fingers | nfet 5.5 um by 8 um, two to a share (40 in MNR, 26 in MND, MNP and MNM), pfet 10 um by 8 um (32 in MPR and in MPU) |
 | Gate area of the four mismatch devices | 2 x 1,144 um2 of nfet and 2 x 2,560 um2 of pfet |
 | Cascodes | nfet 0.5 um per finger (MNDC 6.5/0.5), pfet 16/0.5 |
 | Predicted Icp | 6.500 to 6.503 uA over the corners |
@@ -119,7 +119,7 @@ The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and M
 | Predicted sigma of the mismatch | 0.472 % at ff_cold (target 0.473 %), 0.386 % at tt |
 | Predicted VDD plus IBIAS current | 38.5 to 49.8 uA |
 
-The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.438 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows. With both switches off and VCTRL from 0.4 to 1.4 V, the largest abs(VDM - VCTRL) of the extracted cell is 10.6 to 20.2 mV at the seven corners in `signoff run`, and 49.3 mV at ss_cold and 16.8 mV at ff_hot with VDD = 1.62 V (`signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`). The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
+The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.438 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows. With both switches off and VCTRL from 0.4 to 1.4 V, the largest abs(VDM - VCTRL) of the extracted cell is 10.6 to 20.0 mV at the seven corners in `signoff run`, and 45.8 mV at ss_cold and 16.5 mV at ff_hot with VDD = 1.62 V (`signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`). The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
 
 ### Ports of charge_pump
 
@@ -137,7 +137,7 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 The procedures that both cells use (the rule values, generating and saving a device, packing and stacking rows with their channels, placing them, the trunks and the port labels) are in `layout/library.tcl`, which each cell script sources; the move left the cap_multiplier layout unchanged to the coordinate. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
 
-`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into three, each device in its own tap ring as the generator draws it, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows, and an n+ ring in an n-well tied to VDD surrounds the pfet rows; both are drawn in tap and local interconnect only, so the metal2 tracks cross them to the trunks. The cell is 216 by 225 um (48,645 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into two, routed the same way, but its devices have no tap rings of their own. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap, which is why the source fingers are at most 10 um wide. The cell is 380 by 138 um (52,341 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
 ### Benches
 
@@ -149,7 +149,7 @@ The procedures that both cells use (the rule values, generating and saving a dev
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
 
-The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: Magic extracts the cell as 137 transistors, one for each finger, and ngspice 45 takes about 0.8 MB for each of the kit's transistors, so 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine, and the 400 copies would need about 44 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
+The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
 ### Centroid check
 
@@ -161,15 +161,28 @@ The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavio
 
 It fails when either offset is above 0.02 pitch (one MN1 unit moved by one place shifts the centroid by 1/19 = 0.053 pitch), when a place of the outer ring holds no dummy or a place inside holds no unit, and when the counts or nets disagree with the design point. It exits 1 on a failed check and 2 on a file it cannot read. `make checks` runs it, and `make test` runs `make checks`.
 
+### Guard-ring check
+
+`checks/guard_ring.py` reads the built GDS of charge_pump with KLayout's Python module. It finds every transistor gate (one a finger) from the layers, the p+ and n+ tap shapes with the openings that each closes, and the net of each tap shape from the labels, and it fails unless every nfet gate lies inside a closed opening of p+ tap on VSS and every pfet gate inside a closed opening of n+ tap on VDD that lies wholly in the n-well holding the gate. A ring with a gap closes no opening. For a gate that no ring closes, the check closes the tap by 2 um and prints the gaps that this fills, with their coordinates.
+
+```
+.venv/bin/python checks/guard_ring.py build/gds/charge_pump.gds
+```
+
+It prints the gates and rings that it found and each miss, and exits 1 on a miss and 2 on a file it cannot read. `make checks` and `make guard-ring` run it, and `make test` runs `make checks`. Its count of gates (153 nfet and 96 pfet) equals the count of transistors in Magic's flat extraction of the same GDS.
+
 ### Faults
 
-Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.toml`. Each patch in `tests/faults` says in its first lines that it is a deliberate test bug, and `signoff run` plants it in a copy of the project, rebuilds and checks that the named item fails.
+Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.toml`. Each patch in `tests/faults` says in its first lines that it is a deliberate test bug, and `signoff run` plants it in a copy of the project, rebuilds and checks that the named item fails.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
 | `mirror_ratio_9` | M = 9 in `design/targets.toml` | `make sizing build`: the design point at the committed loop values, schematic, layout parameters, netlist and GDS | row `ceff_ratio` at the corners |
 | `mim_via_removed` | one MiM unit drawn without its top-plate via | `make gds` | `lvs` |
 | `metal_spacing` | the metal3 trunks of cap_multiplier at a 0.85 um pitch, 0.25 um apart, set in the cell script over the library's rule | `make gds` | `drc` |
+| `up_source_half_width` | the UP source MPU sized with half its fingers in `achene_loop/chargepump.py`, its cascode unchanged | `make sizing build` | row `mismatch_0v9` at the corners |
+| `up_switch_short` | a metal4 bar joining the trunk of PUD, the UP switch's source, to the trunk of VCTRL | `make gds` | `lvs` |
+| `guard_ring_deleted` | the p+ substrate ring left out of the charge pump's layout script | `make gds` | the guard-ring check, run by `make guard-ring`, which must print "lack a closed guard ring" |
 
 ## Results
 
@@ -188,6 +201,7 @@ Three faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_chargepump.py` | The measured Vth mismatch coefficients against the kit's card at L = 4 um; their interpolation in 1/L and a length outside them; a missing or garbled coefficient file; Icp at tt against 10 uA x 13/20 by hand; the sigma against a hand sum over the four devices; a sigma target just under the chosen design's figure, and one out of reach; the worst variance taken corner by corner, with unequal values in both orders; an Icp off the reference finger grid; the committed design point against its own targets |
 | `tests/test_chargepump_op.py` | The predicted VCN, VCP, IBIAS and pfet mirror gate voltages, VDD plus IBIAS current and IMULT current against an ngspice operating point of the schematic at tt, ss_hot and ff_cold |
+| `tests/test_guard_ring.py` | The guard-ring check on layouts drawn for the test by `tests/cases/guard_ring/draw.py`: closed rings; a ring with a 0.2 um gap, just wider than a 0.17 um contact, with the gap's place; a ring around the nfets but not one pfet; one ringed and one unringed nfet in either order; a ring on the wrong net; a cell without transistors; a missing, empty or garbled GDS and an unknown cell; the built charge_pump, and its count of gates against Magic's flat extraction |
 | `tests/test_cp_mc_post.py` | The cp_mc generator against the committed deck, and its post script: a hand-computed sigma, ratios just inside and outside 0.8 and 1.2, unequal sigma in both orders, shuffled copies and swapped files, fewer or more than 400 values, a duplicate, a garbled line, a missing file, a wrong-signed current and a missing prediction |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
