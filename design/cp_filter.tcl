@@ -32,6 +32,7 @@ set cm_instances {
     {name MPB3 class MPBT drain VCASP gate VCASP source XP bulk VDD m 1}
     {name MPB4 class MPBB drain XP gate VCASP source VDD bulk VDD m 1}
 }
+set cm_ports {VDD VSS IREF TRIM VMULT}
 set cm_pattern {
     DDDDDDD
     DD1D11D
@@ -41,7 +42,6 @@ set cm_pattern {
     DD111DD
     DDDDDDD
 }
-set cm_ports {VDD VSS IREF TRIM VMULT}
 
 set cp_device [dict create \
     NR {kind nfet w 220 l 8 nf 40} \

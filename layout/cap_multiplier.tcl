@@ -76,33 +76,11 @@ foreach text [lreverse $pattern_rows] {
 
 # List the other devices
 # MN0 and MN1 are placed by the pattern; every other instance is drawn as m separate units.
-set other_n {}
-set other_p {}
-foreach instance $cm_instances {
-    set name [dict get $instance name]
-    if {$name in {MN0 MN1}} {
-        continue
-    }
-    set class [dict get $instance class]
-    set units [repeat_device [dict get $instance m] $class [dict get $instance gate] \
-        [dict get $instance drain] [dict get $instance source] [dict get $instance bulk]]
-    if {[dict get $cm_device $class kind] eq "nfet"} {
-        lappend other_n {*}$units
-    } else {
-        lappend other_p {*}$units
-    }
-}
+lassign [devices_by_kind $cm_instances $cm_device {MN0 MN1}] other_n other_p
 
 # Order nets
 # VMULT leads so that the MiM bottom plate reaches its trunk on metal3 without crossing another.
-set net_order {VMULT A VSS VDD IREF TRIM VCASN VCASP}
-foreach instance $cm_instances {
-    foreach role {drain gate source bulk} {
-        if {[dict get $instance $role] ni $net_order} {
-            lappend net_order [dict get $instance $role]
-        }
-    }
-}
+set net_order [order_nets {VMULT A VSS VDD IREF TRIM VCASN VCASP} $cm_instances]
 
 # Build the mirror grid rows
 # Every grid row gets the same track list so that the grid pitch stays regular.

@@ -16,28 +16,10 @@ dict for {class size} $cp_device {
 
 # Order nets
 # Ports first, then the mirror and bias nets, so that their tracks sit low in each channel.
-set net_order [concat $cp_ports {IBIAS VCN VCP PR VDM}]
-foreach instance $cp_instances {
-    foreach role {drain gate source bulk} {
-        if {[dict get $instance $role] ni $net_order} {
-            lappend net_order [dict get $instance $role]
-        }
-    }
-}
+set net_order [order_nets [concat $cp_ports {IBIAS VCN VCP PR VDM}] $cp_instances]
 
 # List the devices by kind
-set devices_n {}
-set devices_p {}
-foreach instance $cp_instances {
-    set class [dict get $instance class]
-    set units [repeat_device [dict get $instance m] $class [dict get $instance gate] \
-        [dict get $instance drain] [dict get $instance source] [dict get $instance bulk]]
-    if {[dict get $cp_device $class kind] eq "nfet"} {
-        lappend devices_n {*}$units
-    } else {
-        lappend devices_p {*}$units
-    }
-}
+lassign [devices_by_kind $cp_instances $cp_device] devices_n devices_p
 
 # Pack rows
 # Rows are as wide as the widest device, or about the square root of twice the devices' area.

@@ -245,6 +245,41 @@ proc transistor_unit {model width length fingers {guard 1}} {
     return $unit
 }
 
+# Order nets
+# The given nets lead, then every other net of the instances in the order met.
+proc order_nets {first instances} {
+    set order $first
+    foreach instance $instances {
+        foreach role {drain gate source bulk} {
+            if {[dict get $instance $role] ni $order} {
+                lappend order [dict get $instance $role]
+            }
+        }
+    }
+    return $order
+}
+
+# List the devices by kind
+# Each instance becomes m unit records; returns the nfet and the pfet records, less the skipped names.
+proc devices_by_kind {instances sizes {skip {}}} {
+    set devices_n {}
+    set devices_p {}
+    foreach instance $instances {
+        if {[dict get $instance name] in $skip} {
+            continue
+        }
+        set class [dict get $instance class]
+        set units [repeat_device [dict get $instance m] $class [dict get $instance gate] \
+            [dict get $instance drain] [dict get $instance source] [dict get $instance bulk]]
+        if {[dict get $sizes $class kind] eq "nfet"} {
+            lappend devices_n {*}$units
+        } else {
+            lappend devices_p {*}$units
+        }
+    }
+    return [list $devices_n $devices_p]
+}
+
 # Unit records
 proc device {class gate drain source bulk} {
     global class_unit
