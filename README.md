@@ -186,7 +186,7 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit 727f886. In that run drc, lvs and pex pass for cap_multiplier and charge_pump. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.092 %, at ss_cold), `mismatch_0v9_mc` (at most 1.20 % over 40 samples), `mismatch_range` (at most 0.150 %), `supply_sensitivity` (at most 0.059 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, now biased by the charge pump, meets `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase` (worst lag 63.3 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. The three faults of the multiplier are caught. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 18.3 deg at ff_hot. Row `mismatch_prediction` has no bench in the configuration (see Benches); its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.00. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the CI run at commit 47005fa. In that run drc, lvs and pex pass for cap_multiplier and charge_pump. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.089 %, at ss_cold), `mismatch_0v9_mc` (at most 0.80 % over 40 samples), `mismatch_range` (at most 0.144 %), `supply_sensitivity` (at most 0.058 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, biased by the charge pump, meets `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase` (worst lag 63.3 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. All six faults are caught: `mirror_ratio_9` by row `ceff_ratio` (10.48 at ss_cold), `up_source_half_width` by row `mismatch_0v9` (66.3 % at every corner), `mim_via_removed` and `up_switch_short` by lvs, `metal_spacing` by drc, and `guard_ring_deleted` by the guard-ring check. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 18.3 deg at ff_hot. Row `mismatch_prediction` has no bench in the configuration (see Benches); its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.03. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -227,13 +227,14 @@ Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 c
 
 ## Timed CI runs
 
-The run was made on this machine (8 cores, 24 GiB) on 2026-12-20, on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on cores 2 to 7 at the same time.
+Both runs were made on this machine (8 cores, 24 GiB) on 2026-12-20, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on cores 2 to 7 during the 2-core run.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
 | `taskset -c 0,1 bash .ci/run` | 727f886 | 2 | 1,219 s | 152 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
+| `bash .ci/run` | 47005fa | 8 | 763 s | 166 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the six faults pass |
 
-`doc/results.md` is the spec table of this run. The earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+The run at 47005fa added the guard-ring check, its tests and the charge pump's three faults; that commit was not timed on 2 cores, so the 2-core budget above comes from 727f886. `doc/results.md` is the spec table of the run at 47005fa. The earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
