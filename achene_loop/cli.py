@@ -131,7 +131,7 @@ def _pump_report(pump):
 
 def _schematic(args):
     data = designpoint.read(args.design)
-    for path in schematic.write(data, args.folder):
+    for path in schematic.write(data, args.folder, args.sheets):
         print(f"schematic: wrote {path}")
 
 
@@ -168,9 +168,10 @@ def main(argv=None):
     command.add_argument("--output", default=designpoint.PATH, type=Path)
     command.set_defaults(run=_size)
 
-    command = commands.add_parser("schematic", help="xschem schematic and symbol from the design point")
+    command = commands.add_parser("schematic", help="sizes and figures of the drawn sheets, and the symbols")
     command.add_argument("--design", default=designpoint.PATH, type=Path)
-    command.add_argument("--folder", default=schematic.FOLDER, type=Path)
+    command.add_argument("--folder", default=schematic.FOLDER, type=Path, help="where the sheets and symbols go")
+    command.add_argument("--sheets", default=schematic.FOLDER, type=Path, help="where the drawn sheets are read")
     command.set_defaults(run=_schematic)
 
     command = commands.add_parser("layout", help="layout parameters for the Magic scripts")

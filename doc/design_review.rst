@@ -171,9 +171,15 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - RC extraction with a tap ring around every transistor makes each AC run about 20 times
        slower.
      - Blocks RC extraction in CI
-     - Not done yet. cap_multiplier is still drawn with a ring per transistor and extracted with
-       capacitance only.
-     - Not built yet: the timed 2-core CI run with RC extraction.
+     - Done in part. Neither cell has a tap ring around each transistor now: one p+ ring on VSS
+       around the nfet rows and one n+ ring on VDD around the pfet rows, with a tap row between
+       each two rows, serve the whole cell. Both cells are still extracted with capacitance only.
+       A trial of charge_pump with ``parasitics = "rc"`` gave 11,245 resistors, from 0.3 ohm to
+       1e15 ohm, and one cp_dc run at tt took 12 minutes, against about 5 s with capacitance
+       only, with ngspice falling back to gmin stepping at most points.
+     - ``signoff run``: drc, lvs and pex pass for both cells with the shared rings, and the worst
+       lag at ss_hot moved from 63.30 to 63.29 deg. Not done yet: RC extraction and the timed
+       2-core CI run with it.
    * - 16
      - A servo slewing at 10 to 20 V/s from a wound-up integrator takes 65 to 73 ms to recover.
      - Blocks a row

@@ -6,12 +6,10 @@ source layout/library.tcl
 set port_order $cm_ports
 
 # Device classes
+# The devices have no tap rings of their own; the guard rings and the tap rows between the rows
+# tie their bodies.
 puts "cap_multiplier: generating transistor units"
-set class_unit [dict create]
-dict for {class size} $cm_device {
-    dict set class_unit $class [transistor_unit sky130_fd_pr__[dict get $size kind]_01v8 \
-        [dict get $size w] [dict get $size l] [dict get $size nf]]
-}
+set class_unit [unit_classes $cm_device 0]
 
 # Generate the MiM unit
 puts "cap_multiplier: generating the MiM unit"
@@ -117,14 +115,20 @@ set row_limit [expr {max($mirror_width, $mim_width, int(sqrt(2.0 * $other_area))
 lappend rows {*}[pack_rows $other_n $row_limit] {*}[pack_rows $other_p $row_limit]
 puts "cap_multiplier: [llength $rows] rows, mirror grid ${pattern_columns}x[llength $pattern_rows]"
 
-# Stack rows and channels
-stack_rows $rows
+# Stack rows and channels, with room for the rings and tap rows
+set top [stack_rows $rows {*}[ring_gaps]]
 
 # Start the top cell
 puts "cap_multiplier: placing transistors"
 load $cell_name
 snap internal
 set block_right [place_rows $rows]
+
+# Guard rings and tap rows
+set rings [ring_bounds $block_right $top]
+draw_ring psubdiff psubdiffcont {*}[dict get $rings n]
+draw_ring nsubdiff nsubdiffcont {*}[dict get $rings p]
+draw_well_and_tap_rows $rings
 
 # Place MiM over transistors
 # Under it the block uses only metal1 and metal2; its metal3 trunks stay to the right.
@@ -159,12 +163,13 @@ dict for {key xs} $track_vias {
     lappend trunk_nets [lindex $key 2]
 }
 set trunk_nets [ordered_nets $trunk_nets]
-set trunk_start [expr {max($block_right, $mim_right) + $mim_clearance + $trunk_width / 2}]
+set trunk_start [expr {max([dict get $rings right] + $ring_well_enclosure, $mim_right) + $mim_clearance + $trunk_width / 2}]
 trunk_columns $trunk_nets $trunk_start
 
 # Draw tracks to trunks
 puts "cap_multiplier: routing tracks and trunks"
 route_tracks
+tie_rings $rings
 
 # Connect top plates to A
 set a_x [dict get $trunk_x A]

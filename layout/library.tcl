@@ -245,6 +245,16 @@ proc transistor_unit {model width length fingers {guard 1}} {
     return $unit
 }
 
+# Generate the unit of each device class
+proc unit_classes {sizes guard} {
+    set units [dict create]
+    dict for {class size} $sizes {
+        dict set units $class [transistor_unit sky130_fd_pr__[dict get $size kind]_01v8 \
+            [dict get $size w] [dict get $size l] [dict get $size nf] $guard]
+    }
+    return $units
+}
+
 # Order nets
 # The given nets lead, then every other net of the instances in the order met.
 proc order_nets {first instances} {
@@ -552,6 +562,101 @@ proc label_ports {ports} {
         }
         incr index
     }
+}
+
+# Draw a tap ring
+# The tap and its contacts run along the four sides, with plain tap at the corners as in the
+# device generator's own rings; local interconnect covers it all.
+proc draw_ring {tap contact x1 y1 x2 y2} {
+    global ring_width ring_contact_gap
+    set xi1 [expr {$x1 + $ring_width}]
+    set yi1 [expr {$y1 + $ring_width}]
+    set xi2 [expr {$x2 - $ring_width}]
+    set yi2 [expr {$y2 - $ring_width}]
+    foreach side [list [list $x1 $y1 $x2 $yi1] [list $x1 $yi2 $x2 $y2] \
+            [list $x1 $y1 $xi1 $y2] [list $xi2 $y1 $x2 $y2]] {
+        draw_rect $tap {*}$side
+        draw_rect locali {*}$side
+    }
+    set gap $ring_contact_gap
+    draw_rect $contact [expr {$x1 + $gap}] $y1 [expr {$x2 - $gap}] $yi1
+    draw_rect $contact [expr {$x1 + $gap}] $yi2 [expr {$x2 - $gap}] $y2
+    draw_rect $contact $x1 [expr {$y1 + $gap}] $xi1 [expr {$y2 - $gap}]
+    draw_rect $contact $xi2 [expr {$y1 + $gap}] $x2 [expr {$y2 - $gap}]
+}
+
+# Tie a ring to its trunk
+# A metal1 pad on the ring's corner side, then via1 and a metal2 strap to the trunk's column.
+proc tie_ring {net x y trunk_x} {
+    global mcon_size via1_size via2_size track_width track_end
+    set half [expr {$track_width / 2}]
+    draw_rect viali [expr {$x - $mcon_size / 2}] [expr {$y - $mcon_size / 2}] \
+        [expr {$x + $mcon_size / 2}] [expr {$y + $mcon_size / 2}]
+    draw_via1 $x $y
+    draw_rect metal1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    draw_rect metal2 [expr {$x - $via1_size / 2 - $track_end}] [expr {$y - $half}] \
+        [expr {$trunk_x + $via2_size / 2 + $track_end}] [expr {$y + $half}]
+    draw_square via2 $trunk_x $y $via2_size
+    extend_trunk $net $y
+}
+
+# Draw a tap row across a ring
+# Its ends join the ring's sides, so each row of devices sits in a closed ring of its own.
+proc draw_tap_row {tap contact x1 x2 y} {
+    global ring_width ring_contact_gap
+    set y1 [expr {$y - $ring_width / 2}]
+    set y2 [expr {$y1 + $ring_width}]
+    draw_rect $tap $x1 $y1 $x2 $y2
+    draw_rect locali $x1 $y1 $x2 $y2
+    draw_rect $contact [expr {$x1 + $ring_contact_gap}] $y1 [expr {$x2 - $ring_contact_gap}] $y2
+}
+
+# Gaps for the rings and tap rows
+# The gap between the nfet and pfet rows holds the top of the substrate ring, the well gap and the
+# bottom of the n-well ring; the gap between two rows of a kind holds a tap row.
+proc ring_gaps {} {
+    global ring_width ring_clearance ring_well_enclosure
+    set ring_pitch [expr {$ring_width + $ring_clearance}]
+    return [list [expr {2 * $ring_pitch + $ring_well_enclosure + $ring_clearance}] \
+        [expr {$ring_width + 2 * $ring_clearance}]]
+}
+
+# Places of the two guard rings around stacked rows
+# Returns the sides of the substrate ring (n) and of the n-well ring (p), and their common left and right.
+proc ring_bounds {block_right top} {
+    global ring_width ring_clearance ring_well_enclosure track_y
+    set ring_pitch [expr {$ring_width + $ring_clearance}]
+    set left [expr {-$ring_pitch}]
+    set right [expr {$block_right + $ring_pitch}]
+    set n_top [expr {[dict get $track_y kind_change] + $ring_pitch}]
+    set p_bottom [expr {$n_top + $ring_well_enclosure + $ring_clearance}]
+    return [dict create left $left right $right \
+        n [list $left [expr {-$ring_pitch}] $right $n_top] \
+        p [list $left $p_bottom $right [expr {$top + $ring_pitch}]]]
+}
+
+# Draw the n-well under the pfet ring and the tap rows across both rings
+proc draw_well_and_tap_rows {rings} {
+    global ring_well_enclosure tap_rows
+    lassign [dict get $rings p] x1 y1 x2 y2
+    draw_rect nwell [expr {$x1 - $ring_well_enclosure}] [expr {$y1 - $ring_well_enclosure}] \
+        [expr {$x2 + $ring_well_enclosure}] [expr {$y2 + $ring_well_enclosure}]
+    foreach tap_row $tap_rows {
+        lassign $tap_row kind y
+        if {$kind eq "n"} {
+            draw_tap_row psubdiff psubdiffcont $x1 $x2 $y
+        } else {
+            draw_tap_row nsubdiff nsubdiffcont $x1 $x2 $y
+        }
+    }
+}
+
+# Tie the substrate ring to VSS and the n-well ring to VDD at their right-hand corners
+proc tie_rings {rings} {
+    global ring_width trunk_x
+    set x [expr {[dict get $rings right] - $ring_width / 2}]
+    tie_ring VSS $x [expr {[lindex [dict get $rings n] 1] + $ring_width / 2}] [dict get $trunk_x VSS]
+    tie_ring VDD $x [expr {[lindex [dict get $rings p] 3] - $ring_width / 2}] [dict get $trunk_x VDD]
 }
 
 # Write the results

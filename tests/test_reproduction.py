@@ -28,7 +28,15 @@ def test_schematic_and_layout_parameters_reproduce(tmp_path):
 
 def test_generated_files_name_their_generator():
     for path in ["design/cp_filter.json", "design/cp_filter.params.spice", "design/cp_filter.tcl"] + [
-            f"xschem/{cell}.{kind}" for cell in CELLS for kind in ("sch", "sym")]:
+            f"xschem/{cell}.sym" for cell in CELLS]:
         first = (ROOT / path).read_text().split("\n", 1)[0]
         print(f"{path}: {first}")
         assert "achene-loop" in first and "do not edit" in first
+
+
+def test_drawn_sheets_say_that_the_tool_writes_their_sizes():
+    for cell in CELLS:
+        text = (ROOT / f"xschem/{cell}.sch").read_text()
+        print(f"xschem/{cell}.sch: {text.splitlines()[0]}")
+        assert "T {Drawn by hand; achene-loop schematic writes the sizes" in text
+        assert text.count("\nN ") > 50, "a sheet of labels alone is not a wired drawing"

@@ -31,7 +31,7 @@ Each step writes a file that the next one reads.
 | Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area; `build/tables/pelgrom.json`: the Vth mismatch coefficients from the tool's own mismatch runs |
 | Loop | `achene-loop loop` | Icp, C1, R, C3, the zero, pole, crossover and margins over the ranges, and the supply current, written into the design point `design/cp_filter.json` |
 | Sizing | `achene-loop size` | the rest of `design/cp_filter.json` (the multiplier at the C of the loop values, and the charge pump under the key `charge_pump` at the loop's Icp), and `design/cp_filter.params.spice` (sizes that the benches read) |
-| Schematics | `achene-loop schematic` | `xschem/cap_multiplier.sch`, `xschem/charge_pump.sch` and their `.sym` |
+| Schematics | `achene-loop schematic` | the sizes and figures in the drawn sheets `xschem/cap_multiplier.sch` and `xschem/charge_pump.sch`, and their symbols `.sym` |
 | Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` and `layout/charge_pump.tcl` |
 | Netlists and GDS | `make build` | `build/xschem/CELL.spice` and `build/gds/CELL.gds` for both cells |
 | Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, and the guard-ring check of the charge pump, `checks/guard_ring.py`, on the built GDS |
@@ -103,7 +103,7 @@ At the loop's C = 13.84 pF the committed design point, from `make design` on 202
 
 ### Sizing the charge pump
 
-IBIAS (10 uA) is sunk into the reference MNR, 20 nfet fingers whose gate is the IBIAS node itself, with the cascode MNRC between them (a wide-swing cascode mirror). The DOWN source MND and MNP, which sets the UP side's reference, are 13 fingers of the same size, so Icp = 13/20 of IBIAS; MNP's current feeds the wide-swing pfet reference MPR, and the UP source MPU is a copy of MPR. A fourth output, MNM, sinks the multiplier's I0 from its IREF pin through its own cascode, so the multiplier is biased by this reference mirror and I0 sits on the same 0.5 uA grid. Every output has a cascode, and the cascode gates VCN and VCP come from bias stacks of the kind used in the multiplier. The nfet stack is fed through a small pfet mirror from an nfet copy of the reference, not from the pfet mirror's gate, because a loop through the pfet mirror (VCN sets MNP's current, which sets the gate that feeds VCN) has a second operating point with no current, and ngspice settled there at ss_hot in the first schematic.
+IBIAS (10 uA) is sunk into the reference MNR, 20 shares of 0.5 uA (two nfet fingers a share) whose gate is the IBIAS node itself, with the cascode MNRC between them (a wide-swing cascode mirror). The DOWN source MND and MNP, which sets the UP side's reference, are 13 shares of the same fingers, so Icp = 13/20 of IBIAS; MNP's current feeds the wide-swing pfet reference MPR, and the UP source MPU is a copy of MPR. A fourth output, MNM, sinks the multiplier's I0 from its IREF pin through its own cascode, so the multiplier is biased by this reference mirror and I0 sits on the same 0.5 uA grid. Every output has a cascode, and the cascode gates VCN and VCP come from bias stacks of the kind used in the multiplier. The nfet stack is fed through a small pfet mirror from an nfet copy of the reference, not from the pfet mirror's gate, because a loop through the pfet mirror (VCN sets MNP's current, which sets the gate that feeds VCN) has a second operating point with no current, and ngspice settled there at ss_hot in the first schematic.
 
 The UP and DOWN currents are steered by pfet and nfet switches (W = 2 um and 1 um, L = 0.15 um), one to VCTRL and one to the dummy node VDM. Two inverters on each input make the complement and the true signal with one inverter delay between them. A buffer holds VDM at VCTRL: an nfet pair into a pfet mirror and a pfet pair into an nfet mirror, both outputs on VDM, with 10 uA tails taken from the pfet mirror's gate (the nfet tail through a diode branch) and an nfet and a pfet MOS capacitor on VDM.
 
@@ -121,6 +121,20 @@ The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and M
 
 The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.438 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows. With both switches off and VCTRL from 0.4 to 1.4 V, the largest abs(VDM - VCTRL) of the extracted cell is 10.6 to 20.0 mV at the seven corners in `signoff run`, and 45.8 mV at ss_cold and 16.5 mV at ff_hot with VDD = 1.62 V (`signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`). The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
 
+### Schematics
+
+`xschem/cap_multiplier.sch` and `xschem/charge_pump.sch` are wired drawings: the mirrors stand side by side on their gate buses, each source under its cascode, the bias stacks, the switches, the buffer's two input pairs with their mirrors and the four inverters drawn as such. Rails and a few bias nets that cross the sheet are joined by labels. A text on each sheet says that it is drawn by hand and that `achene-loop schematic` writes its sizes and figures. The sheets were placed once by a short script that is not kept, and they are edited in xschem from now on. `achene-loop schematic` rewrites only the W, L, nf and mult of each named transistor (and W, L and MF of the MiM) and the texts marked with an `annotation` key, which carry the design point's bias currents and node voltages at tt. It refuses a sheet that lacks an instance of the design point, has one that the design point does not know, draws one twice or as the other kind of transistor, or has a figure it does not know. The symbols are still generated.
+
+### Ports of cap_multiplier
+
+| Port | Direction | Type | Range | Purpose |
+|---|---|---|---|---|
+| VDD | supply | power | 1.62 to 1.98 V | supply |
+| VSS | supply | ground | 0 V | ground and substrate |
+| IREF | input | current | I0 (6.5 uA) sunk, about 1.0 to 1.2 V | the pfet mirror's diode; the charge pump's IMULT sinks I0 from it |
+| TRIM | input | voltage | near the IREF voltage | gate of the trim pfet MPT, from the DC servo; the benches tie it to IREF |
+| VMULT | analog | node | 0.4 to 1.4 V | the multiplied capacitor, R's far end in cp_filter |
+
 ### Ports of charge_pump
 
 | Port | Direction | Type | Range | Purpose |
@@ -135,7 +149,7 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 ### Layout
 
-The procedures that both cells use (the rule values, generating and saving a device, packing and stacking rows with their channels, placing them, the trunks and the port labels) are in `layout/library.tcl`, which each cell script sources; the move left the cap_multiplier layout unchanged to the coordinate. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid, every other device is drawn unit by unit, and every transistor has its own tap ring. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The plan now asks for devices of one kind in shared rows inside one tap ring, and for extraction with wire resistance (finding 15 of the design review). Neither is done yet, so the cell is still extracted with capacitance only.
+The procedures that both cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 116 um (13,401 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`). Both cells are still extracted with capacitance only; see Notes for a first run with wire resistance.
 
 `layout/charge_pump.tcl` packs the nfets into five rows and the pfets into two, routed the same way, but its devices have no tap rings of their own. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap, which is why the source fingers are at most 10 um wide. The cell is 380 by 138 um (52,341 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
@@ -205,7 +219,8 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 | `tests/test_cp_mc_post.py` | The cp_mc generator against the committed deck, and its post script: a hand-computed sigma, ratios just inside and outside 0.8 and 1.2, unequal sigma in both orders, shuffled copies and swapped files, fewer or more than 400 values, a duplicate, a garbled line, a missing file, a wrong-signed current and a missing prediction |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
-| `tests/test_reproduction.py` | The committed design point (loop and charge pump included), both cells' schematics and symbols, and the layout parameters against a fresh run of their generators |
+| `tests/test_reproduction.py` | The committed design point (loop and charge pump included), both cells' sized sheets and symbols, and the layout parameters against a fresh run of their generators; the sheets' note and their wires |
+| `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail |
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
@@ -237,5 +252,7 @@ Both runs were made on this machine (8 cores, 24 GiB) on 2026-12-20, each on a f
 The run at 47005fa added the guard-ring check, its tests and the charge pump's three faults; that commit was not timed on 2 cores, so the 2-core budget above comes from 727f886. `doc/results.md` is the spec table of the run at 47005fa. The earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
+
+A first charge_pump run with wire resistance (`parasitics = "rc"` in a trial configuration, not kept) gave 11,245 resistors, values from 0.3 ohm to 1e15 ohm, and one run of cp_dc at tt took 12 minutes against about 5 s with capacitance only, with ngspice falling back to gmin stepping at most points of the sweeps. The cells stay extracted with capacitance only until that is understood.
 
 spicelib reads the tables' binary raw files. Left to load its traces lazily, it made a pass over the file for each of the 625 traces (11 s and 8 GB for one 13 MB sweep), so the tool names the traces it wants, which makes spicelib read them in one pass.
