@@ -175,8 +175,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        around the nfet rows and one n+ ring on VDD around the pfet rows, with a tap row between
        each two rows, serve the whole cell. Both cells are still extracted with capacitance only.
        A trial of charge_pump with ``parasitics = "rc"`` gave 11,245 resistors, from 0.3 ohm to
-       1e15 ohm, and one cp_dc run at tt took 12 minutes, against about 5 s with capacitance
-       only, with ngspice falling back to gmin stepping at most points.
+       1e15 ohm, 7,808 of them on VSS and 2,101 on VDD (the rings and tap rows), and one cp_dc run
+       at tt took 12 minutes, against about 5 s with capacitance only, with ngspice falling back
+       to gmin stepping at most points.
      - ``signoff run``: drc, lvs and pex pass for both cells with the shared rings, and the worst
        lag at ss_hot moved from 63.30 to 63.29 deg. Not done yet: RC extraction and the timed
        2-core CI run with it.
