@@ -162,7 +162,7 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        spread of the zero and pole about it for the least C1 that holds 45 deg at every joint
        extreme and 55 deg at the nominal point. It chose a 200 kHz crossover with the zero and pole
        5.82 times below and above it. At Icp = 6.5 uA this gives C1 = 290.6 pF (C = 13.84 pF),
-       R = 15.94 kOhm and C3 = 8.84 pF, with 45.03 deg at the worst extreme. The multiplier's I0
+       R = 15.94 kOhm and C3 = 8.84 pF, with 45.04 deg at the worst extreme. The multiplier's I0
        and the supply follow from that C.
      - ``tests/test_loop.py``: ``test_example_at_the_joint_extreme_of_the_review`` (40.6 deg, zero
        71 kHz, crossover 79 kHz), ``test_worst_extreme_found_in_either_order``,
