@@ -1,6 +1,5 @@
 """Icp mismatch of cp_mc against the design point's prediction."""
 
-import json
 import math
 import os
 import re
@@ -9,8 +8,7 @@ import sys
 from pathlib import Path
 
 from cp_mc_deck import COPIES
-
-DESIGN = Path("design/cp_filter.json")
+from prediction_post import predicted
 LINE = re.compile(r"\s*i\(vctrl(\d+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -51,13 +49,10 @@ def currents(path, sign):
     return [values[k] for k in range(COPIES)]
 
 
-def predicted(corner, path=DESIGN):
-    try:
-        sigma = json.loads(Path(path).read_text())["charge_pump"]["prediction"][corner]["mismatch_sigma_pct"]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        fail(f"no mismatch prediction for corner {corner!r} in {path} ({error!r})")
-    if isinstance(sigma, bool) or not (isinstance(sigma, (int, float)) and math.isfinite(sigma) and sigma > 0):
-        fail(f"mismatch prediction for corner {corner!r} in {path} must be a positive number, found {sigma!r}")
+def predicted_sigma(corner):
+    sigma = predicted(corner, "charge_pump.prediction.CORNER.mismatch_sigma_pct")
+    if not sigma > 0:
+        fail(f"the mismatch prediction for corner {corner!r} must be positive, found {sigma!r}")
     return sigma
 
 
@@ -66,7 +61,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     up = currents(folder / "up.txt", +1)
     dn = [-value for value in currents(folder / "dn.txt", -1)]
-    expected = predicted(corner)
+    expected = predicted_sigma(corner)
 
     # Signed mismatch of each copy in percent
     mismatch = [100 * (source - sink) / ((source + sink) / 2) for source, sink in zip(up, dn)]

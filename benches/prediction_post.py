@@ -44,9 +44,11 @@ def predicted(corner, key, path=DESIGN):
         value = json.loads(Path(path).read_text())
         for part in key.split("."):
             value = value[corner if part == "CORNER" else part]
-        return float(value)
     except (OSError, ValueError, KeyError, TypeError) as error:
         fail(f"no prediction {key} for corner {corner!r} in {path} ({error!r})")
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+        fail(f"prediction {key} for corner {corner!r} in {path} is {value!r}, not a number")
+    return float(value)
 
 
 def main():

@@ -214,7 +214,7 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_chargepump.py` | The measured Vth mismatch coefficients against the kit's card at L = 4 um; their interpolation in 1/L and a length outside them; a missing or garbled coefficient file; Icp at tt against 10 uA x 13/20 by hand; the sigma against a hand sum over the four devices; a sigma target just under the chosen design's figure, and one out of reach; the worst variance taken corner by corner, with unequal values in both orders; an Icp off the reference finger grid; the committed design point against its own targets |
-| `tests/test_chargepump_op.py` | The predicted VCN, VCP, IBIAS and pfet mirror gate voltages, VDD plus IBIAS current and IMULT current against an ngspice operating point of the schematic at tt, ss_hot and ff_cold |
+| `tests/test_chargepump_op.py` | The predicted VCN, VCP, IBIAS and pfet mirror gate voltages, VDD plus IBIAS current and IMULT current against an ngspice operating point of the schematic at tt, ss_hot and ff_cold; at the predicted ends of the buffer's input range (VDD = 1.62 V, ss_cold and tt), each pair's tail at the edge of saturation in ngspice |
 | `tests/test_guard_ring.py` | The guard-ring check on layouts drawn for the test by `tests/cases/guard_ring/draw.py`: closed rings; a ring with a 0.2 um gap, just wider than a 0.17 um contact, with the gap's place; a ring around the nfets but not one pfet; one ringed and one unringed nfet in either order; a ring on the wrong net; a cell without transistors; a missing, empty or garbled GDS and an unknown cell; the built charge_pump, and its count of gates against Magic's flat extraction |
 | `tests/test_cp_mc_post.py` | The cp_mc generator against the committed deck, and its post script: a hand-computed sigma, ratios just inside and outside 0.8 and 1.2, unequal sigma in both orders, shuffled copies and swapped files, fewer or more than 400 values, a duplicate, a garbled line, a missing file, a wrong-signed current and a missing prediction |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
@@ -222,6 +222,7 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 | `tests/test_reproduction.py` | The committed design point (loop and charge pump included), both cells' sized sheets and symbols, and the layout parameters against a fresh run of their generators; the sheets' note and their wires |
 | `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail |
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
+| `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
