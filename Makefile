@@ -58,7 +58,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
-build/gds/%.gds: layout/%.tcl design/cp_filter.tcl
+build/gds/%.gds: layout/%.tcl layout/library.tcl design/cp_filter.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 

@@ -25,8 +25,10 @@ print ceff_ratio_1k
 * Write Ceff to a file for the post script, so that it is not printed as a figure
 print ceff_1k > ceff_1k.txt
 
-* Least lag of the impedance over the band, both ends included
-ac lin 481 20e3 500e3
+* Least lag of the impedance over the band, both ends included, every 20 kHz
+* The least lag lies at an end of the band: at ss_hot, tt_cold, and ss_hot and ff_hot at
+* VDD = 1.62 V and VMULT = 1.4 V, 25 points and 481 points gave the same figure to 7 digits.
+ac lin 25 20e3 500e3
 let lag = 180/pi*ph(-i(vmult))
 let phase_lag_min_deg = vecmin(lag)
 print phase_lag_min_deg

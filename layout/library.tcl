@@ -34,7 +34,8 @@ set rules [dict create \
     track_end 0.10 stub_width 0.30 trunk_width 0.60 trunk_pitch 1.40 trunk_end 0.10 \
     trunk_min_length 1.00 unit_gap 0.30 channel_margin 0.40 well_gap 1.50 leg_overlap 0.05 \
     mim_gap 1.20 mim_clearance 2.00 mim_bus_height 1.00 mim_stripe_width 2.00 mim_via_size 0.40 \
-    ring_width 0.17 ring_contact_gap 0.36 ring_clearance 0.60 ring_well_enclosure 0.40 mcon_size 0.17]
+    ring_width 0.17 ring_contact_gap 0.36 ring_contact_pitch 10.00 ring_clearance 0.60 \
+    ring_well_enclosure 0.40 mcon_size 0.17]
 dict for {name value} $rules {
     set $name [to_grid $value]
 }
@@ -288,6 +289,74 @@ proc devices_by_kind {instances sizes {skip {}}} {
         }
     }
     return [list $devices_n $devices_p]
+}
+
+# Split mirror devices into units
+# Each instance of a listed class becomes m x nf / fingers copies of a unit of the given fingers,
+# of class CLASS_unit, so that the units of several mirror devices can be interleaved along the
+# rows. Returns the new instance list and the sizes with the unit classes added.
+proc split_into_units {instances sizes classes fingers} {
+    set split {}
+    foreach instance $instances {
+        set class [dict get $instance class]
+        if {$class ni $classes} {
+            lappend split $instance
+            continue
+        }
+        set size [dict get $sizes $class]
+        set nf [dict get $size nf]
+        if {$nf % $fingers != 0} {
+            error "layout: $class has $nf fingers, not a multiple of $fingers"
+        }
+        set unit_class ${class}_unit
+        dict set sizes $unit_class [dict merge $size [dict create \
+            w [expr {[dict get $size w] * $fingers / double($nf)}] nf $fingers]]
+        dict set instance class $unit_class
+        dict set instance m [expr {[dict get $instance m] * $nf / $fingers}]
+        lappend split $instance
+    }
+    return [list $split $sizes]
+}
+
+# The instances of the given names, in the order of the names
+proc named_instances {instances names} {
+    set found {}
+    foreach name $names {
+        set match {}
+        foreach instance $instances {
+            if {[dict get $instance name] eq $name} {
+                set match $instance
+            }
+        }
+        if {$match eq ""} {
+            error "layout: no instance $name"
+        }
+        lappend found $match
+    }
+    return $found
+}
+
+# Interleave groups of unit records
+# Unit k of a group of n goes to position (k + 1/2) / n along the run, so every group spreads
+# evenly over the same span and sees the same mean drop along a supply track; ties keep the
+# groups' order.
+proc interleave {groups} {
+    set keyed {}
+    set group_index 0
+    foreach group $groups {
+        set count [llength $group]
+        set index 0
+        foreach item $group {
+            lappend keyed [list [expr {($index + 0.5) / $count}] $group_index $index $item]
+            incr index
+        }
+        incr group_index
+    }
+    set ordered {}
+    foreach entry [lsort -real -index 0 [lsort -integer -index 1 $keyed]] {
+        lappend ordered [lindex $entry 3]
+    }
+    return $ordered
 }
 
 # Unit records
@@ -564,11 +633,48 @@ proc label_ports {ports} {
     }
 }
 
+# Contacts along a strip of tap
+# One contact of ring_width square every ring_contact_pitch at most, spread evenly from lower + gap
+# to upper - gap, so that both end contacts sit ring_contact_gap from the ends. A contact at every
+# 0.34 um, as the generator draws, made each ring a chain of thousands of nodes in RC extraction.
+# Returns the lower edge of each contact.
+proc contact_places {lower upper} {
+    global ring_width ring_contact_gap ring_contact_pitch
+    set first [expr {$lower + $ring_contact_gap}]
+    set last [expr {$upper - $ring_contact_gap - $ring_width}]
+    if {$last < $first} {
+        error "layout: a tap strip from $lower to $upper is too short for a contact"
+    }
+    set spaces [expr {int(ceil(($last - $first) / double($ring_contact_pitch)))}]
+    if {$spaces == 0} {
+        return [list $first]
+    }
+    set places {}
+    for {set index 0} {$index <= $spaces} {incr index} {
+        lappend places [expr {$first + int(round(($last - $first) * $index / double($spaces)))}]
+    }
+    return $places
+}
+
+# Draw contacts along a strip, horizontal from x1 to x2 at y1, or vertical from y1 to y2 at x1
+proc draw_strip_contacts {contact direction x1 y1 x2 y2} {
+    global ring_width
+    if {$direction eq "x"} {
+        foreach x [contact_places $x1 $x2] {
+            draw_rect $contact $x $y1 [expr {$x + $ring_width}] [expr {$y1 + $ring_width}]
+        }
+    } else {
+        foreach y [contact_places $y1 $y2] {
+            draw_rect $contact $x1 $y [expr {$x1 + $ring_width}] [expr {$y + $ring_width}]
+        }
+    }
+}
+
 # Draw a tap ring
-# The tap and its contacts run along the four sides, with plain tap at the corners as in the
-# device generator's own rings; local interconnect covers it all.
+# The tap runs along the four sides under local interconnect, with contacts spread along each side
+# and plain tap at the corners as in the device generator's own rings.
 proc draw_ring {tap contact x1 y1 x2 y2} {
-    global ring_width ring_contact_gap
+    global ring_width
     set xi1 [expr {$x1 + $ring_width}]
     set yi1 [expr {$y1 + $ring_width}]
     set xi2 [expr {$x2 - $ring_width}]
@@ -578,11 +684,10 @@ proc draw_ring {tap contact x1 y1 x2 y2} {
         draw_rect $tap {*}$side
         draw_rect locali {*}$side
     }
-    set gap $ring_contact_gap
-    draw_rect $contact [expr {$x1 + $gap}] $y1 [expr {$x2 - $gap}] $yi1
-    draw_rect $contact [expr {$x1 + $gap}] $yi2 [expr {$x2 - $gap}] $y2
-    draw_rect $contact $x1 [expr {$y1 + $gap}] $xi1 [expr {$y2 - $gap}]
-    draw_rect $contact $xi2 [expr {$y1 + $gap}] $x2 [expr {$y2 - $gap}]
+    draw_strip_contacts $contact x $x1 $y1 $x2 $yi1
+    draw_strip_contacts $contact x $x1 $yi2 $x2 $y2
+    draw_strip_contacts $contact y $x1 $y1 $xi1 $y2
+    draw_strip_contacts $contact y $xi2 $y1 $x2 $y2
 }
 
 # Tie a ring to its trunk
@@ -603,12 +708,12 @@ proc tie_ring {net x y trunk_x} {
 # Draw a tap row across a ring
 # Its ends join the ring's sides, so each row of devices sits in a closed ring of its own.
 proc draw_tap_row {tap contact x1 x2 y} {
-    global ring_width ring_contact_gap
+    global ring_width
     set y1 [expr {$y - $ring_width / 2}]
     set y2 [expr {$y1 + $ring_width}]
     draw_rect $tap $x1 $y1 $x2 $y2
     draw_rect locali $x1 $y1 $x2 $y2
-    draw_rect $contact [expr {$x1 + $ring_contact_gap}] $y1 [expr {$x2 - $ring_contact_gap}] $y2
+    draw_strip_contacts $contact x $x1 $y1 $x2 $y2
 }
 
 # Gaps for the rings and tap rows

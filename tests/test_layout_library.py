@@ -1,0 +1,180 @@
+"""The layout library's placement procedures against hand calculations.
+
+Each case sources layout/library.tcl in tclsh, from a scratch folder that holds a copy of the
+design's layout parameters, calls one procedure and reads what it prints. Only procedures that
+compute places are called; none of them needs Magic. The figures below are in Magic's internal
+unit of 5 nm (200 to the um), with the rule values of the library's table: ring_width 0.17 um,
+ring_contact_gap 0.36, ring_contact_pitch 10.00, ring_clearance 0.60, ring_well_enclosure 0.40,
+unit_gap 0.30, channel_margin 0.40, well_gap 1.50, track_pitch 0.60, track_width 0.30 and
+trunk_pitch 1.40.
+"""
+
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+LIBRARY = ROOT / "layout/library.tcl"
+
+
+def tcl(tmp_path, body):
+    """Source the library in tclsh and run body; return its printed lines."""
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        pytest.fail("tclsh is not installed")
+    (tmp_path / "design").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "design/cp_filter.tcl", tmp_path / "design/cp_filter.tcl")
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"set cell_name probe\nsource {LIBRARY}\n{body}\n")
+    done = subprocess.run([tclsh, str(script)], cwd=tmp_path, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode == 0, done.stderr
+    return [line for line in done.stdout.splitlines() if not line.startswith("probe:")]
+
+
+def test_rule_values_on_the_grid(tmp_path):
+    # 0.17 um is 34 units, 10 um 2,000, 0.36 um 72
+    assert tcl(tmp_path, "puts [list $ring_width $ring_contact_pitch $ring_contact_gap]") == ["34 2000 72"]
+
+
+@pytest.mark.parametrize("upper, places", [
+    # A 25 um strip: contacts from 72 to 5,000 - 72 - 34 = 4,894, a span of 4,822 units, which
+    # takes three spaces of at most 2,000, so four contacts 1,607.33 units apart, rounded:
+    # 72 + 1,607 = 1,679, 72 + 3,214.67 = 3,287 and 4,894
+    (5000, "72 1679 3287 4894"),
+    # A span of exactly one pitch (first 72, last 2,072): two contacts
+    (72 + 2000 + 34 + 72, "72 2072"),
+    # One unit more: three contacts, the middle one rounded half way (1,000.5 rounds to 1,001)
+    (72 + 2001 + 34 + 72, "72 1073 2073"),
+    # Just room for one contact: 72 + 34 + 72
+    (178, "72"),
+])
+def test_contact_places_along_a_strip(tmp_path, upper, places):
+    assert tcl(tmp_path, f"puts [contact_places 0 {upper}]") == [places]
+
+
+def test_contact_places_from_an_offset(tmp_path):
+    # The 25 um strip moved 1,000 units along
+    assert tcl(tmp_path, "puts [contact_places 1000 6000]") == ["1072 2679 4287 5894"]
+
+
+def test_strip_too_short_for_a_contact_fails(tmp_path):
+    (tmp_path / "design").mkdir()
+    shutil.copy(ROOT / "design/cp_filter.tcl", tmp_path / "design/cp_filter.tcl")
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"set cell_name probe\nsource {LIBRARY}\nputs [contact_places 0 177]\n")
+    done = subprocess.run([shutil.which("tclsh"), str(script)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0 and "too short for a contact" in done.stderr
+
+
+# Stand-in devices for the row procedures: only the keys that packing and stacking read
+DEVICES = """
+proc stand_in {kind width height gate drain source} {
+    return [dict create gate $gate drain $drain source $source bulk VSS \\
+        geometry [dict create extent [list 0 0 $width $height] ring "" kind $kind]]
+}
+set net_order {G1 G2 G3 D1 D2 D3 VSS VDD}
+"""
+
+
+def test_pack_rows_offsets(tmp_path):
+    # Widths 1,000, 2,000 and 1,500 with a 60-unit gap under a 3,100 limit: the first two fit
+    # (0 and 1,060; 1,060 + 2,000 = 3,060), the third would end at 3,120 + 1,500 and starts a row
+    lines = tcl(tmp_path, DEVICES + """
+set rows [pack_rows [list [stand_in n 1000 900 G1 D1 VSS] [stand_in n 2000 1000 G1 D2 VSS] \\
+    [stand_in n 1500 800 G2 D2 VSS]] 3100]
+foreach row $rows { puts "[dict get $row offsets] / [dict get $row height]" }
+""")
+    assert lines == ["0 1060 / 1000", "0 / 800"]
+
+
+def test_stack_rows_tracks_tap_row_and_ring_gap(tmp_path):
+    # Two nfet rows (heights 1,000 and 800) and one pfet row (900), with the library's own gaps:
+    # ring_gap = 2 (34 + 120) + 80 + 120 = 508 and tap_gap = 34 + 2 x 120 = 274.
+    # Row 0: cursor 80 -> D1 110 (cursor 200) -> VSS 230 (cursor 320) -> bottom 400 -> top 1,400
+    # Row 1: 1,480; G1 of row 0 at 1,510 (cursor 1,600); tap row at 1,600 + 137 = 1,737 (cursor
+    #   1,874); D2 1,904; VSS 2,024 (cursor 2,114); bottom 2,194; top 2,994
+    # Row 2: 3,074 + well gap 300 = 3,374; G2 of row 1 at 3,404 (cursor 3,494); ring gap to 4,002,
+    #   kind change at 3,494; D3 4,032; VDD 4,152 (cursor 4,242); bottom 4,322; top 5,222
+    # End: 5,302; G3 of row 2 at 5,332; height 5,422
+    lines = tcl(tmp_path, DEVICES + """
+lassign [ring_gaps] ring_gap tap_gap
+puts "gaps $ring_gap $tap_gap"
+set rows [list [make_row [list [stand_in n 1000 1000 G1 D1 VSS]] {0}] \\
+    [make_row [list [stand_in n 1000 800 G2 D2 VSS]] {0}] \\
+    [make_row [list [stand_in p 1000 900 G3 D3 VDD]] {0}]]
+puts "height [stack_rows $rows $ring_gap $tap_gap]"
+puts "bottoms $row_bottoms"
+puts "taps $tap_rows"
+foreach key {{0 diffusion D1} {0 diffusion VSS} {0 gate G1} {1 diffusion D2} {1 diffusion VSS}
+        {1 gate G2} {2 diffusion D3} {2 diffusion VDD} {2 gate G3} kind_change} {
+    puts "$key = [dict get $track_y $key]"
+}
+set rings [ring_bounds 10000 5422]
+puts "n [dict get $rings n]"
+puts "p [dict get $rings p]"
+""")
+    assert lines == [
+        "gaps 508 274", "height 5422", "bottoms 400 2194 4322", "taps {n 1737}",
+        "0 diffusion D1 = 110", "0 diffusion VSS = 230", "0 gate G1 = 1510",
+        "1 diffusion D2 = 1904", "1 diffusion VSS = 2024", "1 gate G2 = 3404",
+        "2 diffusion D3 = 4032", "2 diffusion VDD = 4152", "2 gate G3 = 5332", "kind_change = 3494",
+        # ring pitch 154: substrate ring from -154 to the kind change + 154 = 3,648; the n-well
+        # ring starts 80 + 120 above it, at 3,848, and ends 154 above the top
+        "n -154 -154 10154 3648", "p -154 3848 10154 5576"]
+
+
+def test_trunk_columns(tmp_path):
+    # One column every 280 units from the start
+    lines = tcl(tmp_path, "trunk_columns {A B C} 1000\nputs [dict values $trunk_x]")
+    assert lines == ["1000 1280 1560"]
+
+
+def test_split_into_units(tmp_path):
+    # NR, 220 um in 40 fingers, becomes 20 units of 11 um in 2 fingers; m 2 makes 40 of them.
+    # The cascode's class is not listed and stays whole.
+    lines = tcl(tmp_path, """
+set sizes [dict create NR {kind nfet w 220 l 8 nf 40} NRC {kind nfet w 10 l 0.5 nf 1}]
+set instances {{name MNR class NR m 1} {name MNS class NR m 2} {name MNRC class NRC m 1}}
+lassign [split_into_units $instances $sizes {NR} 2] split sizes
+foreach item $split { puts "[dict get $item name] [dict get $item class] [dict get $item m]" }
+puts [dict get $sizes NR_unit]
+""")
+    assert lines == ["MNR NR_unit 20", "MNS NR_unit 40", "MNRC NRC 1", "kind nfet w 11.0 l 8 nf 2"]
+
+
+def test_split_into_units_refuses_an_odd_finger_count(tmp_path):
+    (tmp_path / "design").mkdir()
+    shutil.copy(ROOT / "design/cp_filter.tcl", tmp_path / "design/cp_filter.tcl")
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"set cell_name probe\nsource {LIBRARY}\n"
+                      "split_into_units {{name M class X m 1}} {X {kind nfet w 5 l 1 nf 5}} {X} 2\n")
+    done = subprocess.run([shutil.which("tclsh"), str(script)], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode != 0 and "not a multiple of 2" in done.stderr
+
+
+def test_named_instances_in_the_order_asked_and_unknown_name(tmp_path):
+    lines = tcl(tmp_path, """
+set instances {{name A class X} {name B class Y} {name C class Z}}
+foreach item [named_instances $instances {C A}] { puts [dict get $item class] }
+puts [catch {named_instances $instances {D}} message]
+puts $message
+""")
+    assert lines == ["Z", "X", "1", "layout: no instance D"]
+
+
+@pytest.mark.parametrize("groups, order", [
+    # Two of a and three of b: a at 1/4 and 3/4, b at 1/6, 1/2 and 5/6
+    ("{a0 a1} {b0 b1 b2}", "b0 a0 b1 a1 b2"),
+    # The same groups the other way round give the same places
+    ("{b0 b1 b2} {a0 a1}", "b0 a0 b1 a1 b2"),
+    # Two and four: a at 1/4 and 3/4, b at 1/8, 3/8, 5/8 and 7/8
+    ("{a0 a1} {b0 b1 b2 b3}", "b0 a0 b1 b2 a1 b3"),
+    # Ties keep the order of the groups, in either order
+    ("{a0} {b0}", "a0 b0"),
+    ("{b0} {a0}", "b0 a0"),
+])
+def test_interleave_places(tmp_path, groups, order):
+    assert tcl(tmp_path, f"puts [interleave {{{groups}}}]") == [order]
