@@ -445,6 +445,9 @@ proc pack_rows {devices limit} {
 # so gate stubs rising and diffusion legs falling never meet on metal1. Where the device kind
 # changes, well_gap goes below the gate tracks and the ring_gap argument above them; between rows
 # of one kind the tap_gap argument does, and tap_rows records the kind and centre of each gap.
+# The last row of each kind also gets a tap row right above it, under its gate tracks (which its
+# gate stubs cross on metal1), because a row with many gate tracks otherwise left its diffusion
+# more than 15 um from any tap (latch-up rules LU.2 and LU.3).
 proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
     global channel_margin well_gap track_pitch track_width track_y row_bottoms tap_rows
     set track_y [dict create]
@@ -457,6 +460,10 @@ proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
     foreach row $rows {
         set cursor [expr {$cursor + $channel_margin}]
         set change [expr {$previous_kind ne "" && $previous_kind ne [dict get $row kind]}]
+        if {$change && $tap_gap > 0} {
+            lappend tap_rows [list $previous_kind [expr {$cursor + $tap_gap / 2}]]
+            set cursor [expr {$cursor + $tap_gap}]
+        }
         if {$change} {
             set cursor [expr {$cursor + $well_gap}]
         }
@@ -483,6 +490,10 @@ proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
         incr row_index
     }
     set cursor [expr {$cursor + $channel_margin}]
+    if {$tap_gap > 0} {
+        lappend tap_rows [list $previous_kind [expr {$cursor + $tap_gap / 2}]]
+        set cursor [expr {$cursor + $tap_gap}]
+    }
     foreach net $previous_gate_nets {
         dict set track_y [list [expr {$row_index - 1}] gate $net] [expr {$cursor + $track_width / 2}]
         set cursor [expr {$cursor + $track_pitch}]
@@ -634,7 +645,7 @@ proc label_ports {ports} {
 }
 
 # Contacts along a strip of tap
-# One contact of ring_width square every ring_contact_pitch at most, spread evenly from lower + gap
+# One contact of ring_width square every ring_contact_pitch 10.00at most, spread evenly from lower + gap
 # to upper - gap, so that both end contacts sit ring_contact_gap from the ends. A contact at every
 # 0.34 um, as the generator draws, made each ring a chain of thousands of nodes in RC extraction.
 # Returns the lower edge of each contact.

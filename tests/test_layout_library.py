@@ -90,15 +90,17 @@ foreach row $rows { puts "[dict get $row offsets] / [dict get $row height]" }
     assert lines == ["0 1060 / 1000", "0 / 800"]
 
 
-def test_stack_rows_tracks_tap_row_and_ring_gap(tmp_path):
+def test_stack_rows_tracks_tap_rows_and_ring_gap(tmp_path):
     # Two nfet rows (heights 1,000 and 800) and one pfet row (900), with the library's own gaps:
     # ring_gap = 2 (34 + 120) + 80 + 120 = 508 and tap_gap = 34 + 2 x 120 = 274.
     # Row 0: cursor 80 -> D1 110 (cursor 200) -> VSS 230 (cursor 320) -> bottom 400 -> top 1,400
     # Row 1: 1,480; G1 of row 0 at 1,510 (cursor 1,600); tap row at 1,600 + 137 = 1,737 (cursor
     #   1,874); D2 1,904; VSS 2,024 (cursor 2,114); bottom 2,194; top 2,994
-    # Row 2: 3,074 + well gap 300 = 3,374; G2 of row 1 at 3,404 (cursor 3,494); ring gap to 4,002,
-    #   kind change at 3,494; D3 4,032; VDD 4,152 (cursor 4,242); bottom 4,322; top 5,222
-    # End: 5,302; G3 of row 2 at 5,332; height 5,422
+    # Row 2, a new kind: 3,074; the nfet rows' last tap row at 3,074 + 137 = 3,211 (cursor 3,348);
+    #   well gap 300 to 3,648; G2 of row 1 at 3,678 (cursor 3,768); ring gap to 4,276, kind
+    #   change at 3,768; D3 4,306; VDD 4,426 (cursor 4,516); bottom 4,596; top 5,496
+    # End: 5,576; the pfet rows' last tap row at 5,713 (cursor 5,850); G3 of row 2 at 5,880;
+    #   height 5,970
     lines = tcl(tmp_path, DEVICES + """
 lassign [ring_gaps] ring_gap tap_gap
 puts "gaps $ring_gap $tap_gap"
@@ -112,18 +114,18 @@ foreach key {{0 diffusion D1} {0 diffusion VSS} {0 gate G1} {1 diffusion D2} {1 
         {1 gate G2} {2 diffusion D3} {2 diffusion VDD} {2 gate G3} kind_change} {
     puts "$key = [dict get $track_y $key]"
 }
-set rings [ring_bounds 10000 5422]
+set rings [ring_bounds 10000 5970]
 puts "n [dict get $rings n]"
 puts "p [dict get $rings p]"
 """)
     assert lines == [
-        "gaps 508 274", "height 5422", "bottoms 400 2194 4322", "taps {n 1737}",
+        "gaps 508 274", "height 5970", "bottoms 400 2194 4596", "taps {n 1737} {n 3211} {p 5713}",
         "0 diffusion D1 = 110", "0 diffusion VSS = 230", "0 gate G1 = 1510",
-        "1 diffusion D2 = 1904", "1 diffusion VSS = 2024", "1 gate G2 = 3404",
-        "2 diffusion D3 = 4032", "2 diffusion VDD = 4152", "2 gate G3 = 5332", "kind_change = 3494",
-        # ring pitch 154: substrate ring from -154 to the kind change + 154 = 3,648; the n-well
-        # ring starts 80 + 120 above it, at 3,848, and ends 154 above the top
-        "n -154 -154 10154 3648", "p -154 3848 10154 5576"]
+        "1 diffusion D2 = 1904", "1 diffusion VSS = 2024", "1 gate G2 = 3678",
+        "2 diffusion D3 = 4306", "2 diffusion VDD = 4426", "2 gate G3 = 5880", "kind_change = 3768",
+        # ring pitch 154: substrate ring from -154 to the kind change + 154 = 3,922; the n-well
+        # ring starts 80 + 120 above it, at 4,122, and ends 154 above the top
+        "n -154 -154 10154 3922", "p -154 4122 10154 6124"]
 
 
 def test_trunk_columns(tmp_path):

@@ -149,9 +149,9 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 ### Layout
 
-The procedures that both cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 116 um (13,401 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`). Both cells are still extracted with capacitance only; see Notes for a first run with wire resistance.
+The procedures that both cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 119 um (13,718 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). Both cells are extracted with wire resistance; see RC extraction below.
 
-`layout/charge_pump.tcl` packs the nfets into five rows and the pfets into two, routed the same way, but its devices have no tap rings of their own. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap, which is why the source fingers are at most 10 um wide. The cell is 380 by 138 um (52,341 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+`layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. The cell is 206 by 207 um (42,699 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
 ### Benches
 
