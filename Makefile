@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := cap_multiplier charge_pump
+CELLS := cap_multiplier charge_pump dc_servo
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, spec, tables
+from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, servo, spec, tables
 from .spec import DesignError
 
 
@@ -83,8 +83,16 @@ def _size(args):
     # Charge pump at the loop's Icp, with the multiplier's I0 as its third output
     print(f"size: charge_pump, Icp = {loop_section['icp_ua']:g} uA, I0 = {design.current * 1e6:g} uA", flush=True)
     pump = chargepump.size(every_target["charge_pump"], every, found, pelgrom, loop_section["icp_ua"] * 1e-6, design.current)
+
+    # DC servo, from the trim units and the loop's R
+    servo_targets = every_target["dc_servo"]
+    print(f"size: dc_servo, unity gain at most {servo_targets['unity_gain_target_hz']:g} Hz over VCTRL "
+          f"{servo_targets['vctrl_range'][0]:g} to {servo_targets['vctrl_range'][1]:g} V", flush=True)
+    trim = {"device": design.devices()["MP"].as_dict(), "i0": design.current, "trim_units": design.trim["units"],
+            "trim_vds": servo_targets["trim_vds_v"]}
+    dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section)
     data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
-                             chargepump.record(pump, every))
+                             chargepump.record(pump, every), servo.record(dc_servo, every))
 
     # Write only once everything is known
     output = Path(args.output)
@@ -111,6 +119,19 @@ def _report(data):
         print(f"size: predicted miss: {miss}")
     if "charge_pump" in data:
         _pump_report(data["charge_pump"])
+    if "dc_servo" in data:
+        _servo_report(data["dc_servo"])
+
+
+def _servo_report(section):
+    print(f"size: dc_servo, input devices split {section['split']} ways; unity gain with R from its card at each corner")
+    print(f"size: {'corner':8} {'most Hz':>8} {'at V':>5} {'0.4 V':>6} {'0.9 V':>6} {'1.4 V':>6} {'gt uS':>6} "
+          f"{'C pF':>6} {'R kOhm':>7} {'tails nA':>9} {'boost nA':>9} {'IDD nA':>7}")
+    for name, f in section["prediction"].items():
+        print(f"size: {name:8} {f['unity_gain_max_hz']:8.2f} {f['unity_gain_at_v']:5.2f} {f['unity_gain_0v4_hz']:6.2f} "
+              f"{f['unity_gain_0v9_hz']:6.2f} {f['unity_gain_1v4_hz']:6.2f} {f['trim_gm_us']:6.0f} {f['c_int_pf']:6.1f} "
+              f"{f['r_kohm']:7.2f} {f['tail_n_na']:4.2f}/{f['tail_p_na']:4.2f} "
+              f"{f['boost_down_na']:4.0f}/{f['boost_up_na']:4.0f} {f['supply_na']:7.1f}")
 
 
 def _pump_report(pump):

@@ -36,7 +36,7 @@ def instances(ratio, trim):
     ]
 
 
-def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=None):
+def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=None, dc_servo=None):
     """The design point as a dict, with predictions and the rows they miss."""
     ratio, trim = design.ratio, design.trim["units"]
     predictions = {corner.name: {key: round(float(value), 6) for key, value in design.figures(corner).items()}
@@ -69,7 +69,7 @@ def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=
         "prediction": predictions,
         "misses": misses,
         "loop": loop,
-    } | ({"charge_pump": pump} if pump is not None else {})
+    } | ({"charge_pump": pump} if pump is not None else {}) | ({"dc_servo": dc_servo} if dc_servo is not None else {})
 
 
 def text(data):

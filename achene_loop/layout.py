@@ -19,6 +19,8 @@ def text(data):
     lines.append("}")
     if "charge_pump" in data:
         lines += ["", *_cell_lines("cp", data["charge_pump"])]
+    if "dc_servo" in data:
+        lines += ["", *_cell_lines("ds", data["dc_servo"])]
     return "\n".join(lines) + "\n"
 
 

@@ -44,6 +44,19 @@ def annotations(data, cell):
             "cp_tails": f"tails {tt['buffer_tail_n_ua']:.1f} and {tt['buffer_tail_p_ua']:.1f} uA at tt, "
                         f"supply {tt['supply_ua']:.1f} uA with IBIAS",
         }
+    if cell == "dc_servo":
+        servo = data["dc_servo"]
+        tt = servo["prediction"]["tt"]
+        most = max(servo["prediction"].values(), key=lambda figures: figures["unity_gain_max_hz"])
+        worst = max(servo["prediction"], key=lambda name: servo["prediction"][name]["unity_gain_max_hz"])
+        return {
+            "ds_bias": f"{tt['i1_na']:.1f} nA from IBIAS, {tt['i2_na']:.2f} nA to BN at tt",
+            "ds_tails": f"tails {tt['tail_n_na']:.2f} and {tt['tail_p_na']:.2f} nA at tt; inputs split {servo['split']} ways",
+            "ds_clamp": f"integrator {tt['c_int_pf']:.1f} pF at tt",
+            "ds_boost": f"boost {tt['boost_down_na']:.0f} nA down, {tt['boost_up_na']:.0f} nA up at tt",
+            "ds_unity": f"unity gain {tt['unity_gain_max_hz']:.1f} Hz at most at tt, {most['unity_gain_max_hz']:.1f} Hz at {worst} "
+                        f"(R from its card), target {servo['unity_gain_target_hz']:g} Hz",
+        }
     tt = data["prediction"]["tt"]
     return {
         "cm_i0": f"I0 {data['i0_ua']:g} uA sunk from IREF",
@@ -57,7 +70,7 @@ def annotations(data, cell):
 
 def sized_sheet(text, data, cell, path):
     """A drawn sheet with the sizes of its named instances and its figures written from the design point."""
-    source = data["charge_pump"] if cell == "charge_pump" else data
+    source = data[cell] if cell in ("charge_pump", "dc_servo") else data
     rows = {row["name"]: row for row in source["instances"]}
     figures = annotations(data, cell)
     seen, lines = set(), []
@@ -112,7 +125,7 @@ def write(data, folder=FOLDER, sheets=FOLDER):
     folder, sheets = Path(folder), Path(sheets)
     folder.mkdir(parents=True, exist_ok=True)
     outputs = {}
-    for cell in [data] + ([data["charge_pump"]] if "charge_pump" in data else []):
+    for cell in [data] + [data[name] for name in ("charge_pump", "dc_servo") if name in data]:
         name = cell["cell"]
         source = sheets / f"{name}.sch"
         if not source.is_file():

@@ -122,3 +122,61 @@ set cp_instances {
     {name MID2P class IP drain DNT gate DNB source VDD bulk VDD m 1}
 }
 set cp_ports {VDD VSS IBIAS UP DN VCTRL IMULT}
+
+set ds_device [dict create \
+    BNU {kind nfet w 1 l 8 nf 1} \
+    BPU {kind pfet w 1 l 8 nf 1} \
+    IN {kind nfet w 2 l 4 nf 1} \
+    IP {kind pfet w 2 l 4 nf 1} \
+    LP {kind pfet w 1 l 8 nf 1} \
+    LN {kind nfet w 1 l 8 nf 1} \
+    CH {kind pfet w 1 l 8 nf 1} \
+    HC {kind pfet w 1 l 4 nf 1} \
+    QP {kind pfet w 1 l 4 nf 1} \
+    QN {kind nfet w 1 l 4 nf 1} \
+    SWN {kind nfet w 1 l 1 nf 1} \
+    SWP {kind pfet w 1 l 1 nf 1} \
+    CI {kind pfet w 1100 l 8 nf 110} \
+]
+set ds_instances {
+    {name MB1 class BNU drain BP gate IBIAS source VSS bulk VSS m 1}
+    {name MB2 class BPU drain BP gate BP source VDD bulk VDD m 40}
+    {name MB3 class BPU drain BN gate BP source VDD bulk VDD m 1}
+    {name MB4 class BNU drain BN gate BN source VSS bulk VSS m 1}
+    {name MTN class BNU drain TN gate BN source VSS bulk VSS m 1}
+    {name MIN1 class IN drain LP gate VMULT source TN bulk VSS m 1}
+    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 11}
+    {name MIN2 class IN drain TRIM gate VCTRL source TN bulk VSS m 1}
+    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 11}
+    {name MLP1 class LP drain LP gate LP source VDD bulk VDD m 1}
+    {name MLP2 class LP drain TRIM gate LP source VDD bulk VDD m 1}
+    {name MTP class BPU drain TP gate BP source VDD bulk VDD m 1}
+    {name MIP1 class IP drain LN gate VMULT source TP bulk VDD m 1}
+    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 11}
+    {name MIP2 class IP drain TRIM gate VCTRL source TP bulk VDD m 1}
+    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 11}
+    {name MLN1 class LN drain LN gate LN source VSS bulk VSS m 1}
+    {name MLN2 class LN drain TRIM gate LN source VSS bulk VSS m 1}
+    {name MCI class CI drain VDD gate TRIM source VDD bulk VDD m 1}
+    {name MH1 class CH drain H1 gate H1 source VDD bulk VDD m 1}
+    {name MH2 class CH drain CH gate CH source H1 bulk VDD m 1}
+    {name MH3 class BNU drain CH gate BN source VSS bulk VSS m 1}
+    {name MHC class HC drain VSS gate CH source TRIM bulk VDD m 1}
+    {name MQT class BPU drain QT gate BP source VDD bulk VDD m 2}
+    {name MQA class QP drain QA gate VCTRL source QT bulk VDD m 3}
+    {name MQB class QP drain QB gate VMULT source QT bulk VDD m 1}
+    {name MQLA class QN drain QA gate QA source VSS bulk VSS m 1}
+    {name MQLB class QN drain QB gate QA source VSS bulk VSS m 1}
+    {name MQP class BNU drain QB gate BN source VSS bulk VSS m 1}
+    {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}
+    {name MQK class BNU drain QS gate IBIAS source VSS bulk VSS m 1}
+    {name MRT class BNU drain RT gate BN source VSS bulk VSS m 2}
+    {name MRC class QN drain RC gate VCTRL source RT bulk VSS m 3}
+    {name MRD class QN drain RD gate VMULT source RT bulk VSS m 1}
+    {name MRLC class QP drain RC gate RC source VDD bulk VDD m 1}
+    {name MRLD class QP drain RD gate RC source VDD bulk VDD m 1}
+    {name MRP class BPU drain RD gate BP source VDD bulk VDD m 1}
+    {name MRS class SWP drain TRIM gate RD source RS bulk VDD m 1}
+    {name MRK class BPU drain RS gate BP source VDD bulk VDD m 40}
+}
+set ds_ports {VDD VSS IBIAS VCTRL VMULT TRIM}

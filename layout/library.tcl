@@ -775,6 +775,62 @@ proc tie_rings {rings} {
     tie_ring VDD $x [expr {[lindex [dict get $rings p] 3] - $ring_width / 2}] [dict get $trunk_x VDD]
 }
 
+# Draw a cell of transistor rows inside the two guard rings
+# The devices of each kind are packed into rows as wide as the widest device or about the square
+# root of twice the devices' area, stacked with their channels, ringed, routed to one metal3 trunk
+# per net at the right and labelled; the cell is then checked and written.
+proc draw_row_cell {cell ports devices_n devices_p} {
+    global track_vias ring_well_enclosure mim_clearance trunk_width gds_file
+    set device_area 0
+    set widest 0
+    foreach item [concat $devices_n $devices_p] {
+        set device_area [expr {$device_area + double([unit_width $item]) * [unit_height $item]}]
+        set widest [expr {max($widest, [unit_width $item])}]
+    }
+    set row_limit [expr {max($widest, int(sqrt(2.0 * $device_area)))}]
+    set rows_n [pack_rows $devices_n $row_limit]
+    set rows_p [pack_rows $devices_p $row_limit]
+    set rows [concat $rows_n $rows_p]
+    puts "$cell: [llength $rows_n] nfet rows and [llength $rows_p] pfet rows"
+
+    # Stack rows and channels, with room for the rings and tap rows
+    set top [stack_rows $rows {*}[ring_gaps]]
+
+    # Start the top cell
+    puts "$cell: placing transistors"
+    load $cell
+    snap internal
+    set block_right [place_rows $rows]
+
+    # Guard rings: a p+ ring around the nfet rows and an n+ ring in the n-well around the pfet rows
+    puts "$cell: drawing the guard rings and tap rows"
+    set rings [ring_bounds $block_right $top]
+    draw_ring psubdiff psubdiffcont {*}[dict get $rings n]
+    draw_ring nsubdiff nsubdiffcont {*}[dict get $rings p]
+    draw_well_and_tap_rows $rings
+
+    # Trunk columns, tracks and trunks
+    set trunk_nets $ports
+    dict for {key xs} $track_vias {
+        lappend trunk_nets [lindex $key 2]
+    }
+    set trunk_nets [ordered_nets [lsort -unique $trunk_nets]]
+    set trunk_start [expr {[dict get $rings right] + $ring_well_enclosure + $mim_clearance + $trunk_width / 2}]
+    trunk_columns $trunk_nets $trunk_start
+    puts "$cell: routing tracks and trunks"
+    route_tracks
+    tie_rings $rings
+    draw_trunks $trunk_nets 0
+
+    # Ports, rules and results
+    puts "$cell: labelling ports"
+    label_ports $ports
+    drc check
+    drc catchup
+    drc count total
+    finish_cell $cell $gds_file
+}
+
 # Write the results
 proc finish_cell {cell gds} {
     select top cell

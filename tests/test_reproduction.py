@@ -2,7 +2,7 @@
 
 from conftest import ROOT, tool
 
-CELLS = ("cap_multiplier", "charge_pump")
+CELLS = ("cap_multiplier", "charge_pump", "dc_servo")
 
 
 def test_design_point_reproduces(tables_folder, tmp_path):
@@ -38,5 +38,5 @@ def test_drawn_sheets_say_that_the_tool_writes_their_sizes():
     for cell in CELLS:
         text = (ROOT / f"xschem/{cell}.sch").read_text()
         print(f"xschem/{cell}.sch: {text.splitlines()[0]}")
-        assert "T {Drawn by hand; achene-loop schematic writes the sizes" in text
+        assert "placed once by a script that is not kept; achene-loop schematic writes the sizes" in text
         assert text.count("\nN ") > 50, "a sheet of labels alone is not a wired drawing"

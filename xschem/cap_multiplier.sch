@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {cap_multiplier} -500 -800 0 0 0.8 0.8 {}
-T {Drawn by hand; achene-loop schematic writes the sizes (W, L, nf, mult, MF) and the figures at tt from design/cp_filter.json.} -500 -740 0 0 0.35 0.35 {}
+T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic writes the sizes (W, L, nf, mult, MF) and the figures at tt from design/cp_filter.json.} -500 -740 0 0 0.35 0.35 {}
 T {Sense unit MN0 and mirror MN1 (M units)} -150 520 0 0 0.4 0.4 {}
 T {I0 sources, 19 x I0 with the trim, and the cascode bias} -400 -680 0 0 0.4 0.4 {}
 T {I0 6.5 uA sunk from IREF} -520 -180 0 0 0.3 0.3 {annotation=cm_i0}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {charge_pump} -300 -760 0 0 0.8 0.8 {}
-T {Drawn by hand; achene-loop schematic writes the sizes (W, L, nf, mult) and the figures at tt from design/cp_filter.json.} -300 -700 0 0 0.35 0.35 {}
+T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic writes the sizes (W, L, nf, mult) and the figures at tt from design/cp_filter.json.} -300 -700 0 0 0.35 0.35 {}
 T {Reference and DOWN source} -200 520 0 0 0.4 0.4 {}
 T {UP source, its reference and the switches} 200 -660 0 0 0.4 0.4 {}
 T {Cascode bias} 1250 -660 0 0 0.4 0.4 {}
