@@ -9,7 +9,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := cap_multiplier charge_pump dc_servo
+CELLS := cap_multiplier charge_pump dc_servo cp_filter
+# Cells laid out so far; cp_filter has a schematic only
+LAYOUT_CELLS := cap_multiplier charge_pump dc_servo
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
@@ -50,13 +52,16 @@ build: netlists gds
 
 netlists: $(foreach cell,$(CELLS),build/xschem/$(cell).spice)
 
+# The top cell's netlist holds its three cells' subcircuits
+build/xschem/cp_filter.spice: $(foreach cell,cap_multiplier charge_pump dc_servo,xschem/$(cell).sch xschem/$(cell).sym)
+
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	mkdir -p build/xschem build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+		--tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem $<
 	test -s $@
 
-gds: $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+gds: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 
 build/gds/%.gds: layout/%.tcl layout/library.tcl design/cp_filter.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

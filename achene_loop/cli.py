@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, servo, spec, tables
+from . import capmult, chargepump, designpoint, filter, layout, loop, mismatch, report, schematic, servo, spec, tables
 from .spec import DesignError
 
 
@@ -91,8 +91,9 @@ def _size(args):
     trim = {"device": design.devices()["MP"].as_dict(), "i0": design.current, "trim_units": design.trim["units"],
             "trim_vds": servo_targets["trim_vds_v"]}
     dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section)
+    top = filter.record(loop_section, every, spec.typical_corner(every))
     data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
-                             chargepump.record(pump, every), servo.record(dc_servo, every))
+                             chargepump.record(pump, every), servo.record(dc_servo, every), top)
 
     # Write only once everything is known
     output = Path(args.output)
@@ -121,6 +122,10 @@ def _report(data):
         _pump_report(data["charge_pump"])
     if "dc_servo" in data:
         _servo_report(data["dc_servo"])
+    if "cp_filter" in data:
+        r, c3 = data["cp_filter"]["resistor"], data["cp_filter"]["c3_mim"]
+        print(f"size: cp_filter R {r['model']} {r['w']:g} x {r['l']:g} um, {r['ohm'] / 1e3:.3f} kOhm at tt; "
+              f"C3 {c3['units']} MiM units of {c3['w']:g} x {c3['l']:g} um")
 
 
 def _servo_report(section):

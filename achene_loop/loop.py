@@ -112,8 +112,8 @@ def margin(values, gain, divide, reference_hz):
             "margin_deg": math.degrees(float(phase))}
 
 
-def resistor_spread(corners, kit="sky130"):
-    """R at each corner over R at the typical corner, from the res_xhigh_po card.
+def _resistor_value(kit="sky130"):
+    """R of the res_xhigh_po body at a corner's passives and temperature, relative to its sheet resistance.
 
     The body's sheet resistance comes from the corner's parameter file and its temperature
     coefficients from the model card. ngspice 45 drops those coefficients from the kit's subcircuit,
@@ -135,14 +135,30 @@ def resistor_spread(corners, kit="sky130"):
         raise DesignError(f"{models}: no resbody card with tc1, tc2 and tnom")
     tc2, tnom = float(card[2]), float(card[3])
 
-    def value(corner):
-        rs = sheet[corner.res]
+    def value(res, temp):
+        rs = sheet[res]
         tc1 = float(sympy.sympify(card[1]).subs(name, rs))
-        step = corner.temp - tnom
+        step = temp - tnom
         return rs * (1 + tc1 * step + tc2 * step ** 2)
 
+    return value, tnom
+
+
+def resistor_spread(corners, kit="sky130"):
+    """R at each corner over R at the typical corner, from the res_xhigh_po card."""
+    value, _ = _resistor_value(kit)
     typical = typical_corner(corners)
-    return {corner.name: value(corner) / value(typical) for corner in corners}
+    return {corner.name: value(corner.res, corner.temp) / value(typical.res, typical.temp) for corner in corners}
+
+
+def resistor_temperature_factor(corners, kit="sky130"):
+    """R at each corner over R at the same passives and the card's nominal temperature.
+
+    This is the part of R's spread that ngspice 45 leaves out, so the benches whose figures depend
+    on R multiply their simulated R by it.
+    """
+    value, tnom = _resistor_value(kit)
+    return {corner.name: value(corner.res, corner.temp) / value(corner.res, tnom) for corner in corners}
 
 
 def mim_spread(tables, side, typical):

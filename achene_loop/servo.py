@@ -1,10 +1,12 @@
 """The DC servo: a slow integrator from VCTRL - VMULT to the multiplier's TRIM input.
 
 Its loop gain below the filter's zero is L(s) = gm_s g_t R / (s C_int). gm_s comes from two
-input pairs, an nfet pair for inputs near VDD and a pfet pair for inputs near VSS, each a
-five-transistor transconductor whose input devices pass only 1/split of their current to the
-mirror load and dump the rest to a rail, so that its tail is N times larger than a plain pair of
-the same gm. Two comparators with a built-in offset switch a boost current into or out of the
+input pairs, an nfet pair for inputs near VDD and a pfet pair for inputs near VSS. Each pair's two
+drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so that
+TRIM can swing below and above its inputs (a five-transistor stage held TRIM near its tail node,
+0.87 V with VCTRL at 1.4 V in a first run). Their input devices pass only 1/split of their current
+to the mirrors and dump the rest to a rail, so that each tail is split times larger than a plain
+pair of the same gm. Two comparators with a built-in offset switch a boost current into or out of the
 integrator while VCTRL - VMULT is beyond about 40 mV, and a pfet clamp keeps the integrator's
 output below the level where the trim stops conducting. Every current comes from IBIAS through
 unit devices.
@@ -29,26 +31,36 @@ def instances(t, split):
         ("MB2", "BPU", "BP", "BP", "VDD", "VDD", t["bias_p_diode_units"]),
         ("MB3", "BPU", "BN", "BP", "VDD", "VDD", 1),
         ("MB4", "BNU", "BN", "BN", "VSS", "VSS", 1),
-        # nfet transconductor: VMULT on the diode side, VCTRL on the output side
+        # nfet transconductor, folded to both rails so that TRIM can swing below its inputs: the
+        # VMULT side's current is mirrored into TRIM and the VCTRL side's out of it
         ("MTN", "BNU", "TN", "BN", "VSS", "VSS", t["tail_units"]),
-        ("MIN1", "IN", "LP", "VMULT", "TN", "VSS", 1),
+        ("MIN1", "IN", "LP1", "VMULT", "TN", "VSS", 1),
         ("MIN1D", "IN", "VDD", "VMULT", "TN", "VSS", dump),
-        ("MIN2", "IN", "TRIM", "VCTRL", "TN", "VSS", 1),
+        ("MIN2", "IN", "LP2", "VCTRL", "TN", "VSS", 1),
         ("MIN2D", "IN", "VDD", "VCTRL", "TN", "VSS", dump),
-        ("MLP1", "LP", "LP", "LP", "VDD", "VDD", 1),
-        ("MLP2", "LP", "TRIM", "LP", "VDD", "VDD", 1),
-        # pfet transconductor, the same way round
+        ("MLP1", "LP", "LP1", "LP1", "VDD", "VDD", 1),
+        ("MLP2", "LP", "TRIM", "LP1", "VDD", "VDD", 1),
+        ("MLP3", "LP", "LP2", "LP2", "VDD", "VDD", 1),
+        ("MLP4", "LP", "NF", "LP2", "VDD", "VDD", 1),
+        ("MLN3", "LN", "NF", "NF", "VSS", "VSS", 1),
+        ("MLN4", "LN", "TRIM", "NF", "VSS", "VSS", 1),
+        # pfet transconductor, folded the same way: the VCTRL side's current into TRIM, the VMULT
+        # side's out of it
         ("MTP", "BPU", "TP", "BP", "VDD", "VDD", t["tail_units"]),
-        ("MIP1", "IP", "LN", "VMULT", "TP", "VDD", 1),
+        ("MIP1", "IP", "LN1", "VMULT", "TP", "VDD", 1),
         ("MIP1D", "IP", "VSS", "VMULT", "TP", "VDD", dump),
-        ("MIP2", "IP", "TRIM", "VCTRL", "TP", "VDD", 1),
+        ("MIP2", "IP", "LN2", "VCTRL", "TP", "VDD", 1),
         ("MIP2D", "IP", "VSS", "VCTRL", "TP", "VDD", dump),
-        ("MLN1", "LN", "LN", "LN", "VSS", "VSS", 1),
-        ("MLN2", "LN", "TRIM", "LN", "VSS", "VSS", 1),
+        ("MLN1", "LN", "LN1", "LN1", "VSS", "VSS", 1),
+        ("MLN2", "LN", "TRIM", "LN1", "VSS", "VSS", 1),
+        ("MLN5", "LN", "LN2", "LN2", "VSS", "VSS", 1),
+        ("MLN6", "LN", "PF", "LN2", "VSS", "VSS", 1),
+        ("MLP5", "LP", "PF", "PF", "VDD", "VDD", 1),
+        ("MLP6", "LP", "TRIM", "PF", "VDD", "VDD", 1),
         # Integrating capacitor, a pfet to VDD, since the trim pfet's gate is held against VDD
         ("MCI", "CI", "VDD", "TRIM", "VDD", "VDD", 1),
         # Clamp: two pfet diodes below VDD set CH, and a pfet from TRIM conducts above CH + VSG
-        ("MH1", "CH", "H1", "H1", "VDD", "VDD", 1),
+        ("MH1", "BPU", "H1", "H1", "VDD", "VDD", 1),
         ("MH2", "CH", "CH", "CH", "H1", "VDD", 1),
         ("MH3", "BNU", "CH", "BN", "VSS", "VSS", 1),
         ("MHC", "HC", "VSS", "CH", "TRIM", "VDD", 1),

@@ -130,7 +130,7 @@ set ds_device [dict create \
     IP {kind pfet w 2 l 4 nf 1} \
     LP {kind pfet w 1 l 8 nf 1} \
     LN {kind nfet w 1 l 8 nf 1} \
-    CH {kind pfet w 1 l 8 nf 1} \
+    CH {kind pfet w 4 l 1 nf 1} \
     HC {kind pfet w 1 l 4 nf 1} \
     QP {kind pfet w 1 l 4 nf 1} \
     QN {kind nfet w 1 l 4 nf 1} \
@@ -144,25 +144,33 @@ set ds_instances {
     {name MB3 class BPU drain BN gate BP source VDD bulk VDD m 1}
     {name MB4 class BNU drain BN gate BN source VSS bulk VSS m 1}
     {name MTN class BNU drain TN gate BN source VSS bulk VSS m 1}
-    {name MIN1 class IN drain LP gate VMULT source TN bulk VSS m 1}
+    {name MIN1 class IN drain LP1 gate VMULT source TN bulk VSS m 1}
     {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 11}
-    {name MIN2 class IN drain TRIM gate VCTRL source TN bulk VSS m 1}
+    {name MIN2 class IN drain LP2 gate VCTRL source TN bulk VSS m 1}
     {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 11}
-    {name MLP1 class LP drain LP gate LP source VDD bulk VDD m 1}
-    {name MLP2 class LP drain TRIM gate LP source VDD bulk VDD m 1}
+    {name MLP1 class LP drain LP1 gate LP1 source VDD bulk VDD m 1}
+    {name MLP2 class LP drain TRIM gate LP1 source VDD bulk VDD m 1}
+    {name MLP3 class LP drain LP2 gate LP2 source VDD bulk VDD m 1}
+    {name MLP4 class LP drain NF gate LP2 source VDD bulk VDD m 1}
+    {name MLN3 class LN drain NF gate NF source VSS bulk VSS m 1}
+    {name MLN4 class LN drain TRIM gate NF source VSS bulk VSS m 1}
     {name MTP class BPU drain TP gate BP source VDD bulk VDD m 1}
-    {name MIP1 class IP drain LN gate VMULT source TP bulk VDD m 1}
+    {name MIP1 class IP drain LN1 gate VMULT source TP bulk VDD m 1}
     {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 11}
-    {name MIP2 class IP drain TRIM gate VCTRL source TP bulk VDD m 1}
+    {name MIP2 class IP drain LN2 gate VCTRL source TP bulk VDD m 1}
     {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 11}
-    {name MLN1 class LN drain LN gate LN source VSS bulk VSS m 1}
-    {name MLN2 class LN drain TRIM gate LN source VSS bulk VSS m 1}
+    {name MLN1 class LN drain LN1 gate LN1 source VSS bulk VSS m 1}
+    {name MLN2 class LN drain TRIM gate LN1 source VSS bulk VSS m 1}
+    {name MLN5 class LN drain LN2 gate LN2 source VSS bulk VSS m 1}
+    {name MLN6 class LN drain PF gate LN2 source VSS bulk VSS m 1}
+    {name MLP5 class LP drain PF gate PF source VDD bulk VDD m 1}
+    {name MLP6 class LP drain TRIM gate PF source VDD bulk VDD m 1}
     {name MCI class CI drain VDD gate TRIM source VDD bulk VDD m 1}
-    {name MH1 class CH drain H1 gate H1 source VDD bulk VDD m 1}
+    {name MH1 class BPU drain H1 gate H1 source VDD bulk VDD m 1}
     {name MH2 class CH drain CH gate CH source H1 bulk VDD m 1}
     {name MH3 class BNU drain CH gate BN source VSS bulk VSS m 1}
     {name MHC class HC drain VSS gate CH source TRIM bulk VDD m 1}
-    {name MQT class BPU drain QT gate BP source VDD bulk VDD m 2}
+    {name MQT class BPU drain QT gate BP source VDD bulk VDD m 8}
     {name MQA class QP drain QA gate VCTRL source QT bulk VDD m 3}
     {name MQB class QP drain QB gate VMULT source QT bulk VDD m 1}
     {name MQLA class QN drain QA gate QA source VSS bulk VSS m 1}
@@ -170,7 +178,7 @@ set ds_instances {
     {name MQP class BNU drain QB gate BN source VSS bulk VSS m 1}
     {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}
     {name MQK class BNU drain QS gate IBIAS source VSS bulk VSS m 1}
-    {name MRT class BNU drain RT gate BN source VSS bulk VSS m 2}
+    {name MRT class BNU drain RT gate BN source VSS bulk VSS m 8}
     {name MRC class QN drain RC gate VCTRL source RT bulk VSS m 3}
     {name MRD class QN drain RD gate VMULT source RT bulk VSS m 1}
     {name MRLC class QP drain RC gate RC source VDD bulk VDD m 1}

@@ -1,0 +1,75 @@
+"""The servo's unity-gain frequency from cpf_servo: the largest over VCTRL, with R from its card.
+
+For each VCTRL from 0.4 to 1.4 V in 50 mV steps the deck wrote |T| against frequency; the
+crossing of 1 is found by interpolating in log frequency and log |T|. Below the filter's zero
+|T| is R / (w L), so the crossing scales with R, and the post script multiplies it by R's
+temperature factor at the corner from the design point, which ngspice 45 leaves out (finding 17).
+Prints unity_gain_hz, the largest, and unity_gain_at_v, the VCTRL where it is.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from prediction_post import fail, predicted  # noqa: E402
+
+STEPS = [round(0.40 + 0.05 * k, 2) for k in range(21)]
+
+
+def read_curve(path):
+    """(frequency, |T|) rows that ngspice's wrdata wrote; a missing, empty or garbled file fails."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        parts = line.split()
+        try:
+            frequency, gain = float(parts[0]), float(parts[1])
+        except (IndexError, ValueError):
+            fail(f"{path}: unreadable line {line!r}")
+        if not (math.isfinite(frequency) and math.isfinite(gain) and frequency > 0 and gain > 0):
+            fail(f"{path}: bad values in {line!r}")
+        rows.append((frequency, gain))
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two points")
+    return rows
+
+
+def crossing(rows, path="curve"):
+    """The first frequency where |T| falls through 1; a curve that never does fails."""
+    for (f1, g1), (f2, g2) in zip(rows, rows[1:]):
+        if g1 >= 1 > g2:
+            share = math.log(g1) / (math.log(g1) - math.log(g2))
+            return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+    fail(f"{path}: |T| does not fall through 1 between {rows[0][0]:g} and {rows[-1][0]:g} Hz "
+         f"(from {rows[0][1]:.3g} to {rows[-1][1]:.3g})")
+
+
+def largest(crossings):
+    """The largest crossing and its VCTRL, from (VCTRL, frequency) pairs."""
+    if not crossings:
+        fail("no VCTRL point")
+    return max(crossings, key=lambda pair: pair[1])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
+    if not factor > 0:
+        fail(f"R's temperature factor is {factor:g}")
+    found = []
+    for vctrl in STEPS:
+        path = folder / f"servo_{vctrl:.2f}"
+        found.append((vctrl, crossing(read_curve(path), path) * factor))
+    vctrl, frequency = largest(found)
+    print(f"unity_gain_hz = {frequency:.6g}")
+    print(f"unity_gain_at_v = {vctrl:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,39 @@
+cpf_start: recovery of cp_filter from the servo's wound-up states
+* VCTRL and VMULT start at 0.4 V with UP held on, or at 1.4 V with DN held on, and the servo's
+* integrator (TRIM) starts at either end of its range: 0.05 V, where the trim pfets conduct most,
+* or VDD - 0.3 V, above the clamp, where they are off. Each transient runs 60 ms and measures the
+* time from release until VCTRL passes the far end of 0.4 to 1.4 V; one that ends first has no
+* measure and voids the run (finding 18).
+.include design/cp_filter.params.spice
+.param v0=0.4 trim0=0.05 upon=1
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10u
+vup up 0 {upon * vdd}
+vdn dn 0 {(1 - upon) * vdd}
+xdut vdd 0 ibias up dn vctrl vmult cp_filter
+.ic v(vctrl)={v0} v(vmult)={v0} v(xdut.trim)={trim0}
+
+.control
+* UP held from 0.4 V, the integrator at its low end, then at its high end
+tran 20u 60m 0 200u
+meas tran up_low when v(vctrl)=1.4 rise=1
+alterparam trim0 = 1.5
+reset
+tran 20u 60m 0 200u
+meas tran up_high when v(vctrl)=1.4 rise=1
+* DN held from 1.4 V, both ends again
+alterparam upon = 0
+alterparam v0 = 1.4
+alterparam trim0 = 0.05
+reset
+tran 20u 60m 0 200u
+meas tran dn_low when v(vctrl)=0.4 fall=1
+alterparam trim0 = 1.5
+reset
+tran 20u 60m 0 200u
+meas tran dn_high when v(vctrl)=0.4 fall=1
+let travel_ms = 1e3 * max(max(tran1.up_low, tran2.up_high), max(tran3.dn_low, tran4.dn_high))
+print travel_ms
+.endc
+.end
