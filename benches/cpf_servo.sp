@@ -7,8 +7,8 @@ cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
 * same run, and the post script finds where |T| crosses 1.
 .include design/cp_filter.params.spice
 .param vc=0.9
-* VMULT floats, so its DC solution is started at VCTRL: without this the operating point at one
-* step of one corner in a first run settled with VMULT at -3.7 V, forced by the junctions
+* VMULT floats, so its operating point is started at VCTRL, with TRIM at VDD - 1 V and the
+* comparators' outputs off
 .nodeset v(vmult)={vc} v(xdut.trim)={vdd - 1.0} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 
 vdd vdd 0 {vdd}
@@ -18,11 +18,12 @@ vdn dn 0 0
 vctrl vctrl 0 {vc}
 iinj 0 vmult dc 0 ac 1u
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* A bench diode keeps VMULT from below VSS while the operating point is sought: without it,
-* one step at ff_cold settled with VMULT at -3.7 V, a state with no physical meaning. It is
-* reverse biased, with 1e-20 A of saturation current, wherever VMULT is at or above VSS.
-dfloor 0 vmult dfloor
-.model dfloor d is=1e-20
+* Two bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the
+* rails, keep it there while the operating point is sought: without them one step at ff_cold
+* settled with VMULT at -3.7 V, a state with no physical meaning
+dfloor 0 vmult dbench
+dceiling vmult vdd dbench
+.model dbench d is=1e-20
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

@@ -25,8 +25,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - ``dc_servo`` trims the source through the trim pfet (MPT) until no DC current flows in R.
        The trim pfet is sized now, for four sigma of the error current predicted from the Vth
        mismatch coefficients of the tool's own ``tt_mm`` runs (4.99 uA, four units).
-     - Not built yet: ``cpf_dc.leak_pct`` at every corner and over 40 samples, and the Release 2
-       lock bench.
+     - Row ``control_leak`` (``cpf_dc.leak_pct``) at every corner and row ``control_leak_mc`` over
+       40 samples, run on the schematic of ``cp_filter``, which has no layout yet; see the README's
+       results for the figures. Not built yet: the Release 2 lock bench.
    * - 2
      - Row 4 fails at 500 kHz at the hot corners with I0 = 3.5 uA (about 56 deg), because gm/ID of
        nfet_01v8 tops out near 17 at 125 C and the gates of the 20 units add to C.
@@ -139,18 +140,31 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - Servo lock-up at a rail: with the trim at an extreme, an input stage that cuts off near a
        rail never moves the trim, while every DC row still passes.
      - Blocks lock
-     - A two-sided trim and an input stage that integrates with the right sign from VSS to VDD.
-     - Not built yet: row ``servo_recovery``.
+     - A two-sided trim and an input stage that integrates with the right sign from VSS to VDD:
+       ``dc_servo`` has an nfet and a pfet input pair, each folded through mirrors to both rails so
+       that TRIM can swing below and above its inputs. A five-transistor stage first drawn held
+       TRIM at its tail node, 0.87 V with VCTRL at 1.4 V, and the servo could not balance there.
+     - Row ``servo_recovery`` (``cpf_start``) at every corner, with the trim preset at either end
+       and VCTRL and VMULT at either end of their range, on the schematic of ``cp_filter``; the
+       fault ``servo_inputs_swapped`` fails it.
    * - 12
      - No row saw the servo's dynamics, and a fast servo takes about 9 deg of loop margin.
      - Degrades the loop margin
-     - Servo bias of a few nA and a 100 pF MOS integrator, sized for 100 Hz.
-     - Not built yet: row ``servo_unity_gain``.
+     - Servo tails of about 0.9 nA from IBIAS through unit mirrors, input devices split 12 ways so
+       that only a twelfth of each pair's current reaches the output, and a 50 pF pfet MOS
+       integrator (100 pF would take 18,000 um2 at the 5.6 fF/um2 of a pfet at this bias).
+       ``achene-loop size`` predicts the unity-gain frequency at every corner over VCTRL 0.4 to
+       1.4 V with R from its card and takes the smallest split that keeps it under 70 Hz.
+     - ``tests/test_servo.py`` (the prediction against a hand calculation at tt, the input pairs'
+       gm against weak inversion, and the schematic's AC at tt and ss_cold within 25 %); row
+       ``servo_unity_gain`` (``cpf_servo``) on the schematic of ``cp_filter``.
    * - 13
      - At VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has 0.22 V of headroom and
        loses its output resistance.
      - Blocks the crossing
      - Not fixed yet. The multiplier was re-sized at the loop's C with the same cascoded source.
+       The servo cannot cover it either: with VDD = 1.62 V at the cold corners the trim has no
+       headroom left at VCTRL near 1.4 V, and ``control_leak_supply`` misses there.
      - ``signoff run``, with the multiplier biased by the charge pump: row ``ceff_ratio_supply``
        is met (least 20.89), row ``impedance_phase_supply`` is not (least lag 18.3 deg at ff_hot,
        VDD = 1.62 V, VMULT = 1.4 V) and stays in ``signoff/pending``.
@@ -171,22 +185,32 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - RC extraction with a tap ring around every transistor makes each AC run about 20 times
        slower.
      - Blocks RC extraction in CI
-     - Done in part. Neither cell has a tap ring around each transistor now: one p+ ring on VSS
-       around the nfet rows and one n+ ring on VDD around the pfet rows, with a tap row between
-       each two rows, serve the whole cell. Both cells are still extracted with capacitance only.
-       A trial of charge_pump with ``parasitics = "rc"`` gave 11,245 resistors, from 0.3 ohm to
-       1e15 ohm, 7,808 of them on VSS and 2,101 on VDD (the rings and tap rows), and one cp_dc run
-       at tt took 12 minutes, against about 5 s with capacitance only, with ngspice falling back
-       to gmin stepping at most points.
-     - ``signoff run``: drc, lvs and pex pass for both cells with the shared rings, and the worst
-       lag at ss_hot moved from 63.30 to 63.29 deg. Not done yet: RC extraction and the timed
-       2-core CI run with it.
+     - Done in part. No cell has a tap ring around each transistor: one p+ ring on VSS around the
+       nfet rows and one n+ ring on VDD around the pfet rows, with a tap row between each two rows
+       and above the last row of each kind, serve the whole cell, and their contacts are single
+       cuts at most 10 um apart. cap_multiplier and dc_servo are extracted with
+       ``parasitics = "rc"``. charge_pump is not: its RC netlist has 2,698 resistors (11,245 in
+       the first trial), but one cp_dc run still takes 215 s against 14 s with capacitance only,
+       because the bodies of its 249 fingers sit on the resistive tap and well network; that does
+       not fit CI's 60 minutes on 2 cores. The first RC run found a real fault: each mirror
+       device drawn as one block put its reference and outputs at different places on 330 um of
+       supply track, and the UP/DOWN mismatch rose from 0.034 % to 1.18 %. The mirror units are
+       now interleaved (0.075 %).
+     - ``signoff run`` with RC for both cells at commit 0bb048f (all rows of both cells, figures in
+       the README's RC table), single runs of cp_dc, cp_supply and capmult_ac timed with each
+       extraction, and the timed 2-core CI run. ``tests/test_layout_library.py`` checks the
+       contact places against a hand calculation.
    * - 16
      - A servo slewing at 10 to 20 V/s from a wound-up integrator takes 65 to 73 ms to recover.
      - Blocks a row
-     - An integrator clamped to the trim's conducting range, and a slew boost above about 40 mV
-       across R.
-     - Not built yet: row ``servo_recovery`` and its tail-current fault.
+     - A pfet clamp holds the integrator below VDD - 0.3 to 0.6 V, where the trim still conducts a
+       little, and two comparators with a 3:1 input ratio (about 40 mV at 27 C) switch a boost of
+       about 33 nA into or out of the integrator (about 660 V/s into 50 pF). With 1.7 nA
+       comparator tails the pull-down of the comparator's output moved the trip point past the
+       stuck state's Icp R, and the UP case at tt did not recover in 60 ms; with 6.8 nA it takes
+       0.47 ms.
+     - Row ``servo_recovery`` (``cpf_start``) at every corner on the schematic of ``cp_filter``.
+       Not built: the tail-current fault of the finding.
    * - 17
      - ngspice 45 drops the temperature coefficients of res_xhigh_po, so R reads the same at every
        temperature.
@@ -200,17 +224,23 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        card at ss_cold, ff_hot and tt_hot) and
        ``test_ngspice_drops_the_resistors_temperature_coefficients`` (the kit's resistor moves by
        less than 0.5 % from 27 C to -40 C and 125 C, where the card moves it by more than 10 %).
-       Not built yet: the R correction in the post scripts of ``cpf_loop`` and ``cpf_dc``.
+       ``test_resistor_temperature_factor_against_the_card`` (the factor that the post scripts of
+       ``cpf_dc`` and ``cpf_servo`` apply, by hand at ss_cold and tt). ``benches/cpf_dc_post.py``
+       divides the current through R by the factor and ``benches/cpf_servo_post.py`` multiplies
+       the crossing by it; ``tests/test_cpf_posts.py`` checks both. Not built yet: ``cpf_loop``.
    * - 18
      - ``cpf_start`` timed from crossing to crossing misses the stuck phase.
      - Blocks a row
      - Time from release, with a transient that ends first counted as a failure.
-     - Not built yet: row ``servo_recovery``.
+     - ``benches/cpf_start.sp`` measures from release to the far end of the range and has no value
+       when the 60 ms transient ends first, which voids the run; the fault ``servo_inputs_swapped``
+       gives no value at every corner and so fails row ``servo_recovery``.
    * - 19
      - A servo sweep at 0.4, 0.9 and 1.4 V misses the overlap of a complementary input pair.
      - Cosmetic
      - Sweep VCTRL in 50 mV steps and print the largest unity-gain frequency.
-     - Not built yet: row ``servo_unity_gain``.
+     - ``cpf_servo`` sweeps VCTRL from 0.4 to 1.4 V in 50 mV steps; ``tests/test_cpf_posts.py``
+       checks that its post script takes the largest, wherever it lies.
 
 The four layout faults of the plan are caught as well: ``mim_via_removed`` and
 ``up_switch_short`` by lvs, ``metal_spacing`` by drc, and ``guard_ring_deleted`` by the project's

@@ -25,11 +25,14 @@ def run(script, folder, corner="tt", factor=1.0, design=True):
     return done
 
 
+VCTRL = ("0.4", "0.65", "0.9", "1.15", "1.4")
+
+
 def leak_file(folder, icp, points):
-    lines = [f"icp = {icp}", "rsim = 16000"]
-    for name, (leak, through) in zip(("0v4", "0v9", "1v4"), points):
-        lines += [f"leak_{name} = {leak}", f"through_r_{name} = {through}"]
-    (folder / "cpf_dc.txt").write_text("\n".join(lines) + "\n")
+    """Icp, and at each VCTRL of the deck the current into VCTRL and the part through R."""
+    (folder / "cpf_dc.txt").write_text(f"icp = {icp}\n")
+    rows = [f"{vctrl} {leak:.6e} {through:.6e}" for vctrl, (leak, through) in zip(VCTRL, points)]
+    (folder / "cpf_dc_points.txt").write_text("\n".join(rows) + "\n")
 
 
 def figure(done, name):
@@ -39,10 +42,10 @@ def figure(done, name):
 
 @pytest.mark.parametrize("points, worst", [
     # 0.3, 0.5 and 0.2 uA of 5 uA, all through R: the largest is 10 %
-    ([(3e-7, 3e-7), (-5e-7, -5e-7), (2e-7, 2e-7)], 10.0),
-    # the same values in another order
-    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7)], 10.0),
-    ([(2e-7, 2e-7), (3e-7, 3e-7), (-5e-7, -5e-7)], 10.0),
+    ([(3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7), (2e-7, 2e-7), (0.0, 0.0)], 10.0),
+    # the same values in other orders, the largest at either end
+    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0)], 10.0),
+    ([(2e-7, 2e-7), (0.0, 0.0), (3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7)], 10.0),
 ])
 def test_leak_is_the_largest_share_of_icp(tmp_path, points, worst):
     leak_file(tmp_path, 5e-6, points)
@@ -52,35 +55,54 @@ def test_leak_is_the_largest_share_of_icp(tmp_path, points, worst):
 def test_leak_scales_only_the_part_through_r(tmp_path):
     # 0.1 uA from the switches and 0.4 uA through R; with R 1.25 times its simulated value the part
     # through R is 0.32 uA, so 0.42 uA of 5 uA is 8.4 %
-    leak_file(tmp_path, 5e-6, [(5e-7, 4e-7), (0.0, 0.0), (0.0, 0.0)])
+    leak_file(tmp_path, 5e-6, [(5e-7, 4e-7)] + [(0.0, 0.0)] * 4)
     assert figure(run(LEAK_POST, tmp_path, factor=1.25), "leak_pct") == pytest.approx(8.4)
 
 
 @pytest.mark.parametrize("leak, verdict", [(5.0e-7, "met"), (5.01e-7, "missed")])
 def test_leak_just_either_side_of_the_limit(tmp_path, leak, verdict):
     # The row's limit is 10 % of Icp: 0.5 uA of 5 uA is on it, 0.501 uA past it
-    leak_file(tmp_path, 5e-6, [(leak, 0.0), (0.0, 0.0), (0.0, 0.0)])
+    leak_file(tmp_path, 5e-6, [(0.0, 0.0), (0.0, 0.0), (leak, 0.0), (0.0, 0.0), (0.0, 0.0)])
     value = figure(run(LEAK_POST, tmp_path), "leak_pct")
     assert (value <= 10) == (verdict == "met")
 
 
 @pytest.mark.parametrize("content, words", [
     (None, "is missing"),
-    ("icp = 5e-6\n", "expected 8 lines"),
-    ("icp = 5e-6\nrsim = 1\nleak_0v4 = x\nthrough_r_0v4 = 0\nleak_0v9 = 0\nthrough_r_0v9 = 0\nleak_1v4 = 0\n"
-     "through_r_1v4 = 0\n", "unreadable value"),
-    ("icp = -5e-6\nrsim = 1\nleak_0v4 = 0\nthrough_r_0v4 = 0\nleak_0v9 = 0\nthrough_r_0v9 = 0\nleak_1v4 = 0\n"
-     "through_r_1v4 = 0\n", "must be positive"),
+    ("rsim = 1\n", "expected 'icp = value'"),
+    ("icp = x\n", "unreadable value"),
+    ("icp = -5e-6\n", "must be positive"),
 ])
-def test_leak_refuses_missing_or_garbled_input(tmp_path, content, words):
-    if content is not None:
+def test_leak_refuses_missing_or_garbled_icp(tmp_path, content, words):
+    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
+    if content is None:
+        (tmp_path / "cpf_dc.txt").unlink()
+    else:
         (tmp_path / "cpf_dc.txt").write_text(content)
     done = run(LEAK_POST, tmp_path)
     assert done.returncode != 0 and words in done.stderr
 
 
+@pytest.mark.parametrize("text, words", [
+    (None, "cpf_dc_points.txt is missing"),
+    ("0.4 1e-7\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected three numbers"),
+    ("0.4 1e-7 nan\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected three numbers"),
+    ("0.4 x 0\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "unreadable line"),
+    ("0.4 0 0\n0.65 0 0\n0.9 0 0\n1.15 0 0\n", "expected VCTRL"),
+    ("0.65 0 0\n0.4 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected VCTRL"),
+])
+def test_leak_refuses_missing_or_garbled_points(tmp_path, text, words):
+    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
+    if text is None:
+        (tmp_path / "cpf_dc_points.txt").unlink()
+    else:
+        (tmp_path / "cpf_dc_points.txt").write_text(text)
+    done = run(LEAK_POST, tmp_path)
+    assert done.returncode != 0 and words in done.stderr
+
+
 def test_leak_without_the_corners_factor_fails(tmp_path):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 3)
+    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
     done = run(LEAK_POST, tmp_path, design=False)
     assert done.returncode != 0 and "no prediction" in done.stderr
 

@@ -81,6 +81,17 @@ def test_resistor_spread_against_the_card():
     assert spread["tt"] == 1.0
 
 
+def test_resistor_temperature_factor_against_the_card():
+    # The part of R's spread that ngspice drops: R at the corner's temperature over R at the card's
+    # tnom of 25 C, same passives. Hand, at ss_cold: rs = 2300, tc1 = -1.47e-3 - 5e-7 x 2300
+    # = -2.62e-3, dT = -65: 1 + 0.1703 + 2.7e-6 x 4225 = 1.18171
+    factor = loop.resistor_temperature_factor(spec.corners())
+    print(f"ss_cold: x{factor['ss_cold']:.5f}, hand x1.18171")
+    assert factor["ss_cold"] == pytest.approx(1 + 2.62e-3 * 65 + 2.7e-6 * 65 ** 2, rel=1e-6)
+    # tt at 27 C is 2 K above tnom: 1 - 2.47e-3 x 2 + 2.7e-6 x 4 = 0.99507
+    assert factor["tt"] == pytest.approx(1 - 2.47e-3 * 2 + 2.7e-6 * 4, rel=1e-6)
+
+
 @pytest.mark.parametrize("damage, words", [
     ("no models file", "no resbody card"), ("card without tc2", "no resbody card"),
     ("no high corner", "no sheet resistance")])

@@ -30,10 +30,10 @@ Each step writes a file that the next one reads.
 |---|---|---|
 | Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area; `build/tables/pelgrom.json`: the Vth mismatch coefficients from the tool's own mismatch runs |
 | Loop | `achene-loop loop` | Icp, C1, R, C3, the zero, pole, crossover and margins over the ranges, and the supply current, written into the design point `design/cp_filter.json` |
-| Sizing | `achene-loop size` | the rest of `design/cp_filter.json` (the multiplier at the C of the loop values, and the charge pump under the key `charge_pump` at the loop's Icp), and `design/cp_filter.params.spice` (sizes that the benches read) |
-| Schematics | `achene-loop schematic` | the sizes and figures in the drawn sheets `xschem/cap_multiplier.sch` and `xschem/charge_pump.sch`, and their symbols `.sym` |
-| Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl` and `layout/charge_pump.tcl` |
-| Netlists and GDS | `make build` | `build/xschem/CELL.spice` and `build/gds/CELL.gds` for both cells |
+| Sizing | `achene-loop size` | the rest of `design/cp_filter.json` (the multiplier at the C of the loop values, the charge pump under the key `charge_pump` at the loop's Icp, the DC servo under `dc_servo`, and R and C3 of the top cell under `cp_filter`), and `design/cp_filter.params.spice` (sizes that the benches read) |
+| Schematics | `achene-loop schematic` | the sizes and figures in the drawn sheets `xschem/cap_multiplier.sch`, `xschem/charge_pump.sch`, `xschem/dc_servo.sch` and `xschem/cp_filter.sch`, and their symbols `.sym` |
+| Layout parameters | `achene-loop layout` | `design/cp_filter.tcl`, read by `layout/cap_multiplier.tcl`, `layout/charge_pump.tcl` and `layout/dc_servo.tcl` |
+| Netlists and GDS | `make build` | `build/xschem/CELL.spice` for the four cells and `build/gds/CELL.gds` for the three that are laid out |
 | Layout checks | `make checks` | the common-centroid check of the mirror array, `checks/centroid.py`, and the guard-ring check of the charge pump, `checks/guard_ring.py`, on the built GDS |
 | Sign-off | `make signoff` | `build/signoff/cp_filter/`, with `spec/table.md` |
 | Report | `achene-loop results` | `doc/results.md` from the last sign-off run |
@@ -121,9 +121,25 @@ The four devices that the UP and DOWN currents do not share, MND, MNP, MPR and M
 
 The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62 V: there is a range of VCTRL (0.438 to 0.710 V at ss_cold) where neither pair's tail is saturated. Simulated, the buffer still follows. With both switches off and VCTRL from 0.4 to 1.4 V, the largest abs(VDM - VCTRL) of the extracted cell is 10.6 to 20.0 mV at the seven corners in `signoff run`, and 45.8 mV at ss_cold and 16.5 mV at ff_hot with VDD = 1.62 V (`signoff sim signoff/cp_filter.toml cp_dc --corner ss_cold --at vdd=1.62`). The pfet pair is 0.35 um long, not the 0.15 um of the plan: with 0.15 um its drain-induced shift gave 24 to 55 mV at 1.8 V. cp_dc prints the figure as `dummy_error_mv`; the charge-sharing step that it affects is measured at cp_filter level, which is not built yet.
 
+### Sizing the DC servo
+
+`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs; a five-transistor stage, drawn first, held TRIM at its tail node (0.87 V with VCTRL at 1.4 V at tt) and could not balance the multiplier there. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current. A pfet clamp holds TRIM below VDD - 0.3 to 0.6 V (from an operating point of the schematic with VCTRL 0.3 V below VMULT at tt, ss_cold and ff_hot), where the trim still conducts a little. Two comparators with a 3:1 input ratio (about 40 mV at 27 C) switch a boost of about 33 nA into or out of TRIM while VCTRL - VMULT is beyond their offset: the pfet one sinks, for a stuck state near VSS, and the nfet one sources, for one near VDD (finding 16).
+
+`achene-loop size` predicts the loop's unity-gain frequency gm_s g_t R / (2 pi C_int) at every corner over VCTRL from 0.4 to 1.4 V in 50 mV steps, with gm_s from both pairs (each tail solved against its pair, so a pair near its rail carries less), g_t of the trim units at the nominal trim voltage, C_int from the tables at that bias, and R from its card at the corner, and takes the smallest split of the input devices that keeps the largest under 70 Hz (the row allows 100). From `make design` on 2026-12-21:
+
+| Corner | Largest unity gain, Hz (at VCTRL) | C_int, pF | g_t, uS | Tails n/p, nA | Boost down/up, nA |
+|---|---|---|---|---|---|
+| tt | 36.0 (0.90 V) | 49.4 | 345 | 0.87 / 0.84 | 33 / 34 |
+| tt_cold | 57.3 (0.80 V) | 53.3 | 417 | 0.90 / 0.85 | 35 / 36 |
+| ss_cold | 58.7 (0.90 V) | 53.6 | 415 | 0.79 / 0.75 | 31 / 32 |
+| ff_cold | 55.1 (0.85 V) | 53.0 | 420 | 1.01 / 0.96 | 40 / 40 |
+| tt_hot, ss_hot, ff_hot | 18.5 to 19.1 | 45.1 to 45.7 | 280 to 283 | 0.73 to 0.94 | 29 to 36 |
+
+The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (finding 17) and the post scripts of cpf_dc and cpf_servo apply.
+
 ### Schematics
 
-`xschem/cap_multiplier.sch` and `xschem/charge_pump.sch` are wired drawings: the mirrors stand side by side on their gate buses, each source under its cascode, the bias stacks, the switches, the buffer's two input pairs with their mirrors and the four inverters drawn as such. Rails and a few bias nets that cross the sheet are joined by labels. A text on each sheet says that it is drawn by hand and that `achene-loop schematic` writes its sizes and figures. The sheets were placed once by a short script that is not kept, and they are edited in xschem from now on. `achene-loop schematic` rewrites only the W, L, nf and mult of each named transistor (and W, L and MF of the MiM) and the texts marked with an `annotation` key, which carry the design point's bias currents and node voltages at tt. It refuses a sheet that lacks an instance of the design point, has one that the design point does not know, draws one twice or as the other kind of transistor, or has a figure it does not know. The symbols are still generated.
+`xschem/cap_multiplier.sch`, `xschem/charge_pump.sch`, `xschem/dc_servo.sch` and `xschem/cp_filter.sch` are wired drawings: the mirrors stand side by side on their gate buses, each source under its cascode, the bias stacks, the switches, the buffer's two input pairs with their mirrors and the four inverters drawn as such. Rails and a few bias nets that cross the sheet are joined by labels. In dc_servo the bias, each transconductor with its folding mirrors, the integrator and clamp, and each comparator with its switched boost stand as stacks joined by wires; cp_filter draws its three cells, R and C3 on wired buses. A text on each sheet says that it was placed once by a script that is not kept and that `achene-loop schematic` writes its sizes and figures. The sheets are edited in xschem from now on. The sheet of cp_filter takes its cells' symbols from `xschem/`, which the Makefile adds to xschem's library path. `achene-loop schematic` rewrites only the W, L, nf and mult of each named transistor (W, L and MF of a MiM, L of the resistor) and the texts marked with an `annotation` key, which carry the design point's bias currents and node voltages at tt. It refuses a sheet that lacks an instance of the design point, has one that the design point does not know, draws one twice or as the other kind of transistor, or has a figure it does not know. The symbols are still generated.
 
 ### Ports of cap_multiplier
 
@@ -147,11 +163,72 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 | VCTRL | output | current | 0.4 to 1.4 V | the loop filter node |
 | IMULT | output | current | 6.5 uA sunk, above about 0.3 V | bias of cap_multiplier, into its IREF pin |
 
+### Ports of dc_servo
+
+| Port | Direction | Type | Range | Purpose |
+|---|---|---|---|---|
+| VDD | supply | power | 1.62 to 1.98 V | supply |
+| VSS | supply | ground | 0 V | ground and substrate |
+| IBIAS | input | voltage | the charge pump's IBIAS node, about 0.56 V at tt | gate of the servo's bias units, which mirror the charge pump's reference |
+| VCTRL | input | voltage | VSS to VDD | the loop filter node, one end of R |
+| VMULT | input | voltage | VSS to VDD | the multiplied capacitor, R's other end |
+| TRIM | output | voltage | about 0 V to VDD - 0.3 V | the integrator, to the multiplier's trim pfets |
+
+### Ports of cp_filter
+
+| Port | Direction | Type | Range | Purpose |
+|---|---|---|---|---|
+| VDD | supply | power | 1.62 to 1.98 V | supply |
+| VSS | supply | ground | 0 V | ground and substrate |
+| IBIAS | input | current | 10 uA sunk | reference current into the charge pump's diode-connected mirror |
+| UP | input | 1.8 V CMOS | VSS to VDD | high sources Icp into VCTRL |
+| DN | input | 1.8 V CMOS | VSS to VDD | high sinks Icp from VCTRL |
+| VCTRL | output | node | 0.4 to 1.4 V | the loop filter node that drives the VCO |
+| VMULT | analog | node | 0.4 to 1.4 V | the multiplied-capacitor node, for test |
+
 ### Layout
 
 The procedures that both cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 119 um (13,718 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). Both cells are extracted with wire resistance; see RC extraction below.
 
+`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 197 by 207 um; its capacitor is not yet under a MiM, which only the top cell has.
+
 `layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. The cell is 206 by 207 um (42,699 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+
+### RC extraction
+
+cap_multiplier and dc_servo are extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`); charge_pump is not yet. Its netlist shrank fourfold in this work, but its benches are still 5 to 15 times slower with wire resistance: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which leaves ngspice a matrix with 32,000 fill-ins against 4,500 with the supplies ideal, and about twice the gmin stepping. With it, `signoff run` spent 2,180 s on its spec rows on 6 cores, which does not fit CI's 60 minutes on 2 cores. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
+
+Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores. "Before" is the state at the start of this work (commit 8ea30a6); the cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here.
+
+| Cell or bench | Capacitance only, before | RC, before | Capacitance only, now | RC, now |
+|---|---|---|---|---|
+| charge_pump resistors | 0 | 11,245 | 0 | 2,698 |
+| cap_multiplier resistors | 0 | 14,908 (the plan's trial) | 0 | 2,950 |
+| dc_servo resistors | no cell | no cell | 0 | 2,990 (first layout) |
+| cp_dc, 63 points | 4.7 s | about 12 min | 14.1 s | 215 s |
+| cp_supply, 14 points | not timed | not run | 5.2 s | 43.5 s |
+| capmult_ac, 1 + 481 points before, 1 + 25 now | 10.2 s | 31 s (a trial with both cells RC) | 5.6 s | 12.7 s with the charge pump at capacitance only, 37.3 s with both RC |
+
+capmult_ac now takes 25 AC points from 20 to 500 kHz: the least lag lies at an end of the band, and at ss_hot, tt_cold, and ss_hot and ff_hot at VDD = 1.62 V and VMULT = 1.4 V, 25 points and 481 gave the same figure to seven digits.
+
+Worst figure of each row met with each extraction. "Capacitance only" is the 2-core CI run at 695b52a, before the layout changes of this work; "both RC" is a `signoff run` with both cells RC at commit 0bb048f, whose layout is the present one.
+
+| Row | Capacitance only (695b52a) | Both cells RC (0bb048f) |
+|---|---|---|
+| mismatch_0v9 | 0.089 % (ss_cold) | 0.124 % (ss_cold) |
+| mismatch_0v9_mc | 0.80 % (sample 23) | 1.04 % (sample 2) |
+| mismatch_range | 0.144 % (ff_cold) | 0.185 % (ff_cold) |
+| supply_sensitivity | 0.058 % (ff_cold) | 0.069 % (ff_cold) |
+| icp_prediction | 0.9995 (ss_cold) to 1.0000 | 1.0000 to 1.0008 |
+| ceff_ratio | 20.95 (ss_cold) | 20.80 (ss_cold) |
+| ceff_ratio_mc | 20.08 (sample 37) | 19.77 (sample 39) |
+| impedance_phase | 63.29 deg (ss_hot) | 62.53 deg (ss_hot) |
+| ceff_prediction | 1.011 (ff_hot) | 0.990 (ss_cold) |
+| ceff_ratio_range | 20.89 (ss_cold, VMULT 0.4 V) | 20.73 (ss_cold, VMULT 0.4 V) |
+| impedance_phase_range | 63.20 deg (ss_hot, VMULT 1.4 V) | 62.42 deg (ss_hot, VMULT 1.4 V) |
+| ceff_ratio_supply | 20.89 (ss_cold, 1.62 V, VMULT 0.4 V) | 20.73 (ss_cold, 1.62 V, VMULT 0.4 V) |
+| impedance_phase_supply (not met) | 18.3 deg (ff_hot, 1.62 V, VMULT 1.4 V) | 15.2 deg (the same point) |
+| mismatch_sigma_samples (stretch) | 1.025 | 0.886 |
 
 ### Benches
 
@@ -162,6 +239,11 @@ The procedures that both cells use are in `layout/library.tcl`, which each cell 
 | `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
+| `benches/cpf_dc.sp` | cp_filter with VCTRL held at 0.4, 0.65, 0.9, 1.15 and 1.4 V, both off, UP on and DN on, VMULT floating behind R so that the servo balances in each operating point | `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over the 15 points); its post script `benches/cpf_dc_post.py` prints `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor |
+| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
+| `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first has no measure and voids the run |
+
+cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`, and bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, keep VMULT there while they are sought: without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. A sweep of VCTRL, each point starting from the last, avoided them too, but needed gmin stepping at every point and took up to 125 s a run. cpf_dc takes five values of VCTRL rather than every 50 mV, to keep its 61 runs inside CI's budget.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
@@ -187,7 +269,7 @@ It prints the gates and rings that it found and each miss, and exits 1 on a miss
 
 ### Faults
 
-Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.toml`. Each patch in `tests/faults` says in its first lines that it is a deliberate test bug, and `signoff run` plants it in a copy of the project, rebuilds and checks that the named item fails.
+Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.toml`. Each patch in `tests/faults` says in its first lines that it is a deliberate test bug, and `signoff run` plants it in a copy of the project, rebuilds and checks that the named item fails.
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
@@ -197,6 +279,7 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 | `up_source_half_width` | the UP source MPU sized with half its fingers in `achene_loop/chargepump.py`, its cascode unchanged | `make sizing build` | row `mismatch_0v9` at the corners |
 | `up_switch_short` | a metal4 bar joining the trunk of PUD, the UP switch's source, to the trunk of VCTRL | `make gds` | `lvs` |
 | `guard_ring_deleted` | the p+ substrate ring left out of the charge pump's layout script | `make gds` | the guard-ring check, run by `make guard-ring`, which must print "lack a closed guard ring" |
+| `servo_inputs_swapped` | VCTRL and VMULT swapped at every input device of the servo, in `achene_loop/servo.py`, which writes the layout's device list, and in `xschem/dc_servo.sch` alike, so that LVS still passes | `make sizing build` | row `servo_recovery` |
 
 ## Results
 
@@ -210,7 +293,7 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 |---|---|
 | `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters; a garbled table |
 | `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
-| `tests/test_loop.py` | The loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
+| `tests/test_loop.py` | R's temperature factor, which the cpf post scripts apply, against the card by hand at ss_cold and tt; the loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
 | `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
 | `tests/test_chargepump.py` | The measured Vth mismatch coefficients against the kit's card at L = 4 um; their interpolation in 1/L and a length outside them; a missing or garbled coefficient file; Icp at tt against 10 uA x 13/20 by hand; the sigma against a hand sum over the four devices; a sigma target just under the chosen design's figure, and one out of reach; the worst variance taken corner by corner, with unequal values in both orders; an Icp off the reference finger grid; the committed design point against its own targets |
@@ -224,6 +307,9 @@ Six faults of the specification are `[[fault]]` entries in `signoff/cp_filter.to
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
+| `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
+| `tests/test_servo.py` | The servo's predicted unity-gain frequency against the formula by hand at tt, its input pairs' gm against weak inversion, and against the gain from VCTRL to TRIM of its schematic in ngspice at tt and ss_cold (within 25 %); the largest over VCTRL wherever it lies; the smallest split chosen just either side of the target; no split that meets it |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak and unity-gain frequency in any order and at either end, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand, no crossing, and missing or garbled inputs |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
