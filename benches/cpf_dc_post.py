@@ -4,7 +4,8 @@ ngspice 45 drops the temperature coefficients of res_xhigh_po's body (finding 17
 that the servo's offset drives through R is divided by the card's factor from the design point
 (R at the corner over R at the same passives and the card's nominal temperature). The rest of the
 current into VCTRL, from the charge pump's switches, is taken as simulated. Prints leak_pct, the
-largest over VCTRL = 0.4, 0.65, 0.9, 1.15 and 1.4 V, in % of the simulated Icp.
+largest over VCTRL = 0.4, 0.65, 0.9, 1.15 and 1.4 V, in % of the simulated Icp. A point with VMULT
+outside the rails fails the run.
 """
 
 import math
@@ -15,8 +16,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from prediction_post import fail, predicted, simulated  # noqa: E402
 
-POINTS = "cpf_dc_points.txt"
-VCTRL = (0.4, 0.65, 0.9, 1.15, 1.4)
+SWEEPS = ("cpf_dc_low.txt", "cpf_dc_high.txt")
+RAIL_MARGIN = 0.1
 
 
 def leak_pct(icp, points, factor):
@@ -28,24 +29,32 @@ def leak_pct(icp, points, factor):
     return max(abs(leak - through + through / factor) for leak, through in points) / icp * 100
 
 
-def read_points(path):
-    """(VCTRL, current into VCTRL, part through R) lines, one for each VCTRL of the deck in order."""
+def sweep(path, vdd):
+    """(VCTRL, current into VCTRL, part through R) rows of ngspice's wrdata; a bad file fails.
+
+    wrdata writes the sweep before each vector: VCTRL, leak, VCTRL, through R, VCTRL, VMULT. A point
+    with VMULT more than RAIL_MARGIN outside the rails is an operating point with no physical
+    meaning (see the deck), and fails the run rather than give a figure.
+    """
     if not path.is_file():
         fail(f"{path} is missing")
     rows = []
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        parts = line.split()
         try:
-            values = [float(part) for part in parts]
+            values = [float(part) for part in line.split()]
         except ValueError:
             fail(f"{path}: unreadable line {line!r}")
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            fail(f"{path}: expected three numbers in {line!r}")
-        rows.append(tuple(values))
-    if [round(row[0], 6) for row in rows] != list(VCTRL):
-        fail(f"{path}: expected VCTRL {', '.join(map(str, VCTRL))} in order, found {[row[0] for row in rows]}")
+        if (len(values) != 6 or not values[0] == values[2] == values[4]
+                or not all(math.isfinite(value) for value in values)):
+            fail(f"{path}: expected six numbers, VCTRL three times, in {line!r}")
+        vctrl, leak, _, through, _, vmult = values
+        if not -RAIL_MARGIN <= vmult <= vdd + RAIL_MARGIN:
+            fail(f"{path}: at VCTRL {vctrl:g} V the operating point has VMULT at {vmult:g} V, outside the rails")
+        rows.append((vctrl, leak, through))
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two points")
     return rows
 
 
@@ -53,7 +62,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
     (icp,) = simulated(folder / "cpf_dc.txt", ["icp"])
-    rows = read_points(folder / POINTS)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is not set to a number")
+    rows = [row for name in SWEEPS for row in sweep(folder / name, vdd)]
     factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
     print(f"leak_pct = {leak_pct(icp, [(leak, through) for _, leak, through in rows], factor):.6g}")
 

@@ -15,24 +15,30 @@ SERVO_POST = ROOT / "benches/cpf_servo_post.py"
 STEPS = [f"{0.40 + 0.05 * k:.2f}" for k in range(21)]
 
 
-def run(script, folder, corner="tt", factor=1.0, design=True):
+def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8"):
     if design:
         (folder / "design").mkdir(exist_ok=True)
         (folder / "design/cp_filter.json").write_text(json.dumps({"cp_filter": {"r_temperature_factor": {corner: factor}}}))
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = vdd
     done = subprocess.run([sys.executable, str(script)], cwd=folder, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     return done
 
 
-VCTRL = ("0.4", "0.65", "0.9", "1.15", "1.4")
-
-
-def leak_file(folder, icp, points):
-    """Icp, and at each VCTRL of the deck the current into VCTRL and the part through R."""
+def leak_file(folder, icp, points, vmult=None):
+    """Icp, and the points as (current into VCTRL, part through R): three on the sweep down from
+    0.9 V and the rest on the sweep up, with VMULT at VCTRL unless given."""
     (folder / "cpf_dc.txt").write_text(f"icp = {icp}\n")
-    rows = [f"{vctrl} {leak:.6e} {through:.6e}" for vctrl, (leak, through) in zip(VCTRL, points)]
-    (folder / "cpf_dc_points.txt").write_text("\n".join(rows) + "\n")
+    for name, part, offset, step in (("cpf_dc_low.txt", points[:3], 0, -0.25), ("cpf_dc_high.txt", points[3:], 3, 0.25)):
+        rows = []
+        for k, (leak, through) in enumerate(part):
+            vctrl = 0.9 + (k if name == "cpf_dc_low.txt" else k + 1) * step
+            node = vctrl if vmult is None else vmult.get(offset + k, vctrl)
+            rows.append(f" {vctrl:.8e} {leak:.8e} {vctrl:.8e} {through:.8e} {vctrl:.8e} {node:.8e}")
+        (folder / name).write_text("\n".join(rows) + "\n")
 
 
 def figure(done, name):
@@ -84,21 +90,39 @@ def test_leak_refuses_missing_or_garbled_icp(tmp_path, content, words):
 
 
 @pytest.mark.parametrize("text, words", [
-    (None, "cpf_dc_points.txt is missing"),
-    ("0.4 1e-7\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected three numbers"),
-    ("0.4 1e-7 nan\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected three numbers"),
-    ("0.4 x 0\n0.65 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "unreadable line"),
-    ("0.4 0 0\n0.65 0 0\n0.9 0 0\n1.15 0 0\n", "expected VCTRL"),
-    ("0.65 0 0\n0.4 0 0\n0.9 0 0\n1.15 0 0\n1.4 0 0\n", "expected VCTRL"),
+    (None, "cpf_dc_high.txt is missing"),
+    (" 1.15 0 1.15 0 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
+    (" 1.15 0 1.15 0 1.2 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
+    (" 1.15 0 1.15 nan 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
+    (" 1.15 x 1.15 0 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "unreadable line"),
+    (" 1.15 0 1.15 0 1.15 1.15\n", "fewer than two points"),
 ])
-def test_leak_refuses_missing_or_garbled_points(tmp_path, text, words):
+def test_leak_refuses_missing_or_garbled_sweep(tmp_path, text, words):
     leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
     if text is None:
-        (tmp_path / "cpf_dc_points.txt").unlink()
+        (tmp_path / "cpf_dc_high.txt").unlink()
     else:
-        (tmp_path / "cpf_dc_points.txt").write_text(text)
+        (tmp_path / "cpf_dc_high.txt").write_text(text)
     done = run(LEAK_POST, tmp_path)
     assert done.returncode != 0 and words in done.stderr
+
+
+@pytest.mark.parametrize("place, vmult, verdict", [
+    # VMULT at most 0.1 V outside the rails passes; just past it, on either side, fails the run
+    (2, -0.1, "passes"), (2, -0.101, "fails"), (4, 1.9, "passes"), (4, 1.901, "fails"), (0, 5.44, "fails")])
+def test_leak_refuses_vmult_outside_the_rails(tmp_path, place, vmult, verdict):
+    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5, {place: vmult})
+    done = run(LEAK_POST, tmp_path)
+    if verdict == "passes":
+        assert done.returncode == 0
+    else:
+        assert done.returncode != 0 and "outside the rails" in done.stderr
+
+
+def test_leak_without_vdd_fails(tmp_path):
+    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
+    done = run(LEAK_POST, tmp_path, vdd=None)
+    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
 
 
 def test_leak_without_the_corners_factor_fails(tmp_path):

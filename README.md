@@ -239,11 +239,11 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
-| `benches/cpf_dc.sp` | cp_filter with VCTRL held at 0.4, 0.65, 0.9, 1.15 and 1.4 V, both off, UP on and DN on, VMULT floating behind R so that the servo balances in each operating point | `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over the 15 points); its post script `benches/cpf_dc_post.py` prints `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor |
+| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point | `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point); its post script `benches/cpf_dc_post.py` prints `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, and fails the run at a point with VMULT more than 0.1 V outside the rails |
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first has no measure and voids the run |
 
-cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`, and bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, keep VMULT there while they are sought: without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. A sweep of VCTRL, each point starting from the last, avoided them too, but needed gmin stepping at every point and took up to 125 s a run. cpf_dc takes five values of VCTRL rather than every 50 mV, to keep its 61 runs inside CI's budget.
+cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`, and bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, keep VMULT there while they are sought: without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. cpf_dc sweeps VCTRL from 0.9 V, each point starting from the last, which avoided such states in three of four runs that had shown them; it takes 0.25 V steps, because in 25 mV steps ngspice needed gmin stepping at every point and took up to 125 s a run, against 12 to 14 s. Where a state with VMULT outside the rails is still reached, its post script fails the run rather than print a figure.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
