@@ -8,13 +8,12 @@ largest over VCTRL = 0.4, 0.65, 0.9, 1.15 and 1.4 V, in % of the simulated Icp. 
 outside the rails fails the run.
 """
 
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import fail, predicted, simulated  # noqa: E402
+from prediction_post import fail, predicted, simulated, table  # noqa: E402
 
 SWEEPS = ("cpf_dc_low.txt", "cpf_dc_high.txt")
 RAIL_MARGIN = 0.1
@@ -36,25 +35,13 @@ def sweep(path, vdd):
     with VMULT more than RAIL_MARGIN outside the rails is an operating point with no physical
     meaning (see the deck), and fails the run rather than give a figure.
     """
-    if not path.is_file():
-        fail(f"{path} is missing")
     rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        try:
-            values = [float(part) for part in line.split()]
-        except ValueError:
-            fail(f"{path}: unreadable line {line!r}")
-        if (len(values) != 6 or not values[0] == values[2] == values[4]
-                or not all(math.isfinite(value) for value in values)):
-            fail(f"{path}: expected six numbers, VCTRL three times, in {line!r}")
-        vctrl, leak, _, through, _, vmult = values
+    for vctrl, leak, again, through, third, vmult in table(path, 6):
+        if not vctrl == again == third:
+            fail(f"{path}: VCTRL differs between the columns of the row at {vctrl:g} V")
         if not -RAIL_MARGIN <= vmult <= vdd + RAIL_MARGIN:
             fail(f"{path}: at VCTRL {vctrl:g} V the operating point has VMULT at {vmult:g} V, outside the rails")
         rows.append((vctrl, leak, through))
-    if len(rows) < 2:
-        fail(f"{path}: fewer than two points")
     return rows
 
 

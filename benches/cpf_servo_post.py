@@ -13,29 +13,17 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import fail, predicted  # noqa: E402
+from prediction_post import fail, predicted, table  # noqa: E402
 
 STEPS = [round(0.40 + 0.05 * k, 2) for k in range(21)]
 
 
 def read_curve(path):
     """(frequency, |T|) rows that ngspice's wrdata wrote; a missing, empty or garbled file fails."""
-    if not path.is_file():
-        fail(f"{path} is missing")
-    rows = []
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        parts = line.split()
-        try:
-            frequency, gain = float(parts[0]), float(parts[1])
-        except (IndexError, ValueError):
-            fail(f"{path}: unreadable line {line!r}")
-        if not (math.isfinite(frequency) and math.isfinite(gain) and frequency > 0 and gain > 0):
-            fail(f"{path}: bad values in {line!r}")
-        rows.append((frequency, gain))
-    if len(rows) < 2:
-        fail(f"{path}: fewer than two points")
+    rows = [tuple(row) for row in table(path, 2)]
+    for frequency, gain in rows:
+        if not (frequency > 0 and gain > 0):
+            fail(f"{path}: frequency {frequency:g} and |T| {gain:g} must be positive")
     return rows
 
 

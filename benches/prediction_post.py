@@ -38,6 +38,30 @@ def simulated(path, names):
     return values
 
 
+def table(path, columns):
+    """Rows of finite numbers, columns of them, from a file that ngspice's wrdata wrote.
+
+    A missing file, an unreadable line, a line of another length or with a value that is not
+    finite, and a file of fewer than two rows all fail.
+    """
+    if not path.is_file():
+        fail(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        try:
+            values = [float(part) for part in line.split()]
+        except ValueError:
+            fail(f"{path}: unreadable line {line!r}")
+        if len(values) != columns or not all(math.isfinite(value) for value in values):
+            fail(f"{path}: expected {columns} finite numbers in {line!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        fail(f"{path}: fewer than two points")
+    return rows
+
+
 def predicted(corner, key, path=DESIGN):
     """The prediction at a corner, from a key such as charge_pump.prediction.icp_ua."""
     try:

@@ -91,9 +91,9 @@ def test_leak_refuses_missing_or_garbled_icp(tmp_path, content, words):
 
 @pytest.mark.parametrize("text, words", [
     (None, "cpf_dc_high.txt is missing"),
-    (" 1.15 0 1.15 0 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
-    (" 1.15 0 1.15 0 1.2 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
-    (" 1.15 0 1.15 nan 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected six numbers"),
+    (" 1.15 0 1.15 0 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected 6 finite numbers"),
+    (" 1.15 0 1.15 0 1.2 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "VCTRL differs between the columns"),
+    (" 1.15 0 1.15 nan 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected 6 finite numbers"),
     (" 1.15 x 1.15 0 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "unreadable line"),
     (" 1.15 0 1.15 0 1.15 1.15\n", "fewer than two points"),
 ])
