@@ -2,7 +2,7 @@
 
 from conftest import ROOT, tool
 
-CELLS = ("cap_multiplier", "charge_pump", "dc_servo")
+CELLS = ("cap_multiplier", "charge_pump", "dc_servo", "cp_filter")
 
 
 def test_design_point_reproduces(tables_folder, tmp_path):
