@@ -2,8 +2,9 @@ cpf_start: recovery of cp_filter from the servo's wound-up states
 * VCTRL and VMULT start at 0.4 V with UP held on, or at 1.4 V with DN held on, and the servo's
 * integrator (TRIM) starts at either end of its range: 0.05 V, where the trim pfets conduct most,
 * or VDD - 0.3 V, above the clamp, where they are off. Each transient runs 60 ms and measures the
-* time from release until VCTRL passes the far end of 0.4 to 1.4 V; one that ends first has no
-* measure and voids the run (finding 18).
+* time from release until VCTRL passes the far end of 0.4 to 1.4 V. One that ends first counts as
+* the transient's whole 60 ms, which is past the row's 50 ms, so the row fails there and never
+* reads a small number (finding 18).
 .include design/cp_filter.params.spice
 .param v0=0.4 trim0=0.05 upon=1
 
@@ -17,22 +18,38 @@ xdut vdd 0 ibias up dn vctrl vmult cp_filter
 .control
 * UP held from 0.4 V, the integrator at its low end, then at its high end
 tran 20u 60m 0 200u
-meas tran up_low when v(vctrl)=1.4 rise=1
+if vecmax(v(vctrl) ge 1.4) > 0
+  meas tran up_low when v(vctrl)=1.4 rise=1
+else
+  let up_low = 60e-3
+end
 alterparam trim0 = 1.5
 reset
 tran 20u 60m 0 200u
-meas tran up_high when v(vctrl)=1.4 rise=1
+if vecmax(v(vctrl) ge 1.4) > 0
+  meas tran up_high when v(vctrl)=1.4 rise=1
+else
+  let up_high = 60e-3
+end
 * DN held from 1.4 V, both ends again
 alterparam upon = 0
 alterparam v0 = 1.4
 alterparam trim0 = 0.05
 reset
 tran 20u 60m 0 200u
-meas tran dn_low when v(vctrl)=0.4 fall=1
+if vecmax(v(vctrl) le 0.4) > 0
+  meas tran dn_low when v(vctrl)=0.4 fall=1
+else
+  let dn_low = 60e-3
+end
 alterparam trim0 = 1.5
 reset
 tran 20u 60m 0 200u
-meas tran dn_high when v(vctrl)=0.4 fall=1
+if vecmax(v(vctrl) le 0.4) > 0
+  meas tran dn_high when v(vctrl)=0.4 fall=1
+else
+  let dn_high = 60e-3
+end
 let travel_ms = 1e3 * max(max(tran1.up_low, tran2.up_high), max(tran3.dn_low, tran4.dn_high))
 print travel_ms
 .endc
