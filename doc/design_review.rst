@@ -232,9 +232,10 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - ``cpf_start`` timed from crossing to crossing misses the stuck phase.
      - Blocks a row
      - Time from release, with a transient that ends first counted as a failure.
-     - ``benches/cpf_start.sp`` measures from release to the far end of the range and has no value
-       when the 60 ms transient ends first, which voids the run; the fault ``servo_inputs_swapped``
-       gives no value at every corner and so fails row ``servo_recovery``.
+     - ``benches/cpf_start.sp`` measures from release to the far end of the range, and a 60 ms
+       transient that ends first counts as its whole 60 ms, past the row's 50 ms; under the fault
+       ``servo_inputs_swapped`` the UP case from the trim's high end never gets there, and row
+       ``servo_recovery`` reads 60 ms.
    * - 19
      - A servo sweep at 0.4, 0.9 and 1.4 V misses the overlap of a complementary input pair.
      - Cosmetic

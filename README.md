@@ -10,6 +10,7 @@ achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and 
 | sky130A under `$PDK_ROOT` (default `/opt/pdk`) | Device models (`libs.tech/combined/sky130.lib.spice`), Magic's device generators, xschem symbols |
 | ngspice, xschem, Magic, netgen | Tables and benches, schematic netlists, layout |
 | Python 3.11 with venv, GNU make | The tool, in `.venv`, with numpy, scipy, sympy, jinja2, spicelib, klayout and pytest from PyPI |
+| tclsh (Debian package `tcl`) | The tests of the layout library's placement procedures, which run them without Magic; `.ci/run` installs it where it is missing, as it does make |
 
 ## Set-up
 
@@ -241,7 +242,7 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point | `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point); its post script `benches/cpf_dc_post.py` prints `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, and fails the run at a point with VMULT more than 0.1 V outside the rails |
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
-| `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first has no measure and voids the run |
+| `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 
 cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`, and bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, keep VMULT there while they are sought: without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. cpf_dc sweeps VCTRL from 0.9 V, each point starting from the last, which avoided such states in three of four runs that had shown them; it takes 0.25 V steps, because in 25 mV steps ngspice needed gmin stepping at every point and took up to 125 s a run, against 12 to 14 s. Where a state with VMULT outside the rails is still reached, its post script fails the run rather than print a figure.
 
@@ -277,9 +278,9 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `mim_via_removed` | one MiM unit drawn without its top-plate via | `make gds` | `lvs` |
 | `metal_spacing` | the metal3 trunks of cap_multiplier at a 0.85 um pitch, 0.25 um apart, set in the cell script over the library's rule | `make gds` | `drc` |
 | `up_source_half_width` | the UP source MPU sized with half its fingers in `achene_loop/chargepump.py`, its cascode unchanged | `make sizing build` | row `mismatch_0v9` at the corners |
-| `up_switch_short` | a metal4 bar joining the trunk of PUD, the UP switch's source, to the trunk of VCTRL | `make gds` | `lvs` |
-| `guard_ring_deleted` | the p+ substrate ring left out of the charge pump's layout script | `make gds` | the guard-ring check, run by `make guard-ring`, which must print "lack a closed guard ring" |
-| `servo_inputs_swapped` | VCTRL and VMULT swapped at every input device of the servo, in `achene_loop/servo.py`, which writes the layout's device list, and in `xschem/dc_servo.sch` alike, so that LVS still passes | `make sizing build` | row `servo_recovery` |
+| `up_switch_short` | a metal4 bar joining the trunk of PUD, the UP switch's source, to the trunk of VCTRL, drawn for the charge pump by the library's row-cell procedure | `make gds` | `lvs` |
+| `guard_ring_deleted` | the p+ substrate ring left out by the library's row-cell procedure, in the charge pump and the servo alike | `make gds` | the guard-ring check, run by `make guard-ring`, which must print "lack a closed guard ring" |
+| `servo_inputs_swapped` | VCTRL and VMULT swapped at every input device of the servo, in `achene_loop/servo.py`, which writes the layout's device list, and in `xschem/dc_servo.sch` alike, so that LVS still passes | `make sizing build` | row `servo_recovery`: the UP case from the trim's high end never gets to 1.4 V, and cpf_start counts the transient's 60 ms |
 
 ## Results
 
