@@ -33,8 +33,9 @@ def text(run=RUN, name="the last sign-off run"):
         "",
         f"Checks: {checks}.",
         "",
-        "Every row is judged on the extracted netlist of the cell that its bench holds, at the seven corners of the "
-        "locked limits, or at tt over the mismatch samples where the row says so.",
+        "Every row is judged on the extracted netlist of the cell that its bench holds, or on its schematic where "
+        "the status says so (a cell with no layout yet), at the seven corners of the locked limits, or at tt over "
+        "the mismatch samples where the row says so.",
         "",
         table,
         "",

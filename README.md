@@ -284,7 +284,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit 695b52a. In that run drc, lvs and pex pass for cap_multiplier and charge_pump. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.089 %, at ss_cold), `mismatch_0v9_mc` (at most 0.80 % over 40 samples), `mismatch_range` (at most 0.144 %), `supply_sensitivity` (at most 0.058 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, biased by the charge pump, meets `ceff_ratio`, `ceff_ratio_mc`, `impedance_phase` (worst lag 63.29 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. All six faults are caught: `mirror_ratio_9` by row `ceff_ratio` (10.48 at ss_cold), `up_source_half_width` by row `mismatch_0v9` (66.3 % at every corner), `mim_via_removed` and `up_switch_short` by lvs, `metal_spacing` by drc, and `guard_ring_deleted` by the guard-ring check. Row `impedance_phase_supply` is not met: at VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has no headroom left, and the lag falls to 18.3 deg at ff_hot. Row `mismatch_prediction` has no bench in the configuration (see Benches); its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.03. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit 6005217 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.089 %, at ss_cold), `mismatch_0v9_mc` (at most 1.00 % over 40 samples), `mismatch_range` (at most 0.144 %), `supply_sensitivity` (at most 0.058 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.80), `ceff_ratio_mc` (least 19.77), `impedance_phase` (worst lag 62.54 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. On the schematic of cp_filter, `supply_current` (at most 195.8 uA, ff_hot), `control_leak` (at most 3.5 %, ff_hot), `servo_unity_gain` (at most 47.0 Hz, ss_cold, against the 58.7 Hz that the tool predicts there with R from its card) and `servo_recovery` (at most 3.3 ms, ss_cold) are met. `control_leak_supply` is not: at VDD = 1.62 V and the cold corners the multiplier and its trim have no headroom near VCTRL = 1.4 V (104 % at ff_cold; finding 13). `control_leak_mc` is not either: 12.8 % at sample 38, from the servo's offset, and two samples without a value (see Benches). Row `impedance_phase_supply` is not met (15.2 deg at ff_hot, VDD = 1.62 V, VMULT = 1.4 V; finding 13), and `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.888. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -317,31 +317,31 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores, with room for the servo, the top cell and RC extraction, which are not built yet. The measured times come from the 2-core run at 695b52a below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each, and `signoff run` spends most of its time on the 40 mismatch samples of cp_dc and capmult_ac and on the six faults. pytest runs its cases one after another, so more cores do not shorten it.
+Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores. The measured times come from the 2-core run at 6005217 below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 20 minutes: the layout of cp_filter with RC extraction and cpf_loop must fit in it, and the charge pump with RC (about 15 more minutes of spec rows on 2 cores, from the times in RC extraction) does not with them.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
-| Python set-up (`.venv` from PyPI) | 3 min | 58 s |
-| Tables, 7 corners of 156 devices, and the Pelgrom decks | 6 min | 257 s |
-| Netlists and GDS | 1 min | 5 s |
-| Layout checks, pytest and `signoff run`, whole | 25 min | 1,246 s (pytest 306 s, spec 740 s, faults 195 s) |
+| Python set-up (`.venv` from PyPI) | 3 min | 63 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 6 min | 290 s |
+| Netlists and GDS | 1 min | 9 s |
+| Layout checks, pytest and `signoff run`, whole | 45 min | 2,015 s (pytest 358 s, drc, lvs and pex 161 s, spec 1,371 s, faults 282 s) |
 | Loop and sizing (`make design`, not part of CI) | 3 min | about 80 s on 8 cores |
-| CI in all | 35 min | 1,566 s |
+| CI in all | 55 min | 2,377 s |
 
 ## Timed CI runs
 
-The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on cores 2 to 7 during the 2-core runs.
+The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
 | `taskset -c 0,1 bash .ci/run` | 727f886 | 2 | 1,219 s | 152 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and faults pass |
 | `bash .ci/run` | 47005fa | 8 | 763 s | 166 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the six faults pass |
 | `taskset -c 0,1 bash .ci/run` | 695b52a | 2 | 1,566 s | 176 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the six faults pass |
+| `taskset -c 0,1 bash .ci/run` | 7afbee6 | 2 | 2,470 s | 245 tests passed; `SIGNOFF FAIL`: the item `control_leak_mc/schematic` had no pending row; lock and the seven faults pass |
+| `taskset -c 2,3 bash .ci/run` | 6005217 | 2 | 2,377 s | 245 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 
-`doc/results.md` is the spec table of the run at 695b52a. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the run at 6005217. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
-
-A first charge_pump run with wire resistance (`parasitics = "rc"` in a trial configuration, not kept) gave 11,245 resistors, values from 0.3 ohm to 1e15 ohm, and one run of cp_dc at tt took 12 minutes against about 5 s with capacitance only, with ngspice falling back to gmin stepping at most points of the sweeps. VSS held 7,808 of the resistors (2,806 of them above 1 Gohm) and VDD 2,101, so the guard rings and tap rows, long strips of tap and local interconnect contacted every few tenths of a um, make most of the network. The cells stay extracted with capacitance only until that is mended.
 
 spicelib reads the tables' binary raw files. Left to load its traces lazily, it made a pass over the file for each of the 625 traces (11 s and 8 GB for one 13 MB sweep), so the tool names the traces it wants, which makes spicelib read them in one pass.
