@@ -317,7 +317,7 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores. The measured times come from the 2-core run at 6005217 below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 20 minutes: the layout of cp_filter with RC extraction and cpf_loop must fit in it, and the charge pump with RC (about 15 more minutes of spec rows on 2 cores, from the times in RC extraction) does not with them.
+Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores. The measured times come from the 2-core run at 6005217 below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 20 minutes, for the layout of cp_filter with RC extraction and for cpf_loop. The charge pump with RC does not fit: from the single-run times in RC extraction, its 47 runs of cp_dc would take about 200 s more each and the 89 runs of capmult_ac about 25 s more, some 100 more minutes on 2 cores.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
