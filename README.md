@@ -197,7 +197,7 @@ The procedures that the cells use are in `layout/library.tcl`, which each cell s
 
 ### RC extraction
 
-cap_multiplier and dc_servo are extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`); charge_pump is not yet. Its netlist shrank fourfold in this work, but its benches are still 5 to 15 times slower with wire resistance: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which leaves ngspice a matrix with 32,000 fill-ins against 4,500 with the supplies ideal, and about twice the gmin stepping. With it, `signoff run` spent 2,180 s on its spec rows on 6 cores, which does not fit CI's 60 minutes on 2 cores. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
+cap_multiplier and dc_servo are extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`); charge_pump is not yet. Its netlist shrank fourfold in this work, but its benches are still 5 to 15 times slower with wire resistance: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which left ngspice a matrix with 32,562 fill-ins against 4,516 with the supply nets made ideal (a probe of the netlist with ring contacts 30 um apart), and about twice the gmin stepping. With it, `signoff run` spent 2,180 s on its spec rows on 6 cores, which does not fit CI's 60 minutes on 2 cores. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
 
 Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores. "Before" is the state at the start of this work (commit 8ea30a6); the cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here.
 
