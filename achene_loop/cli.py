@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, chargepump, designpoint, filter, layout, loop, mismatch, report, schematic, servo, spec, tables
+from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, servo, spec, tables, topcell
 from .spec import DesignError
 
 
@@ -91,7 +91,7 @@ def _size(args):
     trim = {"device": design.devices()["MP"].as_dict(), "i0": design.current, "trim_units": design.trim["units"],
             "trim_vds": servo_targets["trim_vds_v"]}
     dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section)
-    top = filter.record(loop_section, every, spec.typical_corner(every))
+    top = topcell.record(loop_section, every, spec.typical_corner(every))
     data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
                              chargepump.record(pump, every), servo.record(dc_servo, every), top)
 

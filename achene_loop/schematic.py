@@ -56,8 +56,8 @@ def annotations(data, cell):
     if cell == "dc_servo":
         servo = data["dc_servo"]
         tt = servo["prediction"]["tt"]
-        most = max(servo["prediction"].values(), key=lambda figures: figures["unity_gain_max_hz"])
         worst = max(servo["prediction"], key=lambda name: servo["prediction"][name]["unity_gain_max_hz"])
+        most = servo["prediction"][worst]
         return {
             "ds_bias": f"{tt['i1_na']:.1f} nA from IBIAS, {tt['i2_na']:.2f} nA to BN at tt",
             "ds_tails": f"tails {tt['tail_n_na']:.2f} and {tt['tail_p_na']:.2f} nA at tt; inputs split {servo['split']} ways",

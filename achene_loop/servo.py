@@ -131,8 +131,8 @@ class Servo:
                 "boost_down": t["boost_units"] * biased(table, bnu, v_ibias, 0.3).id,
                 "boost_up": t["bias_p_diode_units"] * biased(table, bpu, vsg_bp, 0.3).id}
 
-    def _pair(self, table, kind, span, tail_gate, vin):
-        """Tail current and gm of one input device of a transconductor with both inputs at vin.
+    def _pair(self, table, kind, span, tail_gate):
+        """Tail current and gm of one output part of a transconductor's input device.
 
         span is the voltage from the tail's rail to the inputs (vin for the nfet pair, VDD - vin
         for the pfet pair). The tail's drop is solved against the pair, so a pair near its rail
@@ -159,13 +159,12 @@ class Servo:
         one = held(table, device, current / (2 * self.split), 0.6, min(drop, top))
         return current, one.gm
 
-    def gm(self, corner, vin, vdd=None):
+    def gm(self, corner, vin, vdd=None, bias=None):
         """gm_s of both transconductors at the output, with both inputs at vin."""
         table = self.tables[corner.name]
-        bias = self.bias(corner, vdd)
-        vdd = bias["vdd"]
-        tail_n, gm_n = self._pair(table, "nfet", vin, bias["vgs_bn"], vin)
-        tail_p, gm_p = self._pair(table, "pfet", vdd - vin, bias["vsg_bp"], vin)
+        bias = bias or self.bias(corner, vdd)
+        tail_n, gm_n = self._pair(table, "nfet", vin, bias["vgs_bn"])
+        tail_p, gm_p = self._pair(table, "pfet", bias["vdd"] - vin, bias["vsg_bp"])
         return {"tail_n": tail_n, "tail_p": tail_p, "gm_n": gm_n, "gm_p": gm_p, "gm": gm_n + gm_p}
 
     def trim_gm(self, corner):
@@ -193,19 +192,20 @@ class Servo:
         low, high = t["vctrl_range"]
         steps = int(round((high - low) / t["vctrl_step"])) + 1
         sweep = [round(low + k * t["vctrl_step"], 6) for k in range(steps)]
-        unity = {}
-        for vin in sweep:
-            unity[vin] = self.gm(corner, vin)["gm"] * g_t * r / (2 * math.pi * c_int)
         bias = self.bias(corner)
+        gm_s = {vin: self.gm(corner, vin, bias=bias)["gm"] for vin in sweep}
+        unity = {vin: value * g_t * r / (2 * math.pi * c_int) for vin, value in gm_s.items()}
         worst = max(unity, key=unity.get)
-        middle = self.gm(corner, t["vctrl"])
-        supply = (bias["i1"] + bias["i2"] * (3 + 2 * t["comparator_tail_units"]) + middle["tail_n"] + middle["tail_p"])
+        middle = self.gm(corner, t["vctrl"], bias=bias)
+        # From VDD: the bias branch (i1), the BN diode and the clamp's diode stack (i2 each), the two
+        # comparators' tails and the two transconductors' tails; the boost is off at balance
+        supply = (bias["i1"] + bias["i2"] * (2 + 2 * t["comparator_tail_units"]) + middle["tail_n"] + middle["tail_p"])
         slew = min(bias["boost_down"], bias["boost_up"]) / c_int
         return {
             "unity_gain_max_hz": unity[worst], "unity_gain_at_v": worst,
             "unity_gain_0v4_hz": unity[sweep[0]], "unity_gain_0v9_hz": unity[min(sweep, key=lambda v: abs(v - t["vctrl"]))],
             "unity_gain_1v4_hz": unity[sweep[-1]], "unity_gain_min_hz": min(unity.values()),
-            "gm_s_max_ns": max(self.gm(corner, v)["gm"] for v in (worst,)) * 1e9,
+            "gm_s_max_ns": gm_s[worst] * 1e9,
             "trim_gm_us": g_t * 1e6, "trim_vsg": vsg, "c_int_pf": c_int * 1e12, "r_kohm": r / 1e3,
             "i1_na": bias["i1"] * 1e9, "i2_na": bias["i2"] * 1e9,
             "tail_n_na": middle["tail_n"] * 1e9, "tail_p_na": middle["tail_p"] * 1e9,
@@ -216,6 +216,8 @@ class Servo:
 
 def size(targets, corners, tables, pump, capmult, loop):
     """The smallest split whose largest predicted unity-gain frequency meets the target at every corner."""
+    if not targets["splits"]:
+        raise DesignError("dc_servo: no split of the input devices to try")
     for split in targets["splits"]:
         servo = Servo(targets, tables, pump, capmult, loop, split)
         worst = max(servo.figures(corner)["unity_gain_max_hz"] for corner in corners)

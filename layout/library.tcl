@@ -645,7 +645,7 @@ proc label_ports {ports} {
 }
 
 # Contacts along a strip of tap
-# One contact of ring_width square every ring_contact_pitch 10.00at most, spread evenly from lower + gap
+# One contact of ring_width square every ring_contact_pitch at most, spread evenly from lower + gap
 # to upper - gap, so that both end contacts sit ring_contact_gap from the ends. A contact at every
 # 0.34 um, as the generator draws, made each ring a chain of thousands of nodes in RC extraction.
 # Returns the lower edge of each contact.

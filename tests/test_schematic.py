@@ -18,7 +18,7 @@ def rewrite(text, data=DESIGN, cell="charge_pump"):
 
 
 def test_committed_sheets_are_unchanged_by_a_rewrite():
-    for cell in ("cap_multiplier", "charge_pump"):
+    for cell in ("cap_multiplier", "charge_pump", "dc_servo", "cp_filter"):
         text = (ROOT / f"xschem/{cell}.sch").read_text()
         print(f"rewriting {cell}")
         assert rewrite(text, cell=cell) == text
@@ -77,3 +77,28 @@ def test_unknown_annotation_fails():
 def test_missing_sheet_fails(tmp_path):
     with pytest.raises(DesignError, match="no drawn sheet for cap_multiplier"):
         schematic.write(DESIGN, tmp_path / "out", tmp_path)
+
+
+TOP = (ROOT / "xschem/cp_filter.sch").read_text()
+
+
+def test_top_sheet_takes_the_resistor_length_from_the_design_point():
+    data = copy.deepcopy(DESIGN)
+    data["cp_filter"]["resistor"]["l"] = 12.34
+    changed = [line for line in rewrite(TOP, data, "cp_filter").splitlines() if line not in TOP.splitlines()]
+    print(*changed, sep="\n")
+    # The resistor's L and the figure on the sheet that names its size, and nothing else
+    assert len(changed) == 2
+    assert any("name=R1 L=12.34 " in line for line in changed)
+    assert any(line.startswith("T {R ") and "1.41 x 12.34 um" in line for line in changed)
+
+
+def test_top_sheet_without_its_resistor_fails():
+    text = "\n".join(line for line in TOP.splitlines() if "name=R1 " not in line)
+    with pytest.raises(DesignError, match="lacks the design point's instances R1"):
+        rewrite(text, cell="cp_filter")
+
+
+def test_top_sheet_with_an_unknown_resistor_fails():
+    with pytest.raises(DesignError, match="resistor R2 is not in the design point"):
+        rewrite(TOP.replace("name=R1 ", "name=R2 "), cell="cp_filter")

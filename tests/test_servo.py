@@ -93,7 +93,7 @@ class Flat(servo.Servo):
         self.t = {"vctrl_range": [0.4, 0.5], "vctrl_step": 0.05, "vctrl": 0.45, "comparator_tail_units": 1}
         self.curve = curve
 
-    def gm(self, corner, vin, vdd=None):
+    def gm(self, corner, vin, vdd=None, bias=None):
         return {"gm": self.curve[round(vin, 2)], "tail_n": 1e-9, "tail_p": 1e-9}
 
     def trim_gm(self, corner):
@@ -153,3 +153,10 @@ def test_committed_prediction_meets_its_target():
     section = committed()
     for name, figures in section["prediction"].items():
         assert figures["unity_gain_max_hz"] <= section["unity_gain_target_hz"], name
+
+
+def test_no_split_to_try_fails(tables_folder):
+    data = designpoint.read()
+    design = _servo(data, 1)
+    with pytest.raises(DesignError, match="no split of the input devices"):
+        servo.size(design.t | {"splits": []}, spec.corners(), design.tables, design.pump, design.capmult, design.loop)

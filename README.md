@@ -304,12 +304,13 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
 | `tests/test_reproduction.py` | The committed design point (loop, charge pump, servo and top cell included), the sized sheets and symbols of the four cells, and the layout parameters against a fresh run of their generators; the sheets' note and their wires |
-| `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail |
+| `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail; the top sheet's resistor length from the design point, and a top sheet without R1 or with an unknown resistor, which fail |
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
-| `tests/test_servo.py` | The servo's predicted unity-gain frequency against the formula by hand at tt, its input pairs' gm against weak inversion, and against the gain from VCTRL to TRIM of its schematic in ngspice at tt and ss_cold (within 25 %); the largest over VCTRL wherever it lies; the smallest split chosen just either side of the target; no split that meets it |
+| `tests/test_servo.py` | The servo's predicted unity-gain frequency against the formula by hand at tt, its input pairs' gm against weak inversion, and against the gain from VCTRL to TRIM of its schematic in ngspice at tt and ss_cold (within 25 %); the largest over VCTRL wherever it lies; the smallest split chosen just either side of the target; no split that meets it, and no split to try |
+| `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
 | `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak and unity-gain frequency in any order and at either end, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand, no crossing, and missing or garbled inputs |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
