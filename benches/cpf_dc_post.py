@@ -1,22 +1,62 @@
-"""The error current into VCTRL of cpf_dc, with R at its card's value at the corner's temperature.
-
-ngspice 45 drops the temperature coefficients of res_xhigh_po's body (finding 17), so the current
-that the servo's offset drives through R is divided by the card's factor from the design point
-(R at the corner over R at the same passives and the card's nominal temperature). The rest of the
-current into VCTRL, from the charge pump's switches, is taken as simulated. Prints leak_pct, the
-largest over VCTRL = 0.4, 0.65, 0.9, 1.15 and 1.4 V, in % of the simulated Icp. A point with VMULT
-outside the rails fails the run.
-"""
+"""Supply current and control leak of cpf_dc."""
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import fail, predicted, simulated, table  # noqa: E402
+from prediction_post import fail, predicted, table  # noqa: E402
 
-SWEEPS = ("cpf_dc_low.txt", "cpf_dc_high.txt")
-RAIL_MARGIN = 0.1
+DOWN = (0.9, 0.65, 0.4)
+UP = (0.9, 1.15, 1.4)
+SWEEPS = {
+    "cpf_dc_off_low.txt": ("off", DOWN),
+    "cpf_dc_off_high.txt": ("off", UP),
+    "cpf_dc_up_low.txt": ("up", DOWN),
+    "cpf_dc_up_high.txt": ("up", UP),
+    "cpf_dc_dn_low.txt": ("dn", DOWN),
+    "cpf_dc_dn_high.txt": ("dn", UP),
+}
+STATES = {"off": "both off", "up": "UP on", "dn": "DN on"}
+VCTRL_TOLERANCE = 1e-6
+ICP_TOLERANCE = 0.2
+
+
+def read_sweep(path, expected):
+    """(VCTRL, current into VCTRL, part through R, VMULT, VDD current) at each expected VCTRL.
+
+    wrdata writes the sweep before each vector, so VCTRL comes four times in every row.
+    """
+    points = []
+    for vctrl, current, second, through, third, vmult, fourth, supply in table(path, 8):
+        if not vctrl == second == third == fourth:
+            fail(f"{path}: VCTRL differs between the columns of the row at {vctrl:g} V")
+        points.append((vctrl, current, through, vmult, supply))
+    found = [point[0] for point in points]
+    if len(found) != len(expected) or any(abs(a - b) > VCTRL_TOLERANCE for a, b in zip(found, expected)):
+        wanted = ", ".join(f"{v:g}" for v in expected)
+        fail(f"{path}: expected VCTRL at {wanted} V, found {', '.join(f'{v:g}' for v in found)} V")
+    return points
+
+
+def check_point(path, state, point, vdd, icp_expected):
+    """Fail the run at a point that is outside the rails or that draws the wrong currents."""
+    vctrl, current, _, vmult, supply = point
+    where = f"{path}: at VCTRL {vctrl:g} V with {STATES[state]}"
+    if not 0 <= vmult <= vdd:
+        fail(f"{where}, VMULT is at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
+    if not -supply > 0:
+        fail(f"{where}, the VDD current is {-supply:g} A, which does not flow out of VDD")
+    if state == "off":
+        return
+
+    # Check the pump current against the corner's prediction
+    sign = 1 if state == "up" else -1
+    if not sign * current > 0:
+        fail(f"{where}, the current into VCTRL is {current:g} A, of the wrong sign for {STATES[state]}")
+    if abs(sign * current / icp_expected - 1) > ICP_TOLERANCE:
+        fail(f"{where}, the current into VCTRL is {current:g} A, more than "
+             f"{ICP_TOLERANCE * 100:g} % from the predicted Icp of {icp_expected:g} A")
 
 
 def leak_pct(icp, points, factor):
@@ -28,34 +68,37 @@ def leak_pct(icp, points, factor):
     return max(abs(leak - through + through / factor) for leak, through in points) / icp * 100
 
 
-def sweep(path, vdd):
-    """(VCTRL, current into VCTRL, part through R) rows of ngspice's wrdata; a bad file fails.
-
-    wrdata writes the sweep before each vector: VCTRL, leak, VCTRL, through R, VCTRL, VMULT. A point
-    with VMULT more than RAIL_MARGIN outside the rails is an operating point with no physical
-    meaning (see the deck), and fails the run rather than give a figure.
-    """
-    rows = []
-    for vctrl, leak, again, through, third, vmult in table(path, 6):
-        if not vctrl == again == third:
-            fail(f"{path}: VCTRL differs between the columns of the row at {vctrl:g} V")
-        if not -RAIL_MARGIN <= vmult <= vdd + RAIL_MARGIN:
-            fail(f"{path}: at VCTRL {vctrl:g} V the operating point has VMULT at {vmult:g} V, outside the rails")
-        rows.append((vctrl, leak, through))
-    return rows
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    (icp,) = simulated(folder / "cpf_dc.txt", ["icp"])
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         fail("SIGNOFF_VDD is not set to a number")
-    rows = [row for name in SWEEPS for row in sweep(folder / name, vdd)]
+    icp_expected = predicted(corner, "charge_pump.prediction.CORNER.icp_ua") * 1e-6
     factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
-    print(f"leak_pct = {leak_pct(icp, [(leak, through) for _, leak, through in rows], factor):.6g}")
+    if not icp_expected > 0:
+        fail(f"the predicted Icp at {corner!r} is {icp_expected:g} A")
+
+    # Read and check every point of the six sweeps
+    sweeps = {}
+    for name, (state, expected) in SWEEPS.items():
+        path = folder / name
+        sweeps[name] = read_sweep(path, expected)
+        print(f"cpf_dc_post: {name}, {len(sweeps[name])} points read", file=sys.stderr)
+        for point in sweeps[name]:
+            check_point(path, state, point, vdd, icp_expected)
+
+    # Take Icp at 0.9 V, the first point with UP on and with DN on
+    icp = (sweeps["cpf_dc_up_low.txt"][0][1] - sweeps["cpf_dc_dn_low.txt"][0][1]) / 2
+
+    # Scale the part through R by the card's temperature factor, which ngspice 45 drops (finding 17)
+    leaks = [(point[1], point[2]) for name, (state, _) in SWEEPS.items() if state == "off" for point in sweeps[name]]
+    leak = leak_pct(icp, leaks, factor)
+
+    supply = max(-point[4] for points in sweeps.values() for point in points)
+    print(f"supply_current_ua = {supply * 1e6:.6g}")
+    print(f"leak_pct = {leak:.6g}")
 
 
 if __name__ == "__main__":

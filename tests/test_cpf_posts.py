@@ -13,32 +13,56 @@ from conftest import ROOT
 LEAK_POST = ROOT / "benches/cpf_dc_post.py"
 SERVO_POST = ROOT / "benches/cpf_servo_post.py"
 STEPS = [f"{0.40 + 0.05 * k:.2f}" for k in range(21)]
+SWEEPS = {
+    "cpf_dc_off_low.txt": (0.9, 0.65, 0.4),
+    "cpf_dc_off_high.txt": (0.9, 1.15, 1.4),
+    "cpf_dc_up_low.txt": (0.9, 0.65, 0.4),
+    "cpf_dc_up_high.txt": (0.9, 1.15, 1.4),
+    "cpf_dc_dn_low.txt": (0.9, 0.65, 0.4),
+    "cpf_dc_dn_high.txt": (0.9, 1.15, 1.4),
+}
+PUMP = {"off": 0.0, "up": 5e-6, "dn": -5e-6}
+OFF_POINTS = [(name, k) for name in ("cpf_dc_off_low.txt", "cpf_dc_off_high.txt") for k in range(3)]
 
 
-def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8"):
+def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8", icp_ua=5.0):
     if design:
+        point = {"cp_filter": {"r_temperature_factor": {corner: factor}}}
+        if icp_ua is not None:
+            point["charge_pump"] = {"prediction": {corner: {"icp_ua": icp_ua}}}
         (folder / "design").mkdir(exist_ok=True)
-        (folder / "design/cp_filter.json").write_text(json.dumps({"cp_filter": {"r_temperature_factor": {corner: factor}}}))
+        (folder / "design/cp_filter.json").write_text(design if isinstance(design, str) else json.dumps(point))
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
     environment.pop("SIGNOFF_VDD", None)
     if vdd is not None:
         environment["SIGNOFF_VDD"] = vdd
+    print(f"running {script.name} at {corner} in {folder}", flush=True)
     done = subprocess.run([sys.executable, str(script)], cwd=folder, env=environment, capture_output=True, text=True)
     print(done.stdout, done.stderr)
     return done
 
 
-def leak_file(folder, icp, points, vmult=None):
-    """Icp, and the points as (current into VCTRL, part through R): three on the sweep down from
-    0.9 V and the rest on the sweep up, with VMULT at VCTRL unless given."""
-    (folder / "cpf_dc.txt").write_text(f"icp = {icp}\n")
-    for name, part, offset, step in (("cpf_dc_low.txt", points[:3], 0, -0.25), ("cpf_dc_high.txt", points[3:], 3, 0.25)):
+def dc_files(folder, changes=None):
+    """The six sweeps of cpf_dc as ngspice's wrdata writes them.
+
+    Every point has 5 uA from the pump with UP or DN on, nothing into VCTRL with both off, nothing
+    through R, VMULT at VCTRL and 100 uA from VDD. changes maps (file, row) to the values that
+    differ: current into VCTRL, through R, VMULT and i(vdd), which is negative when VDD sources.
+    """
+    changes = changes or {}
+    for name, points in SWEEPS.items():
         rows = []
-        for k, (leak, through) in enumerate(part):
-            vctrl = 0.9 + (k if name == "cpf_dc_low.txt" else k + 1) * step
-            node = vctrl if vmult is None else vmult.get(offset + k, vctrl)
-            rows.append(f" {vctrl:.8e} {leak:.8e} {vctrl:.8e} {through:.8e} {vctrl:.8e} {node:.8e}")
+        for k, vctrl in enumerate(points):
+            values = {"current": PUMP[name.split("_")[2]], "through": 0.0, "vmult": vctrl, "vdd": -1e-4}
+            values |= changes.get((name, k), {})
+            columns = (values[key] for key in ("current", "through", "vmult", "vdd"))
+            rows.append("".join(f" {vctrl:.10e} {value:.10e}" for value in columns))
         (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def leaks(values):
+    """Changes that put (current into VCTRL, part through R) pairs on the six points with both off."""
+    return {place: {"current": leak, "through": through} for place, (leak, through) in zip(OFF_POINTS, values)}
 
 
 def figure(done, name):
@@ -46,89 +70,214 @@ def figure(done, name):
     return float(done.stdout.split(f"{name} = ")[1].split()[0])
 
 
-@pytest.mark.parametrize("points, worst", [
+def refused(done, *words):
+    assert done.returncode != 0, "the run passed"
+    assert "leak_pct" not in done.stdout and "supply_current_ua" not in done.stdout
+    for word in words:
+        assert word in done.stderr
+
+
+def test_leak_figures_of_a_clean_run(tmp_path):
+    dc_files(tmp_path)
+    done = run(LEAK_POST, tmp_path)
+    assert figure(done, "supply_current_ua") == pytest.approx(100.0)
+    assert figure(done, "leak_pct") == 0.0
+
+
+@pytest.mark.parametrize("values, worst", [
     # 0.3, 0.5 and 0.2 uA of 5 uA, all through R: the largest is 10 %
-    ([(3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7), (2e-7, 2e-7), (0.0, 0.0)], 10.0),
+    ([(3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7), (0.0, 0.0), (2e-7, 2e-7), (0.0, 0.0)], 10.0),
     # the same values in other orders, the largest at either end
-    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0)], 10.0),
-    ([(2e-7, 2e-7), (0.0, 0.0), (3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7)], 10.0),
+    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0), (0.0, 0.0)], 10.0),
+    ([(2e-7, 2e-7), (0.0, 0.0), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0), (-5e-7, -5e-7)], 10.0),
 ])
-def test_leak_is_the_largest_share_of_icp(tmp_path, points, worst):
-    leak_file(tmp_path, 5e-6, points)
+def test_leak_is_the_largest_share_of_icp(tmp_path, values, worst):
+    dc_files(tmp_path, leaks(values))
     assert figure(run(LEAK_POST, tmp_path), "leak_pct") == pytest.approx(worst)
 
 
 def test_leak_scales_only_the_part_through_r(tmp_path):
     # 0.1 uA from the switches and 0.4 uA through R; with R 1.25 times its simulated value the part
     # through R is 0.32 uA, so 0.42 uA of 5 uA is 8.4 %
-    leak_file(tmp_path, 5e-6, [(5e-7, 4e-7)] + [(0.0, 0.0)] * 4)
+    dc_files(tmp_path, leaks([(5e-7, 4e-7)]))
     assert figure(run(LEAK_POST, tmp_path, factor=1.25), "leak_pct") == pytest.approx(8.4)
 
 
 @pytest.mark.parametrize("leak, verdict", [(5.0e-7, "met"), (5.01e-7, "missed")])
 def test_leak_just_either_side_of_the_limit(tmp_path, leak, verdict):
     # The row's limit is 10 % of Icp: 0.5 uA of 5 uA is on it, 0.501 uA past it
-    leak_file(tmp_path, 5e-6, [(0.0, 0.0), (0.0, 0.0), (leak, 0.0), (0.0, 0.0), (0.0, 0.0)])
+    dc_files(tmp_path, leaks([(0.0, 0.0)] * 4 + [(leak, 0.0)]))
     value = figure(run(LEAK_POST, tmp_path), "leak_pct")
     assert (value <= 10) == (verdict == "met")
 
 
-@pytest.mark.parametrize("content, words", [
-    (None, "is missing"),
-    ("rsim = 1\n", "expected 'icp = value'"),
-    ("icp = x\n", "unreadable value"),
-    ("icp = -5e-6\n", "must be positive"),
-])
-def test_leak_refuses_missing_or_garbled_icp(tmp_path, content, words):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
-    if content is None:
-        (tmp_path / "cpf_dc.txt").unlink()
-    else:
-        (tmp_path / "cpf_dc.txt").write_text(content)
-    done = run(LEAK_POST, tmp_path)
-    assert done.returncode != 0 and words in done.stderr
+def test_icp_is_the_mean_of_up_and_dn_at_0v9(tmp_path):
+    # UP 5.5 uA and DN 4.5 uA at 0.9 V give Icp 5 uA, the other points do not count
+    dc_files(tmp_path, leaks([(5e-7, 0.0)]) | {
+        ("cpf_dc_up_low.txt", 0): {"current": 5.5e-6},
+        ("cpf_dc_dn_low.txt", 0): {"current": -4.5e-6},
+        ("cpf_dc_up_high.txt", 2): {"current": 4.1e-6},
+        ("cpf_dc_dn_high.txt", 1): {"current": -5.9e-6},
+    })
+    assert figure(run(LEAK_POST, tmp_path), "leak_pct") == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("text, words", [
-    (None, "cpf_dc_high.txt is missing"),
-    (" 1.15 0 1.15 0 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected 6 finite numbers"),
-    (" 1.15 0 1.15 0 1.2 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "VCTRL differs between the columns"),
-    (" 1.15 0 1.15 nan 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "expected 6 finite numbers"),
-    (" 1.15 x 1.15 0 1.15 1.15\n 1.4 0 1.4 0 1.4 1.4\n", "unreadable line"),
-    (" 1.15 0 1.15 0 1.15 1.15\n", "fewer than two points"),
+@pytest.mark.parametrize("first, second", [
+    # the largest at the first point of the first sweep, at the last point of the last, and in
+    # sweeps between them, each against a smaller value in both orders
+    ((("cpf_dc_off_low.txt", 0), 1.5e-4), (("cpf_dc_dn_high.txt", 2), 1.2e-4)),
+    ((("cpf_dc_off_low.txt", 0), 1.2e-4), (("cpf_dc_dn_high.txt", 2), 1.5e-4)),
+    ((("cpf_dc_up_high.txt", 1), 1.5e-4), (("cpf_dc_dn_low.txt", 0), 1.2e-4)),
+    ((("cpf_dc_up_high.txt", 1), 1.2e-4), (("cpf_dc_dn_low.txt", 0), 1.5e-4)),
 ])
-def test_leak_refuses_missing_or_garbled_sweep(tmp_path, text, words):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
-    if text is None:
-        (tmp_path / "cpf_dc_high.txt").unlink()
-    else:
-        (tmp_path / "cpf_dc_high.txt").write_text(text)
-    done = run(LEAK_POST, tmp_path)
-    assert done.returncode != 0 and words in done.stderr
+def test_supply_is_the_largest_over_every_point(tmp_path, first, second):
+    dc_files(tmp_path, {place: {"vdd": -current} for place, current in (first, second)})
+    assert figure(run(LEAK_POST, tmp_path), "supply_current_ua") == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("current", [1e-4, 0.0])
+def test_supply_that_does_not_flow_from_vdd_fails(tmp_path, current):
+    dc_files(tmp_path, {("cpf_dc_up_low.txt", 1): {"vdd": current}})
+    refused(run(LEAK_POST, tmp_path), "cpf_dc_up_low.txt", "0.65 V", "does not flow out of VDD")
+
+
+@pytest.mark.parametrize("place, current", [(("cpf_dc_up_low.txt", 0), 0.508), (("cpf_dc_dn_low.txt", 0), -0.508)])
+def test_diverged_state_fails(tmp_path, place, current):
+    # VMULT at -3.26 V and 0.508 A at 0.9 V, as one mismatch sample settled: with 0.33 uA of leak,
+    # Icp would read 0.254 A and the leak 0.00013 %, a pass, if the point were not checked
+    dc_files(tmp_path, leaks([(3.3e-7, 0.0)]) | {place: {"current": current, "vmult": -3.26, "vdd": -abs(current)}})
+    refused(run(LEAK_POST, tmp_path), place[0], "VCTRL 0.9 V", "-3.26 V")
 
 
 @pytest.mark.parametrize("place, vmult, verdict", [
-    # VMULT at most 0.1 V outside the rails passes; just past it, on either side, fails the run
-    (2, -0.1, "passes"), (2, -0.101, "fails"), (4, 1.9, "passes"), (4, 1.901, "fails"), (0, 5.44, "fails")])
-def test_leak_refuses_vmult_outside_the_rails(tmp_path, place, vmult, verdict):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5, {place: vmult})
+    (("cpf_dc_off_low.txt", 2), 0.001, "passes"), (("cpf_dc_off_low.txt", 2), 0.0, "passes"),
+    (("cpf_dc_off_low.txt", 2), -0.001, "fails"),
+    (("cpf_dc_up_high.txt", 2), 1.799, "passes"), (("cpf_dc_up_high.txt", 2), 1.8, "passes"),
+    (("cpf_dc_up_high.txt", 2), 1.801, "fails"),
+    (("cpf_dc_dn_low.txt", 1), 0.001, "passes"), (("cpf_dc_dn_low.txt", 1), -0.001, "fails"),
+    (("cpf_dc_dn_high.txt", 0), 1.799, "passes"), (("cpf_dc_dn_high.txt", 0), 1.801, "fails"),
+    (("cpf_dc_off_high.txt", 0), 5.44, "fails"),
+])
+def test_vmult_must_lie_within_the_rails(tmp_path, place, vmult, verdict):
+    dc_files(tmp_path, {place: {"vmult": vmult}})
     done = run(LEAK_POST, tmp_path)
     if verdict == "passes":
-        assert done.returncode == 0
+        assert figure(done, "leak_pct") == 0.0
     else:
-        assert done.returncode != 0 and "outside the rails" in done.stderr
+        refused(done, place[0], "outside the rails", f"{vmult:g} V")
+
+
+@pytest.mark.parametrize("place", [("cpf_dc_up_high.txt", 2), ("cpf_dc_dn_low.txt", 1)])
+@pytest.mark.parametrize("ratio, verdict", [(0.801, "passes"), (0.799, "fails"), (1.199, "passes"), (1.201, "fails")])
+def test_pump_current_within_20_pct_of_the_prediction(tmp_path, place, ratio, verdict):
+    sign = 1 if "_up_" in place[0] else -1
+    dc_files(tmp_path, {place: {"current": sign * ratio * 5e-6}})
+    done = run(LEAK_POST, tmp_path)
+    if verdict == "passes":
+        assert figure(done, "leak_pct") == 0.0
+    else:
+        refused(done, place[0], "from the predicted Icp")
+
+
+@pytest.mark.parametrize("place", [
+    ("cpf_dc_up_low.txt", 0), ("cpf_dc_up_high.txt", 1), ("cpf_dc_dn_low.txt", 2), ("cpf_dc_dn_high.txt", 0)])
+def test_pump_current_of_the_wrong_sign_fails(tmp_path, place):
+    sign = 1 if "_up_" in place[0] else -1
+    dc_files(tmp_path, {place: {"current": -sign * 5e-6}})
+    refused(run(LEAK_POST, tmp_path), place[0], "wrong sign")
+
+
+def test_pump_current_checked_against_the_corners_prediction(tmp_path):
+    # 5 uA is 25 % under a prediction of 6.667 uA at ss_hot
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, corner="ss_hot", icp_ua=6.667), "from the predicted Icp")
+
+
+GARBLED = [
+    (None, "is missing"),
+    (" 0.9 0 0.9 0 0.9 0.9 0.9\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
+     "expected 8 finite numbers"),
+    (" 0.9 0 0.9 0 0.9 0.9 0.9 -1e-4 0\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
+     "expected 8 finite numbers"),
+    (" 0.9 nan 0.9 0 0.9 0.9 0.9 -1e-4\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
+     "expected 8 finite numbers"),
+    (" 0.9 x 0.9 0 0.9 0.9 0.9 -1e-4\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
+     "unreadable line"),
+    ("", "fewer than two points"),
+]
+
+
+@pytest.mark.parametrize("name", list(SWEEPS))
+@pytest.mark.parametrize("text, words", GARBLED)
+def test_missing_or_garbled_sweep_fails(tmp_path, name, text, words):
+    dc_files(tmp_path)
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        (tmp_path / name).write_text(text)
+    refused(run(LEAK_POST, tmp_path), name, words)
+
+
+@pytest.mark.parametrize("name", list(SWEEPS))
+def test_vctrl_that_differs_between_columns_fails(tmp_path, name):
+    dc_files(tmp_path)
+    path = tmp_path / name
+    rows = path.read_text().splitlines()
+    columns = rows[1].split()
+    columns[6] = f"{float(columns[6]) + 0.05:.10e}"
+    rows[1] = " " + " ".join(columns)
+    path.write_text("\n".join(rows) + "\n")
+    refused(run(LEAK_POST, tmp_path), name, "VCTRL differs between the columns")
+
+
+@pytest.mark.parametrize("name", list(SWEEPS))
+@pytest.mark.parametrize("change", ["drop the last", "drop the first", "repeat one", "shift one"])
+def test_sweep_without_its_expected_points_fails(tmp_path, name, change):
+    dc_files(tmp_path)
+    path = tmp_path / name
+    rows = path.read_text().splitlines()
+    if change == "drop the last":
+        rows = rows[:-1]
+    elif change == "drop the first":
+        rows = rows[1:]
+    elif change == "repeat one":
+        rows = rows + rows[-1:]
+    else:
+        vctrl = float(rows[1].split()[0]) + 0.01
+        rows[1] = " ".join(f"{vctrl:.10e}" if k % 2 == 0 else part for k, part in enumerate(rows[1].split()))
+    path.write_text("\n".join(rows) + "\n")
+    refused(run(LEAK_POST, tmp_path), name, "expected VCTRL at")
 
 
 def test_leak_without_vdd_fails(tmp_path):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
-    done = run(LEAK_POST, tmp_path, vdd=None)
-    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, vdd=None), "SIGNOFF_VDD")
 
 
 def test_leak_without_the_corners_factor_fails(tmp_path):
-    leak_file(tmp_path, 5e-6, [(1e-7, 0.0)] * 5)
-    done = run(LEAK_POST, tmp_path, design=False)
-    assert done.returncode != 0 and "no prediction" in done.stderr
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, design=False), "no prediction")
+
+
+def test_leak_without_the_predicted_icp_fails(tmp_path):
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, icp_ua=None), "no prediction charge_pump.prediction.CORNER.icp_ua")
+
+
+def test_leak_with_a_garbled_design_point_fails(tmp_path):
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, design='{"charge_pump": '), "no prediction")
+
+
+def test_deck_writes_what_the_post_script_reads():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import cpf_dc_post
+    assert set(cpf_dc_post.SWEEPS) == set(SWEEPS)
+    deck = (ROOT / "benches/cpf_dc.sp").read_text().lower()
+    for name in SWEEPS:
+        assert f"wrdata {name} i(vctrl) through_r v(vmult) i(vdd)" in deck
+    assert "print supply_current_ua" not in deck
+    assert "dfloor 0 vmult dbench" in deck and "dceiling vmult vdd dbench" in deck
 
 
 def servo_files(folder, unity, skip=None):

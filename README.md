@@ -240,11 +240,11 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
-| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point | `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point); its post script `benches/cpf_dc_post.py` prints `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, and fails the run at a point with VMULT more than 0.1 V outside the rails |
+| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point) and `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor. The run fails with no figure at a point with VMULT outside 0 to VDD or a VDD current that does not flow out of VDD, at a point with UP or DN on whose current into VCTRL has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 
-cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`, and bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, keep VMULT there while they are sought: without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. cpf_dc sweeps VCTRL from 0.9 V, each point starting from the last, which avoided such states in three of four runs that had shown them; it takes 0.25 V steps, because in 25 mV steps ngspice needed gmin stepping at every point and took up to 125 s a run, against 12 to 14 s. Where a state with VMULT outside the rails is still reached, its post script fails the run rather than print a figure.
+cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`. Both decks also hold two bench diodes on VMULT, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, to steer the search away from states outside them. Without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. Another sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The diodes do not rule such states out, and at tt the sweep with UP on settled at 1.4 V with VMULT at 2.97 V and 0.54 A flowing from VCTRL into VDD. cpf_dc sweeps VCTRL from 0.9 V, each point starting from the last, which avoided such states in three of four runs that had shown them. It takes 0.25 V steps, because in 25 mV steps a run took up to 125 s, against 12 to 14 s. Note that ngspice falls back to gmin stepping at every point of the 0.25 V sweeps as well. cpf_dc's post script therefore checks every point that it reads, and fails the run rather than print a figure from such a state. It checks the UP and DN currents against Icp at the corner in `charge_pump.prediction` of the design point. With VDD at 1.62 V at the cold corners the servo cannot bring VMULT up to 1.4 V, and at that point R draws 4.6 to 7.9 uA out of VCTRL against the pump's 6.5 uA with UP on, so these runs fail on that check rather than print a large leak.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
@@ -311,7 +311,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
 | `tests/test_servo.py` | The servo's predicted unity-gain frequency against the formula by hand at tt, its input pairs' gm against weak inversion, and against the gain from VCTRL to TRIM of its schematic in ngspice at tt and ss_cold (within 25 %); the largest over VCTRL wherever it lies; the smallest split chosen just either side of the target; no split that meets it, and no split to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak and unity-gain frequency in any order and at either end, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand, no crossing, and missing or garbled inputs |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail, UP and DN currents just inside and outside 20 % of the prediction, a wrong sign, a VDD current that does not flow out of VDD, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
