@@ -8,14 +8,14 @@ T {dc_servo} -300 -760 0 0 0.8 0.8 {}
 T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic writes the sizes (W, L, nf, mult) and the figures at tt from design/cp_filter.json.} -300 -700 0 0 0.35 0.35 {}
 T {Bias from IBIAS} 0 -460 0 0 0.4 0.4 {}
 T {34.2 nA from IBIAS, 0.85 nA to BN at tt} 0 0 0 0 0.3 0.3 {annotation=ds_bias}
-T {nfet transconductor, folded: VMULT side into TRIM, VCTRL side out of it} 550 -460 0 0 0.4 0.4 {}
+T {nfet transconductor, folded: VMULT side into TRIM, VCTRL side out of it; pfet diodes closed through nfet followers} 550 -460 0 0 0.4 0.4 {}
 T {tails 0.87 and 0.84 nA at tt; inputs split 12 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
 T {pfet transconductor, folded: VCTRL side into TRIM, VMULT side out of it} 550 160 0 0 0.4 0.4 {}
-T {Integrator and clamp} 2550 -460 0 0 0.4 0.4 {}
-T {integrator 49.4 pF at tt} 2550 80 0 0 0.3 0.3 {annotation=ds_clamp}
-T {Boost down: pfet comparator, switched sink} 3400 -460 0 0 0.4 0.4 {}
-T {Boost up: nfet comparator, switched source} 4400 -460 0 0 0.4 0.4 {}
-T {boost 33 nA down, 34 nA up at tt} 3400 80 0 0 0.3 0.3 {annotation=ds_boost}
+T {Integrator and clamp} 2800 -460 0 0 0.4 0.4 {}
+T {integrator 49.4 pF at tt} 2800 80 0 0 0.3 0.3 {annotation=ds_clamp}
+T {Boost down: mirror copies against the VCTRL currents, inverter, switched sink} 3650 -460 0 0 0.4 0.4 {}
+T {Boost up: mirror copies against the VCTRL currents, inverter, switched source} 4750 -460 0 0 0.4 0.4 {}
+T {boost 33 nA down, 34 nA up at tt} 3650 80 0 0 0.3 0.3 {annotation=ds_boost}
 T {unity gain 36.0 Hz at most at tt, 58.7 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
 N -300 -600 -250 -600 {lab=}
 N -300 -560 -250 -560 {lab=}
@@ -39,45 +39,61 @@ N 230 -300 200 -300 {lab=}
 N 230 -180 210 -180 {lab=}
 N 210 -180 210 -210 {lab=}
 N 210 -210 270 -210 {lab=}
+N 620 -330 620 -350 {lab=}
 N 620 -270 620 -240 {lab=}
 N 620 -240 620 -210 {lab=}
+N 580 -180 550 -180 {lab=}
+N 620 -240 830 -240 {lab=}
 N 620 -150 620 -120 {lab=}
 N 620 -120 620 -90 {lab=}
-N 620 -330 620 -350 {lab=}
-N 620 -30 620 -10 {lab=}
-N 580 -300 560 -300 {lab=}
-N 560 -300 560 -270 {lab=}
-N 560 -270 620 -270 {lab=}
-N 580 -180 550 -180 {lab=}
 N 580 -60 550 -60 {lab=}
-N 870 -270 870 -240 {lab=}
-N 870 -240 870 -210 {lab=}
-N 870 -330 870 -350 {lab=}
-N 870 -150 870 -130 {lab=}
-N 830 -300 810 -300 {lab=}
-N 810 -300 810 -270 {lab=}
-N 810 -270 870 -270 {lab=}
-N 830 -180 800 -180 {lab=}
-N 1030 -300 1000 -300 {lab=}
-N 1270 -270 1270 -240 {lab=}
-N 1270 -240 1270 -210 {lab=}
-N 1270 -330 1270 -350 {lab=}
-N 1270 -150 1270 -130 {lab=}
-N 1230 -300 1200 -300 {lab=}
-N 1230 -180 1210 -180 {lab=}
-N 1210 -180 1210 -210 {lab=}
-N 1210 -210 1270 -210 {lab=}
-N 1430 -180 1400 -180 {lab=}
-N 1630 -180 1600 -180 {lab=}
-N 1830 -180 1800 -180 {lab=}
-N 1070 -330 1070 -350 {lab=}
-N 1070 -270 1070 -250 {lab=}
-N 1470 -210 1470 -230 {lab=}
-N 1470 -150 1470 -130 {lab=}
-N 1670 -210 1670 -230 {lab=}
-N 1670 -150 1670 -130 {lab=}
-N 1870 -210 1870 -230 {lab=}
-N 1870 -150 1870 -130 {lab=}
+N 620 -30 620 -10 {lab=}
+N 870 -270 870 -290 {lab=}
+N 870 -210 870 -180 {lab=}
+N 870 -180 870 -150 {lab=}
+N 830 -120 800 -120 {lab=}
+N 870 -90 870 -70 {lab=}
+N 870 -180 960 -180 {lab=}
+N 960 -180 960 -380 {lab=}
+N 960 -380 560 -380 {lab=}
+N 560 -380 560 -300 {lab=}
+N 560 -300 580 -300 {lab=}
+N 1120 -330 1120 -350 {lab=}
+N 1120 -270 1120 -240 {lab=}
+N 1120 -240 1120 -210 {lab=}
+N 1080 -180 1050 -180 {lab=}
+N 1120 -240 1330 -240 {lab=}
+N 1120 -150 1120 -130 {lab=}
+N 1370 -270 1370 -290 {lab=}
+N 1370 -210 1370 -180 {lab=}
+N 1370 -180 1370 -150 {lab=}
+N 1330 -120 1300 -120 {lab=}
+N 1370 -90 1370 -70 {lab=}
+N 1370 -180 1460 -180 {lab=}
+N 1460 -180 1460 -380 {lab=}
+N 1460 -380 1060 -380 {lab=}
+N 1060 -380 1060 -300 {lab=}
+N 1060 -300 1080 -300 {lab=}
+N 1580 -300 1550 -300 {lab=}
+N 1620 -330 1620 -350 {lab=}
+N 1620 -270 1620 -250 {lab=}
+N 1780 -300 1750 -300 {lab=}
+N 1820 -330 1820 -350 {lab=}
+N 1820 -270 1820 -240 {lab=}
+N 1820 -240 1820 -210 {lab=}
+N 1780 -180 1760 -180 {lab=}
+N 1760 -180 1760 -210 {lab=}
+N 1760 -210 1820 -210 {lab=}
+N 1820 -150 1820 -130 {lab=}
+N 1980 -180 1950 -180 {lab=}
+N 2020 -210 2020 -230 {lab=}
+N 2020 -150 2020 -130 {lab=}
+N 2180 -180 2150 -180 {lab=}
+N 2220 -210 2220 -230 {lab=}
+N 2220 -150 2220 -130 {lab=}
+N 2380 -180 2350 -180 {lab=}
+N 2420 -210 2420 -230 {lab=}
+N 2420 -150 2420 -130 {lab=}
 N 620 350 620 380 {lab=}
 N 620 380 620 410 {lab=}
 N 620 470 620 500 {lab=}
@@ -117,77 +133,85 @@ N 1670 410 1670 390 {lab=}
 N 1670 470 1670 490 {lab=}
 N 1870 410 1870 390 {lab=}
 N 1870 470 1870 490 {lab=}
-N 2580 -300 2550 -300 {lab=}
-N 2620 -330 2620 -350 {lab=}
-N 2620 -270 2620 -250 {lab=}
-N 2870 -270 2870 -240 {lab=}
-N 2870 -240 2870 -210 {lab=}
-N 2870 -150 2870 -120 {lab=}
-N 2870 -120 2870 -90 {lab=}
+N 2830 -300 2800 -300 {lab=}
 N 2870 -330 2870 -350 {lab=}
-N 2870 -30 2870 -10 {lab=}
-N 2830 -300 2810 -300 {lab=}
-N 2810 -300 2810 -270 {lab=}
-N 2810 -270 2870 -270 {lab=}
-N 2830 -180 2810 -180 {lab=}
-N 2810 -180 2810 -150 {lab=}
-N 2810 -150 2870 -150 {lab=}
-N 2830 -60 2800 -60 {lab=}
-N 3080 -180 3050 -180 {lab=}
-N 3120 -210 3120 -230 {lab=}
-N 3120 -150 3120 -130 {lab=}
-N 3470 -270 3470 -240 {lab=}
-N 3470 -240 3470 -210 {lab=}
-N 3470 -150 3470 -120 {lab=}
-N 3470 -120 3470 -90 {lab=}
-N 3470 -330 3470 -350 {lab=}
-N 3470 -30 3470 -10 {lab=}
-N 3430 -300 3400 -300 {lab=}
-N 3430 -180 3400 -180 {lab=}
-N 3430 -60 3410 -60 {lab=}
-N 3410 -60 3410 -90 {lab=}
-N 3410 -90 3470 -90 {lab=}
-N 3720 -150 3720 -120 {lab=}
-N 3720 -120 3720 -90 {lab=}
-N 3720 -210 3720 -230 {lab=}
-N 3720 -30 3720 -10 {lab=}
+N 2870 -270 2870 -250 {lab=}
+N 3120 -270 3120 -240 {lab=}
+N 3120 -240 3120 -210 {lab=}
+N 3120 -150 3120 -120 {lab=}
+N 3120 -120 3120 -90 {lab=}
+N 3120 -330 3120 -350 {lab=}
+N 3120 -30 3120 -10 {lab=}
+N 3080 -300 3060 -300 {lab=}
+N 3060 -300 3060 -270 {lab=}
+N 3060 -270 3120 -270 {lab=}
+N 3080 -180 3060 -180 {lab=}
+N 3060 -180 3060 -150 {lab=}
+N 3060 -150 3120 -150 {lab=}
+N 3080 -60 3050 -60 {lab=}
+N 3330 -180 3300 -180 {lab=}
+N 3370 -210 3370 -230 {lab=}
+N 3370 -150 3370 -130 {lab=}
+N 3680 -300 3650 -300 {lab=}
+N 3720 -330 3720 -350 {lab=}
+N 3720 -270 3720 -240 {lab=}
+N 3720 -240 3720 -210 {lab=}
 N 3680 -180 3650 -180 {lab=}
-N 3680 -60 3650 -60 {lab=}
-N 3880 -60 3850 -60 {lab=}
-N 3920 -90 3920 -110 {lab=}
-N 3920 -30 3920 -10 {lab=}
-N 4120 -150 4120 -120 {lab=}
-N 4120 -120 4120 -90 {lab=}
-N 4120 -210 4120 -230 {lab=}
-N 4120 -30 4120 -10 {lab=}
-N 4080 -180 4050 -180 {lab=}
-N 4080 -60 4050 -60 {lab=}
-N 4470 -270 4470 -240 {lab=}
-N 4470 -240 4470 -210 {lab=}
+N 3720 -150 3720 -130 {lab=}
+N 3930 -300 3900 -300 {lab=}
+N 3970 -330 3970 -350 {lab=}
+N 3970 -270 3970 -240 {lab=}
+N 3970 -240 3970 -210 {lab=}
+N 3930 -180 3900 -180 {lab=}
+N 3970 -150 3970 -130 {lab=}
+N 3720 -240 3970 -240 {lab=}
+N 3970 -240 4160 -240 {lab=}
+N 4220 -330 4220 -350 {lab=}
+N 4220 -150 4220 -130 {lab=}
+N 4180 -300 4160 -300 {lab=}
+N 4160 -300 4160 -240 {lab=}
+N 4160 -240 4160 -180 {lab=}
+N 4160 -180 4180 -180 {lab=}
+N 4220 -270 4220 -240 {lab=}
+N 4220 -240 4220 -210 {lab=}
+N 4220 -240 4300 -240 {lab=}
+N 4300 -240 4300 -180 {lab=}
+N 4300 -180 4430 -180 {lab=}
+N 4470 -210 4470 -230 {lab=}
 N 4470 -150 4470 -120 {lab=}
 N 4470 -120 4470 -90 {lab=}
-N 4470 -330 4470 -350 {lab=}
-N 4470 -30 4470 -10 {lab=}
-N 4430 -300 4410 -300 {lab=}
-N 4410 -300 4410 -270 {lab=}
-N 4410 -270 4470 -270 {lab=}
-N 4430 -180 4400 -180 {lab=}
 N 4430 -60 4400 -60 {lab=}
-N 4720 -270 4720 -240 {lab=}
-N 4720 -240 4720 -210 {lab=}
-N 4720 -330 4720 -350 {lab=}
-N 4720 -150 4720 -130 {lab=}
-N 4680 -300 4650 -300 {lab=}
-N 4680 -180 4650 -180 {lab=}
-N 4880 -420 4850 -420 {lab=}
-N 4920 -450 4920 -470 {lab=}
-N 4920 -390 4920 -370 {lab=}
-N 5120 -270 5120 -240 {lab=}
-N 5120 -240 5120 -210 {lab=}
-N 5120 -330 5120 -350 {lab=}
-N 5120 -150 5120 -130 {lab=}
-N 5080 -300 5050 -300 {lab=}
-N 5080 -180 5050 -180 {lab=}
+N 4470 -30 4470 -10 {lab=}
+N 4780 -300 4750 -300 {lab=}
+N 4820 -330 4820 -350 {lab=}
+N 4820 -270 4820 -240 {lab=}
+N 4820 -240 4820 -210 {lab=}
+N 4780 -180 4750 -180 {lab=}
+N 4820 -150 4820 -130 {lab=}
+N 5030 -300 5000 -300 {lab=}
+N 5070 -330 5070 -350 {lab=}
+N 5070 -270 5070 -240 {lab=}
+N 5070 -240 5070 -210 {lab=}
+N 5030 -180 5000 -180 {lab=}
+N 5070 -150 5070 -130 {lab=}
+N 4820 -240 5070 -240 {lab=}
+N 5070 -240 5260 -240 {lab=}
+N 5320 -330 5320 -350 {lab=}
+N 5320 -150 5320 -130 {lab=}
+N 5280 -300 5260 -300 {lab=}
+N 5260 -300 5260 -240 {lab=}
+N 5260 -240 5260 -180 {lab=}
+N 5260 -180 5280 -180 {lab=}
+N 5320 -270 5320 -240 {lab=}
+N 5320 -240 5320 -210 {lab=}
+N 5320 -240 5400 -240 {lab=}
+N 5400 -240 5400 -180 {lab=}
+N 5400 -180 5530 -180 {lab=}
+N 5530 -300 5500 -300 {lab=}
+N 5570 -330 5570 -350 {lab=}
+N 5570 -270 5570 -240 {lab=}
+N 5570 -240 5570 -210 {lab=}
+N 5570 -150 5570 -130 {lab=}
 C {iopin.sym} -300 -600 0 0 {name=p1 lab=VDD}
 C {lab_pin.sym} -250 -600 2 0 {name=l1 sig_type=std_logic lab=VDD}
 C {iopin.sym} -300 -560 0 0 {name=p2 lab=VSS}
@@ -217,53 +241,69 @@ C {lab_pin.sym} 270 -350 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -130 2 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 -300 0 0 {name=l18 sig_type=std_logic lab=BP}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MLP1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -300 2 0 {name=l19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -300 2 0 {name=l163 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -350 2 0 {name=l164 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 -240 0 0 {name=l165 sig_type=std_logic lab=LP1}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MIN1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -180 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 -180 2 0 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 550 -180 0 0 {name=l167 sig_type=std_logic lab=VMULT}
+C {lab_pin.sym} 620 -120 2 0 {name=l168 sig_type=std_logic lab=TN}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MTN W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -60 2 0 {name=l21 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 -240 2 0 {name=l22 sig_type=std_logic lab=LP1}
-C {lab_pin.sym} 620 -120 2 0 {name=l23 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 620 -350 2 0 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -10 2 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 550 -180 0 0 {name=l26 sig_type=std_logic lab=VMULT}
-C {lab_pin.sym} 550 -60 0 0 {name=l27 sig_type=std_logic lab=BN}
-C {sky130_fd_pr/pfet_01v8.sym} 850 -300 0 0 {name=MLP3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 870 -300 2 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -180 0 0 {name=MIN2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 870 -180 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 870 -240 2 0 {name=l30 sig_type=std_logic lab=LP2}
-C {lab_pin.sym} 870 -350 2 0 {name=l31 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 870 -130 2 0 {name=l32 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 800 -180 0 0 {name=l33 sig_type=std_logic lab=VCTRL}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 -300 0 0 {name=MLP2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1070 -300 2 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1000 -300 0 0 {name=l35 sig_type=std_logic lab=LP1}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 -300 0 0 {name=MLP4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 -300 2 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 -180 0 0 {name=MLN3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 -180 2 0 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1270 -240 2 0 {name=l38 sig_type=std_logic lab=NF}
-C {lab_pin.sym} 1270 -350 2 0 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1270 -130 2 0 {name=l40 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1200 -300 0 0 {name=l41 sig_type=std_logic lab=LP2}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -180 0 0 {name=MLN4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1470 -180 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1400 -180 0 0 {name=l43 sig_type=std_logic lab=NF}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -180 0 0 {name=MIN1D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1670 -180 2 0 {name=l44 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1600 -180 0 0 {name=l45 sig_type=std_logic lab=VMULT}
-C {sky130_fd_pr/nfet_01v8.sym} 1850 -180 0 0 {name=MIN2D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1870 -180 2 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 -180 0 0 {name=l47 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 1070 -350 2 0 {name=l48 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1070 -250 2 0 {name=l49 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 1470 -230 2 0 {name=l50 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 1470 -130 2 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 -230 2 0 {name=l52 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1670 -130 2 0 {name=l53 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 1870 -230 2 0 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1870 -130 2 0 {name=l55 sig_type=std_logic lab=TN}
+C {lab_pin.sym} 620 -60 2 0 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 550 -60 0 0 {name=l170 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 620 -10 2 0 {name=l171 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -240 0 0 {name=MF1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -240 2 0 {name=l172 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 -290 2 0 {name=l173 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -120 0 0 {name=MFS1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 -120 2 0 {name=l174 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -120 0 0 {name=l175 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 870 -70 2 0 {name=l176 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 -300 0 0 {name=l177 sig_type=std_logic lab=GP1}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MLP3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -300 2 0 {name=l178 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -350 2 0 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -240 0 0 {name=l180 sig_type=std_logic lab=LP2}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=MIN2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 -180 2 0 {name=l181 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 -180 0 0 {name=l182 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 1120 -130 2 0 {name=l183 sig_type=std_logic lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -240 0 0 {name=MF2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 -240 2 0 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1370 -290 2 0 {name=l185 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -120 0 0 {name=MFS2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1370 -120 2 0 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 -120 0 0 {name=l187 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1370 -70 2 0 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 -300 0 0 {name=l189 sig_type=std_logic lab=GP2}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MLP2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -300 2 0 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1550 -300 0 0 {name=l191 sig_type=std_logic lab=GP1}
+C {lab_pin.sym} 1620 -350 2 0 {name=l192 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -250 2 0 {name=l193 sig_type=std_logic lab=TRIM}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MLP4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -300 2 0 {name=l194 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1750 -300 0 0 {name=l195 sig_type=std_logic lab=GP2}
+C {lab_pin.sym} 1820 -350 2 0 {name=l196 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 -240 2 0 {name=l197 sig_type=std_logic lab=NF}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -180 0 0 {name=MLN3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -180 2 0 {name=l198 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 -130 2 0 {name=l199 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -180 0 0 {name=MLN4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -180 2 0 {name=l200 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1950 -180 0 0 {name=l201 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 2020 -230 2 0 {name=l202 sig_type=std_logic lab=TRIM}
+C {lab_pin.sym} 2020 -130 2 0 {name=l203 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -180 0 0 {name=MIN1D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -180 2 0 {name=l204 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2150 -180 0 0 {name=l205 sig_type=std_logic lab=VMULT}
+C {lab_pin.sym} 2220 -230 2 0 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2220 -130 2 0 {name=l207 sig_type=std_logic lab=TN}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MIN2D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -180 2 0 {name=l208 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2350 -180 0 0 {name=l209 sig_type=std_logic lab=VCTRL}
+C {lab_pin.sym} 2420 -230 2 0 {name=l210 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 -130 2 0 {name=l211 sig_type=std_logic lab=TN}
 C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MTP W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 320 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MIP1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -312,94 +352,88 @@ C {lab_pin.sym} 1670 390 2 0 {name=l89 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1670 490 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1870 390 2 0 {name=l91 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 1870 490 2 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -300 0 0 {name=MCI W=1100 L=8 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 -300 2 0 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2550 -300 0 0 {name=l94 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 2620 -350 2 0 {name=l95 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2620 -250 2 0 {name=l96 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 -300 0 0 {name=MH1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2870 -300 2 0 {name=l97 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2850 -180 0 0 {name=MH2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2870 -180 2 0 {name=l98 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2850 -60 0 0 {name=MH3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2870 -60 2 0 {name=l99 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2870 -240 2 0 {name=l100 sig_type=std_logic lab=H1}
-C {lab_pin.sym} 2870 -120 2 0 {name=l101 sig_type=std_logic lab=CH}
-C {lab_pin.sym} 2870 -350 2 0 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2870 -10 2 0 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2800 -60 0 0 {name=l104 sig_type=std_logic lab=BN}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 -180 0 0 {name=MHC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3120 -180 2 0 {name=l105 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3050 -180 0 0 {name=l106 sig_type=std_logic lab=CH}
-C {lab_pin.sym} 3120 -230 2 0 {name=l107 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 3120 -130 2 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3450 -300 0 0 {name=MQT W=1 L=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3470 -300 2 0 {name=l109 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3450 -180 0 0 {name=MQA W=1 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3470 -180 2 0 {name=l110 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3450 -60 0 0 {name=MQLA W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3470 -60 2 0 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3470 -240 2 0 {name=l112 sig_type=std_logic lab=QT}
-C {lab_pin.sym} 3470 -120 2 0 {name=l113 sig_type=std_logic lab=QA}
-C {lab_pin.sym} 3470 -350 2 0 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3470 -10 2 0 {name=l115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 -300 0 0 {name=l116 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 3400 -180 0 0 {name=l117 sig_type=std_logic lab=VCTRL}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -180 0 0 {name=MQB W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 -180 2 0 {name=l118 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -60 0 0 {name=MQLB W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 -60 2 0 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3720 -120 2 0 {name=l120 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 3720 -230 2 0 {name=l121 sig_type=std_logic lab=QT}
-C {lab_pin.sym} 3720 -10 2 0 {name=l122 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3650 -180 0 0 {name=l123 sig_type=std_logic lab=VMULT}
-C {lab_pin.sym} 3650 -60 0 0 {name=l124 sig_type=std_logic lab=QA}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 -60 0 0 {name=MQP W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3920 -60 2 0 {name=l125 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3850 -60 0 0 {name=l126 sig_type=std_logic lab=BN}
-C {lab_pin.sym} 3920 -110 2 0 {name=l127 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 3920 -10 2 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 -180 0 0 {name=MQS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 -180 2 0 {name=l129 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 -60 0 0 {name=MQK W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4120 -60 2 0 {name=l130 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4120 -120 2 0 {name=l131 sig_type=std_logic lab=QS}
-C {lab_pin.sym} 4120 -230 2 0 {name=l132 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 4120 -10 2 0 {name=l133 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4050 -180 0 0 {name=l134 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 4050 -60 0 0 {name=l135 sig_type=std_logic lab=IBIAS}
-C {sky130_fd_pr/pfet_01v8.sym} 4450 -300 0 0 {name=MRLC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4470 -300 2 0 {name=l136 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 -180 0 0 {name=MRC W=1 L=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4470 -180 2 0 {name=l137 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 -60 0 0 {name=MRT W=1 L=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4470 -60 2 0 {name=l138 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4470 -240 2 0 {name=l139 sig_type=std_logic lab=RC}
-C {lab_pin.sym} 4470 -120 2 0 {name=l140 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 4470 -350 2 0 {name=l141 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4470 -10 2 0 {name=l142 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4400 -180 0 0 {name=l143 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 4400 -60 0 0 {name=l144 sig_type=std_logic lab=BN}
-C {sky130_fd_pr/pfet_01v8.sym} 4700 -300 0 0 {name=MRLD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4720 -300 2 0 {name=l145 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4700 -180 0 0 {name=MRD W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4720 -180 2 0 {name=l146 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4720 -240 2 0 {name=l147 sig_type=std_logic lab=RD}
-C {lab_pin.sym} 4720 -350 2 0 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4720 -130 2 0 {name=l149 sig_type=std_logic lab=RT}
-C {lab_pin.sym} 4650 -300 0 0 {name=l150 sig_type=std_logic lab=RC}
-C {lab_pin.sym} 4650 -180 0 0 {name=l151 sig_type=std_logic lab=VMULT}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 -420 0 0 {name=MRP W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4920 -420 2 0 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4850 -420 0 0 {name=l153 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 4920 -470 2 0 {name=l154 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 4920 -370 2 0 {name=l155 sig_type=std_logic lab=RD}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 -300 0 0 {name=MRK W=1 L=8 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 -300 2 0 {name=l156 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 -180 0 0 {name=MRS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5120 -180 2 0 {name=l157 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120 -240 2 0 {name=l158 sig_type=std_logic lab=RS}
-C {lab_pin.sym} 5120 -350 2 0 {name=l159 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 5120 -130 2 0 {name=l160 sig_type=std_logic lab=TRIM}
-C {lab_pin.sym} 5050 -300 0 0 {name=l161 sig_type=std_logic lab=BP}
-C {lab_pin.sym} 5050 -180 0 0 {name=l162 sig_type=std_logic lab=RD}
+C {sky130_fd_pr/pfet_01v8.sym} 2850 -300 0 0 {name=MCI W=1100 L=8 nf=110 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2870 -300 2 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2800 -300 0 0 {name=l94 sig_type=std_logic lab=TRIM}
+C {lab_pin.sym} 2870 -350 2 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2870 -250 2 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -300 0 0 {name=MH1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -300 2 0 {name=l97 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 -180 0 0 {name=MH2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -180 2 0 {name=l98 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 -60 0 0 {name=MH3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3120 -60 2 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 -240 2 0 {name=l100 sig_type=std_logic lab=H1}
+C {lab_pin.sym} 3120 -120 2 0 {name=l101 sig_type=std_logic lab=CH}
+C {lab_pin.sym} 3120 -350 2 0 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3120 -10 2 0 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3050 -60 0 0 {name=l104 sig_type=std_logic lab=BN}
+C {sky130_fd_pr/pfet_01v8.sym} 3350 -180 0 0 {name=MHC W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3370 -180 2 0 {name=l105 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3300 -180 0 0 {name=l106 sig_type=std_logic lab=CH}
+C {lab_pin.sym} 3370 -230 2 0 {name=l107 sig_type=std_logic lab=TRIM}
+C {lab_pin.sym} 3370 -130 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=MDA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -300 2 0 {name=l212 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3650 -300 0 0 {name=l213 sig_type=std_logic lab=GP1}
+C {lab_pin.sym} 3720 -350 2 0 {name=l214 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -180 0 0 {name=MDC W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -180 2 0 {name=l215 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3650 -180 0 0 {name=l216 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 3720 -130 2 0 {name=l217 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=MDB W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3970 -300 2 0 {name=l218 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3900 -300 0 0 {name=l219 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 3970 -350 2 0 {name=l220 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3950 -180 0 0 {name=MDD W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3970 -180 2 0 {name=l221 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3900 -180 0 0 {name=l222 sig_type=std_logic lab=LN1}
+C {lab_pin.sym} 3970 -130 2 0 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 -240 0 0 {name=l224 sig_type=std_logic lab=XD}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MQI W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -300 2 0 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4220 -350 2 0 {name=l226 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -180 0 0 {name=MQJ W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4220 -180 2 0 {name=l227 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4220 -130 2 0 {name=l228 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4300 -240 2 0 {name=l229 sig_type=std_logic lab=QB}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 -180 0 0 {name=MQS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4470 -180 2 0 {name=l230 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4470 -230 2 0 {name=l231 sig_type=std_logic lab=TRIM}
+C {lab_pin.sym} 4470 -120 2 0 {name=l232 sig_type=std_logic lab=QS}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 -60 0 0 {name=MQK W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4470 -60 2 0 {name=l233 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4400 -60 0 0 {name=l234 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} 4470 -10 2 0 {name=l235 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=MUA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -300 2 0 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4750 -300 0 0 {name=l237 sig_type=std_logic lab=GP1}
+C {lab_pin.sym} 4820 -350 2 0 {name=l238 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -180 0 0 {name=MUC W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4820 -180 2 0 {name=l239 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4750 -180 0 0 {name=l240 sig_type=std_logic lab=NF}
+C {lab_pin.sym} 4820 -130 2 0 {name=l241 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 5050 -300 0 0 {name=MUB W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5070 -300 2 0 {name=l242 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5000 -300 0 0 {name=l243 sig_type=std_logic lab=PF}
+C {lab_pin.sym} 5070 -350 2 0 {name=l244 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5050 -180 0 0 {name=MUD W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5070 -180 2 0 {name=l245 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5000 -180 0 0 {name=l246 sig_type=std_logic lab=LN1}
+C {lab_pin.sym} 5070 -130 2 0 {name=l247 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 -240 0 0 {name=l248 sig_type=std_logic lab=XU}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -300 0 0 {name=MRI W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5320 -300 2 0 {name=l249 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5320 -350 2 0 {name=l250 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -180 0 0 {name=MRJ W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5320 -180 2 0 {name=l251 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5320 -130 2 0 {name=l252 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5400 -240 2 0 {name=l253 sig_type=std_logic lab=RD}
+C {sky130_fd_pr/pfet_01v8.sym} 5550 -300 0 0 {name=MRK W=1 L=8 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5570 -300 2 0 {name=l254 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5500 -300 0 0 {name=l255 sig_type=std_logic lab=BP}
+C {lab_pin.sym} 5570 -350 2 0 {name=l256 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5570 -240 2 0 {name=l257 sig_type=std_logic lab=RS}
+C {sky130_fd_pr/pfet_01v8.sym} 5550 -180 0 0 {name=MRS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5570 -180 2 0 {name=l258 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5570 -130 2 0 {name=l259 sig_type=std_logic lab=TRIM}
