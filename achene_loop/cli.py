@@ -90,10 +90,10 @@ def _size(args):
           f"{servo_targets['vctrl_range'][0]:g} to {servo_targets['vctrl_range'][1]:g} V", flush=True)
     trim = {"device": design.devices()["MP"].as_dict(), "i0": design.current, "trim_units": design.trim["units"],
             "trim_vds": servo_targets["trim_vds_v"]}
-    dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section)
+    dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section, pelgrom)
     top = topcell.record(loop_section, every, spec.typical_corner(every))
     data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
-                             chargepump.record(pump, every), servo.record(dc_servo, every), top)
+                             chargepump.record(pump, every), servo.record(dc_servo, every, pelgrom), top)
 
     # Write only once everything is known
     output = Path(args.output)
@@ -129,14 +129,31 @@ def _report(data):
 
 
 def _servo_report(section):
-    print(f"size: dc_servo, input devices split {section['split']} ways; unity gain with R from its card at each corner")
-    print(f"size: {'corner':8} {'most Hz':>8} {'at V':>5} {'0.4 V':>6} {'0.9 V':>6} {'1.4 V':>6} {'gt uS':>6} "
-          f"{'C pF':>6} {'R kOhm':>7} {'tails nA':>9} {'boost nA':>9} {'IDD nA':>7}")
+    print(f"size: dc_servo, input devices split {section['split']} ways, signal path {section['width_um']:g} um wide "
+          f"({section['gate_area_um2']:.0f} um2 of gate); unity gain with R from its card at each corner")
+    print(f"size: {'corner':8} {'most Hz':>8} {'at V':>5} {'0.4 V':>6} {'0.9 V':>6} {'1.4 V':>6} {'1.62 V':>7} {'1.98 V':>7} "
+          f"{'gt uS':>6} {'C pF':>6} {'R kOhm':>7} {'tails nA':>9} {'boost nA':>9} {'trips mV':>11}")
     for name, f in section["prediction"].items():
+        trips = f"{f['trip_up_low_vdd_mv']:5.1f}/{f['trip_down_low_vdd_mv']:5.1f}" if "trip_up_low_vdd_mv" in f else "none"
         print(f"size: {name:8} {f['unity_gain_max_hz']:8.2f} {f['unity_gain_at_v']:5.2f} {f['unity_gain_0v4_hz']:6.2f} "
-              f"{f['unity_gain_0v9_hz']:6.2f} {f['unity_gain_1v4_hz']:6.2f} {f['trim_gm_us']:6.0f} {f['c_int_pf']:6.1f} "
+              f"{f['unity_gain_0v9_hz']:6.2f} {f['unity_gain_1v4_hz']:6.2f} {f['unity_gain_low_vdd_hz']:7.2f} "
+              f"{f['unity_gain_high_vdd_hz']:7.2f} {f['trim_gm_us']:6.0f} {f['c_int_pf']:6.1f} "
               f"{f['r_kohm']:7.2f} {f['tail_n_na']:4.2f}/{f['tail_p_na']:4.2f} "
-              f"{f['boost_down_na']:4.0f}/{f['boost_up_na']:4.0f} {f['supply_na']:7.1f}")
+              f"{f['boost_down_na']:4.0f}/{f['boost_up_na']:4.0f} {trips:>11}")
+    print("size: dc_servo least drop over 4 kT/q at VDD 1.62 V, over VCTRL where its transconductor conducts (mV); "
+          "a tail may leave saturation where the other pair takes over:")
+    for name, drops in section["headroom_low_vdd"].items():
+        print(f"size: {name:8} " + ", ".join(f"{part} {value['margin_mv']:+.0f} at {value['at_v']:g} V"
+                                             for part, value in drops.items()))
+    budget = section["offset_budget"]
+    print(f"size: dc_servo offset: R_min {budget['r_min_kohm']:.2f} kOhm, 10 % of Icp across it {budget['limit_mv']:.2f} mV; "
+          f"systematic at most {budget['systematic_mv']:.2f} mV ({budget['systematic_at']}); sigma at most "
+          f"{budget['sigma_mv']:.2f} mV ({budget['sigma_at']}) against {budget['allowed_sigma_mv']:.2f} mV allowed")
+    for name, points in section["offset_sigma"].items():
+        print(f"size: {name:8} offset sigma " + ", ".join(f"{vin.replace('v', '.')} V {value['sigma_mv']:.2f} mV"
+                                                          for vin, value in points.items()))
+    for miss in section["misses"]:
+        print(f"size: predicted miss: dc_servo: {miss}")
 
 
 def _pump_report(pump):

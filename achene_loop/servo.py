@@ -1,47 +1,47 @@
-"""The DC servo: a slow integrator from VCTRL - VMULT to the multiplier's TRIM input.
-
-Its loop gain below the filter's zero is L(s) = gm_s g_t R / (s C_int). gm_s comes from two
-input pairs, an nfet pair for inputs near VDD and a pfet pair for inputs near VSS. Each pair's two
-drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so that
-TRIM can swing below and above its inputs (a five-transistor stage held TRIM near its tail node,
-0.87 V with VCTRL at 1.4 V in a first run). Their input devices pass only 1/split of their current
-to the mirrors and dump the rest to a rail, so that each tail is split times larger than a plain
-pair of the same gm. Two comparators with a built-in offset switch a boost current into or out of the
-integrator while VCTRL - VMULT is beyond about 40 mV, and a pfet clamp keeps the integrator's
-output below the level where the trim stops conducting. Every current comes from IBIAS through
-unit devices.
-"""
+"""The DC servo: a slow integrator from VCTRL - VMULT to the multiplier's TRIM input."""
 
 import math
 
+import numpy as np
 from scipy import optimize
 
 from .capmult import Device, biased, held
 from .spec import DesignError
 
 PORTS = ("VDD", "VSS", "IBIAS", "VCTRL", "VMULT", "TRIM")
+BOLTZMANN_OVER_Q = 8.617333e-5
+# Weak-inversion saturation: the drain current is within 2 % of its saturated value 4 kT/q above the source
+SATURATION_KT = 4
+# A tail that passes this share of its saturated current counts as conducting
+CONDUCTING_SHARE = 0.1
 
 
 def instances(t, split):
     """Every device of dc_servo: name, class, drain, gate, source, bulk and m."""
     dump = split - 1
+    ratio = t["boost_ratio"]
     return [
         # Bias: IBIAS to a pfet diode (BP), and one pfet unit of it to an nfet diode (BN)
         ("MB1", "BNU", "BP", "IBIAS", "VSS", "VSS", t["bias_n_units"]),
         ("MB2", "BPU", "BP", "BP", "VDD", "VDD", t["bias_p_diode_units"]),
         ("MB3", "BPU", "BN", "BP", "VDD", "VDD", 1),
         ("MB4", "BNU", "BN", "BN", "VSS", "VSS", 1),
-        # nfet transconductor, folded to both rails so that TRIM can swing below its inputs: the
-        # VMULT side's current is mirrored into TRIM and the VCTRL side's out of it
+        # nfet transconductor, folded to both rails: the VMULT side's current is mirrored into TRIM and
+        # the VCTRL side's out of it. Each pfet diode is closed through an nfet follower, so that its
+        # drain sits a VGS above its gate and the pair keeps its drop at VDD = 1.62 V, VCTRL = 1.4 V.
         ("MTN", "BNU", "TN", "BN", "VSS", "VSS", t["tail_units"]),
         ("MIN1", "IN", "LP1", "VMULT", "TN", "VSS", 1),
         ("MIN1D", "IN", "VDD", "VMULT", "TN", "VSS", dump),
         ("MIN2", "IN", "LP2", "VCTRL", "TN", "VSS", 1),
         ("MIN2D", "IN", "VDD", "VCTRL", "TN", "VSS", dump),
-        ("MLP1", "LP", "LP1", "LP1", "VDD", "VDD", 1),
-        ("MLP2", "LP", "TRIM", "LP1", "VDD", "VDD", 1),
-        ("MLP3", "LP", "LP2", "LP2", "VDD", "VDD", 1),
-        ("MLP4", "LP", "NF", "LP2", "VDD", "VDD", 1),
+        ("MLP1", "LP", "LP1", "GP1", "VDD", "VDD", 1),
+        ("MF1", "SF", "VDD", "LP1", "GP1", "VSS", 1),
+        ("MFS1", "BNU", "GP1", "BN", "VSS", "VSS", 1),
+        ("MLP2", "LP", "TRIM", "GP1", "VDD", "VDD", 1),
+        ("MLP3", "LP", "LP2", "GP2", "VDD", "VDD", 1),
+        ("MF2", "SF", "VDD", "LP2", "GP2", "VSS", 1),
+        ("MFS2", "BNU", "GP2", "BN", "VSS", "VSS", 1),
+        ("MLP4", "LP", "NF", "GP2", "VDD", "VDD", 1),
         ("MLN3", "LN", "NF", "NF", "VSS", "VSS", 1),
         ("MLN4", "LN", "TRIM", "NF", "VSS", "VSS", 1),
         # pfet transconductor, folded the same way: the VCTRL side's current into TRIM, the VMULT
@@ -64,43 +64,55 @@ def instances(t, split):
         ("MH2", "CH", "CH", "CH", "H1", "VDD", 1),
         ("MH3", "BNU", "CH", "BN", "VSS", "VSS", 1),
         ("MHC", "HC", "VSS", "CH", "TRIM", "VDD", 1),
-        # Boost down: a pfet comparator trips at VCTRL - VMULT above its offset and switches a sink
-        ("MQT", "BPU", "QT", "BP", "VDD", "VDD", t["comparator_tail_units"]),
-        ("MQA", "QP", "QA", "VCTRL", "QT", "VDD", t["offset_ratio"]),
-        ("MQB", "QP", "QB", "VMULT", "QT", "VDD", 1),
-        ("MQLA", "QN", "QA", "QA", "VSS", "VSS", 1),
-        ("MQLB", "QN", "QB", "QA", "VSS", "VSS", 1),
-        ("MQP", "BNU", "QB", "BN", "VSS", "VSS", 1),
-        ("MQS", "SWN", "TRIM", "QB", "QS", "VSS", 1),
-        ("MQK", "BNU", "QS", "IBIAS", "VSS", "VSS", t["boost_units"]),
-        # Boost up: an nfet comparator trips at VMULT - VCTRL above its offset and switches a source
-        ("MRT", "BNU", "RT", "BN", "VSS", "VSS", t["comparator_tail_units"]),
-        ("MRC", "QN", "RC", "VCTRL", "RT", "VSS", t["offset_ratio"]),
-        ("MRD", "QN", "RD", "VMULT", "RT", "VSS", 1),
-        ("MRLC", "QP", "RC", "RC", "VDD", "VDD", 1),
-        ("MRLD", "QP", "RD", "RC", "VDD", "VDD", 1),
-        ("MRP", "BPU", "RD", "BP", "VDD", "VDD", 1),
+        # Boost up: copies of the currents that rise with VMULT (MLP2's and MLP6's) against ratio times
+        # those that rise with VCTRL (MLN4's and MLN2's); XU goes high past the trip and an inverter
+        # switches a source into TRIM. The decision works wherever either transconductor does.
+        ("MUA", "LP", "XU", "GP1", "VDD", "VDD", 1),
+        ("MUB", "LP", "XU", "PF", "VDD", "VDD", 1),
+        ("MUC", "LN", "XU", "NF", "VSS", "VSS", ratio),
+        ("MUD", "LN", "XU", "LN1", "VSS", "VSS", ratio),
+        ("MRI", "IVP", "RD", "XU", "VDD", "VDD", 1),
+        ("MRJ", "IVN", "RD", "XU", "VSS", "VSS", 1),
         ("MRS", "SWP", "TRIM", "RD", "RS", "VDD", 1),
         ("MRK", "BPU", "RS", "BP", "VDD", "VDD", t["bias_p_diode_units"]),
+        # Boost down: ratio times the VMULT currents against the VCTRL ones; XD goes low past the trip
+        ("MDA", "LP", "XD", "GP1", "VDD", "VDD", ratio),
+        ("MDB", "LP", "XD", "PF", "VDD", "VDD", ratio),
+        ("MDC", "LN", "XD", "NF", "VSS", "VSS", 1),
+        ("MDD", "LN", "XD", "LN1", "VSS", "VSS", 1),
+        ("MQI", "IVP", "QB", "XD", "VDD", "VDD", 1),
+        ("MQJ", "IVN", "QB", "XD", "VSS", "VSS", 1),
+        ("MQS", "SWN", "TRIM", "QB", "QS", "VSS", 1),
+        ("MQK", "BNU", "QS", "IBIAS", "VSS", "VSS", t["boost_units"]),
     ]
 
 
-def _device(entry):
+def _device(entry, finger_max=None):
     kind, width, length = entry
-    return Device(kind, float(width), float(length), 1)
+    count = max(1, math.ceil(width / finger_max - 1e-9)) if finger_max else 1
+    return Device(kind, float(width), float(length), count)
+
+
+def thermal_voltage(corner):
+    return BOLTZMANN_OVER_Q * (corner.temp + 273.15)
 
 
 class Servo:
-    """dc_servo at one split of its input devices."""
+    """dc_servo at one split of its input devices and one width of its signal path."""
 
-    def __init__(self, targets, tables, pump, capmult, loop, split):
+    def __init__(self, targets, tables, pump, capmult, loop, split, width=None):
         self.t, self.tables, self.pump, self.capmult, self.loop = targets, tables, pump, capmult, loop
         self.split = split
         t = targets
+        self.width = t["offset_widths_um"][0] if width is None else width
         self.classes = {name: _device(t[key]) for name, key in (
-            ("BNU", "bias_nfet"), ("BPU", "bias_pfet"), ("IN", "input_nfet"), ("IP", "input_pfet"),
-            ("LP", "load_pfet"), ("LN", "load_nfet"), ("CH", "clamp_diode"), ("HC", "clamp_pfet"),
-            ("QP", "comparator_pfet"), ("QN", "comparator_nfet"), ("SWN", "switch_nfet"), ("SWP", "switch_pfet"))}
+            ("BNU", "bias_nfet"), ("BPU", "bias_pfet"), ("SF", "follower_nfet"), ("CH", "clamp_diode"),
+            ("HC", "clamp_pfet"), ("IVP", "inverter_pfet"), ("IVN", "inverter_nfet"), ("SWN", "switch_nfet"),
+            ("SWP", "switch_pfet"))}
+        # Signal path: nfets at the width, pfets wider by the ratio of the Pelgrom coefficients' squares
+        length, ratio, finger = t["offset_length_um"], t["pfet_width_ratio"], t["finger_max_um"]
+        for name, kind, scale in (("IN", "nfet", 1), ("LN", "nfet", 1), ("IP", "pfet", ratio), ("LP", "pfet", ratio)):
+            self.classes[name] = _device((kind, self.width * scale, length), finger)
         kind, width, length = t["capacitor_pfet"]
         fingers = max(1, math.ceil(width / t["capacitor_finger_um"] - 1e-9))
         self.classes["CI"] = Device(kind, float(width), float(length), fingers)
@@ -113,6 +125,11 @@ class Servo:
 
     def _unit(self, name):
         return self.classes[name]
+
+    def gate_area(self):
+        """Gate area of the signal path's devices, inputs' dump parts included, in um2."""
+        counts = {"IN": 2 * self.split, "IP": 2 * self.split, "LP": 6, "LN": 6}
+        return sum(self.classes[name].w * self.classes[name].l * count for name, count in counts.items())
 
     def bias(self, corner, vdd=None):
         """Bias currents and gate voltages at one corner."""
@@ -132,40 +149,49 @@ class Servo:
                 "boost_up": t["bias_p_diode_units"] * biased(table, bpu, vsg_bp, 0.3).id}
 
     def _pair(self, table, kind, span, tail_gate):
-        """Tail current and gm of one output part of a transconductor's input device.
+        """One transconductor with both inputs at one voltage: its tail, drop and signal part.
 
         span is the voltage from the tail's rail to the inputs (vin for the nfet pair, VDD - vin
         for the pfet pair). The tail's drop is solved against the pair, so a pair near its rail
-        carries less than its tail's saturated current, and none at all past it.
+        carries less than its tail's saturated current, and none at all past it. The pair's body
+        effect is read up to the tables' last VSB.
         """
         t = self.t
         tail = self._unit("BNU" if kind == "nfet" else "BPU")
         tail = Device(tail.kind, tail.w * t["tail_units"], tail.l, 1)
         device = self._unit("IN" if kind == "nfet" else "IP")
-        pair = Device(device.kind, device.w * self.split, device.l, 1)
+        pair = Device(device.kind, device.w * self.split, device.l, device.nf * self.split)
         top = float(table.vsb[-1])
+        saturated = biased(table, tail, tail_gate, 0.6).id
+        off = {"tail": 0.0, "gm": 0.0, "gm_id": 0.0, "drop": 0.0, "vgs": 0.0, "saturated": saturated}
+
+        def feed(drop):
+            # The parts' source junctions draw on the tail node too, as much as the tail itself when hot
+            return biased(table, tail, tail_gate, drop).id + 2 * self.split * self._leak(table, device, drop)
 
         def balance(drop):
-            flowing = table.at(kind, pair.l, pair.w, span - drop, 0.6, min(drop, top), 1).id
-            return biased(table, tail, tail_gate, drop).id - 2 * flowing
+            flowing = table.at(kind, pair.l, pair.w, span - drop, 0.6, min(drop, top), pair.nf).id
+            return feed(drop) - 2 * flowing
 
         if span <= 0.02 or balance(1e-3) >= 0:
             # With the whole span across the pair it still carries less than the tail passes at 1 mV
-            return 0.0, 0.0
+            return off
         drop = optimize.brentq(balance, 1e-3, span - 0.01, xtol=1e-7)
-        current = biased(table, tail, tail_gate, drop).id
+        current = feed(drop)
         if current <= 0:
-            return 0.0, 0.0
+            return off
         one = held(table, device, current / (2 * self.split), 0.6, min(drop, top))
-        return current, one.gm
+        return {"tail": current, "gm": one.gm, "gm_id": one.gm_id, "drop": drop, "vgs": span - drop,
+                "saturated": saturated}
 
     def gm(self, corner, vin, vdd=None, bias=None):
         """gm_s of both transconductors at the output, with both inputs at vin."""
         table = self.tables[corner.name]
         bias = bias or self.bias(corner, vdd)
-        tail_n, gm_n = self._pair(table, "nfet", vin, bias["vgs_bn"])
-        tail_p, gm_p = self._pair(table, "pfet", bias["vdd"] - vin, bias["vsg_bp"])
-        return {"tail_n": tail_n, "tail_p": tail_p, "gm_n": gm_n, "gm_p": gm_p, "gm": gm_n + gm_p}
+        n = self._pair(table, "nfet", vin, bias["vgs_bn"])
+        p = self._pair(table, "pfet", bias["vdd"] - vin, bias["vsg_bp"])
+        return {"tail_n": n["tail"], "tail_p": p["tail"], "gm_n": n["gm"], "gm_p": p["gm"], "gm": n["gm"] + p["gm"],
+                "n": n, "p": p}
 
     def trim_gm(self, corner):
         """g_t: the trim units' transconductance at the nominal trim voltage (the IREF gate)."""
@@ -183,60 +209,440 @@ class Servo:
     def r_factor(self, corner):
         return self.loop["ranges"]["r_factor_by_corner"][corner.name]
 
+    def sweep(self):
+        low, high = self.t["vctrl_range"]
+        steps = int(round((high - low) / self.t["vctrl_step"])) + 1
+        return [round(low + k * self.t["vctrl_step"], 6) for k in range(steps)]
+
+    # Operating point at balance
+
+    def _diode(self, table, part, current, vds=None):
+        """VGS of a diode-connected device, or of one held at vds, carrying the current.
+
+        A current under what the device passes at the tables' first VGS step, which the junctions
+        leave in a hot diode, is taken at that step.
+        """
+        least = float(table.vgs[1])
+        floor = table.current(part.kind, part.l, part.w, least, least if vds is None else vds, 0.0, part.nf)
+        if current <= floor:
+            return least
+        if vds is None:
+            return table.diode_vgs(part.kind, part.l, part.w, current, 0.0, part.nf)
+        return held(table, part, current, vds).vgs
+
+    def _leak(self, table, part, reverse):
+        """Drain junction current of a device at this reverse bias, from the tables.
+
+        The tables give each finger a drain of its own; fingers in a row share every other one.
+        """
+        top = float(table.vds[-1])
+        shared = (part.nf + 1) // 2 / part.nf
+        return shared * biased(table, part, 0.0, min(max(reverse, 0.0), top)).ibd
+
+    def _node(self, table, part, current, vds=None):
+        """VGS of a diode fed this current, whose own drain junction takes its share first.
+
+        A diode holds its drain at its gate (vds None) or at a drop that a follower sets; a hot diode
+        may settle within a few kT/q of its rail, where its channel is not saturated.
+        """
+        top = float(table.vds[-1])
+
+        def excess(vgs):
+            drop = vgs if vds is None else vds
+            drop = min(max(drop, 0.0), top)
+            return table.current(part.kind, part.l, part.w, vgs, drop, 0.0, part.nf) + self._leak(table, part, drop) - current
+
+        if excess(0.0) >= 0:
+            return 0.0
+        return optimize.brentq(excess, 0.0, float(table.vgs[-1]), xtol=1e-6)
+
+    def _gm_id(self, table, part, current):
+        """gm/ID of a saturated load at this current; under the tables' first VGS step, its value there."""
+        least = biased(table, part, float(table.vgs[1]), 0.3)
+        return least.gm_id if current <= least.id else held(table, part, current, 0.3).gm_id
+
+    def _copy(self, table, part, vgs, vds):
+        """Channel current of a mirror output at the diode's VGS and its own drop."""
+        return table.current(part.kind, part.l, part.w, vgs, min(max(vds, 0.0), float(table.vds[-1])), 0.0, part.nf)
+
+    def _ratio(self, table, part, vgs, vds_in, vds_out):
+        """Output current over input current of a mirror at one VGS, from the drops across its two sides."""
+        top = float(table.vds[-1])
+        low = min(max(vds_in, 0.0), top)
+        return (table.current(part.kind, part.l, part.w, vgs, min(max(vds_out, 0.0), top), 0.0, part.nf)
+                / table.current(part.kind, part.l, part.w, vgs, low, 0.0, part.nf))
+
+    def balance(self, corner, vin, vdd=None, bias=None):
+        """Node voltages, drops and the stray current into TRIM with both inputs at vin.
+
+        The stray current is what the transconductors' mirrors, the drain junctions and the off
+        switches and clamp put into TRIM with no input; the offset that cancels it is the
+        systematic offset, VMULT - VCTRL = -stray / gm_s.
+        """
+        table = self.tables[corner.name]
+        bias = bias or self.bias(corner, vdd)
+        vdd = bias["vdd"]
+        kt = thermal_voltage(corner)
+        gm = self.gm(corner, vin, bias=bias)
+        n, p = gm["n"], gm["p"]
+        lp, ln, sf, bnu = self._unit("LP"), self._unit("LN"), self._unit("SF"), self._unit("BNU")
+        inp, inn = self._unit("IP"), self._unit("IN")
+        _, trim_vsg = self.trim_gm(corner)
+        trim = vdd - trim_vsg
+        nodes = {"TRIM": trim}
+        drops = {}
+
+        # Node voltages: level-shifted pfet diodes LP1 and LP2 and the nfet diode NF of the nfet path,
+        # nfet diodes LN1 and LN2 and the pfet diode PF of the pfet path. A path whose pair is off still
+        # mirrors what the junctions put into its diodes, so both are followed at every VCTRL.
+        i_n = n["tail"] / (2 * self.split)
+        i_p = p["tail"] / (2 * self.split)
+        top_vsb = float(table.vsb[-1])
+        follower = biased(table, bnu, bias["vgs_bn"], 0.6).id
+        vsg_lp = self._diode(table, lp, i_n, 0.2)
+        for _ in range(2):
+            gate = vdd - vsg_lp
+            vgs_f = held(table, sf, follower, 0.6, min(gate, top_vsb)).vgs
+            vsg_lp = self._diode(table, lp, i_n, max(vsg_lp - vgs_f, 0.0))
+        gate = vdd - vsg_lp
+        nodes.update({"GP": gate, "LP": gate + vgs_f, "NF": self._diode(table, ln, i_n),
+                      "LN": self._diode(table, ln, i_p), "PF": vdd - self._diode(table, lp, i_p)})
+        if i_n > 0:
+            nodes["TN"] = n["drop"]
+            drops.update({"nfet tail MTN": n["drop"], "nfet pair MIN1, MIN2": nodes["LP"] - n["drop"],
+                          "pfet diodes MLP1, MLP3": vdd - nodes["LP"], "follower sinks MFS1, MFS2": gate})
+        if i_p > 0:
+            nodes["TP"] = vdd - p["drop"]
+            drops.update({"pfet tail MTP": p["drop"], "pfet pair MIP1, MIP2": vdd - p["drop"] - nodes["LN"]})
+
+        # Stray current into TRIM: each diode carries what flows into its node less its own junction, and
+        # its copy carries the current of the same VGS at the copy's drop
+        leak_n = lambda part, node: self._leak(table, part, node)          # out of the node, to VSS
+        leak_p = lambda part, node: self._leak(table, part, vdd - node)    # into the node, from VDD
+
+        # nfet path: the VMULT side into TRIM through MLP2, the VCTRL side out through MLP4, MLN3 and MLN4
+        vsd_diode = vdd - nodes["LP"]
+        vgs_lp = self._node(table, lp, i_n + leak_n(inn, nodes["LP"]) - leak_p(lp, nodes["LP"]), vsd_diode)
+        into = self._copy(table, lp, vgs_lp, vdd - trim)
+        vgs_nf = self._node(table, ln, self._copy(table, lp, vgs_lp, vdd - nodes["NF"]) + leak_p(lp, nodes["NF"]))
+        out = self._copy(table, ln, vgs_nf, trim)
+
+        # pfet path: the VMULT side out of TRIM through MLN2, the VCTRL side in through MLN6, MLP5 and MLP6
+        vgs_ln = self._node(table, ln, i_p + leak_p(inp, nodes["LN"]))
+        out += self._copy(table, ln, vgs_ln, trim)
+        vsg_pf = self._node(table, lp, self._copy(table, ln, vgs_ln, nodes["PF"]) + leak_n(ln, nodes["PF"]))
+        into += self._copy(table, lp, vsg_pf, vdd - trim)
+        nodes.update({"NF": vgs_nf, "LN": vgs_ln, "PF": vdd - vsg_pf})
+
+        # TRIM's own drains: the four mirror outputs, both switches and the clamp
+        junctions = (leak_p(lp, trim) * 2 + leak_p(self._unit("SWP"), trim) + leak_p(self._unit("HC"), trim)
+                     - leak_n(ln, trim) * 2 - leak_n(self._unit("SWN"), trim))
+        swn, swp, hc = self._unit("SWN"), self._unit("SWP"), self._unit("HC")
+        switch_n = biased(table, swn, 0.0, min(trim, float(table.vds[-1]))).id
+        switch_p = biased(table, swp, 0.0, min(vdd - trim, float(table.vds[-1]))).id
+        # The clamp's source is TRIM and its bulk VDD, so its body effect is VDD - TRIM
+        clamp = biased(table, hc, max(trim - self.clamp_level(corner, bias), 0.0), min(trim, float(table.vds[-1])),
+                       min(vdd - trim, top_vsb)).id
+        stray = into - out + junctions + switch_p - switch_n - clamp
+        total_gm = gm["gm"]
+        return {"nodes": nodes, "drops": drops, "kt": kt, "gm": total_gm, "gm_n": gm["gm_n"], "gm_p": gm["gm_p"],
+                "gm_id_n": n["gm_id"], "gm_id_p": p["gm_id"], "i_n": i_n, "i_p": i_p,
+                "tail_n": n["tail"], "tail_p": p["tail"], "saturated_n": n["saturated"], "saturated_p": p["saturated"],
+                "stray": stray, "junctions": junctions, "switches": switch_p - switch_n, "clamp": clamp,
+                "offset": -stray / total_gm if total_gm > 0 else math.inf}
+
+    def clamp_level(self, corner, bias):
+        """CH, the clamp's gate: two pfet diodes below VDD carrying the BN unit's current."""
+        table = self.tables[corner.name]
+        bpu, ch = self._unit("BPU"), self._unit("CH")
+        current = biased(table, self._unit("BNU"), bias["vgs_bn"], 0.6).id
+        h1 = bias["vdd"] - table.diode_vgs("pfet", bpu.l, bpu.w, current)
+        vsb = min(bias["vdd"] - h1, float(table.vsb[-1]))
+        # Where the two diodes need more than VDD, the stack starves and MH3 holds CH at VSS
+        return max(h1 - table.diode_vgs("pfet", ch.l, ch.w, current, vsb, ch.nf), 0.0)
+
+    def headroom_misses(self, corner, vdd):
+        """Where a conducting transconductor lacks the drop that keeps it saturated, and gaps where none conducts."""
+        bias = self.bias(corner, vdd)
+        misses, worst = [], {}
+        for vin in self.sweep():
+            state = self.balance(corner, vin, bias=bias)
+            need = SATURATION_KT * state["kt"]
+            conducting = [kind for kind in ("n", "p") if state[f"tail_{kind}"] >= CONDUCTING_SHARE * state[f"saturated_{kind}"]]
+            for name, drop in state["drops"].items():
+                kind = "n" if name.startswith(("nfet", "pfet diodes", "follower")) else "p"
+                # A tail leaves saturation where its pair hands over to the other, which the gap check covers
+                if kind not in conducting or "tail" in name:
+                    continue
+                margin = drop - need
+                if name not in worst or margin < worst[name][0]:
+                    worst[name] = (margin, vin, drop)
+                if margin < 0:
+                    misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: {name} has {drop * 1e3:.0f} mV, "
+                                  f"under the {need * 1e3:.0f} mV of 4 kT/q")
+            saturated = [kind for kind in conducting
+                         if state["drops"].get("nfet tail MTN" if kind == "n" else "pfet tail MTP", 0.0) >= need]
+            if not saturated:
+                misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: neither transconductor's tail is saturated")
+        return misses, worst
+
+    # Offset
+
+    def offset_sigma(self, corner, vin, pelgrom, bias=None):
+        """Sigma of the input offset from the Vth mismatch of every device in the signal path.
+
+        Each load's Vth error moves its current by gm/ID times the error, which the input pair
+        cancels with gm/ID of its own, so a load counts as its Vth sigma times the ratio of the two
+        gm/ID. Where both transconductors conduct their offsets add in proportion to their gm.
+        """
+        table = self.tables[corner.name]
+        bias = bias or self.bias(corner)
+        gm = self.gm(corner, vin, bias=bias)
+        n, p = gm["n"], gm["p"]
+        sigma = {name: pelgrom.sigma_vth(part.kind, part.w, part.l) for name, part in self.classes.items()
+                 if name in ("IN", "IP", "LN", "LP")}
+        lp, ln = self._unit("LP"), self._unit("LN")
+        terms = {}
+        if n["gm"] > 0:
+            i_n = n["tail"] / (2 * self.split)
+            load_p = self._gm_id(table, lp, i_n) / n["gm_id"]
+            load_n = self._gm_id(table, ln, i_n) / n["gm_id"]
+            terms["n"] = {"MIN1, MIN2": 2 * sigma["IN"] ** 2, "MLP1 to MLP4": 4 * (load_p * sigma["LP"]) ** 2,
+                          "MLN3, MLN4": 2 * (load_n * sigma["LN"]) ** 2}
+        if p["gm"] > 0:
+            i_p = p["tail"] / (2 * self.split)
+            load_n = self._gm_id(table, ln, i_p) / p["gm_id"]
+            load_p = self._gm_id(table, lp, i_p) / p["gm_id"]
+            terms["p"] = {"MIP1, MIP2": 2 * sigma["IP"] ** 2, "MLN1, MLN2, MLN5, MLN6": 4 * (load_n * sigma["LN"]) ** 2,
+                          "MLP5, MLP6": 2 * (load_p * sigma["LP"]) ** 2}
+        if not terms:
+            raise DesignError(f"dc_servo at {corner.name}, VCTRL {vin:g} V: neither transconductor conducts")
+        weights = {"n": n["gm"], "p": p["gm"]}
+        total = sum(weights[kind] for kind in terms)
+        shares = {}
+        variance = 0.0
+        for kind, parts in terms.items():
+            for name, value in parts.items():
+                shares[name] = value * (weights[kind] / total) ** 2
+                variance += shares[name]
+        return {"sigma": math.sqrt(variance), "shares": {name: value / variance for name, value in shares.items()}}
+
+    def offset_budget(self, corners, pelgrom):
+        """The offset figures over the corners and supplies, and the sigma they allow."""
+        t = self.t
+        icp = self.loop["icp_ua"] * 1e-6
+        r_min = self.loop["r_kohm"] * 1e3 * min(self.loop["ranges"]["r_factor_by_corner"][corner.name] for corner in corners)
+        systematic = {}
+        for corner in corners:
+            for vdd in t["vdd_range"] + [corner.vdd]:
+                bias = self.bias(corner, vdd)
+                for vin in t["leak_vctrl_v"]:
+                    value = self.balance(corner, vin, bias=bias)["offset"]
+                    key = (corner.name, vdd)
+                    if key not in systematic or abs(value) > abs(systematic[key][0]):
+                        systematic[key] = (value, vin)
+        worst_key = max(systematic, key=lambda key: abs(systematic[key][0]))
+        worst = abs(systematic[worst_key][0])
+        allowed = (t["leak_limit_share"] * icp * r_min - worst) / t["offset_sigmas"]
+        sigmas = {}
+        for corner in corners:
+            bias = self.bias(corner)
+            for vin in t["offset_vctrl_v"]:
+                sigmas[(corner.name, vin)] = self.offset_sigma(corner, vin, pelgrom, bias)["sigma"]
+        largest = max(sigmas, key=sigmas.get)
+        return {"r_min_kohm": r_min / 1e3, "limit_mv": t["leak_limit_share"] * icp * r_min * 1e3,
+                "systematic_mv": worst * 1e3, "systematic_at": f"{worst_key[0]}, VDD {worst_key[1]:g} V, VCTRL {systematic[worst_key][1]:g} V",
+                "systematic": {f"{name} {vdd:g}": value[0] * 1e3 for (name, vdd), value in systematic.items()},
+                "allowed_sigma_mv": allowed * 1e3, "sigma_mv": sigmas[largest] * 1e3,
+                "sigma_at": f"{largest[0]}, VCTRL {largest[1]:g} V", "met": sigmas[largest] <= allowed}
+
+    # Boost
+
+    def trip(self, corner, vin, direction, bias=None):
+        """VMULT - VCTRL at which a boost decision flips, from both pairs' split in weak inversion.
+
+        The up decision compares the currents that rise with VMULT (the nfet pair's VMULT side and
+        the pfet pair's VCTRL side) with ratio times the others; the down decision the reverse.
+        """
+        bias = bias or self.bias(corner)
+        gm = self.gm(corner, vin, bias=bias)
+        n, p = gm["n"], gm["p"]
+        if n["gm"] <= 0 and p["gm"] <= 0:
+            return None
+        ratio = self.t["boost_ratio"]
+
+        def rising(dv):
+            up = down = 0.0
+            if n["gm"] > 0:
+                x = dv * n["gm_id"]
+                up += n["tail"] / (1 + math.exp(-x))
+                down += n["tail"] / (1 + math.exp(x))
+            if p["gm"] > 0:
+                x = dv * p["gm_id"]
+                up += p["tail"] / (1 + math.exp(-x))
+                down += p["tail"] / (1 + math.exp(x))
+            return up, down
+
+        if direction == "up":
+            flips = lambda dv: rising(dv)[0] - ratio * rising(dv)[1]
+            return optimize.brentq(flips, 0.0, 1.0, xtol=1e-6)
+        flips = lambda dv: ratio * rising(dv)[0] - rising(dv)[1]
+        return optimize.brentq(flips, -1.0, 0.0, xtol=1e-6)
+
     def figures(self, corner):
-        """Predicted unity-gain frequency over VCTRL, with R from its card at the corner."""
+        """Predicted unity-gain frequency over VCTRL, with R from its card at the corner, and the bias."""
         t = self.t
         g_t, vsg = self.trim_gm(corner)
         c_int = self.c_int(corner, vsg)
         r = self.loop["r_kohm"] * 1e3 * self.r_factor(corner)
-        low, high = t["vctrl_range"]
-        steps = int(round((high - low) / t["vctrl_step"])) + 1
-        sweep = [round(low + k * t["vctrl_step"], 6) for k in range(steps)]
-        bias = self.bias(corner)
-        gm_s = {vin: self.gm(corner, vin, bias=bias)["gm"] for vin in sweep}
-        unity = {vin: value * g_t * r / (2 * math.pi * c_int) for vin, value in gm_s.items()}
+        sweep = self.sweep()
+        found = {}
+        for vdd in sorted(set(t["vdd_range"] + [corner.vdd])):
+            bias = self.bias(corner, vdd)
+            gm_s = {vin: self.gm(corner, vin, bias=bias)["gm"] for vin in sweep}
+            found[vdd] = {vin: value * g_t * r / (2 * math.pi * c_int) for vin, value in gm_s.items()}
+        unity = found[corner.vdd]
         worst = max(unity, key=unity.get)
+        bias = self.bias(corner)
         middle = self.gm(corner, t["vctrl"], bias=bias)
-        # From VDD: the bias branch (i1), the BN diode and the clamp's diode stack (i2 each), the two
-        # comparators' tails and the two transconductors' tails; the boost is off at balance
-        supply = (bias["i1"] + bias["i2"] * (2 + 2 * t["comparator_tail_units"]) + middle["tail_n"] + middle["tail_p"])
+        # From VDD: the bias branch (i1), the BN diode, the clamp's diode stack and the two follower
+        # sinks (i2 each), and the two transconductors' tails; the boost is off at balance
+        supply = bias["i1"] + bias["i2"] * 4 + middle["tail_n"] + middle["tail_p"]
         slew = min(bias["boost_down"], bias["boost_up"]) / c_int
-        return {
+        low, high = min(t["vdd_range"]), max(t["vdd_range"])
+        trips_up = [self.trip(corner, vin, "up", self.bias(corner, low)) for vin in sweep]
+        trips_down = [self.trip(corner, vin, "down", self.bias(corner, low)) for vin in sweep]
+        figures = {
             "unity_gain_max_hz": unity[worst], "unity_gain_at_v": worst,
             "unity_gain_0v4_hz": unity[sweep[0]], "unity_gain_0v9_hz": unity[min(sweep, key=lambda v: abs(v - t["vctrl"]))],
             "unity_gain_1v4_hz": unity[sweep[-1]], "unity_gain_min_hz": min(unity.values()),
-            "gm_s_max_ns": gm_s[worst] * 1e9,
+            "unity_gain_low_vdd_hz": max(found[low].values()), "unity_gain_high_vdd_hz": max(found[high].values()),
+            "gm_s_max_ns": self.gm(corner, worst, bias=bias)["gm"] * 1e9,
             "trim_gm_us": g_t * 1e6, "trim_vsg": vsg, "c_int_pf": c_int * 1e12, "r_kohm": r / 1e3,
             "i1_na": bias["i1"] * 1e9, "i2_na": bias["i2"] * 1e9,
             "tail_n_na": middle["tail_n"] * 1e9, "tail_p_na": middle["tail_p"] * 1e9,
             "boost_down_na": bias["boost_down"] * 1e9, "boost_up_na": bias["boost_up"] * 1e9,
             "boost_slew_v_per_s": slew, "supply_na": supply * 1e9,
         }
+        if None not in trips_up + trips_down:
+            figures |= {"trip_up_low_vdd_mv": max(trips_up) * 1e3, "trip_down_low_vdd_mv": min(trips_down) * 1e3}
+        return figures
+
+    def trip_misses(self, corner, vdd, floor):
+        """Where a boost decision has no trip point, or one outside floor to the stuck state's Icp R."""
+        bias = self.bias(corner, vdd)
+        stuck = self.loop["icp_ua"] * 1e-6 * self.loop["r_kohm"] * 1e3 * self.r_factor(corner)
+        ceiling = self.t["boost_trip_share"] * stuck
+        misses = []
+        for vin in self.sweep():
+            for direction in ("up", "down"):
+                found = self.trip(corner, vin, direction, bias)
+                where = f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: boost {direction}"
+                if found is None:
+                    misses.append(f"{where} has no trip point, since neither transconductor conducts")
+                elif not floor <= abs(found) <= ceiling:
+                    misses.append(f"{where} trips at {abs(found) * 1e3:.1f} mV, outside {floor * 1e3:.1f} to "
+                                  f"{ceiling * 1e3:.1f} mV")
+        return misses
 
 
-def size(targets, corners, tables, pump, capmult, loop):
-    """The smallest split whose largest predicted unity-gain frequency meets the target at every corner."""
+def _worst_unity(servo, corners):
+    """The largest unity-gain frequency over the corners, both supply ends and VCTRL."""
+    worst = 0.0
+    for corner in corners:
+        g_t, vsg = servo.trim_gm(corner)
+        scale = g_t * servo.loop["r_kohm"] * 1e3 * servo.r_factor(corner) / (2 * math.pi * servo.c_int(corner, vsg))
+        for vdd in sorted(set(servo.t["vdd_range"] + [corner.vdd])):
+            bias = servo.bias(corner, vdd)
+            worst = max(worst, scale * max(servo.gm(corner, vin, bias=bias)["gm"] for vin in servo.sweep()))
+    return worst
+
+
+def size(targets, corners, tables, pump, capmult, loop, pelgrom):
+    """The narrowest signal path whose offset meets its budget, each at the smallest split that meets the unity-gain target.
+
+    Where no width meets the offset budget the one with the least 4 sigma plus systematic
+    offset is kept, and the miss is recorded.
+    """
     if not targets["splits"]:
         raise DesignError("dc_servo: no split of the input devices to try")
-    for split in targets["splits"]:
-        servo = Servo(targets, tables, pump, capmult, loop, split)
-        worst = max(servo.figures(corner)["unity_gain_max_hz"] for corner in corners)
-        if worst <= targets["unity_gain_target_hz"]:
-            return servo
-    raise DesignError(f"dc_servo: no split in {targets['splits']} keeps the unity-gain frequency under "
-                      f"{targets['unity_gain_target_hz']} Hz (the last gave {worst:.1f} Hz)")
+    if not targets["offset_widths_um"]:
+        raise DesignError("dc_servo: no signal-path width to try")
+    best, start = None, 0
+    for width in targets["offset_widths_um"]:
+        chosen = None
+        # A wider path keeps its gm/ID, so its split is at least the narrower one's
+        for index, split in enumerate(targets["splits"][start:], start):
+            servo = Servo(targets, tables, pump, capmult, loop, split, width)
+            worst = _worst_unity(servo, corners)
+            if worst <= targets["unity_gain_target_hz"]:
+                chosen, start = servo, index
+                break
+        if chosen is None:
+            raise DesignError(f"dc_servo: no split in {targets['splits']} keeps the unity-gain frequency under "
+                              f"{targets['unity_gain_target_hz']} Hz at width {width:g} um (the last gave {worst:.1f} Hz)")
+        budget = chosen.offset_budget(corners, pelgrom)
+        chosen.budget = budget
+        print(f"size: dc_servo width {width:g} um, split {chosen.split}: offset sigma {budget['sigma_mv']:.2f} mV "
+              f"against {budget['allowed_sigma_mv']:.2f} mV, systematic {budget['systematic_mv']:.2f} mV", flush=True)
+        if budget["met"]:
+            return chosen
+        score = targets["offset_sigmas"] * budget["sigma_mv"] + budget["systematic_mv"]
+        if best is None or score < best[0]:
+            best = (score, chosen)
+    return best[1]
 
 
-def record(servo, corners):
+def misses(servo, corners):
+    """Every predicted miss of the servo: headroom, boost trips and the offset budget."""
+    found = []
+    budget = servo.budget
+    floor = (servo.t["offset_sigmas"] * budget["sigma_mv"] + budget["systematic_mv"]) * 1e-3
+    for corner in corners:
+        for vdd in servo.t["vdd_range"]:
+            found += servo.headroom_misses(corner, vdd)[0]
+        found += servo.trip_misses(corner, min(servo.t["vdd_range"]), floor)
+    if not budget["met"]:
+        found.append(f"offset sigma {budget['sigma_mv']:.2f} mV at {budget['sigma_at']} is over the "
+                     f"{budget['allowed_sigma_mv']:.2f} mV that ({servo.t['leak_limit_share']:g} Icp R_min - "
+                     f"{budget['systematic_mv']:.2f} mV) / {servo.t['offset_sigmas']:g} allows")
+    return found
+
+
+def record(servo, corners, pelgrom):
     """The servo's section of the design point."""
+    t = servo.t
+    low = min(t["vdd_range"])
+    headroom = {}
+    for corner in corners:
+        worst = servo.headroom_misses(corner, low)[1]
+        headroom[corner.name] = {name: {"margin_mv": round(margin * 1e3, 3), "at_v": vin, "drop_mv": round(drop * 1e3, 3)}
+                                 for name, (margin, vin, drop) in worst.items()}
+    offsets = {}
+    for corner in corners:
+        bias = servo.bias(corner)
+        offsets[corner.name] = {}
+        for vin in t["offset_vctrl_v"]:
+            found = servo.offset_sigma(corner, vin, pelgrom, bias)
+            offsets[corner.name][f"{vin:g}".replace(".", "v")] = {"sigma_mv": round(found["sigma"] * 1e3, 4),
+                                                 "shares": {k: round(v, 4) for k, v in found["shares"].items()}}
+    budget = servo.budget
     return {
         "cell": "dc_servo",
         "ports": list(PORTS),
         "split": servo.split,
+        "width_um": servo.width,
+        "gate_area_um2": round(servo.gate_area(), 1),
         "devices": {name: device.as_dict() for name, device in servo.devices().items()},
         "instances": [dict(zip(("name", "class", "drain", "gate", "source", "bulk", "m"), row))
                       for row in servo.instances()],
-        "unity_gain_target_hz": servo.t["unity_gain_target_hz"],
+        "unity_gain_target_hz": t["unity_gain_target_hz"],
         "prediction": {corner.name: {key: round(float(value), 6) for key, value in servo.figures(corner).items()}
                        for corner in corners},
+        "headroom_low_vdd": headroom,
+        "offset_sigma": offsets,
+        "offset_budget": {key: (round(value, 4) if isinstance(value, float) else
+                                {k: round(v, 4) for k, v in value.items()} if isinstance(value, dict) else value)
+                          for key, value in budget.items()},
+        "misses": misses(servo, corners),
     }

@@ -22,10 +22,11 @@ WIDTHS = (0.5, 0.7, 1.0, 1.5, 3.0, 5.0)
 WIDTH = WIDTHS[-1]
 VGS = np.round(np.arange(0, 73) * 0.025, 6)
 VDS = np.round(np.arange(0, 37) * 0.05, 6)
-VSB = (0.0, 0.2, 0.4)
-QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgdo", "capbd")
+# The servo's nfet pair sits up to about 1 V above its bulk at the top of the control range
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
+QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgdo", "capbd", "ibd")
 # Quantities that scale with width; the others are per device
-PER_WIDTH = ("id", "gm", "gds", "cgg", "cgdo", "capbd")
+PER_WIDTH = ("id", "gm", "gds", "cgg", "cgdo", "capbd", "ibd")
 MIM_SIDES = (10.0, 30.0)
 MIM_FREQUENCY = 1e6
 
@@ -171,6 +172,7 @@ class Bias:
     cgg: float
     cgdo: float
     capbd: float
+    ibd: float
 
     @property
     def gm_id(self):
@@ -197,8 +199,12 @@ class Table:
             self.widths = np.asarray(self.meta["widths"])
             self.vsb = np.asarray(self.meta["vsb"])
             self.mim = self.meta["mim"]
+            swept = (tuple(self.meta["quantities"]), tuple(self.meta["vsb"]))
         except (OSError, KeyError, ValueError, TypeError) as error:
             raise DesignError(f"{path}: unreadable device table ({error!r})") from None
+        if swept != (QUANTITIES, VSB):
+            raise DesignError(f"{path} was swept for quantities {swept[0]} at VSB {swept[1]}, not for {QUANTITIES} at {VSB}; "
+                              "run 'achene-loop tables' again")
         self._blocks, self._diagonals = {}, {}
 
     def _length(self, length):
@@ -229,8 +235,15 @@ class Table:
         j = min(np.searchsorted(self.vds, vds, side="right") - 1, len(self.vds) - 2)
         a = (vsb - self.vsb[i]) / (self.vsb[i + 1] - self.vsb[i])
         b = (vds - self.vds[j]) / (self.vds[j + 1] - self.vds[j])
-        return ((1 - a) * ((1 - b) * block[i, j] + b * block[i, j + 1])
-                + a * ((1 - b) * block[i + 1, j] + b * block[i + 1, j + 1]))
+        low = (1 - b) * block[i, j] + b * block[i, j + 1]
+        high = (1 - b) * block[i + 1, j] + b * block[i + 1, j + 1]
+        plane = (1 - a) * low + a * high
+        # Blend the current in log across VSB, since it is exponential in the body effect below threshold
+        if quantity == 0:
+            return np.exp((1 - a) * np.log(np.maximum(low, 1e-30)) + a * np.log(np.maximum(high, 1e-30)))
+        if isinstance(quantity, slice) and quantity == slice(None):
+            plane[..., 0] = np.exp((1 - a) * np.log(np.maximum(low[..., 0], 1e-30)) + a * np.log(np.maximum(high[..., 0], 1e-30)))
+        return plane
 
     def _bias(self, plane, vgs, vds, vsb, width):
         values = {name: float(np.interp(vgs, self.vgs, plane[:, index])) for index, name in enumerate(QUANTITIES)}

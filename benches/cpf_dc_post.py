@@ -41,7 +41,7 @@ def read_sweep(path, expected):
 
 def check_point(path, state, point, vdd, icp_expected):
     """Fail the run at a point that is outside the rails or that draws the wrong currents."""
-    vctrl, current, _, vmult, supply = point
+    vctrl, current, through, vmult, supply = point
     where = f"{path}: at VCTRL {vctrl:g} V with {STATES[state]}"
     if not 0 <= vmult <= vdd:
         fail(f"{where}, VMULT is at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
@@ -50,12 +50,13 @@ def check_point(path, state, point, vdd, icp_expected):
     if state == "off":
         return
 
-    # Check the pump current against the corner's prediction
+    # Check the pump's own current, less what the servo's error drives through R, against the prediction
+    pump = current - through
     sign = 1 if state == "up" else -1
-    if not sign * current > 0:
-        fail(f"{where}, the current into VCTRL is {current:g} A, of the wrong sign for {STATES[state]}")
-    if abs(sign * current / icp_expected - 1) > ICP_TOLERANCE:
-        fail(f"{where}, the current into VCTRL is {current:g} A, more than "
+    if not sign * pump > 0:
+        fail(f"{where}, the pump current into VCTRL is {pump:g} A, of the wrong sign for {STATES[state]}")
+    if abs(sign * pump / icp_expected - 1) > ICP_TOLERANCE:
+        fail(f"{where}, the pump current into VCTRL is {pump:g} A, more than "
              f"{ICP_TOLERANCE * 100:g} % from the predicted Icp of {icp_expected:g} A")
 
 
@@ -89,16 +90,25 @@ def main():
         for point in sweeps[name]:
             check_point(path, state, point, vdd, icp_expected)
 
-    # Take Icp at 0.9 V, the first point with UP on and with DN on
-    icp = (sweeps["cpf_dc_up_low.txt"][0][1] - sweeps["cpf_dc_dn_low.txt"][0][1]) / 2
+    # Take Icp at 0.9 V, the first point with UP on and with DN on, from the pump's own currents
+    up, dn = sweeps["cpf_dc_up_low.txt"][0], sweeps["cpf_dc_dn_low.txt"][0]
+    icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
 
     # Scale the part through R by the card's temperature factor, which ngspice 45 drops (finding 17)
     leaks = [(point[1], point[2]) for name, (state, _) in SWEEPS.items() if state == "off" for point in sweeps[name]]
     leak = leak_pct(icp, leaks, factor)
 
     supply = max(-point[4] for points in sweeps.values() for point in points)
+
+    # Set the servo's offset at 0.9 V against the predicted sigma at tt, where the mismatch samples run
+    offset = sweeps["cpf_dc_off_low.txt"][0][3] - sweeps["cpf_dc_off_low.txt"][0][0]
+    sigma = predicted("tt", "dc_servo.offset_sigma.CORNER.0v9.sigma_mv") * 1e-3
+    if not sigma > 0:
+        fail(f"the predicted offset sigma at tt is {sigma:g} V")
     print(f"supply_current_ua = {supply * 1e6:.6g}")
     print(f"leak_pct = {leak:.6g}")
+    print(f"offset_mv = {offset * 1e3:.6g}")
+    print(f"offset_to_sigma = {offset / sigma:.6g}")
 
 
 if __name__ == "__main__":

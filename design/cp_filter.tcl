@@ -5,12 +5,12 @@ set cm_device [dict create \
     MN {kind nfet w 20 l 0.5 nf 4} \
     MC {kind nfet w 2.5 l 0.5 nf 1} \
     MP {kind pfet w 14.49 l 1 nf 3} \
-    MPC {kind pfet w 7 l 0.5 nf 2} \
+    MPC {kind pfet w 7.5 l 0.5 nf 2} \
     MPB {kind pfet w 3.5 l 1 nf 1} \
     MNBT {kind nfet w 0.6 l 0.5 nf 1} \
     MNBB {kind nfet w 0.8 l 4 nf 1} \
-    MPBT {kind pfet w 1.75 l 0.5 nf 1} \
-    MPBB {kind pfet w 0.85 l 1 nf 1} \
+    MPBT {kind pfet w 1.9 l 0.5 nf 1} \
+    MPBB {kind pfet w 0.9 l 1 nf 1} \
 ]
 set cm_instances {
     {name MN0 class MN drain D0 gate A source VSS bulk VSS m 1}
@@ -126,16 +126,17 @@ set cp_ports {VDD VSS IBIAS UP DN VCTRL IMULT}
 set ds_device [dict create \
     BNU {kind nfet w 1 l 8 nf 1} \
     BPU {kind pfet w 1 l 8 nf 1} \
-    IN {kind nfet w 2 l 4 nf 1} \
-    IP {kind pfet w 2 l 4 nf 1} \
-    LP {kind pfet w 1 l 8 nf 1} \
-    LN {kind nfet w 1 l 8 nf 1} \
+    SF {kind nfet w 12 l 0.5 nf 1} \
     CH {kind pfet w 4 l 1 nf 1} \
     HC {kind pfet w 1 l 4 nf 1} \
-    QP {kind pfet w 1 l 4 nf 1} \
-    QN {kind nfet w 1 l 4 nf 1} \
-    SWN {kind nfet w 1 l 1 nf 1} \
-    SWP {kind pfet w 1 l 1 nf 1} \
+    IVP {kind pfet w 1 l 4 nf 1} \
+    IVN {kind nfet w 1 l 4 nf 1} \
+    SWN {kind nfet w 0.5 l 8 nf 1} \
+    SWP {kind pfet w 0.5 l 8 nf 1} \
+    IN {kind nfet w 3 l 8 nf 1} \
+    LN {kind nfet w 3 l 8 nf 1} \
+    IP {kind pfet w 3 l 8 nf 1} \
+    LP {kind pfet w 3 l 8 nf 1} \
     CI {kind pfet w 1100 l 8 nf 110} \
 ]
 set ds_instances {
@@ -145,20 +146,24 @@ set ds_instances {
     {name MB4 class BNU drain BN gate BN source VSS bulk VSS m 1}
     {name MTN class BNU drain TN gate BN source VSS bulk VSS m 1}
     {name MIN1 class IN drain LP1 gate VMULT source TN bulk VSS m 1}
-    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 11}
+    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 15}
     {name MIN2 class IN drain LP2 gate VCTRL source TN bulk VSS m 1}
-    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 11}
-    {name MLP1 class LP drain LP1 gate LP1 source VDD bulk VDD m 1}
-    {name MLP2 class LP drain TRIM gate LP1 source VDD bulk VDD m 1}
-    {name MLP3 class LP drain LP2 gate LP2 source VDD bulk VDD m 1}
-    {name MLP4 class LP drain NF gate LP2 source VDD bulk VDD m 1}
+    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 15}
+    {name MLP1 class LP drain LP1 gate GP1 source VDD bulk VDD m 1}
+    {name MF1 class SF drain VDD gate LP1 source GP1 bulk VSS m 1}
+    {name MFS1 class BNU drain GP1 gate BN source VSS bulk VSS m 1}
+    {name MLP2 class LP drain TRIM gate GP1 source VDD bulk VDD m 1}
+    {name MLP3 class LP drain LP2 gate GP2 source VDD bulk VDD m 1}
+    {name MF2 class SF drain VDD gate LP2 source GP2 bulk VSS m 1}
+    {name MFS2 class BNU drain GP2 gate BN source VSS bulk VSS m 1}
+    {name MLP4 class LP drain NF gate GP2 source VDD bulk VDD m 1}
     {name MLN3 class LN drain NF gate NF source VSS bulk VSS m 1}
     {name MLN4 class LN drain TRIM gate NF source VSS bulk VSS m 1}
     {name MTP class BPU drain TP gate BP source VDD bulk VDD m 1}
     {name MIP1 class IP drain LN1 gate VMULT source TP bulk VDD m 1}
-    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 11}
+    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 15}
     {name MIP2 class IP drain LN2 gate VCTRL source TP bulk VDD m 1}
-    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 11}
+    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 15}
     {name MLN1 class LN drain LN1 gate LN1 source VSS bulk VSS m 1}
     {name MLN2 class LN drain TRIM gate LN1 source VSS bulk VSS m 1}
     {name MLN5 class LN drain LN2 gate LN2 source VSS bulk VSS m 1}
@@ -170,21 +175,21 @@ set ds_instances {
     {name MH2 class CH drain CH gate CH source H1 bulk VDD m 1}
     {name MH3 class BNU drain CH gate BN source VSS bulk VSS m 1}
     {name MHC class HC drain VSS gate CH source TRIM bulk VDD m 1}
-    {name MQT class BPU drain QT gate BP source VDD bulk VDD m 8}
-    {name MQA class QP drain QA gate VCTRL source QT bulk VDD m 3}
-    {name MQB class QP drain QB gate VMULT source QT bulk VDD m 1}
-    {name MQLA class QN drain QA gate QA source VSS bulk VSS m 1}
-    {name MQLB class QN drain QB gate QA source VSS bulk VSS m 1}
-    {name MQP class BNU drain QB gate BN source VSS bulk VSS m 1}
-    {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}
-    {name MQK class BNU drain QS gate IBIAS source VSS bulk VSS m 1}
-    {name MRT class BNU drain RT gate BN source VSS bulk VSS m 8}
-    {name MRC class QN drain RC gate VCTRL source RT bulk VSS m 3}
-    {name MRD class QN drain RD gate VMULT source RT bulk VSS m 1}
-    {name MRLC class QP drain RC gate RC source VDD bulk VDD m 1}
-    {name MRLD class QP drain RD gate RC source VDD bulk VDD m 1}
-    {name MRP class BPU drain RD gate BP source VDD bulk VDD m 1}
+    {name MUA class LP drain XU gate GP1 source VDD bulk VDD m 1}
+    {name MUB class LP drain XU gate PF source VDD bulk VDD m 1}
+    {name MUC class LN drain XU gate NF source VSS bulk VSS m 2}
+    {name MUD class LN drain XU gate LN1 source VSS bulk VSS m 2}
+    {name MRI class IVP drain RD gate XU source VDD bulk VDD m 1}
+    {name MRJ class IVN drain RD gate XU source VSS bulk VSS m 1}
     {name MRS class SWP drain TRIM gate RD source RS bulk VDD m 1}
     {name MRK class BPU drain RS gate BP source VDD bulk VDD m 40}
+    {name MDA class LP drain XD gate GP1 source VDD bulk VDD m 2}
+    {name MDB class LP drain XD gate PF source VDD bulk VDD m 2}
+    {name MDC class LN drain XD gate NF source VSS bulk VSS m 1}
+    {name MDD class LN drain XD gate LN1 source VSS bulk VSS m 1}
+    {name MQI class IVP drain QB gate XD source VDD bulk VDD m 1}
+    {name MQJ class IVN drain QB gate XD source VSS bulk VSS m 1}
+    {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}
+    {name MQK class BNU drain QS gate IBIAS source VSS bulk VSS m 1}
 }
 set ds_ports {VDD VSS IBIAS VCTRL VMULT TRIM}

@@ -14,7 +14,7 @@ set class_unit [unit_classes $sizes 0]
 
 # Order nets
 # Ports first, then the bias and the transconductors' inner nets.
-set net_order [order_nets [concat $ds_ports {BP BN TN TP LP LN}] $instances]
+set net_order [order_nets [concat $ds_ports {BP BN TN TP LP1 LP2 GP1 GP2 NF LN1 LN2 PF}] $instances]
 
 # List the devices by kind, in the design point's order
 lassign [devices_by_kind $instances $sizes] devices_n devices_p

@@ -25,11 +25,13 @@ PUMP = {"off": 0.0, "up": 5e-6, "dn": -5e-6}
 OFF_POINTS = [(name, k) for name in ("cpf_dc_off_low.txt", "cpf_dc_off_high.txt") for k in range(3)]
 
 
-def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8", icp_ua=5.0):
+def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8", icp_ua=5.0, offset_sigma_mv=1.5):
     if design:
         point = {"cp_filter": {"r_temperature_factor": {corner: factor}}}
         if icp_ua is not None:
             point["charge_pump"] = {"prediction": {corner: {"icp_ua": icp_ua}}}
+        if offset_sigma_mv is not None:
+            point["dc_servo"] = {"offset_sigma": {"tt": {"0v9": {"sigma_mv": offset_sigma_mv}}}}
         (folder / "design").mkdir(exist_ok=True)
         (folder / "design/cp_filter.json").write_text(design if isinstance(design, str) else json.dumps(point))
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner}
@@ -346,3 +348,35 @@ def test_crossing_by_hand():
     import cpf_servo_post
     found = cpf_servo_post.crossing([(10.0, 2.0), (100.0, 0.5)])
     assert found == pytest.approx(10 ** (1 + math.log(2) / math.log(4)))
+
+
+def test_offset_over_its_predicted_sigma_by_hand(tmp_path):
+    # VMULT 3 mV above VCTRL at 0.9 V with both off, against a predicted sigma of 1.5 mV: 2.0
+    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": 0.903}})
+    done = run(LEAK_POST, tmp_path)
+    assert figure(done, "offset_mv") == pytest.approx(3.0)
+    assert figure(done, "offset_to_sigma") == pytest.approx(2.0)
+
+
+def test_offset_below_vctrl_is_negative(tmp_path):
+    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": 0.897}})
+    assert figure(run(LEAK_POST, tmp_path), "offset_to_sigma") == pytest.approx(-2.0)
+
+
+def test_offset_without_a_predicted_sigma_fails(tmp_path):
+    dc_files(tmp_path)
+    refused(run(LEAK_POST, tmp_path, offset_sigma_mv=None), "no prediction dc_servo.offset_sigma")
+
+
+@pytest.mark.parametrize("state, through, current, verdict", [
+    # 2 uA through R from the servo's error: the pump's own 5 uA is what is checked
+    ("up", 2e-6, 7e-6, "passes"), ("up", 2e-6, 5e-6, "fails"),
+    ("dn", -2e-6, -7e-6, "passes"), ("dn", -2e-6, -5e-6, "fails"),
+])
+def test_pump_current_is_taken_less_the_part_through_r(tmp_path, state, through, current, verdict):
+    dc_files(tmp_path, {(f"cpf_dc_{state}_high.txt", 2): {"current": current, "through": through}})
+    done = run(LEAK_POST, tmp_path)
+    if verdict == "passes":
+        assert done.returncode == 0
+    else:
+        refused(done, "pump current")

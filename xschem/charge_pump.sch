@@ -17,7 +17,7 @@ T {I0 6.5 uA to the multiplier} 1120 220 0 0 0.3 0.3 {annotation=cp_imult}
 T {VCN 0.903 V at tt} 980 320 0 0 0.3 0.3 {annotation=cp_vcn}
 T {VCP 0.550 V at tt} 1640 -20 0 0 0.3 0.3 {annotation=cp_vcp}
 T {PR 0.742 V at tt} 740 -20 0 0 0.3 0.3 {annotation=cp_pr}
-T {tails 9.7 and 3.7 uA at tt, supply 43.1 uA with IBIAS} 1850 180 0 0 0.3 0.3 {annotation=cp_tails}
+T {tails 9.7 and 3.6 uA at tt, supply 43.0 uA with IBIAS} 1850 180 0 0 0.3 0.3 {annotation=cp_tails}
 N -20 400 -40 400 {lab=}
 N -40 400 -40 470 {lab=}
 N 280 400 260 400 {lab=}

@@ -9,14 +9,14 @@ T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic 
 T {Bias from IBIAS} 0 -460 0 0 0.4 0.4 {}
 T {34.2 nA from IBIAS, 0.85 nA to BN at tt} 0 0 0 0 0.3 0.3 {annotation=ds_bias}
 T {nfet transconductor, folded: VMULT side into TRIM, VCTRL side out of it; pfet diodes closed through nfet followers} 550 -460 0 0 0.4 0.4 {}
-T {tails 0.87 and 0.84 nA at tt; inputs split 12 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
+T {tails 0.88 and 0.85 nA at tt; inputs split 16 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
 T {pfet transconductor, folded: VCTRL side into TRIM, VMULT side out of it} 550 160 0 0 0.4 0.4 {}
 T {Integrator and clamp} 2800 -460 0 0 0.4 0.4 {}
 T {integrator 49.4 pF at tt} 2800 80 0 0 0.3 0.3 {annotation=ds_clamp}
 T {Boost down: mirror copies against the VCTRL currents, inverter, switched sink} 3650 -460 0 0 0.4 0.4 {}
 T {Boost up: mirror copies against the VCTRL currents, inverter, switched source} 4750 -460 0 0 0.4 0.4 {}
 T {boost 33 nA down, 34 nA up at tt} 3650 80 0 0 0.3 0.3 {annotation=ds_boost}
-T {unity gain 36.0 Hz at most at tt, 58.7 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
+T {unity gain 32.2 Hz at most at tt, 55.4 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
 N -300 -600 -250 -600 {lab=}
 N -300 -560 -250 -560 {lab=}
 N -300 -520 -250 -520 {lab=}
@@ -240,11 +240,11 @@ C {lab_pin.sym} 270 -240 2 0 {name=l15 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 270 -350 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 270 -130 2 0 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 -300 0 0 {name=l18 sig_type=std_logic lab=BP}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MLP1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=MLP1 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -300 2 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -350 2 0 {name=l164 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -240 0 0 {name=l165 sig_type=std_logic lab=LP1}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MIN1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -180 0 0 {name=MIN1 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -180 2 0 {name=l166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 550 -180 0 0 {name=l167 sig_type=std_logic lab=VMULT}
 C {lab_pin.sym} 620 -120 2 0 {name=l168 sig_type=std_logic lab=TN}
@@ -252,7 +252,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=MTN W=1 L=8 nf=1 mult=1 ad="'in
 C {lab_pin.sym} 620 -60 2 0 {name=l169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 550 -60 0 0 {name=l170 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 620 -10 2 0 {name=l171 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -240 0 0 {name=MF1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -240 0 0 {name=MF1 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 -240 2 0 {name=l172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 -290 2 0 {name=l173 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 850 -120 0 0 {name=MFS1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -260,15 +260,15 @@ C {lab_pin.sym} 870 -120 2 0 {name=l174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 -120 0 0 {name=l175 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 870 -70 2 0 {name=l176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 560 -300 0 0 {name=l177 sig_type=std_logic lab=GP1}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MLP3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MLP3 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -300 2 0 {name=l178 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -350 2 0 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -240 0 0 {name=l180 sig_type=std_logic lab=LP2}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=MIN2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -180 0 0 {name=MIN2 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -180 2 0 {name=l181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1050 -180 0 0 {name=l182 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1120 -130 2 0 {name=l183 sig_type=std_logic lab=TN}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -240 0 0 {name=MF2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -240 0 0 {name=MF2 W=12 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 -240 2 0 {name=l184 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1370 -290 2 0 {name=l185 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -120 0 0 {name=MFS2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -276,39 +276,39 @@ C {lab_pin.sym} 1370 -120 2 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 -120 0 0 {name=l187 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1370 -70 2 0 {name=l188 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 -300 0 0 {name=l189 sig_type=std_logic lab=GP2}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MLP2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -300 0 0 {name=MLP2 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -300 2 0 {name=l190 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1550 -300 0 0 {name=l191 sig_type=std_logic lab=GP1}
 C {lab_pin.sym} 1620 -350 2 0 {name=l192 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -250 2 0 {name=l193 sig_type=std_logic lab=TRIM}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MLP4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MLP4 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -300 2 0 {name=l194 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1750 -300 0 0 {name=l195 sig_type=std_logic lab=GP2}
 C {lab_pin.sym} 1820 -350 2 0 {name=l196 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 -240 2 0 {name=l197 sig_type=std_logic lab=NF}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -180 0 0 {name=MLN3 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -180 0 0 {name=MLN3 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -180 2 0 {name=l198 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -130 2 0 {name=l199 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -180 0 0 {name=MLN4 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -180 0 0 {name=MLN4 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -180 2 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1950 -180 0 0 {name=l201 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 2020 -230 2 0 {name=l202 sig_type=std_logic lab=TRIM}
 C {lab_pin.sym} 2020 -130 2 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -180 0 0 {name=MIN1D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -180 0 0 {name=MIN1D W=3 L=8 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -180 2 0 {name=l204 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2150 -180 0 0 {name=l205 sig_type=std_logic lab=VMULT}
 C {lab_pin.sym} 2220 -230 2 0 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -130 2 0 {name=l207 sig_type=std_logic lab=TN}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MIN2D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MIN2D W=3 L=8 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -180 2 0 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2350 -180 0 0 {name=l209 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 2420 -230 2 0 {name=l210 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 -130 2 0 {name=l211 sig_type=std_logic lab=TN}
 C {sky130_fd_pr/pfet_01v8.sym} 600 320 0 0 {name=MTP W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 320 2 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MIP1 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=MIP1 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 440 2 0 {name=l57 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MLN1 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 560 0 0 {name=MLN1 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 560 2 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 380 2 0 {name=l59 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 620 500 2 0 {name=l60 sig_type=std_logic lab=LN1}
@@ -316,32 +316,32 @@ C {lab_pin.sym} 620 270 2 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 610 2 0 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 550 320 0 0 {name=l63 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 550 440 0 0 {name=l64 sig_type=std_logic lab=VMULT}
-C {sky130_fd_pr/pfet_01v8.sym} 850 440 0 0 {name=MIP2 W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 850 440 0 0 {name=MIP2 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 440 2 0 {name=l65 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 850 560 0 0 {name=MLN5 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 850 560 0 0 {name=MLN5 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 870 560 2 0 {name=l66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 500 2 0 {name=l67 sig_type=std_logic lab=LN2}
 C {lab_pin.sym} 870 390 2 0 {name=l68 sig_type=std_logic lab=TP}
 C {lab_pin.sym} 870 610 2 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 440 0 0 {name=l70 sig_type=std_logic lab=VCTRL}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 560 0 0 {name=MLN2 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 560 0 0 {name=MLN2 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1070 560 2 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1000 560 0 0 {name=l72 sig_type=std_logic lab=LN1}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 440 0 0 {name=MLP5 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1250 440 0 0 {name=MLP5 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 440 2 0 {name=l73 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 560 0 0 {name=MLN6 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 560 0 0 {name=MLN6 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 560 2 0 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1270 500 2 0 {name=l75 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 1270 390 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1270 610 2 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 0 {name=l78 sig_type=std_logic lab=LN2}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 440 0 0 {name=MLP6 W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 440 0 0 {name=MLP6 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 440 2 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 440 0 0 {name=l80 sig_type=std_logic lab=PF}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 440 0 0 {name=MIP1D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 440 0 0 {name=MIP1D W=3 L=8 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 440 2 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 440 0 0 {name=l82 sig_type=std_logic lab=VMULT}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 440 0 0 {name=MIP2D W=2 L=4 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 440 0 0 {name=MIP2D W=3 L=8 nf=1 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 440 2 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l84 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1070 510 2 0 {name=l85 sig_type=std_logic lab=TRIM}
@@ -373,31 +373,31 @@ C {lab_pin.sym} 3370 -180 2 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3300 -180 0 0 {name=l106 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 3370 -230 2 0 {name=l107 sig_type=std_logic lab=TRIM}
 C {lab_pin.sym} 3370 -130 2 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=MDA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=MDA W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -300 2 0 {name=l212 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3650 -300 0 0 {name=l213 sig_type=std_logic lab=GP1}
 C {lab_pin.sym} 3720 -350 2 0 {name=l214 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3700 -180 0 0 {name=MDC W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 -180 0 0 {name=MDC W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -180 2 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3650 -180 0 0 {name=l216 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 3720 -130 2 0 {name=l217 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=MDB W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=MDB W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3970 -300 2 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3900 -300 0 0 {name=l219 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 3970 -350 2 0 {name=l220 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3950 -180 0 0 {name=MDD W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3950 -180 0 0 {name=MDD W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3970 -180 2 0 {name=l221 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3900 -180 0 0 {name=l222 sig_type=std_logic lab=LN1}
 C {lab_pin.sym} 3970 -130 2 0 {name=l223 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3720 -240 0 0 {name=l224 sig_type=std_logic lab=XD}
-C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MQI W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4200 -300 0 0 {name=MQI W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -300 2 0 {name=l225 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4220 -350 2 0 {name=l226 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4200 -180 0 0 {name=MQJ W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 -180 0 0 {name=MQJ W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4220 -180 2 0 {name=l227 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4220 -130 2 0 {name=l228 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4300 -240 2 0 {name=l229 sig_type=std_logic lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 4450 -180 0 0 {name=MQS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4450 -180 0 0 {name=MQS W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4470 -180 2 0 {name=l230 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4470 -230 2 0 {name=l231 sig_type=std_logic lab=TRIM}
 C {lab_pin.sym} 4470 -120 2 0 {name=l232 sig_type=std_logic lab=QS}
@@ -405,27 +405,27 @@ C {sky130_fd_pr/nfet_01v8.sym} 4450 -60 0 0 {name=MQK W=1 L=8 nf=1 mult=1 ad="'i
 C {lab_pin.sym} 4470 -60 2 0 {name=l233 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4400 -60 0 0 {name=l234 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 4470 -10 2 0 {name=l235 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=MUA W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=MUA W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -300 2 0 {name=l236 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4750 -300 0 0 {name=l237 sig_type=std_logic lab=GP1}
 C {lab_pin.sym} 4820 -350 2 0 {name=l238 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -180 0 0 {name=MUC W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -180 0 0 {name=MUC W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -180 2 0 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4750 -180 0 0 {name=l240 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 4820 -130 2 0 {name=l241 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 5050 -300 0 0 {name=MUB W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5050 -300 0 0 {name=MUB W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5070 -300 2 0 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5000 -300 0 0 {name=l243 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 5070 -350 2 0 {name=l244 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5050 -180 0 0 {name=MUD W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5050 -180 0 0 {name=MUD W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5070 -180 2 0 {name=l245 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5000 -180 0 0 {name=l246 sig_type=std_logic lab=LN1}
 C {lab_pin.sym} 5070 -130 2 0 {name=l247 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4820 -240 0 0 {name=l248 sig_type=std_logic lab=XU}
-C {sky130_fd_pr/pfet_01v8.sym} 5300 -300 0 0 {name=MRI W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5300 -300 0 0 {name=MRI W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -300 2 0 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5320 -350 2 0 {name=l250 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5300 -180 0 0 {name=MRJ W=1 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5300 -180 0 0 {name=MRJ W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5320 -180 2 0 {name=l251 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5320 -130 2 0 {name=l252 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5400 -240 2 0 {name=l253 sig_type=std_logic lab=RD}
@@ -434,6 +434,6 @@ C {lab_pin.sym} 5570 -300 2 0 {name=l254 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5500 -300 0 0 {name=l255 sig_type=std_logic lab=BP}
 C {lab_pin.sym} 5570 -350 2 0 {name=l256 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5570 -240 2 0 {name=l257 sig_type=std_logic lab=RS}
-C {sky130_fd_pr/pfet_01v8.sym} 5550 -180 0 0 {name=MRS W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 5550 -180 0 0 {name=MRS W=0.5 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5570 -180 2 0 {name=l258 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5570 -130 2 0 {name=l259 sig_type=std_logic lab=TRIM}
