@@ -19,7 +19,6 @@ CONDUCTING_SHARE = 0.1
 def instances(t, split):
     """Every device of dc_servo: name, class, drain, gate, source, bulk and m."""
     dump = split - 1
-    ratio = t["boost_ratio"]
     return [
         # Bias: IBIAS to a pfet diode (BP), and one pfet unit of it to an nfet diode (BN)
         ("MB1", "BNU", "BP", "IBIAS", "VSS", "VSS", t["bias_n_units"]),
@@ -64,22 +63,24 @@ def instances(t, split):
         ("MH2", "CH", "CH", "CH", "H1", "VDD", 1),
         ("MH3", "BNU", "CH", "BN", "VSS", "VSS", 1),
         ("MHC", "HC", "VSS", "CH", "TRIM", "VDD", 1),
-        # Boost up: copies of the currents that rise with VMULT (MLP2's and MLP6's) against ratio times
-        # those that rise with VCTRL (MLN4's and MLN2's); XU goes high past the trip and an inverter
-        # switches a source into TRIM. The decision works wherever either transconductor does.
-        ("MUA", "LP", "XU", "GP1", "VDD", "VDD", 1),
-        ("MUB", "LP", "XU", "PF", "VDD", "VDD", 1),
-        ("MUC", "LN", "XU", "NF", "VSS", "VSS", ratio),
-        ("MUD", "LN", "XU", "LN1", "VSS", "VSS", ratio),
+        # Boost up: copies of the currents that rise with VMULT (MLP2's and MLP6's) against shorter
+        # copies of those that rise with VCTRL (MLN4's and MLN2's), which pass about twice as much at
+        # one VGS; XU goes high past the trip and an inverter switches a source into TRIM. Both sides
+        # have drains of one width, so their junctions nearly cancel when hot. The decision works
+        # wherever either transconductor does.
+        ("MUA", "CPU", "XU", "GP1", "VDD", "VDD", 1),
+        ("MUB", "CPU", "XU", "PF", "VDD", "VDD", 1),
+        ("MUC", "CNR", "XU", "NF", "VSS", "VSS", 1),
+        ("MUD", "CNR", "XU", "LN1", "VSS", "VSS", 1),
         ("MRI", "IVP", "RD", "XU", "VDD", "VDD", 1),
         ("MRJ", "IVN", "RD", "XU", "VSS", "VSS", 1),
         ("MRS", "SWP", "TRIM", "RD", "RS", "VDD", 1),
         ("MRK", "BPU", "RS", "BP", "VDD", "VDD", t["bias_p_diode_units"]),
-        # Boost down: ratio times the VMULT currents against the VCTRL ones; XD goes low past the trip
-        ("MDA", "LP", "XD", "GP1", "VDD", "VDD", ratio),
-        ("MDB", "LP", "XD", "PF", "VDD", "VDD", ratio),
-        ("MDC", "LN", "XD", "NF", "VSS", "VSS", 1),
-        ("MDD", "LN", "XD", "LN1", "VSS", "VSS", 1),
+        # Boost down: the shorter copies on the VMULT side; XD goes low past the trip
+        ("MDA", "CPR", "XD", "GP1", "VDD", "VDD", 1),
+        ("MDB", "CPR", "XD", "PF", "VDD", "VDD", 1),
+        ("MDC", "CNU", "XD", "NF", "VSS", "VSS", 1),
+        ("MDD", "CNU", "XD", "LN1", "VSS", "VSS", 1),
         ("MQI", "IVP", "QB", "XD", "VDD", "VDD", 1),
         ("MQJ", "IVN", "QB", "XD", "VSS", "VSS", 1),
         ("MQS", "SWN", "TRIM", "QB", "QS", "VSS", 1),
@@ -113,6 +114,10 @@ class Servo:
         length, ratio, finger = t["offset_length_um"], t["pfet_width_ratio"], t["finger_max_um"]
         for name, kind, scale in (("IN", "nfet", 1), ("LN", "nfet", 1), ("IP", "pfet", ratio), ("LP", "pfet", ratio)):
             self.classes[name] = _device((kind, self.width * scale, length), finger)
+        # Copies for the boost decisions, as wide as the mirrors they copy
+        for name, kind, scale, key in (("CPU", "pfet", ratio, "offset_length_um"), ("CPR", "pfet", ratio, "ratio_length_pfet_um"),
+                                       ("CNU", "nfet", 1, "offset_length_um"), ("CNR", "nfet", 1, "ratio_length_nfet_um")):
+            self.classes[name] = _device((kind, self.width * scale, t[key]), finger)
         kind, width, length = t["capacitor_pfet"]
         fingers = max(1, math.ceil(width / t["capacitor_finger_um"] - 1e-9))
         self.classes["CI"] = Device(kind, float(width), float(length), fingers)
@@ -459,35 +464,58 @@ class Servo:
     # Boost
 
     def trip(self, corner, vin, direction, bias=None):
-        """VMULT - VCTRL at which a boost decision flips, from both pairs' split in weak inversion.
+        """VMULT - VCTRL at which a boost decision flips, or None where it never does.
 
-        The up decision compares the currents that rise with VMULT (the nfet pair's VMULT side and
-        the pfet pair's VCTRL side) with ratio times the others; the down decision the reverse.
+        Each side of a pair splits its tail as exp(gm/ID dv), and each copy passes the current of its
+        diode times the copy's own current over the diode's at the same VGS, from the tables. The
+        up decision sets the copies of the currents that rise with VMULT (the nfet pair's VMULT
+        side, the pfet pair's VCTRL side) against the shorter copies of the others; the down
+        decision the shorter copies of the first against the others. The copies' drain junctions
+        on the decision node count too. The decision node is taken at mid-supply.
         """
+        table = self.tables[corner.name]
         bias = bias or self.bias(corner)
+        vdd = bias["vdd"]
+        state = self.balance(corner, vin, bias=bias)
+        if state["gm"] <= 0:
+            return None
+        nodes = state["nodes"]
         gm = self.gm(corner, vin, bias=bias)
         n, p = gm["n"], gm["p"]
-        if n["gm"] <= 0 and p["gm"] <= 0:
-            return None
-        ratio = self.t["boost_ratio"]
+        lp, ln = self._unit("LP"), self._unit("LN")
+        middle = vdd / 2
 
-        def rising(dv):
-            up = down = 0.0
-            if n["gm"] > 0:
-                x = dv * n["gm_id"]
-                up += n["tail"] / (1 + math.exp(-x))
-                down += n["tail"] / (1 + math.exp(x))
-            if p["gm"] > 0:
-                x = dv * p["gm_id"]
-                up += p["tail"] / (1 + math.exp(-x))
-                down += p["tail"] / (1 + math.exp(x))
-            return up, down
+        def factor(copy, mirror, vgs, vds_diode):
+            return self._copy(table, copy, vgs, middle) / max(self._copy(table, mirror, vgs, vds_diode), 1e-30)
 
+        vgs_gp, vsd_gp = vdd - nodes["GP"], vdd - nodes["LP"]
+        vsg_pf, vgs_nf, vgs_ln = vdd - nodes["PF"], nodes["NF"], nodes["LN"]
         if direction == "up":
-            flips = lambda dv: rising(dv)[0] - ratio * rising(dv)[1]
-            return optimize.brentq(flips, 0.0, 1.0, xtol=1e-6)
-        flips = lambda dv: ratio * rising(dv)[0] - rising(dv)[1]
-        return optimize.brentq(flips, -1.0, 0.0, xtol=1e-6)
+            source, sink = self._unit("CPU"), self._unit("CNR")
+        else:
+            source, sink = self._unit("CPR"), self._unit("CNU")
+        k_gp, k_pf = factor(source, lp, vgs_gp, vsd_gp), factor(source, lp, vsg_pf, vsg_pf)
+        k_nf, k_ln = factor(sink, ln, vgs_nf, vgs_nf), factor(sink, ln, vgs_ln, vgs_ln)
+        junctions = 2 * self._leak(table, source, vdd - middle) - 2 * self._leak(table, sink, middle)
+
+        def excess(dv):
+            # Current into the decision node from its pfet copies less what its nfet copies sink
+            side_n, side_p = n["tail"] / self.split, p["tail"] / self.split
+            x_n, x_p = dv * n["gm_id"], dv * p["gm_id"]
+            m_n = side_n / (1 + math.exp(-x_n)) if side_n > 0 else 0.0
+            c_n = side_n - m_n
+            c_p = side_p / (1 + math.exp(-x_p)) if side_p > 0 else 0.0
+            m_p = side_p - c_p
+            return k_gp * m_n + k_pf * c_p + junctions - k_nf * c_n - k_ln * m_p
+
+        # The up node rests low and rises past its trip; the down node rests high and falls past its trip
+        if direction == "up":
+            if excess(0.0) >= 0:
+                return 0.0
+            return optimize.brentq(excess, 0.0, 0.5, xtol=1e-6) if excess(0.5) > 0 else None
+        if excess(0.0) <= 0:
+            return 0.0
+        return optimize.brentq(excess, -0.5, 0.0, xtol=1e-6) if excess(-0.5) < 0 else None
 
     def figures(self, corner):
         """Predicted unity-gain frequency over VCTRL, with R from its card at the corner, and the bias."""
@@ -582,7 +610,7 @@ def size(targets, corners, tables, pump, capmult, loop, pelgrom):
             raise DesignError(f"dc_servo: no split in {targets['splits']} keeps the unity-gain frequency under "
                               f"{targets['unity_gain_target_hz']} Hz at width {width:g} um (the last gave {worst:.1f} Hz)")
         budget = chosen.offset_budget(corners, pelgrom)
-        chosen.budget = budget
+        chosen.budget, chosen.pelgrom = budget, pelgrom
         print(f"size: dc_servo width {width:g} um, split {chosen.split}: offset sigma {budget['sigma_mv']:.2f} mV "
               f"against {budget['allowed_sigma_mv']:.2f} mV, systematic {budget['systematic_mv']:.2f} mV", flush=True)
         if budget["met"]:
@@ -597,11 +625,14 @@ def misses(servo, corners):
     """Every predicted miss of the servo: headroom, boost trips and the offset budget."""
     found = []
     budget = servo.budget
-    floor = (servo.t["offset_sigmas"] * budget["sigma_mv"] + budget["systematic_mv"]) * 1e-3
+    low = min(servo.t["vdd_range"])
     for corner in corners:
         for vdd in servo.t["vdd_range"]:
             found += servo.headroom_misses(corner, vdd)[0]
-        found += servo.trip_misses(corner, min(servo.t["vdd_range"]), floor)
+        # A trip must clear the corner's offset, four sigma and its systematic part, at the low supply
+        sigma = max(servo.offset_sigma(corner, vin, servo.pelgrom)["sigma"] for vin in servo.t["offset_vctrl_v"])
+        floor = servo.t["offset_sigmas"] * sigma + abs(budget["systematic"][f"{corner.name} {low:g}"]) * 1e-3
+        found += servo.trip_misses(corner, low, floor)
     if not budget["met"]:
         found.append(f"offset sigma {budget['sigma_mv']:.2f} mV at {budget['sigma_at']} is over the "
                      f"{budget['allowed_sigma_mv']:.2f} mV that ({servo.t['leak_limit_share']:g} Icp R_min - "

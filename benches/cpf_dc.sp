@@ -14,16 +14,14 @@ vdnon dnon 0 0
 bup up 0 v = v(vdd) * v(upon)
 bdn dn 0 v = v(vdd) * v(dnon)
 vctrl vctrl 0 0.9
-* VMULT's operating point is started at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off
-.nodeset v(vmult)=0.9 v(xdut.trim)={vdd - 1.0} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
+* VMULT's operating point is started at VCTRL, TRIM at VDD - 1 V and the boost decisions off
+.nodeset v(vmult)=0.9 v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* Bench diodes as in cpf_servo, reverse biased while VMULT is within the rails, steer the search
-* for each point away from states outside them, such as the mismatch sample that settled with
-* VMULT at -3.26 V and 0.508 A flowing. They do not rule such states out, so the post script
-* checks every point.
-dfloor 0 vmult dbench
-dceiling vmult vdd dbench
-.model dbench d is=1e-20
+* A bench clamp across R, dead within 0.5 V, keeps the search off states that the kit's resistor
+* admits with VMULT a volt or more below VSS and about 0.5 A flowing (one at tt_cold, VDD = 1.98 V,
+* VCTRL = 0.9 V). A valid point has a few mV across R, where the clamp passes nothing; the post
+* script fails a point where it would conduct.
+bclamp vmult vctrl i = 1e-3 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

@@ -20,6 +20,8 @@ SWEEPS = {
 STATES = {"off": "both off", "up": "UP on", "dn": "DN on"}
 VCTRL_TOLERANCE = 1e-6
 ICP_TOLERANCE = 0.2
+# The deck's clamp across R conducts past this
+CLAMP_V = 0.5
 
 
 def read_sweep(path, expected):
@@ -45,6 +47,8 @@ def check_point(path, state, point, vdd, icp_expected):
     where = f"{path}: at VCTRL {vctrl:g} V with {STATES[state]}"
     if not 0 <= vmult <= vdd:
         fail(f"{where}, VMULT is at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
+    if not abs(vmult - vctrl) < CLAMP_V:
+        fail(f"{where}, VMULT is {vmult - vctrl:+g} V from VCTRL, where the bench clamp across R conducts")
     if not -supply > 0:
         fail(f"{where}, the VDD current is {-supply:g} A, which does not flow out of VDD")
     if state == "off":

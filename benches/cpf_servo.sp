@@ -8,8 +8,8 @@ cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
 .include design/cp_filter.params.spice
 .param vc=0.9
 * VMULT floats, so its operating point is started at VCTRL, with TRIM at VDD - 1 V and the
-* comparators' outputs off
-.nodeset v(vmult)={vc} v(xdut.trim)={vdd - 1.0} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
+* boost decisions off
+.nodeset v(vmult)={vc} v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -18,12 +18,8 @@ vdn dn 0 0
 vctrl vctrl 0 {vc}
 iinj 0 vmult dc 0 ac 1u
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* Two bench diodes, reverse biased with 1e-20 A of saturation current while VMULT is within the
-* rails, keep it there while the operating point is sought: without them one step at ff_cold
-* settled with VMULT at -3.7 V, a state with no physical meaning
-dfloor 0 vmult dbench
-dceiling vmult vdd dbench
-.model dbench d is=1e-20
+* The bench clamp of cpf_dc, dead within 0.5 V across R, where its conductance is zero in AC too
+bclamp vmult vctrl i = 1e-3 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

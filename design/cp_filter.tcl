@@ -137,6 +137,10 @@ set ds_device [dict create \
     LN {kind nfet w 3 l 8 nf 1} \
     IP {kind pfet w 3 l 8 nf 1} \
     LP {kind pfet w 3 l 8 nf 1} \
+    CPU {kind pfet w 3 l 8 nf 1} \
+    CPR {kind pfet w 3 l 4 nf 1} \
+    CNU {kind nfet w 3 l 8 nf 1} \
+    CNR {kind nfet w 3 l 2 nf 1} \
     CI {kind pfet w 1100 l 8 nf 110} \
 ]
 set ds_instances {
@@ -175,18 +179,18 @@ set ds_instances {
     {name MH2 class CH drain CH gate CH source H1 bulk VDD m 1}
     {name MH3 class BNU drain CH gate BN source VSS bulk VSS m 1}
     {name MHC class HC drain VSS gate CH source TRIM bulk VDD m 1}
-    {name MUA class LP drain XU gate GP1 source VDD bulk VDD m 1}
-    {name MUB class LP drain XU gate PF source VDD bulk VDD m 1}
-    {name MUC class LN drain XU gate NF source VSS bulk VSS m 2}
-    {name MUD class LN drain XU gate LN1 source VSS bulk VSS m 2}
+    {name MUA class CPU drain XU gate GP1 source VDD bulk VDD m 1}
+    {name MUB class CPU drain XU gate PF source VDD bulk VDD m 1}
+    {name MUC class CNR drain XU gate NF source VSS bulk VSS m 1}
+    {name MUD class CNR drain XU gate LN1 source VSS bulk VSS m 1}
     {name MRI class IVP drain RD gate XU source VDD bulk VDD m 1}
     {name MRJ class IVN drain RD gate XU source VSS bulk VSS m 1}
     {name MRS class SWP drain TRIM gate RD source RS bulk VDD m 1}
     {name MRK class BPU drain RS gate BP source VDD bulk VDD m 40}
-    {name MDA class LP drain XD gate GP1 source VDD bulk VDD m 2}
-    {name MDB class LP drain XD gate PF source VDD bulk VDD m 2}
-    {name MDC class LN drain XD gate NF source VSS bulk VSS m 1}
-    {name MDD class LN drain XD gate LN1 source VSS bulk VSS m 1}
+    {name MDA class CPR drain XD gate GP1 source VDD bulk VDD m 1}
+    {name MDB class CPR drain XD gate PF source VDD bulk VDD m 1}
+    {name MDC class CNU drain XD gate NF source VSS bulk VSS m 1}
+    {name MDD class CNU drain XD gate LN1 source VSS bulk VSS m 1}
     {name MQI class IVP drain QB gate XD source VDD bulk VDD m 1}
     {name MQJ class IVN drain QB gate XD source VSS bulk VSS m 1}
     {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}

@@ -156,8 +156,8 @@ def test_diverged_state_fails(tmp_path, place, current):
     (("cpf_dc_off_low.txt", 2), -0.001, "fails"),
     (("cpf_dc_up_high.txt", 2), 1.799, "passes"), (("cpf_dc_up_high.txt", 2), 1.8, "passes"),
     (("cpf_dc_up_high.txt", 2), 1.801, "fails"),
-    (("cpf_dc_dn_low.txt", 1), 0.001, "passes"), (("cpf_dc_dn_low.txt", 1), -0.001, "fails"),
-    (("cpf_dc_dn_high.txt", 0), 1.799, "passes"), (("cpf_dc_dn_high.txt", 0), 1.801, "fails"),
+    (("cpf_dc_dn_low.txt", 2), 0.001, "passes"), (("cpf_dc_dn_low.txt", 2), -0.001, "fails"),
+    (("cpf_dc_dn_high.txt", 2), 1.799, "passes"), (("cpf_dc_dn_high.txt", 2), 1.801, "fails"),
     (("cpf_dc_off_high.txt", 0), 5.44, "fails"),
 ])
 def test_vmult_must_lie_within_the_rails(tmp_path, place, vmult, verdict):
@@ -279,7 +279,7 @@ def test_deck_writes_what_the_post_script_reads():
     for name in SWEEPS:
         assert f"wrdata {name} i(vctrl) through_r v(vmult) i(vdd)" in deck
     assert "print supply_current_ua" not in deck
-    assert "dfloor 0 vmult dbench" in deck and "dceiling vmult vdd dbench" in deck
+    assert "bclamp vmult vctrl i = 1e-3 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))" in deck
 
 
 def servo_files(folder, unity, skip=None):
@@ -380,3 +380,14 @@ def test_pump_current_is_taken_less_the_part_through_r(tmp_path, state, through,
         assert done.returncode == 0
     else:
         refused(done, "pump current")
+
+
+@pytest.mark.parametrize("vmult, verdict", [(1.399, "passes"), (1.401, "fails"), (0.401, "passes"), (0.399, "fails")])
+def test_point_where_the_bench_clamp_conducts_fails(tmp_path, vmult, verdict):
+    # The clamp across R is dead within 0.5 V: VMULT 0.499 V either side of VCTRL = 0.9 V passes, 0.501 V fails
+    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": vmult}})
+    done = run(LEAK_POST, tmp_path)
+    if verdict == "passes":
+        assert done.returncode == 0
+    else:
+        refused(done, "bench clamp")

@@ -373,7 +373,7 @@ C {lab_pin.sym} 3370 -180 2 0 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3300 -180 0 0 {name=l106 sig_type=std_logic lab=CH}
 C {lab_pin.sym} 3370 -230 2 0 {name=l107 sig_type=std_logic lab=TRIM}
 C {lab_pin.sym} 3370 -130 2 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=MDA W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -300 0 0 {name=MDA W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -300 2 0 {name=l212 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3650 -300 0 0 {name=l213 sig_type=std_logic lab=GP1}
 C {lab_pin.sym} 3720 -350 2 0 {name=l214 sig_type=std_logic lab=VDD}
@@ -381,7 +381,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3700 -180 0 0 {name=MDC W=3 L=8 nf=1 mult=1 ad="'
 C {lab_pin.sym} 3720 -180 2 0 {name=l215 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3650 -180 0 0 {name=l216 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 3720 -130 2 0 {name=l217 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=MDB W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3950 -300 0 0 {name=MDB W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3970 -300 2 0 {name=l218 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 3900 -300 0 0 {name=l219 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 3970 -350 2 0 {name=l220 sig_type=std_logic lab=VDD}
@@ -409,7 +409,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 4800 -300 0 0 {name=MUA W=3 L=8 nf=1 mult=1 ad="'
 C {lab_pin.sym} 4820 -300 2 0 {name=l236 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 4750 -300 0 0 {name=l237 sig_type=std_logic lab=GP1}
 C {lab_pin.sym} 4820 -350 2 0 {name=l238 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 4800 -180 0 0 {name=MUC W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 -180 0 0 {name=MUC W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4820 -180 2 0 {name=l239 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4750 -180 0 0 {name=l240 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 4820 -130 2 0 {name=l241 sig_type=std_logic lab=VSS}
@@ -417,7 +417,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5050 -300 0 0 {name=MUB W=3 L=8 nf=1 mult=1 ad="'
 C {lab_pin.sym} 5070 -300 2 0 {name=l242 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 5000 -300 0 0 {name=l243 sig_type=std_logic lab=PF}
 C {lab_pin.sym} 5070 -350 2 0 {name=l244 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 5050 -180 0 0 {name=MUD W=3 L=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 5050 -180 0 0 {name=MUD W=3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5070 -180 2 0 {name=l245 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5000 -180 0 0 {name=l246 sig_type=std_logic lab=LN1}
 C {lab_pin.sym} 5070 -130 2 0 {name=l247 sig_type=std_logic lab=VSS}
