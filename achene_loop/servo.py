@@ -19,6 +19,7 @@ CONDUCTING_SHARE = 0.1
 def instances(t, split):
     """Every device of dc_servo: name, class, drain, gate, source, bulk and m."""
     dump = split - 1
+    ratio = t["boost_ratio"]
     return [
         # Bias: IBIAS to a pfet diode (BP), and one pfet unit of it to an nfet diode (BN)
         ("MB1", "BNU", "BP", "IBIAS", "VSS", "VSS", t["bias_n_units"]),
@@ -63,24 +64,42 @@ def instances(t, split):
         ("MH2", "CH", "CH", "CH", "H1", "VDD", 1),
         ("MH3", "BNU", "CH", "BN", "VSS", "VSS", 1),
         ("MHC", "HC", "VSS", "CH", "TRIM", "VDD", 1),
-        # Boost up: copies of the currents that rise with VMULT (MLP2's and MLP6's) against shorter
-        # copies of those that rise with VCTRL (MLN4's and MLN2's), which pass about twice as much at
-        # one VGS; XU goes high past the trip and an inverter switches a source into TRIM. Both sides
-        # have drains of one width, so their junctions nearly cancel when hot. The decision works
-        # wherever either transconductor does.
-        ("MUA", "CPU", "XU", "GP1", "VDD", "VDD", 1),
-        ("MUB", "CPU", "XU", "PF", "VDD", "VDD", 1),
-        ("MUC", "CNR", "XU", "NF", "VSS", "VSS", 1),
-        ("MUD", "CNR", "XU", "LN1", "VSS", "VSS", 1),
+        # Boost decisions: a second transconductor of the same form as the first, with whole pairs
+        # at nA, so that the junctions that weigh on the first when hot are a small part of it
+        ("MTQ", "BNU", "QT", "BN", "VSS", "VSS", t["decision_tail_units"]),
+        ("MQN1", "QNI", "QA1", "VMULT", "QT", "VSS", 1),
+        ("MQN2", "QNI", "QA2", "VCTRL", "QT", "VSS", 1),
+        ("MQP1", "QPL", "QA1", "QG1", "VDD", "VDD", 1),
+        ("MQF1", "SF", "VDD", "QA1", "QG1", "VSS", 1),
+        ("MQG1", "BNU", "QG1", "BN", "VSS", "VSS", 1),
+        ("MQP2", "QPL", "QA2", "QG2", "VDD", "VDD", 1),
+        ("MQF2", "SF", "VDD", "QA2", "QG2", "VSS", 1),
+        ("MQG2", "BNU", "QG2", "BN", "VSS", "VSS", 1),
+        ("MQP3", "QPL", "QNF", "QG2", "VDD", "VDD", 1),
+        ("MQL3", "QNL", "QNF", "QNF", "VSS", "VSS", 1),
+        ("MTR", "BPU", "RT", "BP", "VDD", "VDD", t["decision_tail_units"]),
+        ("MRP1", "QPI", "RA1", "VMULT", "RT", "VDD", 1),
+        ("MRP2", "QPI", "RA2", "VCTRL", "RT", "VDD", 1),
+        ("MRL1", "QNL", "RA1", "RA1", "VSS", "VSS", 1),
+        ("MRL2", "QNL", "RA2", "RA2", "VSS", "VSS", 1),
+        ("MRL3", "QNL", "RPF", "RA2", "VSS", "VSS", 1),
+        ("MRP3", "QPL", "RPF", "RPF", "VDD", "VDD", 1),
+        # Boost up: copies of the decision currents that rise with VMULT (QA1's and RPF's) against ratio
+        # times those that rise with VCTRL (QNF's and RA1's); XU goes high past the trip and an
+        # inverter switches a source into TRIM
+        ("MUA", "QPL", "XU", "QG1", "VDD", "VDD", 1),
+        ("MUB", "QPL", "XU", "RPF", "VDD", "VDD", 1),
+        ("MUC", "QNL", "XU", "QNF", "VSS", "VSS", ratio),
+        ("MUD", "QNL", "XU", "RA1", "VSS", "VSS", ratio),
         ("MRI", "IVP", "RD", "XU", "VDD", "VDD", 1),
         ("MRJ", "IVN", "RD", "XU", "VSS", "VSS", 1),
         ("MRS", "SWP", "TRIM", "RD", "RS", "VDD", 1),
         ("MRK", "BPU", "RS", "BP", "VDD", "VDD", t["bias_p_diode_units"]),
-        # Boost down: the shorter copies on the VMULT side; XD goes low past the trip
-        ("MDA", "CPR", "XD", "GP1", "VDD", "VDD", 1),
-        ("MDB", "CPR", "XD", "PF", "VDD", "VDD", 1),
-        ("MDC", "CNU", "XD", "NF", "VSS", "VSS", 1),
-        ("MDD", "CNU", "XD", "LN1", "VSS", "VSS", 1),
+        # Boost down: ratio times the VMULT currents against the VCTRL ones; XD goes low past the trip
+        ("MDA", "QPL", "XD", "QG1", "VDD", "VDD", ratio),
+        ("MDB", "QPL", "XD", "RPF", "VDD", "VDD", ratio),
+        ("MDC", "QNL", "XD", "QNF", "VSS", "VSS", 1),
+        ("MDD", "QNL", "XD", "RA1", "VSS", "VSS", 1),
         ("MQI", "IVP", "QB", "XD", "VDD", "VDD", 1),
         ("MQJ", "IVN", "QB", "XD", "VSS", "VSS", 1),
         ("MQS", "SWN", "TRIM", "QB", "QS", "VSS", 1),
@@ -114,10 +133,10 @@ class Servo:
         length, ratio, finger = t["offset_length_um"], t["pfet_width_ratio"], t["finger_max_um"]
         for name, kind, scale in (("IN", "nfet", 1), ("LN", "nfet", 1), ("IP", "pfet", ratio), ("LP", "pfet", ratio)):
             self.classes[name] = _device((kind, self.width * scale, length), finger)
-        # Copies for the boost decisions, as wide as the mirrors they copy
-        for name, kind, scale, key in (("CPU", "pfet", ratio, "offset_length_um"), ("CPR", "pfet", ratio, "ratio_length_pfet_um"),
-                                       ("CNU", "nfet", 1, "offset_length_um"), ("CNR", "nfet", 1, "ratio_length_nfet_um")):
-            self.classes[name] = _device((kind, self.width * scale, t[key]), finger)
+        # The decision transconductor's inputs and loads
+        for name, key in (("QNI", "decision_input_nfet"), ("QPI", "decision_input_pfet"), ("QNL", "decision_load_nfet"),
+                          ("QPL", "decision_load_pfet")):
+            self.classes[name] = _device(t[key])
         kind, width, length = t["capacitor_pfet"]
         fingers = max(1, math.ceil(width / t["capacitor_finger_um"] - 1e-9))
         self.classes["CI"] = Device(kind, float(width), float(length), fingers)
@@ -153,7 +172,7 @@ class Servo:
                 "boost_down": t["boost_units"] * biased(table, bnu, v_ibias, 0.3).id,
                 "boost_up": t["bias_p_diode_units"] * biased(table, bpu, vsg_bp, 0.3).id}
 
-    def _pair(self, table, kind, span, tail_gate):
+    def _pair(self, table, kind, span, tail_gate, decision=False):
         """One transconductor with both inputs at one voltage: its tail, drop and signal part.
 
         span is the voltage from the tail's rail to the inputs (vin for the nfet pair, VDD - vin
@@ -162,17 +181,18 @@ class Servo:
         effect is read up to the tables' last VSB.
         """
         t = self.t
+        split = 1 if decision else self.split
         tail = self._unit("BNU" if kind == "nfet" else "BPU")
-        tail = Device(tail.kind, tail.w * t["tail_units"], tail.l, 1)
-        device = self._unit("IN" if kind == "nfet" else "IP")
-        pair = Device(device.kind, device.w * self.split, device.l, device.nf * self.split)
+        tail = Device(tail.kind, tail.w * t["decision_tail_units" if decision else "tail_units"], tail.l, 1)
+        device = self._unit(("QNI" if kind == "nfet" else "QPI") if decision else ("IN" if kind == "nfet" else "IP"))
+        pair = Device(device.kind, device.w * split, device.l, device.nf * split)
         top = float(table.vsb[-1])
         saturated = biased(table, tail, tail_gate, 0.6).id
         off = {"tail": 0.0, "gm": 0.0, "gm_id": 0.0, "drop": 0.0, "vgs": 0.0, "saturated": saturated}
 
         def feed(drop):
             # The parts' source junctions draw on the tail node too, as much as the tail itself when hot
-            return biased(table, tail, tail_gate, drop).id + 2 * self.split * self._leak(table, device, drop)
+            return biased(table, tail, tail_gate, drop).id + 2 * split * self._leak(table, device, drop)
 
         def balance(drop):
             flowing = table.at(kind, pair.l, pair.w, span - drop, 0.6, min(drop, top), pair.nf).id
@@ -185,7 +205,7 @@ class Servo:
         current = feed(drop)
         if current <= 0:
             return off
-        one = held(table, device, current / (2 * self.split), 0.6, min(drop, top))
+        one = held(table, device, current / (2 * split), 0.6, min(drop, top))
         return {"tail": current, "gm": one.gm, "gm_id": one.gm_id, "drop": drop, "vgs": span - drop,
                 "saturated": saturated}
 
@@ -366,6 +386,28 @@ class Servo:
         # Where the two diodes need more than VDD, the stack starves and MH3 holds CH at VSS
         return max(h1 - table.diode_vgs("pfet", ch.l, ch.w, current, vsb, ch.nf), 0.0)
 
+    def decision_drops(self, corner, vin, bias):
+        """Drops across the decision transconductor's tails, pairs and level-shifted diodes."""
+        table = self.tables[corner.name]
+        vdd = bias["vdd"]
+        pairs = self.decision(corner, vin, bias=bias)
+        n, p = pairs["n"], pairs["p"]
+        qpl, qnl, sf, bnu = self._unit("QPL"), self._unit("QNL"), self._unit("SF"), self._unit("BNU")
+        top_vsb = float(table.vsb[-1])
+        drops = {}
+        if n["tail"] > 0:
+            side = n["tail"] / 2
+            follower = biased(table, bnu, bias["vgs_bn"], 0.6).id
+            vsg = self._diode(table, qpl, side, 0.2)
+            vgs_f = held(table, sf, follower, 0.6, min(vdd - vsg, top_vsb)).vgs
+            drain = vdd - vsg + vgs_f
+            drops.update({"decision nfet tail MTQ": n["drop"], "decision nfet pair MQN1, MQN2": drain - n["drop"],
+                          "decision pfet diodes MQP1, MQP2": vdd - drain})
+        if p["tail"] > 0:
+            diode = self._diode(table, qnl, p["tail"] / 2)
+            drops.update({"decision pfet tail MTR": p["drop"], "decision pfet pair MRP1, MRP2": vdd - p["drop"] - diode})
+        return {"drops": drops, "n": n, "p": p}
+
     def headroom_misses(self, corner, vdd):
         """Where a conducting transconductor lacks the drop that keeps it saturated, and gaps where none conducts."""
         bias = self.bias(corner, vdd)
@@ -388,7 +430,25 @@ class Servo:
             saturated = [kind for kind in conducting
                          if state["drops"].get("nfet tail MTN" if kind == "n" else "pfet tail MTP", 0.0) >= need]
             if not saturated:
-                misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: neither transconductor's tail is saturated")
+                misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: neither pair's tail is saturated")
+
+            # The decision transconductor, held to the same rules
+            decided = self.decision_drops(corner, vin, bias)
+            conducting = [kind for kind in ("n", "p")
+                          if decided[kind]["tail"] >= CONDUCTING_SHARE * decided[kind]["saturated"]]
+            for name, drop in decided["drops"].items():
+                kind = "n" if name.startswith(("decision nfet", "decision pfet diodes")) else "p"
+                if kind not in conducting or "tail" in name:
+                    continue
+                margin = drop - need
+                if name not in worst or margin < worst[name][0]:
+                    worst[name] = (margin, vin, drop)
+                if margin < 0:
+                    misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: {name} has {drop * 1e3:.0f} mV, "
+                                  f"under the {need * 1e3:.0f} mV of 4 kT/q")
+            if not any(decided["drops"].get(f"decision {kind}fet tail {tail}", 0.0) >= need
+                       for kind, tail in (("n", "MTQ"), ("p", "MTR")) if kind in conducting):
+                misses.append(f"{corner.name} at VDD {vdd:g} V, VCTRL {vin:g} V: neither decision pair's tail is saturated")
         return misses, worst
 
     # Offset
@@ -463,50 +523,46 @@ class Servo:
 
     # Boost
 
+    def decision(self, corner, vin, vdd=None, bias=None):
+        """The decision transconductor's two pairs with both inputs at vin."""
+        table = self.tables[corner.name]
+        bias = bias or self.bias(corner, vdd)
+        return {"n": self._pair(table, "nfet", vin, bias["vgs_bn"], decision=True),
+                "p": self._pair(table, "pfet", bias["vdd"] - vin, bias["vsg_bp"], decision=True)}
+
     def trip(self, corner, vin, direction, bias=None):
         """VMULT - VCTRL at which a boost decision flips, or None where it never does.
 
-        Each side of a pair splits its tail as exp(gm/ID dv), and each copy passes the current of its
-        diode times the copy's own current over the diode's at the same VGS, from the tables. The
-        up decision sets the copies of the currents that rise with VMULT (the nfet pair's VMULT
-        side, the pfet pair's VCTRL side) against the shorter copies of the others; the down
-        decision the shorter copies of the first against the others. The copies' drain junctions
-        on the decision node count too. The decision node is taken at mid-supply.
+        Each pair of the decision transconductor splits its tail as exp(gm/ID dv) between its sides;
+        the up decision sets the copies of the currents that rise with VMULT (the nfet pair's VMULT
+        side, the pfet pair's VCTRL side) against ratio times the others, and the down decision the
+        reverse. The copies' drain junctions on the decision node, at mid-supply, count too.
         """
         table = self.tables[corner.name]
         bias = bias or self.bias(corner)
         vdd = bias["vdd"]
-        state = self.balance(corner, vin, bias=bias)
-        if state["gm"] <= 0:
+        pairs = self.decision(corner, vin, bias=bias)
+        n, p = pairs["n"], pairs["p"]
+        if n["gm"] <= 0 and p["gm"] <= 0:
             return None
-        nodes = state["nodes"]
-        gm = self.gm(corner, vin, bias=bias)
-        n, p = gm["n"], gm["p"]
-        lp, ln = self._unit("LP"), self._unit("LN")
+        ratio = self.t["boost_ratio"]
+        qpl, qnl = self._unit("QPL"), self._unit("QNL")
         middle = vdd / 2
-
-        def factor(copy, mirror, vgs, vds_diode):
-            return self._copy(table, copy, vgs, middle) / max(self._copy(table, mirror, vgs, vds_diode), 1e-30)
-
-        vgs_gp, vsd_gp = vdd - nodes["GP"], vdd - nodes["LP"]
-        vsg_pf, vgs_nf, vgs_ln = vdd - nodes["PF"], nodes["NF"], nodes["LN"]
-        if direction == "up":
-            source, sink = self._unit("CPU"), self._unit("CNR")
-        else:
-            source, sink = self._unit("CPR"), self._unit("CNU")
-        k_gp, k_pf = factor(source, lp, vgs_gp, vsd_gp), factor(source, lp, vsg_pf, vsg_pf)
-        k_nf, k_ln = factor(sink, ln, vgs_nf, vgs_nf), factor(sink, ln, vgs_ln, vgs_ln)
-        junctions = 2 * self._leak(table, source, vdd - middle) - 2 * self._leak(table, sink, middle)
+        rising_m = 1 if direction == "up" else ratio
+        falling_m = ratio if direction == "up" else 1
+        junctions = 2 * rising_m * self._leak(table, qpl, vdd - middle) - 2 * falling_m * self._leak(table, qnl, middle)
 
         def excess(dv):
             # Current into the decision node from its pfet copies less what its nfet copies sink
-            side_n, side_p = n["tail"] / self.split, p["tail"] / self.split
-            x_n, x_p = dv * n["gm_id"], dv * p["gm_id"]
-            m_n = side_n / (1 + math.exp(-x_n)) if side_n > 0 else 0.0
-            c_n = side_n - m_n
-            c_p = side_p / (1 + math.exp(-x_p)) if side_p > 0 else 0.0
-            m_p = side_p - c_p
-            return k_gp * m_n + k_pf * c_p + junctions - k_nf * c_n - k_ln * m_p
+            side_n, side_p = n["tail"] / 2, p["tail"] / 2
+            rises = falls = 0.0
+            if side_n > 0:
+                share = 1 / (1 + math.exp(-dv * n["gm_id"]))
+                rises, falls = rises + 2 * side_n * share, falls + 2 * side_n * (1 - share)
+            if side_p > 0:
+                share = 1 / (1 + math.exp(-dv * p["gm_id"]))
+                rises, falls = rises + 2 * side_p * share, falls + 2 * side_p * (1 - share)
+            return rising_m * rises + junctions - falling_m * falls
 
         # The up node rests low and rises past its trip; the down node rests high and falls past its trip
         if direction == "up":
@@ -533,9 +589,11 @@ class Servo:
         worst = max(unity, key=unity.get)
         bias = self.bias(corner)
         middle = self.gm(corner, t["vctrl"], bias=bias)
-        # From VDD: the bias branch (i1), the BN diode, the clamp's diode stack and the two follower
-        # sinks (i2 each), and the two transconductors' tails; the boost is off at balance
-        supply = bias["i1"] + bias["i2"] * 4 + middle["tail_n"] + middle["tail_p"]
+        # From VDD: the bias branch (i1), the BN diode, the clamp's diode stack and the four follower
+        # sinks (i2 each), and the tails of both transconductors; the boost is off at balance
+        decided = self.decision(corner, t["vctrl"], bias=bias)
+        supply = (bias["i1"] + bias["i2"] * 6 + middle["tail_n"] + middle["tail_p"]
+                  + decided["n"]["tail"] + decided["p"]["tail"])
         slew = min(bias["boost_down"], bias["boost_up"]) / c_int
         low, high = min(t["vdd_range"]), max(t["vdd_range"])
         trips_up = [self.trip(corner, vin, "up", self.bias(corner, low)) for vin in sweep]
@@ -633,11 +691,17 @@ def misses(servo, corners):
         sigma = max(servo.offset_sigma(corner, vin, servo.pelgrom)["sigma"] for vin in servo.t["offset_vctrl_v"])
         floor = servo.t["offset_sigmas"] * sigma + abs(budget["systematic"][f"{corner.name} {low:g}"]) * 1e-3
         found += servo.trip_misses(corner, low, floor)
-    if not budget["met"]:
-        found.append(f"offset sigma {budget['sigma_mv']:.2f} mV at {budget['sigma_at']} is over the "
-                     f"{budget['allowed_sigma_mv']:.2f} mV that ({servo.t['leak_limit_share']:g} Icp R_min - "
-                     f"{budget['systematic_mv']:.2f} mV) / {servo.t['offset_sigmas']:g} allows")
-    return found
+    return found + offset_misses(servo)
+
+
+def offset_misses(servo):
+    """The offset budget's miss, if the predicted sigma is over what the budget allows."""
+    budget = servo.budget
+    if budget["met"]:
+        return []
+    return [f"offset sigma {budget['sigma_mv']:.2f} mV at {budget['sigma_at']} is over the "
+            f"{budget['allowed_sigma_mv']:.2f} mV that ({servo.t['leak_limit_share']:g} Icp R_min - "
+            f"{budget['systematic_mv']:.2f} mV) / {servo.t['offset_sigmas']:g} allows"]
 
 
 def record(servo, corners, pelgrom):

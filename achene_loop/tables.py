@@ -25,10 +25,16 @@ VDS = np.round(np.arange(0, 37) * 0.05, 6)
 # The servo's nfet pair sits up to about 1 V above its bulk at the top of the control range
 VSB = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgdo", "capbd", "ibd")
+# Quantities blended in log between grid points, since they are exponential below threshold
+EXPONENTIAL = (QUANTITIES.index("id"), QUANTITIES.index("gm"), QUANTITIES.index("gds"))
 # Quantities that scale with width; the others are per device
 PER_WIDTH = ("id", "gm", "gds", "cgg", "cgdo", "capbd", "ibd")
 MIM_SIDES = (10.0, 30.0)
 MIM_FREQUENCY = 1e6
+
+
+def _log_blend(low, high, share):
+    return np.exp((1 - share) * np.log(np.maximum(low, 1e-30)) + share * np.log(np.maximum(high, 1e-30)))
 
 
 def sweeps():
@@ -237,18 +243,20 @@ class Table:
         b = (vds - self.vds[j]) / (self.vds[j + 1] - self.vds[j])
         low = (1 - b) * block[i, j] + b * block[i, j + 1]
         high = (1 - b) * block[i + 1, j] + b * block[i + 1, j + 1]
-        plane = (1 - a) * low + a * high
-        # Blend the current in log across VSB, since it is exponential in the body effect below threshold
+        # Blend the exponential quantities in log across VSB
         if quantity == 0:
-            return np.exp((1 - a) * np.log(np.maximum(low, 1e-30)) + a * np.log(np.maximum(high, 1e-30)))
+            return _log_blend(low, high, a)
+        plane = (1 - a) * low + a * high
         if isinstance(quantity, slice) and quantity == slice(None):
-            plane[..., 0] = np.exp((1 - a) * np.log(np.maximum(low[..., 0], 1e-30)) + a * np.log(np.maximum(high[..., 0], 1e-30)))
+            for index in EXPONENTIAL:
+                plane[..., index] = _log_blend(low[..., index], high[..., index], a)
         return plane
 
     def _bias(self, plane, vgs, vds, vsb, width):
         values = {name: float(np.interp(vgs, self.vgs, plane[:, index])) for index, name in enumerate(QUANTITIES)}
-        # Current is interpolated in log because it is exponential below threshold
-        values["id"] = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(plane[:, 0], 1e-30)))))
+        # Interpolate the exponential quantities in log across VGS
+        for index in EXPONENTIAL:
+            values[QUANTITIES[index]] = float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(plane[:, index], 1e-30)))))
         for name in PER_WIDTH:
             values[name] *= width
         return Bias(vgs=float(vgs), vds=vds, vsb=vsb, **values)

@@ -21,7 +21,7 @@ xdut vdd 0 ibias up dn vctrl vmult cp_filter
 * admits with VMULT a volt or more below VSS and about 0.5 A flowing (one at tt_cold, VDD = 1.98 V,
 * VCTRL = 0.9 V). A valid point has a few mV across R, where the clamp passes nothing; the post
 * script fails a point where it would conduct.
-bclamp vmult vctrl i = 1e-3 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
+bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

@@ -44,17 +44,17 @@ set cm_pattern {
 }
 
 set cp_device [dict create \
-    NR {kind nfet w 220 l 8 nf 40} \
+    NR {kind nfet w 210 l 8 nf 60} \
     NRC {kind nfet w 10 l 0.5 nf 1} \
-    NO {kind nfet w 143 l 8 nf 26} \
+    NO {kind nfet w 136.5 l 8 nf 39} \
     NOC {kind nfet w 6.5 l 0.5 nf 1} \
-    PO {kind pfet w 320 l 8 nf 32} \
+    PO {kind pfet w 288 l 8 nf 32} \
     POC {kind pfet w 16 l 0.5 nf 2} \
-    NM {kind nfet w 143 l 8 nf 26} \
+    NM {kind nfet w 136.5 l 8 nf 39} \
     NMC {kind nfet w 6.5 l 0.5 nf 1} \
     NBT {kind nfet w 1.5 l 0.5 nf 1} \
     NBB {kind nfet w 0.6 l 4 nf 1} \
-    NB {kind nfet w 33 l 8 nf 6} \
+    NB {kind nfet w 31.5 l 8 nf 9} \
     PBT {kind pfet w 3.7 l 0.5 nf 1} \
     PBB {kind pfet w 1.3 l 2 nf 1} \
     PX {kind pfet w 3 l 2 nf 1} \
@@ -69,9 +69,9 @@ set cp_device [dict create \
     IN {kind nfet w 0.5 l 0.15 nf 1} \
     IP {kind pfet w 1 l 0.15 nf 1} \
     BNS {kind nfet w 30 l 1 nf 3} \
-    BPS {kind pfet w 36.5 l 1 nf 4} \
+    BPS {kind pfet w 33 l 1 nf 4} \
     BND {kind nfet w 6 l 1 nf 1} \
-    BPD {kind pfet w 7.3 l 1 nf 1} \
+    BPD {kind pfet w 6.6 l 1 nf 1} \
 ]
 set cp_instances {
     {name MNR class NR drain NR gate IBIAS source VSS bulk VSS m 1}
@@ -137,10 +137,10 @@ set ds_device [dict create \
     LN {kind nfet w 3 l 8 nf 1} \
     IP {kind pfet w 3 l 8 nf 1} \
     LP {kind pfet w 3 l 8 nf 1} \
-    CPU {kind pfet w 3 l 8 nf 1} \
-    CPR {kind pfet w 3 l 4 nf 1} \
-    CNU {kind nfet w 3 l 8 nf 1} \
-    CNR {kind nfet w 3 l 2 nf 1} \
+    QNI {kind nfet w 1 l 2 nf 1} \
+    QPI {kind pfet w 1 l 2 nf 1} \
+    QNL {kind nfet w 1 l 2 nf 1} \
+    QPL {kind pfet w 1 l 2 nf 1} \
     CI {kind pfet w 1100 l 8 nf 110} \
 ]
 set ds_instances {
@@ -150,9 +150,9 @@ set ds_instances {
     {name MB4 class BNU drain BN gate BN source VSS bulk VSS m 1}
     {name MTN class BNU drain TN gate BN source VSS bulk VSS m 1}
     {name MIN1 class IN drain LP1 gate VMULT source TN bulk VSS m 1}
-    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 15}
+    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 11}
     {name MIN2 class IN drain LP2 gate VCTRL source TN bulk VSS m 1}
-    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 15}
+    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 11}
     {name MLP1 class LP drain LP1 gate GP1 source VDD bulk VDD m 1}
     {name MF1 class SF drain VDD gate LP1 source GP1 bulk VSS m 1}
     {name MFS1 class BNU drain GP1 gate BN source VSS bulk VSS m 1}
@@ -165,9 +165,9 @@ set ds_instances {
     {name MLN4 class LN drain TRIM gate NF source VSS bulk VSS m 1}
     {name MTP class BPU drain TP gate BP source VDD bulk VDD m 1}
     {name MIP1 class IP drain LN1 gate VMULT source TP bulk VDD m 1}
-    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 15}
+    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 11}
     {name MIP2 class IP drain LN2 gate VCTRL source TP bulk VDD m 1}
-    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 15}
+    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 11}
     {name MLN1 class LN drain LN1 gate LN1 source VSS bulk VSS m 1}
     {name MLN2 class LN drain TRIM gate LN1 source VSS bulk VSS m 1}
     {name MLN5 class LN drain LN2 gate LN2 source VSS bulk VSS m 1}
@@ -179,18 +179,36 @@ set ds_instances {
     {name MH2 class CH drain CH gate CH source H1 bulk VDD m 1}
     {name MH3 class BNU drain CH gate BN source VSS bulk VSS m 1}
     {name MHC class HC drain VSS gate CH source TRIM bulk VDD m 1}
-    {name MUA class CPU drain XU gate GP1 source VDD bulk VDD m 1}
-    {name MUB class CPU drain XU gate PF source VDD bulk VDD m 1}
-    {name MUC class CNR drain XU gate NF source VSS bulk VSS m 1}
-    {name MUD class CNR drain XU gate LN1 source VSS bulk VSS m 1}
+    {name MTQ class BNU drain QT gate BN source VSS bulk VSS m 4}
+    {name MQN1 class QNI drain QA1 gate VMULT source QT bulk VSS m 1}
+    {name MQN2 class QNI drain QA2 gate VCTRL source QT bulk VSS m 1}
+    {name MQP1 class QPL drain QA1 gate QG1 source VDD bulk VDD m 1}
+    {name MQF1 class SF drain VDD gate QA1 source QG1 bulk VSS m 1}
+    {name MQG1 class BNU drain QG1 gate BN source VSS bulk VSS m 1}
+    {name MQP2 class QPL drain QA2 gate QG2 source VDD bulk VDD m 1}
+    {name MQF2 class SF drain VDD gate QA2 source QG2 bulk VSS m 1}
+    {name MQG2 class BNU drain QG2 gate BN source VSS bulk VSS m 1}
+    {name MQP3 class QPL drain QNF gate QG2 source VDD bulk VDD m 1}
+    {name MQL3 class QNL drain QNF gate QNF source VSS bulk VSS m 1}
+    {name MTR class BPU drain RT gate BP source VDD bulk VDD m 4}
+    {name MRP1 class QPI drain RA1 gate VMULT source RT bulk VDD m 1}
+    {name MRP2 class QPI drain RA2 gate VCTRL source RT bulk VDD m 1}
+    {name MRL1 class QNL drain RA1 gate RA1 source VSS bulk VSS m 1}
+    {name MRL2 class QNL drain RA2 gate RA2 source VSS bulk VSS m 1}
+    {name MRL3 class QNL drain RPF gate RA2 source VSS bulk VSS m 1}
+    {name MRP3 class QPL drain RPF gate RPF source VDD bulk VDD m 1}
+    {name MUA class QPL drain XU gate QG1 source VDD bulk VDD m 1}
+    {name MUB class QPL drain XU gate RPF source VDD bulk VDD m 1}
+    {name MUC class QNL drain XU gate QNF source VSS bulk VSS m 3}
+    {name MUD class QNL drain XU gate RA1 source VSS bulk VSS m 3}
     {name MRI class IVP drain RD gate XU source VDD bulk VDD m 1}
     {name MRJ class IVN drain RD gate XU source VSS bulk VSS m 1}
     {name MRS class SWP drain TRIM gate RD source RS bulk VDD m 1}
     {name MRK class BPU drain RS gate BP source VDD bulk VDD m 40}
-    {name MDA class CPR drain XD gate GP1 source VDD bulk VDD m 1}
-    {name MDB class CPR drain XD gate PF source VDD bulk VDD m 1}
-    {name MDC class CNU drain XD gate NF source VSS bulk VSS m 1}
-    {name MDD class CNU drain XD gate LN1 source VSS bulk VSS m 1}
+    {name MDA class QPL drain XD gate QG1 source VDD bulk VDD m 3}
+    {name MDB class QPL drain XD gate RPF source VDD bulk VDD m 3}
+    {name MDC class QNL drain XD gate QNF source VSS bulk VSS m 1}
+    {name MDD class QNL drain XD gate RA1 source VSS bulk VSS m 1}
     {name MQI class IVP drain QB gate XD source VDD bulk VDD m 1}
     {name MQJ class IVN drain QB gate XD source VSS bulk VSS m 1}
     {name MQS class SWN drain TRIM gate QB source QS bulk VSS m 1}

@@ -279,7 +279,7 @@ def test_deck_writes_what_the_post_script_reads():
     for name in SWEEPS:
         assert f"wrdata {name} i(vctrl) through_r v(vmult) i(vdd)" in deck
     assert "print supply_current_ua" not in deck
-    assert "bclamp vmult vctrl i = 1e-3 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))" in deck
+    assert "bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))" in deck
 
 
 def servo_files(folder, unity, skip=None):

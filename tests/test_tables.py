@@ -8,22 +8,25 @@ from achene_loop import ngspice, spec, tables
 
 
 # Quantities compared, with the relative error allowed; gds is steep in VDS between grid lines
-TOLERANCES = {"id": 0.05, "gm": 0.05, "gds": 0.15, "vth": 0.02, "vdsat": 0.05, "cgg": 0.05}
+TOLERANCES = {"id": 0.05, "gm": 0.05, "gds": 0.15, "vth": 0.02, "vdsat": 0.05, "cgg": 0.05, "ibd": 0.05}
 
 
-@pytest.mark.parametrize("device, width, vgs, vds", [("nfet", 5.0, 0.71, 0.93), ("pfet", 5.0, 0.88, 0.47),
-                                                     ("nfet", 0.9, 0.83, 0.21)])
-def test_table_point_matches_operating_point(tables_folder, tmp_path, device, width, vgs, vds):
-    corner = spec.corner("tt")
-    table = tables.load([corner], tables_folder)["tt"]
-    looked_up = table.at(device, 0.5, width, vgs, vds)
+@pytest.mark.parametrize("device, width, vgs, vds, vsb, corner_name", [
+    ("nfet", 5.0, 0.71, 0.93, 0.0, "tt"), ("pfet", 5.0, 0.88, 0.47, 0.0, "tt"), ("nfet", 0.9, 0.83, 0.21, 0.0, "tt"),
+    # Below threshold between two VSB grid lines, where the current and gm are blended in log, and
+    # hot, where the drain junction's current is tens of pA
+    ("nfet", 3.0, 0.31, 0.6, 0.55, "tt"), ("pfet", 3.0, 0.52, 0.6, 0.73, "ff_hot")])
+def test_table_point_matches_operating_point(tables_folder, tmp_path, device, width, vgs, vds, vsb, corner_name):
+    corner = spec.corner(corner_name)
+    table = tables.load([corner], tables_folder)[corner_name]
+    looked_up = table.at(device, 0.5, width, vgs, vds, vsb)
 
     # Second simulation: one device at the same bias, off the table's grid
     sign = 1 if device == "nfet" else -1
     deck = "\n".join([
         "* one operating point", *ngspice.model_lines(corner), f".temp {corner.temp:g}",
-        f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}",
-        f"x1 d g 0 0 sky130_fd_pr__{device}_01v8 w={width:g} l=0.5 nf=1 ad={width * 0.29:g} as={width * 0.29:g} "
+        f"vg g 0 {sign * vgs}", f"vd d 0 {sign * vds}", f"vb b 0 {-sign * vsb}",
+        f"x1 d g 0 b sky130_fd_pr__{device}_01v8 w={width:g} l=0.5 nf=1 ad={width * 0.29:g} as={width * 0.29:g} "
         f"pd={2 * (width + 0.29):g} ps={2 * (width + 0.29):g} nrd={0.29 / width:g} nrs={0.29 / width:g} mult=1 m=1",
         ".control", "op", "print " + " ".join(f"@m.x1.msky130_fd_pr__{device}_01v8[{name}]" for name in TOLERANCES),
         ".endc", ".end", ""])
