@@ -63,7 +63,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 gds: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
 
+# Magic exits 0 when a script fails, so the old GDS goes first and its absence fails the rule
 build/gds/%.gds: layout/%.tcl layout/library.tcl design/cp_filter.tcl
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 

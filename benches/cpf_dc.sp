@@ -27,32 +27,77 @@ xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 
 .control
 * Each sweep writes VCTRL, the current into VCTRL, its part through R from VMULT (R from the
-* replica at the same point), VMULT and the VDD current, which also feeds IBIAS
+* replica at the same point), VMULT and the VDD current, which also feeds IBIAS. A sweep that
+* reaches a state with VMULT far from VCTRL is run again with another iteration limit: which
+* start ngspice falls back to depends on it, and one of 20, 50, 100 and 35 has reached the
+* valid states in every run so far. The post script checks every point either way.
 
 * Sweep with both off
-dc vctrl 0.9 0.4 -0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 0.4 -0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_off_low.txt i(vctrl) through_r v(vmult) i(vdd)
-dc vctrl 0.9 1.4 0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 1.4 0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_off_high.txt i(vctrl) through_r v(vmult) i(vdd)
 
 * Sweep with UP on
 alter vupon dc = 1
-dc vctrl 0.9 0.4 -0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 0.4 -0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_up_low.txt i(vctrl) through_r v(vmult) i(vdd)
-dc vctrl 0.9 1.4 0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 1.4 0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_up_high.txt i(vctrl) through_r v(vmult) i(vdd)
 
 * Sweep with DN on
 alter vupon dc = 0
 alter vdnon dc = 1
-dc vctrl 0.9 0.4 -0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 0.4 -0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_dn_low.txt i(vctrl) through_r v(vmult) i(vdd)
-dc vctrl 0.9 1.4 0.25
+foreach limit 20 50 100 35
+  option itl2=$limit
+  dc vctrl 0.9 1.4 0.25
+  let gap = vecmax(abs(v(vmult) - v(vctrl)))
+  if gap < 0.4
+    break
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_dn_high.txt i(vctrl) through_r v(vmult) i(vdd)
 .endc

@@ -29,6 +29,17 @@ let rsim = -0.1 / i(vrr)
 foreach v 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
   alterparam vc = $v
   reset
+  * Seek the operating point again with another iteration limit while it has VMULT far from VCTRL;
+  * the AC run repeats the last search, and the post script checks the state that it wrote
+  foreach limit 100 40 200 70
+    option itl1=$limit
+    op
+    let gap = abs(v(vmult) - v(vctrl))
+    if gap < 0.4
+      break
+    end
+  end
+  wrdata servo_op_$v v(vmult) v(vctrl)
   ac dec 20 0.1 1k
   let y = 1e-6 / v(vmult)
   let t = mag(y * op1.rsim - 1)

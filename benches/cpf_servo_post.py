@@ -1,11 +1,4 @@
-"""The servo's unity-gain frequency from cpf_servo: the largest over VCTRL, with R from its card.
-
-For each VCTRL from 0.4 to 1.4 V in 50 mV steps the deck wrote |T| against frequency; the
-crossing of 1 is found by interpolating in log frequency and log |T|. Below the filter's zero
-|T| is R / (w L), so the crossing scales with R, and the post script multiplies it by R's
-temperature factor at the corner from the design point, which ngspice 45 leaves out (finding 17).
-Prints unity_gain_hz, the largest, and unity_gain_at_v, the VCTRL where it is.
-"""
+"""The servo loop's unity-gain frequency from cpf_servo."""
 
 import math
 import os
@@ -16,6 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from prediction_post import fail, predicted, table  # noqa: E402
 
 STEPS = [round(0.40 + 0.05 * k, 2) for k in range(21)]
+# The deck's clamp across R conducts past this
+CLAMP_V = 0.5
 
 
 def read_curve(path):
@@ -27,6 +22,27 @@ def read_curve(path):
     return rows
 
 
+def check_state(path, vctrl, vdd):
+    """Fail unless the operating point that the deck wrote for a step is one that it may read."""
+    if not path.is_file():
+        fail(f"{path} is missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 4:
+        fail(f"{path}: expected one row of four numbers, found {rows!r}")
+    try:
+        _, vmult, _, held = (float(value) for value in rows[0])
+    except ValueError:
+        fail(f"{path}: unreadable row {rows[0]!r}")
+    if not (math.isfinite(vmult) and abs(held - vctrl) < 1e-6):
+        fail(f"{path}: the operating point has VCTRL at {held:g} V and VMULT at {vmult:g} V, not a step at {vctrl:g} V")
+    if not 0 <= vmult <= vdd:
+        fail(f"{path}: at VCTRL {vctrl:g} V the operating point has VMULT at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
+    if not abs(vmult - vctrl) < CLAMP_V:
+        fail(f"{path}: at VCTRL {vctrl:g} V VMULT is {vmult - vctrl:+g} V from VCTRL, where the bench clamp across R conducts")
+
+
+# Below the filter's zero |T| is R / (w L), so the crossing scales with R, and it is multiplied by
+# R's temperature factor at the corner, which ngspice 45 leaves out (finding 17)
 def crossing(rows, path="curve"):
     """The first frequency where |T| falls through 1; a curve that never does fails."""
     for (f1, g1), (f2, g2) in zip(rows, rows[1:]):
@@ -50,8 +66,13 @@ def main():
     factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
     if not factor > 0:
         fail(f"R's temperature factor is {factor:g}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is not set to a number")
     found = []
     for vctrl in STEPS:
+        check_state(folder / f"servo_op_{vctrl:.2f}", vctrl, vdd)
         path = folder / f"servo_{vctrl:.2f}"
         found.append((vctrl, crossing(read_curve(path), path) * factor))
     vctrl, frequency = largest(found)

@@ -44,17 +44,17 @@ set cm_pattern {
 }
 
 set cp_device [dict create \
-    NR {kind nfet w 210 l 8 nf 60} \
+    NR {kind nfet w 240 l 8 nf 40} \
     NRC {kind nfet w 10 l 0.5 nf 1} \
-    NO {kind nfet w 136.5 l 8 nf 39} \
+    NO {kind nfet w 156 l 8 nf 26} \
     NOC {kind nfet w 6.5 l 0.5 nf 1} \
-    PO {kind pfet w 288 l 8 nf 32} \
+    PO {kind pfet w 256 l 8 nf 32} \
     POC {kind pfet w 16 l 0.5 nf 2} \
-    NM {kind nfet w 136.5 l 8 nf 39} \
+    NM {kind nfet w 156 l 8 nf 26} \
     NMC {kind nfet w 6.5 l 0.5 nf 1} \
     NBT {kind nfet w 1.5 l 0.5 nf 1} \
     NBB {kind nfet w 0.6 l 4 nf 1} \
-    NB {kind nfet w 31.5 l 8 nf 9} \
+    NB {kind nfet w 36 l 8 nf 6} \
     PBT {kind pfet w 3.7 l 0.5 nf 1} \
     PBB {kind pfet w 1.3 l 2 nf 1} \
     PX {kind pfet w 3 l 2 nf 1} \
@@ -69,9 +69,9 @@ set cp_device [dict create \
     IN {kind nfet w 0.5 l 0.15 nf 1} \
     IP {kind pfet w 1 l 0.15 nf 1} \
     BNS {kind nfet w 30 l 1 nf 3} \
-    BPS {kind pfet w 33 l 1 nf 4} \
+    BPS {kind pfet w 30 l 1 nf 3} \
     BND {kind nfet w 6 l 1 nf 1} \
-    BPD {kind pfet w 6.6 l 1 nf 1} \
+    BPD {kind pfet w 6 l 1 nf 1} \
 ]
 set cp_instances {
     {name MNR class NR drain NR gate IBIAS source VSS bulk VSS m 1}

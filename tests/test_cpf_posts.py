@@ -282,9 +282,12 @@ def test_deck_writes_what_the_post_script_reads():
     assert "bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))" in deck
 
 
-def servo_files(folder, unity, skip=None):
-    """|T| = unity / f at each VCTRL from 0.1 Hz to 1 kHz, 20 points a decade."""
+def servo_files(folder, unity, skip=None, states=None):
+    """|T| = unity / f at each VCTRL from 0.1 Hz to 1 kHz, 20 points a decade, and each step's
+    operating point with VMULT at VCTRL unless states gives it."""
     for step, crossing in zip(STEPS, unity):
+        vmult = (states or {}).get(step, float(step))
+        (folder / f"servo_op_{step}").write_text(f" 0.00000000e+00  {vmult:.8e}  0.00000000e+00  {float(step):.8e}\n")
         if step == skip:
             continue
         rows = []
@@ -391,3 +394,33 @@ def test_point_where_the_bench_clamp_conducts_fails(tmp_path, vmult, verdict):
         assert done.returncode == 0
     else:
         refused(done, "bench clamp")
+
+
+@pytest.mark.parametrize("vmult, words", [
+    # -3.7 V, the state of one ff_cold step before the bench clamp, and just outside either rail
+    (-3.7, "outside the rails"), (-0.001, "outside the rails"), (1.801, "outside the rails"),
+    # inside the rails but past the clamp's dead band either way
+    (1.401, "bench clamp"), (0.399, "bench clamp")])
+def test_unity_gain_from_a_step_with_a_bad_state_fails(tmp_path, vmult, words):
+    servo_files(tmp_path, [30.0] * 21, states={"0.90": vmult})
+    done = run(SERVO_POST, tmp_path)
+    assert done.returncode != 0 and words in done.stderr and "unity_gain_hz" not in done.stdout
+
+
+@pytest.mark.parametrize("vmult", [1.399, 0.401, 0.0, 1.8])
+def test_unity_gain_from_a_state_just_inside_passes(tmp_path, vmult):
+    place = {1.399: "0.90", 0.401: "0.90", 0.0: "0.40", 1.8: "1.40"}[vmult]
+    servo_files(tmp_path, [30.0] * 21, states={place: vmult})
+    assert figure(run(SERVO_POST, tmp_path), "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("text, words", [(None, "servo_op_1.00 is missing"), ("", "expected one row of four numbers"),
+                                         (" 0 x 0 1.0\n", "unreadable row"), (" 0 1.0 0 0.95\n", "not a step at 1")])
+def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words):
+    servo_files(tmp_path, [30.0] * 21)
+    if text is None:
+        (tmp_path / "servo_op_1.00").unlink()
+    else:
+        (tmp_path / "servo_op_1.00").write_text(text)
+    done = run(SERVO_POST, tmp_path)
+    assert done.returncode != 0 and words in done.stderr

@@ -7,9 +7,9 @@ E {}
 T {dc_servo} -300 -760 0 0 0.8 0.8 {}
 T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic writes the sizes (W, L, nf, mult) and the figures at tt from design/cp_filter.json.} -300 -700 0 0 0.35 0.35 {}
 T {Bias from IBIAS} 0 -460 0 0 0.4 0.4 {}
-T {37.9 nA from IBIAS, 0.94 nA to BN at tt} 0 0 0 0 0.3 0.3 {annotation=ds_bias}
+T {31.3 nA from IBIAS, 0.78 nA to BN at tt} 0 0 0 0 0.3 0.3 {annotation=ds_bias}
 T {nfet transconductor, folded: VMULT side into TRIM, VCTRL side out of it; pfet diodes closed through nfet followers} 550 -460 0 0 0.4 0.4 {}
-T {tails 0.97 and 0.94 nA at tt; inputs split 12 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
+T {tails 0.81 and 0.78 nA at tt; inputs split 12 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
 T {pfet transconductor, folded: VCTRL side into TRIM, VMULT side out of it} 550 160 0 0 0.4 0.4 {}
 T {Integrator and clamp} 2800 -460 0 0 0.4 0.4 {}
 T {integrator 49.4 pF at tt} 2800 80 0 0 0.3 0.3 {annotation=ds_clamp}
@@ -17,8 +17,8 @@ T {Decision transconductor, nfet pair: pfet diodes closed through nfet followers
 T {Decision transconductor, pfet pair} 3650 160 0 0 0.4 0.4 {}
 T {Boost down: copies of the decision currents, inverter, switched sink} 5000 -460 0 0 0.4 0.4 {}
 T {Boost up: copies of the decision currents, inverter, switched source} 6100 -460 0 0 0.4 0.4 {}
-T {boost 37 nA down, 38 nA up at tt} 5000 80 0 0 0.3 0.3 {annotation=ds_boost}
-T {unity gain 38.3 Hz at most at tt, 60.3 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
+T {boost 31 nA down, 31 nA up at tt} 5000 80 0 0 0.3 0.3 {annotation=ds_boost}
+T {unity gain 32.0 Hz at most at tt, 50.4 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
 N -300 -600 -250 -600 {lab=}
 N -300 -560 -250 -560 {lab=}
 N -300 -520 -250 -520 {lab=}

@@ -124,17 +124,43 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 ### Sizing the DC servo
 
-`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs; a five-transistor stage, drawn first, held TRIM at its tail node (0.87 V with VCTRL at 1.4 V at tt) and could not balance the multiplier there. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current. A pfet clamp holds TRIM below VDD - 0.3 to 0.6 V (from an operating point of the schematic with VCTRL 0.3 V below VMULT at tt, ss_cold and ff_hot), where the trim still conducts a little. Two comparators with a 3:1 input ratio (about 40 mV at 27 C) switch a boost of about 33 nA into or out of TRIM while VCTRL - VMULT is beyond their offset: the pfet one sinks, for a stuck state near VSS, and the nfet one sources, for one near VDD (finding 16).
+`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current.
 
-`achene-loop size` predicts the loop's unity-gain frequency gm_s g_t R / (2 pi C_int) at every corner over VCTRL from 0.4 to 1.4 V in 50 mV steps, with gm_s from both pairs (each tail solved against its pair, so a pair near its rail carries less), g_t of the trim units at the nominal trim voltage, C_int from the tables at that bias, and R from its card at the corner, and takes the smallest split of the input devices that keeps the largest under 70 Hz (the row allows 100). From `make design` on 2026-12-21:
+The nfet pair's pfet diodes (MLP1, MLP3) are closed through nfet source followers (MF1, MF2), so that each diode's drain sits a follower's VGS above its gate. The pair then keeps about 0.4 V across it at VDD = 1.62 V with VCTRL at 1.4 V. With plain diodes its drains sat at VDD - VSG, 3 mV above its tail on the cold corners, and the pair passed 13 pA of its 1 nA (finding 21). The followers are wide and short (12 um by 0.5 um), so that the diodes keep 4 kT/q across them at 125 C.
 
-| Corner | Largest unity gain, Hz (at VCTRL) | C_int, pF | g_t, uS | Tails n/p, nA | Boost down/up, nA |
+A pfet clamp holds TRIM below VDD - 0.3 to 0.6 V, where the trim still conducts a little. While VMULT - VCTRL is beyond about 30 to 55 mV, a boost of about 35 nA is switched into TRIM (VMULT high) or out of it (VMULT low), so that a servo wound to a limit recovers within the row's 50 ms (finding 16). The two decisions come from a second transconductor of the first's form, with whole pairs at about 2 nA a side and its own followers, whose mirror currents are copied onto two nodes in a 1:3 ratio. A node that crosses mid-supply flips an inverter, which drives the boost switch. The first design took its decisions from two single-pair comparators. The nfet one turned over at VDD = 1.62 V on the cold corners and sourced into TRIM against the loop, and the pfet one had no headroom above VCTRL = 0.9 V there (finding 24). Copies of the first transconductor's own pA currents were tried next, and the drain junctions held the up decision low at 125 C.
+
+The signal path is sized for offset. The input parts and the six mirror devices of each path are 3 um by 8 um, nfets and pfets alike. Wider pfets would match better, but their drain junctions on TRIM outweigh the nfets' at 125 C.
+
+`achene-loop size` predicts, at every corner:
+
+- The loop's unity-gain frequency gm_s g_t R / (2 pi C_int) over VCTRL from 0.4 to 1.4 V in 50 mV steps, at the corner's supply and at 1.62 and 1.98 V. gm_s comes from both pairs, each tail solved against its pair (so a pair near its rail carries less) and fed by the parts' source junctions as well, which at 125 C carry as much as the tail. g_t is that of the trim units at the nominal trim voltage, C_int comes from the tables at that bias, and R from its card at the corner. The tool takes the smallest split of the input devices that keeps the largest under 70 Hz (the row allows 100).
+- The drop across each pair, its level-shifted diodes and the followers' sinks at 1.62 and 1.98 V over VCTRL, for both transconductors, wherever the pair conducts (its tail passes a tenth of its saturated current). A drop under 4 kT/q is printed as a miss. A tail that leaves saturation where the other pair takes over is not a miss, but a VCTRL where neither tail is saturated is.
+- The trip point of each boost decision at 1.62 V over VCTRL, from the split of the decision pairs in weak inversion and the copies' drain junctions. A decision that never trips, or trips under four offset sigmas plus the systematic offset or over 0.9 times the stuck state's Icp R, is a miss.
+- The offset sigma at VCTRL = 0.9 and 1.4 V, from the measured Vth mismatch coefficients and gm/ID of every device in the signal path. Each load counts as its Vth sigma times the ratio of its gm/ID to the input pair's, and where both pairs conduct their offsets add in proportion to their gm.
+- The systematic offset at VDD = 1.62, 1.8 and 1.98 V at the five points of cpf_dc. It is the stray current into TRIM with no input, over gm_s. The stray current comes from the mirrors' output conductance at the drops of each side (from the tables), the drain junctions of every diode and of TRIM's own devices (from the junction current that the tables record), and the off currents of both boost switches and the clamp.
+
+The tool then takes the narrowest signal-path width, from 1, 2, 3, 4 and 6 um, whose largest offset sigma is at most (0.1 Icp R_min - largest systematic offset)/4, with R_min the least R of the corners from its card. That is 0.679 times R at tt (ff_hot), so 10 % of Icp across it is 7.03 mV. Where no width meets it, the tool keeps the one with the least four sigmas plus systematic offset and prints the miss. That happens now. Wider devices match better, but their junctions raise the systematic offset at 125 C faster than their sigma falls:
+
+| Width, um | 1 | 2 | 3 | 4 | 6 |
 |---|---|---|---|---|---|
-| tt | 36.0 (0.90 V) | 49.4 | 345 | 0.87 / 0.84 | 33 / 34 |
-| tt_cold | 57.3 (0.80 V) | 53.3 | 417 | 0.90 / 0.85 | 35 / 36 |
-| ss_cold | 58.7 (0.90 V) | 53.6 | 415 | 0.79 / 0.75 | 31 / 32 |
-| ff_cold | 55.1 (0.85 V) | 53.0 | 420 | 1.01 / 0.96 | 40 / 40 |
-| tt_hot, ss_hot, ff_hot | 18.5 to 19.1 | 45.1 to 45.7 | 280 to 283 | 0.73 to 0.94 | 29 to 36 |
+| Offset sigma, largest, mV | 3.91 | 2.86 | 2.39 | 2.10 | 1.75 |
+| Systematic offset, largest, mV | 8.34 | 5.50 | 3.28 | 6.02 | 9.69 |
+| Sigma allowed, mV | -0.33 | 0.38 | 0.94 | 0.25 | -0.67 |
+
+At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.39 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (finding 22), for 1,440 um2 of gate in the signal path, about four times the first one's. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
+
+| Corner | Largest unity gain, Hz (at VCTRL) | At 1.62 / 1.98 V, Hz | C_int, pF | g_t, uS | Tails n/p, nA | Trips up/down at 1.62 V, mV | Offset sigma at 0.9 / 1.4 V, mV |
+|---|---|---|---|---|---|---|---|
+| tt | 38.3 (0.95 V) | 37.6 / 39.0 | 49.4 | 343 | 0.97 / 0.94 | 45 / -45 | 1.82 / 2.39 |
+| tt_cold | 58.7 (0.85 V) | 57.1 / 60.1 | 53.3 | 414 | 1.00 / 0.93 | 48 / -48 | 1.71 / 2.02 |
+| ss_cold | 60.3 (0.85 V) | 58.7 / 61.6 | 53.6 | 411 | 0.89 / 0.83 | 49 / -49 | 1.72 / 2.03 |
+| ff_cold | 55.5 (0.85 V) | 54.1 / 56.8 | 53.0 | 417 | 1.11 / 1.04 | 46 / -46 | 1.71 / 2.01 |
+| tt_hot | 37.0 (1.05 V) | 36.6 / 37.4 | 45.4 | 281 | 1.78 / 1.54 | 55 / -55 | 1.85 / 2.25 |
+| ss_hot | 39.0 (1.05 V) | 38.6 / 39.4 | 45.7 | 279 | 1.69 / 1.46 | 55 / -55 | 1.85 / 2.28 |
+| ff_hot | 34.2 (1.05 V) | 33.9 / 34.6 | 45.1 | 282 | 1.87 / 1.63 | 55 / -55 | 1.85 / 2.21 |
+
+The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 235 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 14 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 3.28 mV, is at ss_hot, VDD = 1.62 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
 
 The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (finding 17) and the post scripts of cpf_dc and cpf_servo apply.
 
@@ -244,7 +270,7 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 
-cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and the comparators' outputs off with a `.nodeset`. Both decks also hold two bench diodes on VMULT, reverse biased with 1e-20 A of saturation current while VMULT is within the rails, to steer the search away from states outside them. Without them ngspice settled at one VCTRL step of cpf_servo at tt and at ff_cold, and at 0.4 V in three of 40 mismatch samples of cpf_dc, at states with VMULT several volts outside the rails, which an ideal resistor in place of the kit's res_xhigh_po (whose body is an expression of its own voltage) does not give. Another sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The diodes do not rule such states out, and at tt the sweep with UP on settled at 1.4 V with VMULT at 2.97 V and 0.54 A flowing from VCTRL into VDD. cpf_dc sweeps VCTRL from 0.9 V, each point starting from the last, which avoided such states in three of four runs that had shown them. It takes 0.25 V steps, because in 25 mV steps a run took up to 125 s, against 12 to 14 s. Note that ngspice falls back to gmin stepping at every point of the 0.25 V sweeps as well. cpf_dc's post script therefore checks every point that it reads, and fails the run rather than print a figure from such a state. It checks the UP and DN currents against Icp at the corner in `charge_pump.prediction` of the design point. With VDD at 1.62 V at the cold corners the servo cannot bring VMULT up to 1.4 V, and at that point R draws 4.6 to 7.9 uA out of VCTRL against the pump's 6.5 uA with UP on, so these runs fail on that check rather than print a large leak.
+cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`. Both decks also hold a bench clamp across R, a behavioural current of 1 A/V beyond 0.5 V either way and exactly none within it. The kit's res_xhigh_po, whose body is an expression of its own voltage, admits operating points with VMULT a volt or more outside the rails and about 0.5 A flowing, which an ideal resistor in its place does not give. ngspice found such points at one VCTRL step of cpf_servo at tt and at ff_cold, and in three of 40 mismatch samples of cpf_dc with the first servo. With the present servo it found them at VCTRL = 0.5, 0.8 and 0.9 V at tt_cold with VDD = 1.98 V, and in one of 40 samples, even with the two bench diodes on VMULT that the decks held before, and in 0.05 V steps as in 0.25 V ones. The clamp removed every such point in the same runs and left the valid ones unchanged to seven digits. A valid point has a few mV across R, so the clamp passes nothing there and has no conductance in AC. A state with more than 0.5 V across R is never a valid one, and cpf_dc's post script fails the run at such a point rather than read it. One sample of cpf_dc once settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %, so the post script checks every point that it reads. It checks VMULT against the rails and the clamp's band, the VDD current, and the pump's own current at the UP and DN points (the current into VCTRL less the part through R) against Icp at the corner in `charge_pump.prediction` of the design point. cpf_dc sweeps VCTRL from 0.9 V in 0.25 V steps, each point starting from the last.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
