@@ -2,9 +2,9 @@ cpf_dc: supply current and error current into VCTRL of cp_filter with the servo 
 * VCTRL is held and VMULT floats behind R, so the servo finds its balance at each point. VCTRL is
 * swept from 0.9 V down to 0.4 V and from 0.9 V up to 1.4 V in 0.25 V steps, each point starting
 * from the last, with both switches off, with UP on and with DN on. The deck writes every point of
-* every sweep, and the post script checks each before it prints supply_current_ua and leak_pct.
-* A replica of R in the same run gives the simulated R; the post script scales the current through
-* R by the card's temperature factor, which ngspice 45 drops (finding 17).
+* every sweep, and the post script checks each before it prints its figures. A replica of R in the
+* same run gives the simulated R; the post script scales the current through R by the card's
+* temperature factor, which ngspice 45 drops (finding 17).
 .include design/cp_filter.params.spice
 
 vdd vdd 0 {vdd}
@@ -17,20 +17,19 @@ vctrl vctrl 0 0.9
 * VMULT's operating point is started at VCTRL, TRIM at VDD - 1 V and the boost decisions off
 .nodeset v(vmult)=0.9 v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* A bench clamp across R, dead within 0.5 V, keeps the search off states that the kit's resistor
-* admits with VMULT a volt or more below VSS and about 0.5 A flowing (one at tt_cold, VDD = 1.98 V,
-* VCTRL = 0.9 V). A valid point has a few mV across R, where the clamp passes nothing; the post
-* script fails a point where it would conduct.
-bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
+* A bench clamp across R, dead within 0.5 V and at most 1 mA past it, keeps the search off stray
+* states with VMULT volts outside the rails and up to 0.6 A in forward-biased junctions, which the
+* sweeps otherwise reach at some points of some corners and samples. A valid point has a few mV
+* across R, where the clamp passes nothing; the post script fails a point where it would conduct.
+bclamp vmult vctrl i = 1m * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 
 .control
 * Each sweep writes VCTRL, the current into VCTRL, its part through R from VMULT (R from the
 * replica at the same point), VMULT and the VDD current, which also feeds IBIAS. A sweep that
-* reaches a state with VMULT far from VCTRL is run again with another iteration limit: which
-* start ngspice falls back to depends on it, and one of 20, 50, 100 and 35 has reached the
-* valid states in every run so far. The post script checks every point either way.
+* still reaches a stray state is run again with another iteration limit, and then from its far
+* end back to 0.9 V, since which point strays changes with both.
 
 * Sweep with both off
 foreach limit 20 50 100 35
@@ -41,6 +40,16 @@ foreach limit 20 50 100 35
     break
   end
 end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 0.4 0.9 0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_off_low.txt i(vctrl) through_r v(vmult) i(vdd)
 foreach limit 20 50 100 35
@@ -49,6 +58,16 @@ foreach limit 20 50 100 35
   let gap = vecmax(abs(v(vmult) - v(vctrl)))
   if gap < 0.4
     break
+  end
+end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 1.4 0.9 -0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
   end
 end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
@@ -64,6 +83,16 @@ foreach limit 20 50 100 35
     break
   end
 end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 0.4 0.9 0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_up_low.txt i(vctrl) through_r v(vmult) i(vdd)
 foreach limit 20 50 100 35
@@ -72,6 +101,16 @@ foreach limit 20 50 100 35
   let gap = vecmax(abs(v(vmult) - v(vctrl)))
   if gap < 0.4
     break
+  end
+end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 1.4 0.9 -0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
   end
 end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
@@ -88,6 +127,16 @@ foreach limit 20 50 100 35
     break
   end
 end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 0.4 0.9 0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
+  end
+end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
 wrdata cpf_dc_dn_low.txt i(vctrl) through_r v(vmult) i(vdd)
 foreach limit 20 50 100 35
@@ -96,6 +145,16 @@ foreach limit 20 50 100 35
   let gap = vecmax(abs(v(vmult) - v(vctrl)))
   if gap < 0.4
     break
+  end
+end
+if gap >= 0.4
+  foreach limit 20 50 100 35
+    option itl2=$limit
+    dc vctrl 1.4 0.9 -0.25
+    let gap = vecmax(abs(v(vmult) - v(vctrl)))
+    if gap < 0.4
+      break
+    end
   end
 end
 let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))

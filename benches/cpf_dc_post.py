@@ -34,6 +34,9 @@ def read_sweep(path, expected):
         if not vctrl == second == third == fourth:
             fail(f"{path}: VCTRL differs between the columns of the row at {vctrl:g} V")
         points.append((vctrl, current, through, vmult, supply))
+    # A sweep run again from its far end writes its points in the other order
+    if len(points) == len(expected) and abs(points[0][0] - expected[-1]) <= VCTRL_TOLERANCE:
+        points.reverse()
     found = [point[0] for point in points]
     if len(found) != len(expected) or any(abs(a - b) > VCTRL_TOLERANCE for a, b in zip(found, expected)):
         wanted = ", ".join(f"{v:g}" for v in expected)

@@ -1,15 +1,17 @@
 cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
-* VCTRL is held at each 50 mV step from 0.4 to 1.4 V, and an AC current goes into VMULT, which
-* floats at DC so that the servo finds its balance. Below the filter's zero the admittance at VMULT
-* is Y = 1/R + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int / (gm_s g_t);
-* its loop gain is T = (Y - 1/R) R less the s Ceff R term, which is under 1 % of T near the
-* crossing. The deck writes |T| from 0.1 Hz to 1 kHz for each VCTRL, with R from a replica in the
-* same run, and the post script finds where |T| crosses 1.
+* VCTRL is held at each 50 mV step from 0.4 to 1.4 V, and an AC current goes into VMULT. Below the
+* filter's zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as
+* the inductance L = C_int / (gm_s g_t) and G is what the multiplier leaves at VMULT. The servo's
+* loop gain R / (w L) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the
+* crossing; G is real and left out, since it is the multiplier's and not the servo's. The deck
+* writes that loop gain from 0.1 Hz to 1 kHz for each VCTRL, with R from a replica in the same
+* run, and the post script finds where it crosses 1.
 .include design/cp_filter.params.spice
-.param vc=0.9
-* VMULT floats, so its operating point is started at VCTRL, with TRIM at VDD - 1 V and the
-* boost decisions off
-.nodeset v(vmult)={vc} v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
+.param vc=0.9 vmult_pin=0.9 pin_ohm=1e18
+* VMULT floats in AC, and at DC is pinned through 1e15 H at the state that a DC sweep found for the
+* step, where the servo has balanced it; the pin carries nothing at a true balance, and is left
+* open through 1e18 ohm while the sweeps seek that state
+.nodeset v(vmult)={vmult_pin} v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -17,32 +19,80 @@ vup up 0 0
 vdn dn 0 0
 vctrl vctrl 0 {vc}
 iinj 0 vmult dc 0 ac 1u
+vpin pin 0 {vmult_pin}
+lpin pin pinl 1e15
+rpin pinl vmult {pin_ohm}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
 * The bench clamp of cpf_dc, dead within 0.5 V across R, where its conductance is zero in AC too
-bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))
+bclamp vmult vctrl i = 1m * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 
 .control
 op
+set keep = $curplot
 let rsim = -0.1 / i(vrr)
-foreach v 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
-  alterparam vc = $v
-  reset
-  * Seek the operating point again with another iteration limit while it has VMULT far from VCTRL;
-  * the AC run repeats the last search, and the post script checks the state that it wrote
-  foreach limit 100 40 200 70
-    option itl1=$limit
-    op
-    let gap = abs(v(vmult) - v(vctrl))
-    if gap < 0.4
-      break
+let vmult_best = vector(21) * 0 - 99
+
+* Find each step's balance with VMULT floating: DC sweeps over the steps, each point from the
+* last, up from 0.4 V and down from 1.4 V with four iteration limits. Some points of some
+* corners settle at states that the kit's resistor admits with VMULT volts outside the rails, each
+* way a different point, so a step keeps the first state with VMULT within 0.1 V of VCTRL.
+foreach limit 20 50 100 35
+  option itl2=$limit
+  if vecmin(vmult_best) < -1
+    dc vctrl 0.4 1.4 0.05
+    set sweep = $curplot
+    let found = v(vmult)
+    let held = v(vctrl)
+    setplot $keep
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      let candidate = {$sweep}.found[$k]
+      let step = {$sweep}.held[$k]
+      let place = floor((step - 0.4) / 0.05 + 0.5)
+      if abs(candidate - step) < 0.1
+        if vmult_best[$&place] < -1
+          let vmult_best[$&place] = candidate
+        end
+      end
     end
   end
-  wrdata servo_op_$v v(vmult) v(vctrl)
+  if vecmin(vmult_best) < -1
+    dc vctrl 1.4 0.4 -0.05
+    set sweep = $curplot
+    let found = v(vmult)
+    let held = v(vctrl)
+    setplot $keep
+    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+      let candidate = {$sweep}.found[$k]
+      let step = {$sweep}.held[$k]
+      let place = floor((step - 0.4) / 0.05 + 0.5)
+      if abs(candidate - step) < 0.1
+        if vmult_best[$&place] < -1
+          let vmult_best[$&place] = candidate
+        end
+      end
+    end
+  end
+  if vecmin(vmult_best) > -1
+    break
+  end
+end
+
+* Pin VMULT at each step's balance and measure the loop gain in AC
+foreach v 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25 1.30 1.35 1.40
+  setplot $keep
+  let place = floor(($v - 0.4) / 0.05 + 0.5)
+  let pin = vmult_best[$&place]
+  alterparam vc = $v
+  alterparam vmult_pin = $&pin
+  alterparam pin_ohm = 1
+  reset
+  op
+  wrdata servo_op_$v v(vmult) v(vctrl) i(vpin)
   ac dec 20 0.1 1k
   let y = 1e-6 / v(vmult)
-  let t = mag(y * op1.rsim - 1)
+  let t = abs(imag(y * {$keep}.rsim))
   wrdata servo_$v t
 end
 .endc

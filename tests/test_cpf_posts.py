@@ -279,15 +279,20 @@ def test_deck_writes_what_the_post_script_reads():
     for name in SWEEPS:
         assert f"wrdata {name} i(vctrl) through_r v(vmult) i(vdd)" in deck
     assert "print supply_current_ua" not in deck
-    assert "bclamp vmult vctrl i = 1 * (max(v(vmult, vctrl) - 0.5, 0) + min(v(vmult, vctrl) + 0.5, 0))" in deck
+    # Each sweep has its retries, forward and from the far end
+    assert deck.count("foreach limit 20 50 100 35") == 12
+    assert ("bclamp vmult vctrl i = 1m * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + "
+            "tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))") in deck
 
 
-def servo_files(folder, unity, skip=None, states=None):
+def servo_files(folder, unity, skip=None, states=None, pins=None):
     """|T| = unity / f at each VCTRL from 0.1 Hz to 1 kHz, 20 points a decade, and each step's
-    operating point with VMULT at VCTRL unless states gives it."""
+    operating point with VMULT at VCTRL and nothing in the pin unless states and pins give them."""
     for step, crossing in zip(STEPS, unity):
         vmult = (states or {}).get(step, float(step))
-        (folder / f"servo_op_{step}").write_text(f" 0.00000000e+00  {vmult:.8e}  0.00000000e+00  {float(step):.8e}\n")
+        pin = (pins or {}).get(step, 0.0)
+        (folder / f"servo_op_{step}").write_text(
+            f" 0.00000000e+00  {vmult:.8e}  0.00000000e+00  {float(step):.8e}  0.00000000e+00  {pin:.8e}\n")
         if step == skip:
             continue
         rows = []
@@ -414,8 +419,9 @@ def test_unity_gain_from_a_state_just_inside_passes(tmp_path, vmult):
     assert figure(run(SERVO_POST, tmp_path), "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("text, words", [(None, "servo_op_1.00 is missing"), ("", "expected one row of four numbers"),
-                                         (" 0 x 0 1.0\n", "unreadable row"), (" 0 1.0 0 0.95\n", "not a step at 1")])
+@pytest.mark.parametrize("text, words", [(None, "servo_op_1.00 is missing"), ("", "expected one row of six numbers"),
+                                         (" 0 1.0 0 1.0\n", "expected one row of six numbers"),
+                                         (" 0 x 0 1.0 0 0\n", "unreadable row"), (" 0 1.0 0 0.95 0 0\n", "not a step at 1")])
 def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words):
     servo_files(tmp_path, [30.0] * 21)
     if text is None:
@@ -424,3 +430,22 @@ def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words)
         (tmp_path / "servo_op_1.00").write_text(text)
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and words in done.stderr
+
+
+@pytest.mark.parametrize("pin, verdict", [(1e-6, "passes"), (-1e-6, "passes"), (1.01e-6, "fails"), (-1.01e-6, "fails")])
+def test_unity_gain_with_the_pin_off_balance_fails(tmp_path, pin, verdict):
+    # The pin on VMULT may carry 1 uA at a step, either way, and no more
+    servo_files(tmp_path, [30.0] * 21, pins={"0.65": pin})
+    done = run(SERVO_POST, tmp_path)
+    if verdict == "passes":
+        assert figure(done, "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
+    else:
+        assert done.returncode != 0 and "pin on VMULT" in done.stderr
+
+
+def test_a_sweep_written_from_its_far_end_is_read_in_order(tmp_path):
+    # The sweep up, run again from 1.4 V, writes 1.4, 1.15 and 0.9 V; the leak at 1.4 V is still read there
+    dc_files(tmp_path, leaks([(0.0, 0.0)] * 5 + [(4e-7, 0.0)]))
+    path = tmp_path / "cpf_dc_off_high.txt"
+    path.write_text("\n".join(reversed(path.read_text().strip().splitlines())) + "\n")
+    assert figure(run(LEAK_POST, tmp_path), "leak_pct") == pytest.approx(8.0)

@@ -1,6 +1,6 @@
 # achene-loop
 
-achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Two of its four cells are built: `cap_multiplier`, which carries the loop filter's large capacitor, and `charge_pump`, which also biases the multiplier.
+achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Three of its four cells are laid out: `cap_multiplier`, which carries the loop filter's large capacitor, `charge_pump`, which also biases the multiplier, and `dc_servo`, which holds the multiplier's DC error current at zero. The top cell `cp_filter` has a schematic only.
 
 ## What you need
 
@@ -29,7 +29,7 @@ Each step writes a file that the next one reads.
 
 | Step | Command | Output |
 |---|---|---|
-| Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area; `build/tables/pelgrom.json`: the Vth mismatch coefficients from the tool's own mismatch runs |
+| Device tables | `achene-loop tables` | `build/tables/CORNER.npz`: ID/W, gm/ID, gds/ID, Vth, Vdsat, Cgg/W, overlap and junction capacitance and the drain junction's current of nfet_01v8 and pfet_01v8, and the MiM's capacitance per area; `build/tables/pelgrom.json`: the Vth mismatch coefficients from the tool's own mismatch runs |
 | Loop | `achene-loop loop` | Icp, C1, R, C3, the zero, pole, crossover and margins over the ranges, and the supply current, written into the design point `design/cp_filter.json` |
 | Sizing | `achene-loop size` | the rest of `design/cp_filter.json` (the multiplier at the C of the loop values, the charge pump under the key `charge_pump` at the loop's Icp, the DC servo under `dc_servo`, and R and C3 of the top cell under `cp_filter`), and `design/cp_filter.params.spice` (sizes that the benches read) |
 | Schematics | `achene-loop schematic` | the sizes and figures in the drawn sheets `xschem/cap_multiplier.sch`, `xschem/charge_pump.sch`, `xschem/dc_servo.sch` and `xschem/cp_filter.sch`, and their symbols `.sym` |
@@ -45,7 +45,7 @@ The corners, and the Kvco and reference ranges, margins, least Ceff ratio and su
 
 ### Tables
 
-One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0, 0.2 and 0.4 V). The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
+One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0 to 1 V in 0.2 V steps, since the servo's nfet pair sits up to about 1 V above its bulk), and record the drain junction's current as well as the small-signal figures. Between grid points the current, gm and gds are blended in log, because they are exponential below threshold: blended linearly across VSB, gm/ID of a 3 um by 8 um nfet at 30 pA read 20 % high. The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
 
 The same step measures the Vth mismatch coefficients that the sizing uses. Two more decks at the typical corner, with the kit's mismatch switched on (its `tt_mm` section) and a fixed seed, hold 400 copies of each device at six lengths from 0.15 to 8 um, 20 um wide, and read Vth from one operating point. The coefficient is the spread of Vth times sqrt(W L), written to `build/tables/pelgrom.json`; a lookup interpolates it in 1/L. The kit writes its coefficients (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with geometry factors near 1 for wide, long devices, and `tests/test_chargepump.py` holds the measured figures at L = 4 um within 10 % of the card's (3.361 against 3.305 mV um, and 5.958 against 5.881 mV um, in the run of 2026-12-20). Each coefficient carries about 3.5 % of sampling error.
 
@@ -217,7 +217,7 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 
 The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 119 um (13,718 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). cap_multiplier is extracted with wire resistance and charge_pump with capacitance only; see RC extraction below.
 
-`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 197 by 207 um; its capacitor is not yet under a MiM, which only the top cell has.
+`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 209 by 212 um (`make build` at the present design point); its capacitor is not yet under a MiM, which only the top cell has.
 
 `layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. The cell is 206 by 207 um (42,699 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
@@ -306,7 +306,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `up_source_half_width` | the UP source MPU sized with half its fingers in `achene_loop/chargepump.py`, its cascode unchanged | `make sizing build` | row `mismatch_0v9` at the corners |
 | `up_switch_short` | a metal4 bar joining the trunk of PUD, the UP switch's source, to the trunk of VCTRL, drawn for the charge pump by the library's row-cell procedure | `make gds` | `lvs` |
 | `guard_ring_deleted` | the p+ substrate ring left out by the library's row-cell procedure, in the charge pump and the servo alike | `make gds` | the guard-ring check, run by `make guard-ring`, which must print "lack a closed guard ring" |
-| `servo_inputs_swapped` | VCTRL and VMULT swapped at every input device of the servo, in `achene_loop/servo.py`, which writes the layout's device list, and in `xschem/dc_servo.sch` alike, so that LVS still passes | `make sizing build` | row `servo_recovery`: the UP case from the trim's high end never gets to 1.4 V, and cpf_start counts the transient's 60 ms |
+| `servo_inputs_swapped` | VCTRL and VMULT swapped at every input device of both of the servo's transconductors, the one that drives TRIM and the one that decides the boost, in `achene_loop/servo.py`, which writes the layout's device list, and in `xschem/dc_servo.sch` alike, so that LVS still passes | `make sizing build` | row `servo_recovery`: the UP case from the trim's high end never gets to 1.4 V, and cpf_start counts the transient's 60 ms |
 
 ## Results
 
@@ -318,7 +318,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 | File | What it checks |
 |---|---|
-| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg) against direct ngspice operating points, one of them between swept widths; the MiM fit against the kit's parameters; a garbled table |
+| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg and the drain junction's current) against direct ngspice operating points, one of them between swept widths, one below threshold between two VSB grid lines and one at ff_hot; the MiM fit against the kit's parameters; a garbled table |
 | `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
 | `tests/test_loop.py` | R's temperature factor, which the cpf post scripts apply, against the card by hand at ss_cold and tt; the loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
@@ -335,12 +335,16 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
-| `tests/test_servo.py` | The servo's predicted unity-gain frequency against the formula by hand at tt, its input pairs' gm against weak inversion, and against the gain from VCTRL to TRIM of its schematic in ngspice at tt and ss_cold (within 25 %); the largest over VCTRL wherever it lies; the smallest split chosen just either side of the target; no split that meets it, and no split to try |
+| `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
 | `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail, UP and DN currents just inside and outside 20 % of the prediction, a wrong sign, a VDD current that does not flow out of VDD, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
-Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. There are no known misses at present.
+Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
+
+| Test | Miss |
+|---|---|
+| `tests/test_servo.py::test_systematic_offset_against_an_operating_point_hot` | At ff_hot with VDD = 1.62 V and VCTRL = 0.9 V the tool predicts a systematic offset of the servo about 1.5 mV above the schematic's. At 125 C the drain junctions carry 10 to 50 pA each against 30 to 90 pA of signal, and the prediction follows each diode's junction but not every one that ngspice sees. |
 
 ## Time budget
 
