@@ -1,10 +1,6 @@
 cpf_dc: supply current and error current into VCTRL of cp_filter with the servo closed
-* VCTRL is held and VMULT floats behind R, so the servo finds its balance at each point. VCTRL is
-* swept from 0.9 V down to 0.4 V and from 0.9 V up to 1.4 V in 0.25 V steps, each point starting
-* from the last, with both switches off, with UP on and with DN on. The deck writes every point of
-* every sweep, and the post script checks each before it prints its figures. A replica of R in the
-* same run gives the simulated R; the post script scales the current through R by the card's
-* temperature factor, which ngspice 45 drops (finding 17).
+* VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and
+* DN on; VMULT floats behind R, and R's current is scaled by the card's factor in the post script
 .include design/cp_filter.params.spice
 
 vdd vdd 0 {vdd}

@@ -1,11 +1,6 @@
 cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
-* VCTRL is held at each 50 mV step from 0.4 to 1.4 V, and an AC current goes into VMULT. Below the
-* filter's zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as
-* the inductance L = C_int / (gm_s g_t) and G is what the multiplier leaves at VMULT. The servo's
-* loop gain R / (w L) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the
-* crossing; G is real and left out, since it is the multiplier's and not the servo's. The deck
-* writes that loop gain from 0.1 Hz to 1 kHz for each VCTRL, with R from a replica in the same
-* run, and the post script finds where it crosses 1.
+* VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into VMULT; the servo's loop
+* gain R / (w L) is the imaginary part of Y R below the zero (see the README's benches)
 .include design/cp_filter.params.spice
 .param vc=0.9 vmult_pin=0.9 pin_ohm=1e18
 * VMULT floats in AC, and at DC is pinned through 1e15 H at the state that a DC sweep found for the

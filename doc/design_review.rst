@@ -1,9 +1,11 @@
 Design review findings
 ======================
 
-The Release 1 plan went through three reviews that worked each failing case by hand and with
-short ngspice runs: findings 1 to 10 before any cell was drawn, and findings 11 to 19 after the
-first cap_multiplier had been built. Findings 11 to 14 are also the four cases of the second
+The Release 1 plan went through reviews that worked each failing case by hand and with short
+ngspice runs: findings 1 to 10 before any cell was drawn, findings 11 to 19 after the first
+cap_multiplier had been built, and findings 20 to 31 after the landed cells were run at the supply
+crossing and over new mismatch seeds. This page holds the findings that the project has taken up
+so far. Findings 11 to 14 are also the four cases of the second
 reading of the plan against the specification. This page keeps the findings in the project's terms: what
 fails, how much it matters, what the design does about it, and which test or run shows that it
 holds. A finding whose cover is marked "not built yet" or "not done yet" has its open item in
@@ -249,3 +251,91 @@ guard-ring check (``checks/guard_ring.py``), which extraction cannot stand in fo
 one the charge pump's devices carry no tap rings of their own: the guard rings, joined by tap
 rows between the rows of devices, are the only taps, so a deleted ring leaves 153 nfet gates
 outside any closed ring on VSS.
+
+The servo at the low supply and under mismatch
+----------------------------------------------
+
+The landed servo (main at 7b427c2) was run on the schematic of ``cp_filter`` at VDD = 1.62 V and
+over a second mismatch seed. The figures below come from ``signoff sim`` on the schematic at
+commit 236374d unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 21
+     - At VDD = 1.62 V on the cold corners with VCTRL near 1.4 V the nfet pair's tail sat 3 mV under
+       its pfet diodes, so the pair passed 13 pA of its 1 nA, and the boost-up comparator's built-in
+       offset turned over and sourced into TRIM. VMULT sat 84 to 107 mV below VCTRL (a leak of 60
+       to 104 % of Icp), and the servo's unity gain reached 930 Hz at ss_cold.
+     - Blocks two rows
+     - The nfet pair's pfet diodes are closed through nfet followers, so each diode's drain sits a
+       follower's VGS above its gate and the pair keeps about 0.4 V at 1.62 V and 1.4 V. The boost
+       decisions come from a second transconductor of the same form. ``achene-loop size`` predicts
+       the drop across every pair, diode and sink at 1.62 and 1.98 V over VCTRL, for both
+       transconductors, and prints a miss under 4 kT/q; it predicts none.
+     - Row ``control_leak_supply``: 4.19 % at most (ss_hot, 1.62 V), 1.79 % at ff_cold, 1.62 V.
+       Row ``servo_unity_gain_supply``: 45.4 Hz at most (ss_cold, 1.98 V), 39.6 Hz at ss_cold,
+       1.62 V. ``tests/test_servo.py``:
+       ``test_headroom_against_an_operating_point_at_the_low_supply`` (ff_cold, 1.62 V,
+       VCTRL = 1.4 V, each drop within 40 mV).
+   * - 22
+     - The servo's offset: sigma 3.4 mV at VCTRL = 0.9 V and 4.2 mV at 1.4 V; one sample of 40 at
+       13.3 mV against the 10.4 mV that 10 % of Icp allows at tt. Nothing sized the servo for
+       offset.
+     - Blocks a row
+     - The tool predicts the offset sigma from the measured Vth coefficients and the gm/ID of every
+       device in the signal path, and sizes the signal path's width for it (see finding 28). The
+       width kept, 3 um, gives 1.82 and 2.41 mV at tt, for three times the first servo's gate area.
+     - Row ``control_leak_mc``: 3.90 % at most, sample 31, every one of the 40 samples with a
+       value. The offset at 0.9 V over the 40 samples: sigma 1.68 mV against the 1.82 mV
+       predicted (stretch row ``servo_offset_sigma_samples``). ``tests/test_servo.py``:
+       ``test_offset_sigma_against_a_hand_sum_of_sensitivities_at_tt`` (1 mV on each of the 16
+       signal-path gates in turn, weighted by its Vth sigma: 1.93 mV against 1.83 mV predicted).
+   * - 23
+     - cpf_dc's post script printed a leak of 0.00013 % (met) for a sample that had settled with
+       VMULT at -3.26 V at its first UP point, and read Icp as 0.254 A; the true figure was 5.2 %.
+       It checked VMULT only with both switches off, and Icp only for sign.
+     - Hides a failure
+     - cpf_dc writes every point of its six sweeps, and its post script checks each one: VMULT
+       within the rails and within 0.5 V of VCTRL, a VDD current out of VDD, and at every UP and
+       DN point the pump's own current of the right sign and within 20 % of the predicted Icp.
+       Stray states are kept off by a current-limited bench clamp across R and by sweeping again,
+       and cpf_servo checks each step's state too (see the README's benches).
+     - ``tests/test_cpf_posts.py``: diverged states at an UP and a DN point, VMULT just inside and
+       outside either rail and the clamp's band, pump currents just inside and outside 20 % on
+       both sides, a wrong sign, missing and garbled files. Every point of the 21 corner runs and
+       40 samples of cpf_dc was a valid one.
+   * - 24
+     - The boost-down comparator did not trip at VDD = 1.62 V on the cold corners with
+       VCTRL = 0.9 V and VMULT 100 mV below it: its pfet tail had no room above VCTRL.
+     - Degrades recovery at the low supply
+     - The decisions come from a transconductor with both pairs, so one of them conducts at every
+       VCTRL, and each decision is a ratio of its mirror currents (1:3). The tool predicts each
+       trip at 1.62 V over VCTRL: 44 to 55 mV either way.
+     - ``tests/test_servo.py``: ``test_trip_point_against_a_sweep_at_the_low_supply`` (tt,
+       1.62 V, VCTRL = 0.9 V, within 30 %). Row ``servo_recovery``: 1.79 ms at most (ss_hot), and
+       cpf_start at 1.62 V: 0.93 ms at ss_cold, 0.77 ms at tt_cold, 0.69 ms at ff_cold, 1.13 ms
+       at ff_hot.
+   * - 28
+     - The offset budget used the nominal R; at ff_hot R is lower, and stray currents into the
+       integrator add offset that the budget left out.
+     - Blocks a row in silicon
+     - The tool sizes for sigma at most (0.1 Icp R_min - largest systematic offset)/4, with R_min
+       0.679 times R at tt (ff_hot) from the card and the systematic offset predicted at every
+       corner and at 1.62, 1.8 and 1.98 V from the mirrors' output conductance, the drain
+       junctions and the off switches and clamp. No width of the five tried meets it: wider
+       devices match better, but at 125 C their junctions raise the systematic offset faster
+       than the sigma falls. The tool keeps the width with the least four sigmas plus systematic
+       offset (3 um: 2.41 mV and 3.59 mV against 0.86 mV allowed) and prints the miss.
+     - ``tests/test_servo.py``: ``test_offset_budget_by_hand``,
+       ``test_offset_budget_just_either_side_of_its_limit``, and
+       ``test_systematic_offset_against_an_operating_point`` at tt and ss_cold; at ff_hot the
+       prediction is about 1.5 mV high, a known miss. Not done yet: ``make mc`` at ff_hot over 400
+       samples.
+

@@ -144,23 +144,24 @@ The tool then takes the narrowest signal-path width, from 1, 2, 3, 4 and 6 um, w
 
 | Width, um | 1 | 2 | 3 | 4 | 6 |
 |---|---|---|---|---|---|
-| Offset sigma, largest, mV | 3.91 | 2.86 | 2.39 | 2.10 | 1.75 |
-| Systematic offset, largest, mV | 8.34 | 5.50 | 3.28 | 6.02 | 9.69 |
-| Sigma allowed, mV | -0.33 | 0.38 | 0.94 | 0.25 | -0.67 |
+| Split of the input devices | 8 | 12 | 12 | 12 | 12 |
+| Offset sigma, largest, mV | 3.85 | 2.89 | 2.41 | 2.12 | 1.76 |
+| Systematic offset, largest, mV | 6.97 | 6.25 | 3.59 | 6.70 | 10.46 |
+| Sigma allowed, mV | 0.02 | 0.20 | 0.86 | 0.08 | -0.86 |
 
-At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.39 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (finding 22), for 1,440 um2 of gate in the signal path, about four times the first one's. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
+At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.41 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (finding 22), for 1,440 um2 of gate in the signal path with the inputs' dump parts, three times the first servo's 480 um2. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
 
 | Corner | Largest unity gain, Hz (at VCTRL) | At 1.62 / 1.98 V, Hz | C_int, pF | g_t, uS | Tails n/p, nA | Trips up/down at 1.62 V, mV | Offset sigma at 0.9 / 1.4 V, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 38.3 (0.95 V) | 37.6 / 39.0 | 49.4 | 343 | 0.97 / 0.94 | 45 / -45 | 1.82 / 2.39 |
-| tt_cold | 58.7 (0.85 V) | 57.1 / 60.1 | 53.3 | 414 | 1.00 / 0.93 | 48 / -48 | 1.71 / 2.02 |
-| ss_cold | 60.3 (0.85 V) | 58.7 / 61.6 | 53.6 | 411 | 0.89 / 0.83 | 49 / -49 | 1.72 / 2.03 |
-| ff_cold | 55.5 (0.85 V) | 54.1 / 56.8 | 53.0 | 417 | 1.11 / 1.04 | 46 / -46 | 1.71 / 2.01 |
-| tt_hot | 37.0 (1.05 V) | 36.6 / 37.4 | 45.4 | 281 | 1.78 / 1.54 | 55 / -55 | 1.85 / 2.25 |
-| ss_hot | 39.0 (1.05 V) | 38.6 / 39.4 | 45.7 | 279 | 1.69 / 1.46 | 55 / -55 | 1.85 / 2.28 |
-| ff_hot | 34.2 (1.05 V) | 33.9 / 34.6 | 45.1 | 282 | 1.87 / 1.63 | 55 / -55 | 1.85 / 2.21 |
+| tt | 32.0 (1.00 V) | 31.4 / 32.6 | 49.4 | 343 | 0.81 / 0.78 | 44 / -44 | 1.82 / 2.41 |
+| tt_cold | 49.6 (0.85 V) | 48.3 / 50.8 | 53.3 | 414 | 0.83 / 0.78 | 47 / -47 | 1.72 / 2.04 |
+| ss_cold | 50.4 (0.85 V) | 49.0 / 51.6 | 53.6 | 411 | 0.74 / 0.69 | 49 / -49 | 1.73 / 2.06 |
+| ff_cold | 47.4 (0.85 V) | 46.3 / 48.6 | 53.0 | 417 | 0.94 / 0.89 | 45 / -45 | 1.72 / 2.03 |
+| tt_hot | 33.4 (1.05 V) | 33.0 / 33.7 | 45.4 | 281 | 1.61 / 1.38 | 55 / -55 | 1.85 / 2.23 |
+| ss_hot | 35.2 (1.05 V) | 34.8 / 35.6 | 45.7 | 279 | 1.53 / 1.30 | 55 / -55 | 1.85 / 2.26 |
+| ff_hot | 31.0 (1.05 V) | 30.6 / 31.3 | 45.1 | 282 | 1.70 / 1.46 | 55 / -55 | 1.85 / 2.20 |
 
-The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 235 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 14 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 3.28 mV, is at ss_hot, VDD = 1.62 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
+The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 228 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 19 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 3.59 mV, is at ff_hot, VDD = 1.8 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
 
 The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (finding 17) and the post scripts of cpf_dc and cpf_servo apply.
 
@@ -217,7 +218,7 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 
 The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 119 um (13,718 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). cap_multiplier is extracted with wire resistance and charge_pump with capacitance only; see RC extraction below.
 
-`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 209 by 212 um (`make build` at the present design point); its capacitor is not yet under a MiM, which only the top cell has.
+`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 209 by 212 um (`make build` at the present design point; signoff's lvs gives 57,642 um2); its capacitor is not yet under a MiM, which only the top cell has.
 
 `layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. The cell is 206 by 207 um (42,699 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
@@ -266,11 +267,20 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
-| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point) and `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor. The run fails with no figure at a point with VMULT outside 0 to VDD or a VDD current that does not flow out of VDD, at a point with UP or DN on whose current into VCTRL has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
-| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into the floating VMULT; below the zero the servo is an inductance across R, so the loop gain is T = Y R - 1 | its post script `benches/cpf_servo_post.py` prints `unity_gain_hz`, the largest crossing of abs(T) = 1 times R's temperature factor, and the VCTRL where it lies |
+| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
+| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into VMULT. DC sweeps over the steps find where the servo balances VMULT, and each step's AC run has VMULT pinned there at DC through 1e15 H, which is open in AC. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL, at most 1 uA in the pin) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 
-cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells. The DC operating points of cpf_dc and cpf_servo start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`. Both decks also hold a bench clamp across R, a behavioural current of 1 A/V beyond 0.5 V either way and exactly none within it. The kit's res_xhigh_po, whose body is an expression of its own voltage, admits operating points with VMULT a volt or more outside the rails and about 0.5 A flowing, which an ideal resistor in its place does not give. ngspice found such points at one VCTRL step of cpf_servo at tt and at ff_cold, and in three of 40 mismatch samples of cpf_dc with the first servo. With the present servo it found them at VCTRL = 0.5, 0.8 and 0.9 V at tt_cold with VDD = 1.98 V, and in one of 40 samples, even with the two bench diodes on VMULT that the decks held before, and in 0.05 V steps as in 0.25 V ones. The clamp removed every such point in the same runs and left the valid ones unchanged to seven digits. A valid point has a few mV across R, so the clamp passes nothing there and has no conductance in AC. A state with more than 0.5 V across R is never a valid one, and cpf_dc's post script fails the run at such a point rather than read it. One sample of cpf_dc once settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %, so the post script checks every point that it reads. It checks VMULT against the rails and the clamp's band, the VDD current, and the pump's own current at the UP and DN points (the current into VCTRL less the part through R) against Icp at the corner in `charge_pump.prediction` of the design point. cpf_dc sweeps VCTRL from 0.9 V in 0.25 V steps, each point starting from the last.
+cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells.
+
+VMULT floats at DC in cpf_dc and cpf_servo, and ngspice can settle there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts. They appeared at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver, and starting each point from the sweep's last state, from its own `.nodeset` or from a transient did not rule them out. The first servo met them at one VCTRL step of cpf_servo at tt and at ff_cold and in three of 40 mismatch samples of cpf_dc. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The two decks therefore do four things:
+
+- They start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`.
+- A bench clamp across R, a behavioural current that is zero within 0.5 V and at most 1 mA past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
+- A sweep that still reaches a state with VMULT more than 0.4 V from VCTRL runs again with another iteration limit (`itl2` 20, 50, 100, 35), and then from its far end. cpf_servo keeps, at each step, the first state with VMULT within 0.1 V of VCTRL from its sweeps up and down, and pins VMULT there at DC for that step's AC run, since an operating point sought afresh for each step met the strays at as many as three steps of a corner.
+- The post scripts check every state that they read and fail the run rather than print a figure from a stray one: VMULT within the rails and within the clamp's 0.5 V of VCTRL at every point, and in cpf_servo at most 1 uA in the pin, which is about 3 mV of TRIM at the trim's g_t. cpf_dc's post script also checks the pump's own current at every UP and DN point against Icp at the corner in `charge_pump.prediction` of the design point.
+
+With these, cpf_dc gave a valid state at every point of the 21 corner runs and the 40 mismatch samples, and cpf_servo at every step of its 21 runs (`signoff sim` at commit 236374d). cpf_servo takes the servo's loop gain from the imaginary part of Y R, because at VDD = 1.62 V and VMULT = 1.4 V on the hot corners the multiplier leaves about 100 uS at VMULT (row `impedance_phase_supply`), a real part that kept |Y R - 1| above 1 at every frequency, so that the first form of the bench gave no crossing there.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
