@@ -173,6 +173,13 @@ class Servo:
                 "boost_up": t["bias_p_diode_units"] * biased(table, bpu, vsg_bp, 0.3).id}
 
     def _pair(self, table, kind, span, tail_gate, decision=False):
+        key = (id(table), kind, round(span, 9), round(tail_gate, 9), decision)
+        cache = self.__dict__.setdefault("_pairs", {})
+        if key not in cache:
+            cache[key] = self._solve_pair(table, kind, span, tail_gate, decision)
+        return cache[key]
+
+    def _solve_pair(self, table, kind, span, tail_gate, decision):
         """One transconductor with both inputs at one voltage: its tail, drop and signal part.
 
         span is the voltage from the tail's rail to the inputs (vin for the nfet pair, VDD - vin
@@ -192,10 +199,11 @@ class Servo:
 
         def feed(drop):
             # The parts' source junctions draw on the tail node too, as much as the tail itself when hot
-            return biased(table, tail, tail_gate, drop).id + 2 * split * self._leak(table, device, drop)
+            return (table.current(tail.kind, tail.l, tail.w, tail_gate, drop, 0.0, tail.nf)
+                    + 2 * split * self._leak(table, device, drop))
 
         def balance(drop):
-            flowing = table.at(kind, pair.l, pair.w, span - drop, 0.6, min(drop, top), pair.nf).id
+            flowing = table.current(kind, pair.l, pair.w, span - drop, 0.6, min(drop, top), pair.nf)
             return feed(drop) - 2 * flowing
 
         if span <= 0.02 or balance(1e-3) >= 0:
@@ -262,7 +270,7 @@ class Servo:
         """
         top = float(table.vds[-1])
         shared = (part.nf + 1) // 2 / part.nf
-        return shared * biased(table, part, 0.0, min(max(reverse, 0.0), top)).ibd
+        return shared * table.junction(part.kind, part.l, part.w, min(max(reverse, 0.0), top), part.nf)
 
     def _node(self, table, part, current, vds=None):
         """VGS of a diode fed this current, whose own drain junction takes its share first.

@@ -270,6 +270,11 @@ class Table:
         plane = self._plane(device, length, width / fingers, vds, vsb, 0)
         return float(np.exp(np.interp(vgs, self.vgs, np.log(np.maximum(plane, 1e-30))))) * width
 
+    def junction(self, device, length, width, vds, fingers=1):
+        """Drain junction current at this reverse bias, for the device's whole width."""
+        plane = self._plane(device, length, width / fingers, vds, 0.0, QUANTITIES.index("ibd"))
+        return float(plane[0]) * width
+
     def for_current(self, device, length, width, current, vds, vsb=0.0, fingers=1):
         """The bias that carries this current at this VDS and VSB."""
         plane = self._plane(device, length, width / fingers, vds, vsb)

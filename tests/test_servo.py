@@ -215,8 +215,8 @@ def test_systematic_offset_against_an_operating_point(design, tmp_path, corner_n
     assert 1 / 1.5 <= ratio <= 1.5
 
 
-@pytest.mark.xfail(reason="known miss: at 125 C the prediction of the junction currents on TRIM and in the "
-                          "diodes is about 1.3 mV off (+3.0 mV predicted at ff_hot, 1.62 V, 0.9 V in a first run)",
+@pytest.mark.xfail(reason="known miss: at 125 C the prediction follows each diode's junction but not every one that "
+                          "ngspice sees, and reads +1.81 mV against +0.29 mV at ff_hot, 1.62 V, 0.9 V",
                    strict=False)
 def test_systematic_offset_against_an_operating_point_hot(design, tmp_path):
     corner = spec.corner("ff_hot")
@@ -272,6 +272,9 @@ class Flat(servo.Servo):
 
     def trip(self, corner, vin, direction, bias=None):
         return None
+
+    def decision(self, corner, vin, vdd=None, bias=None):
+        return {"n": {"tail": 0.0}, "p": {"tail": 0.0}}
 
     loop = {"r_kohm": 1.0}
 
