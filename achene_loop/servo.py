@@ -2,7 +2,6 @@
 
 import math
 
-import numpy as np
 from scipy import optimize
 
 from .capmult import Device, biased, held
@@ -297,13 +296,6 @@ class Servo:
     def _copy(self, table, part, vgs, vds):
         """Channel current of a mirror output at the diode's VGS and its own drop."""
         return table.current(part.kind, part.l, part.w, vgs, min(max(vds, 0.0), float(table.vds[-1])), 0.0, part.nf)
-
-    def _ratio(self, table, part, vgs, vds_in, vds_out):
-        """Output current over input current of a mirror at one VGS, from the drops across its two sides."""
-        top = float(table.vds[-1])
-        low = min(max(vds_in, 0.0), top)
-        return (table.current(part.kind, part.l, part.w, vgs, min(max(vds_out, 0.0), top), 0.0, part.nf)
-                / table.current(part.kind, part.l, part.w, vgs, low, 0.0, part.nf))
 
     def balance(self, corner, vin, vdd=None, bias=None):
         """Node voltages, drops and the stray current into TRIM with both inputs at vin.

@@ -133,7 +133,7 @@ def build_all(corners, folder=FOLDER, jobs=None, kit="sky130", mismatch_corner=N
     """Sweep the corners, and run the Pelgrom deck at the mismatch corner beside them."""
     from . import mismatch
 
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     print(f"tables: {len(corners)} corners, {jobs} at a time, {len(DEVICES)} devices x {len(WIDTHS)} widths "
           f"x {len(LENGTHS)} lengths a deck", flush=True)
 

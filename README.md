@@ -45,7 +45,7 @@ The corners, and the Kvco and reference ranges, margins, least Ceff ratio and su
 
 ### Tables
 
-One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0 to 1 V in 0.2 V steps, since the servo's nfet pair sits up to about 1 V above its bulk), and record the drain junction's current as well as the small-signal figures. Between grid points the current, gm and gds are blended in log, because they are exponential below threshold: blended linearly across VSB, gm/ID of a 3 um by 8 um nfet at 30 pA read 20 % high. The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
+One ngspice deck a corner holds both devices at 13 lengths from 0.15 to 8 um and six finger widths from 0.5 to 5 um, swept over VGS (25 mV steps), VDS (50 mV steps) and VSB (0 to 1 V in 0.2 V steps, since the servo's nfet pair sits up to about 1 V above its bulk), and record the drain junction's current as well as the small-signal figures. Between grid points the current, gm and gds are blended in log, because they are exponential below threshold: blended linearly across VSB, gm/ID of a 3 um by 8 um nfet at 30 pA read 20 % high. The corners run in parallel, one ngspice thread each; `--jobs` sets how many at once (default: the cores that the process may run on). A lookup blends the two nearest finger widths in 1/W. The widths matter because the narrow-width effect is large and not smooth in W: with a 5 um table alone, `tests/test_operating_point.py` found the drain bias of the mirror 35 mV off, through the 0.5 um devices of the bias stacks, and with 0.5, 1.5 and 5 um swept, the 0.9 um case of `tests/test_tables.py` was 5.5 % off in ID. Both pass with six widths. Note that every instance carries both `mult` and `m`: the kit's subcircuits use `mult` only to scale mismatch.
 
 The same step measures the Vth mismatch coefficients that the sizing uses. Two more decks at the typical corner, with the kit's mismatch switched on (its `tt_mm` section) and a fixed seed, hold 400 copies of each device at six lengths from 0.15 to 8 um, 20 um wide, and read Vth from one operating point. The coefficient is the spread of Vth times sqrt(W L), written to `build/tables/pelgrom.json`; a lookup interpolates it in 1/L. The kit writes its coefficients (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with geometry factors near 1 for wide, long devices, and `tests/test_chargepump.py` holds the measured figures at L = 4 um within 10 % of the card's (3.361 against 3.305 mV um, and 5.958 against 5.881 mV um, in the run of 2026-12-20). Each coefficient carries about 3.5 % of sampling error.
 
@@ -124,11 +124,11 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 ### Sizing the DC servo
 
-`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current.
+`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (Design review findings, finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current.
 
-The nfet pair's pfet diodes (MLP1, MLP3) are closed through nfet source followers (MF1, MF2), so that each diode's drain sits a follower's VGS above its gate. The pair then keeps about 0.4 V across it at VDD = 1.62 V with VCTRL at 1.4 V. With plain diodes its drains sat at VDD - VSG, 3 mV above its tail on the cold corners, and the pair passed 13 pA of its 1 nA (finding 21). The followers are wide and short (12 um by 0.5 um), so that the diodes keep 4 kT/q across them at 125 C.
+The nfet pair's pfet diodes (MLP1, MLP3) are closed through nfet source followers (MF1, MF2), so that each diode's drain sits a follower's VGS above its gate. The pair then keeps about 0.4 V across it at VDD = 1.62 V with VCTRL at 1.4 V. With plain diodes its drains sat at VDD - VSG, 3 mV above its tail on the cold corners, and the pair passed 13 pA of its 1 nA (Design review findings, finding 21). The followers are wide and short (12 um by 0.5 um), so that the diodes keep 4 kT/q across them at 125 C.
 
-A pfet clamp holds TRIM below VDD - 0.3 to 0.6 V, where the trim still conducts a little. While VMULT - VCTRL is beyond about 30 to 55 mV, a boost of about 35 nA is switched into TRIM (VMULT high) or out of it (VMULT low), so that a servo wound to a limit recovers within the row's 50 ms (finding 16). The two decisions come from a second transconductor of the first's form, with whole pairs at about 2 nA a side and its own followers, whose mirror currents are copied onto two nodes in a 1:3 ratio. A node that crosses mid-supply flips an inverter, which drives the boost switch. The first design took its decisions from two single-pair comparators. The nfet one turned over at VDD = 1.62 V on the cold corners and sourced into TRIM against the loop, and the pfet one had no headroom above VCTRL = 0.9 V there (finding 24). Copies of the first transconductor's own pA currents were tried next, and the drain junctions held the up decision low at 125 C.
+A pfet clamp holds TRIM below VDD - 0.3 to 0.6 V, where the trim still conducts a little. While VMULT - VCTRL is beyond about 30 to 55 mV, a boost of about 35 nA is switched into TRIM (VMULT high) or out of it (VMULT low), so that a servo wound to a limit recovers within the row's 50 ms (Design review findings, finding 16). The two decisions come from a second transconductor of the first's form, with whole pairs at about 2 nA a side and its own followers, whose mirror currents are copied onto two nodes in a 1:3 ratio. A node that crosses mid-supply flips an inverter, which drives the boost switch. The first design took its decisions from two single-pair comparators. The nfet one turned over at VDD = 1.62 V on the cold corners and sourced into TRIM against the loop, and the pfet one had no headroom above VCTRL = 0.9 V there (Design review findings, finding 24). Copies of the first transconductor's own pA currents were tried next, and the drain junctions held the up decision low at 125 C.
 
 The signal path is sized for offset. The input parts and the six mirror devices of each path are 3 um by 8 um, nfets and pfets alike. Wider pfets would match better, but their drain junctions on TRIM outweigh the nfets' at 125 C.
 
@@ -149,7 +149,7 @@ The tool then takes the narrowest signal-path width, from 1, 2, 3, 4 and 6 um, w
 | Systematic offset, largest, mV | 6.97 | 6.25 | 3.59 | 6.70 | 10.46 |
 | Sigma allowed, mV | 0.02 | 0.20 | 0.86 | 0.08 | -0.86 |
 
-At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.41 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (finding 22), for 1,440 um2 of gate in the signal path with the inputs' dump parts, three times the first servo's 480 um2. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
+At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.41 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (Design review findings, finding 22), for 1,440 um2 of gate in the signal path with the inputs' dump parts, three times the first servo's 480 um2. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
 
 | Corner | Largest unity gain, Hz (at VCTRL) | At 1.62 / 1.98 V, Hz | C_int, pF | g_t, uS | Tails n/p, nA | Trips up/down at 1.62 V, mV | Offset sigma at 0.9 / 1.4 V, mV |
 |---|---|---|---|---|---|---|---|
@@ -163,7 +163,7 @@ At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.41 mV at 1.4 V at tt,
 
 The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 228 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 19 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 3.59 mV, is at ff_hot, VDD = 1.8 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
 
-The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (finding 17) and the post scripts of cpf_dc and cpf_servo apply.
+The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (Design review findings, finding 17) and the post scripts of cpf_dc and cpf_servo apply.
 
 ### Schematics
 
@@ -320,7 +320,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit 6005217 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.089 %, at ss_cold), `mismatch_0v9_mc` (at most 1.00 % over 40 samples), `mismatch_range` (at most 0.144 %), `supply_sensitivity` (at most 0.058 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.80), `ceff_ratio_mc` (least 19.77), `impedance_phase` (worst lag 62.54 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. On the schematic of cp_filter, `supply_current` (at most 195.8 uA, ff_hot), `control_leak` (at most 3.5 %, ff_hot), `servo_unity_gain` (at most 47.0 Hz, ss_cold, against the 58.7 Hz that the tool predicts there with R from its card) and `servo_recovery` (at most 3.3 ms, ss_cold) are met. `control_leak_supply` is not: at VDD = 1.62 V and the cold corners the multiplier and its trim have no headroom near VCTRL = 1.4 V (104 % at ff_cold; finding 13). `control_leak_mc` is not either: 12.8 % at sample 38, from the servo's offset, and two samples without a value (see Benches). Row `impedance_phase_supply` is not met (15.2 deg at ff_hot, VDD = 1.62 V, VMULT = 1.4 V; finding 13), and `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.888. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit 77c1bfe (see Timed CI runs); the 8-core run at the same commit gave the same figures. In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.096 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.153 %), `supply_sensitivity` (at most 0.060 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.80), `ceff_ratio_mc` (least 19.84), `impedance_phase` (worst lag 62.54 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. On the schematic of cp_filter these rows are met: `supply_current` (at most 196.2 uA, ff_hot), `control_leak` (at most 2.59 %, ss_hot), `control_leak_supply` (at most 4.19 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 3.90 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 42.6 Hz, ss_cold), `servo_unity_gain_supply` (at most 45.4 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 1.79 ms, ss_hot). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). Row `impedance_phase_supply` is not met (15.76 deg at ff_hot, VDD = 1.62 V, VMULT = 1.4 V; Design review findings, finding 13), and `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.106. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -347,7 +347,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail, UP and DN currents just inside and outside 20 % of the prediction, a wrong sign, a VDD current that does not flow out of VDD, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
@@ -358,16 +358,16 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget that leaves the whole run inside 60 minutes on 2 cores. The measured times come from the 2-core run at 6005217 below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 20 minutes, for the layout of cp_filter with RC extraction and for cpf_loop. The charge pump with RC does not fit: from the single-run times in RC extraction, its 47 runs of cp_dc would take about 200 s more each and the 89 runs of capmult_ac about 25 s more, some 100 more minutes on 2 cores.
+Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at 77c1bfe below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each; since the servo's pair needed VSB up to 1 V in six steps and the junction current, it takes 543 s, against 290 s at 6005217, and its budget went from 6 to 10 minutes. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points (about 50 s of one core each) and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 4 minutes, which does not hold the layout of cp_filter with RC extraction or cpf_loop: before those, the run needs less bench time or pytest beside `signoff run` on the second core. The charge pump with RC does not fit either: from the single-run times in RC extraction, its 47 runs of cp_dc would take about 200 s more each and the 89 runs of capmult_ac about 25 s more, some 100 more minutes on 2 cores.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
-| Python set-up (`.venv` from PyPI) | 3 min | 63 s |
-| Tables, 7 corners of 156 devices, and the Pelgrom decks | 6 min | 290 s |
-| Netlists and GDS | 1 min | 9 s |
-| Layout checks, pytest and `signoff run`, whole | 45 min | 2,015 s (pytest 358 s, drc, lvs and pex 161 s, spec 1,371 s, faults 282 s) |
+| Python set-up (`.venv` from PyPI) | 2 min | 56 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 10 min | 543 s |
+| Netlists and GDS | 1 min | 7 s |
+| Layout checks, pytest and `signoff run`, whole | 47 min | 2,754 s (pytest 521 s, drc, lvs and pex 94 s, spec 1,937 s, faults 291 s) |
 | Loop and sizing (`make design`, not part of CI) | 3 min | about 80 s on 8 cores |
-| CI in all | 55 min | 2,377 s |
+| CI in all | 60 min | 3,360 s |
 
 ## Timed CI runs
 
@@ -380,8 +380,10 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `taskset -c 0,1 bash .ci/run` | 695b52a | 2 | 1,566 s | 176 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the six faults pass |
 | `taskset -c 0,1 bash .ci/run` | 7afbee6 | 2 | 2,470 s | 245 tests passed; `SIGNOFF FAIL`: the item `control_leak_mc/schematic` had no pending row; lock and the seven faults pass |
 | `taskset -c 2,3 bash .ci/run` | 6005217 | 2 | 2,377 s | 245 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
+| `bash .ci/run` | 77c1bfe | 8 | 1,536 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
+| `taskset -c 0,1 bash .ci/run` | 77c1bfe | 2 | 3,360 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 
-`doc/results.md` is the spec table of the run at 6005217. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the 2-core run at 77c1bfe; the 8-core run at that commit wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
