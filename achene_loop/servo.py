@@ -4,7 +4,7 @@ import math
 
 from scipy import optimize
 
-from .capmult import Device, biased, held
+from .capmult import Device, biased, fingers, held
 from .spec import DesignError
 
 PORTS = ("VDD", "VSS", "IBIAS", "VCTRL", "VMULT", "TRIM")
@@ -108,7 +108,7 @@ def instances(t, split):
 
 def _device(entry, finger_max=None):
     kind, width, length = entry
-    count = max(1, math.ceil(width / finger_max - 1e-9)) if finger_max else 1
+    count = fingers(width, finger_max) if finger_max else 1
     return Device(kind, float(width), float(length), count)
 
 
@@ -137,8 +137,7 @@ class Servo:
                           ("QPL", "decision_load_pfet")):
             self.classes[name] = _device(t[key])
         kind, width, length = t["capacitor_pfet"]
-        fingers = max(1, math.ceil(width / t["capacitor_finger_um"] - 1e-9))
-        self.classes["CI"] = Device(kind, float(width), float(length), fingers)
+        self.classes["CI"] = Device(kind, float(width), float(length), fingers(width, t["capacitor_finger_um"]))
 
     def devices(self):
         return dict(self.classes)

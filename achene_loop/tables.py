@@ -244,12 +244,11 @@ class Table:
         low = (1 - b) * block[i, j] + b * block[i, j + 1]
         high = (1 - b) * block[i + 1, j] + b * block[i + 1, j + 1]
         # Blend the exponential quantities in log across VSB
-        if quantity == 0:
-            return _log_blend(low, high, a)
+        if isinstance(quantity, int):
+            return _log_blend(low, high, a) if quantity in EXPONENTIAL else (1 - a) * low + a * high
         plane = (1 - a) * low + a * high
-        if isinstance(quantity, slice) and quantity == slice(None):
-            for index in EXPONENTIAL:
-                plane[..., index] = _log_blend(low[..., index], high[..., index], a)
+        for index in EXPONENTIAL:
+            plane[..., index] = _log_blend(low[..., index], high[..., index], a)
         return plane
 
     def _bias(self, plane, vgs, vds, vsb, width):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import fail, predicted, table  # noqa: E402
+from prediction_post import check_vmult, fail, predicted, signoff_vdd, table  # noqa: E402
 
 DOWN = (0.9, 0.65, 0.4)
 UP = (0.9, 1.15, 1.4)
@@ -20,8 +20,6 @@ SWEEPS = {
 STATES = {"off": "both off", "up": "UP on", "dn": "DN on"}
 VCTRL_TOLERANCE = 1e-6
 ICP_TOLERANCE = 0.2
-# The deck's clamp across R conducts past this
-CLAMP_V = 0.5
 
 
 def read_sweep(path, expected):
@@ -48,10 +46,7 @@ def check_point(path, state, point, vdd, icp_expected):
     """Fail the run at a point that is outside the rails or that draws the wrong currents."""
     vctrl, current, through, vmult, supply = point
     where = f"{path}: at VCTRL {vctrl:g} V with {STATES[state]}"
-    if not 0 <= vmult <= vdd:
-        fail(f"{where}, VMULT is at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
-    if not abs(vmult - vctrl) < CLAMP_V:
-        fail(f"{where}, VMULT is {vmult - vctrl:+g} V from VCTRL, where the bench clamp across R conducts")
+    check_vmult(where, vctrl, vmult, vdd)
     if not -supply > 0:
         fail(f"{where}, the VDD current is {-supply:g} A, which does not flow out of VDD")
     if state == "off":
@@ -79,10 +74,7 @@ def leak_pct(icp, points, factor):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set to a number")
+    vdd = signoff_vdd()
     icp_expected = predicted(corner, "charge_pump.prediction.CORNER.icp_ua") * 1e-6
     factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
     if not icp_expected > 0:
@@ -101,7 +93,7 @@ def main():
     up, dn = sweeps["cpf_dc_up_low.txt"][0], sweeps["cpf_dc_dn_low.txt"][0]
     icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
 
-    # Scale the part through R by the card's temperature factor, which ngspice 45 drops (finding 17)
+    # Scale the part through R by the card's temperature factor, which ngspice 45 drops (Design review findings, finding 17)
     leaks = [(point[1], point[2]) for name, (state, _) in SWEEPS.items() if state == "off" for point in sweeps[name]]
     leak = leak_pct(icp, leaks, factor)
 

@@ -6,11 +6,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import fail, predicted, table  # noqa: E402
+from prediction_post import check_vmult, fail, predicted, signoff_vdd, table  # noqa: E402
 
 STEPS = [round(0.40 + 0.05 * k, 2) for k in range(21)]
-# The deck's clamp across R conducts past this
-CLAMP_V = 0.5
 # The pin on VMULT at a step's balance carries at most this; about 3 mV of TRIM at the trim's g_t
 PIN_A = 1e-6
 
@@ -40,14 +38,11 @@ def check_state(path, vctrl, vdd):
     if not abs(pin) <= PIN_A:
         fail(f"{path}: at VCTRL {vctrl:g} V the pin on VMULT carries {pin:g} A, so the pinned state is not the "
              "servo's balance")
-    if not 0 <= vmult <= vdd:
-        fail(f"{path}: at VCTRL {vctrl:g} V the operating point has VMULT at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
-    if not abs(vmult - vctrl) < CLAMP_V:
-        fail(f"{path}: at VCTRL {vctrl:g} V VMULT is {vmult - vctrl:+g} V from VCTRL, where the bench clamp across R conducts")
+    check_vmult(f"{path}: at VCTRL {vctrl:g} V", vctrl, vmult, vdd)
 
 
 # Below the filter's zero |T| is R / (w L), so the crossing scales with R, and it is multiplied by
-# R's temperature factor at the corner, which ngspice 45 leaves out (finding 17)
+# R's temperature factor at the corner, which ngspice 45 leaves out (Design review findings, finding 17)
 def crossing(rows, path="curve"):
     """The first frequency where |T| falls through 1; a curve that never does fails."""
     for (f1, g1), (f2, g2) in zip(rows, rows[1:]):
@@ -71,10 +66,7 @@ def main():
     factor = predicted(corner, "cp_filter.r_temperature_factor.CORNER")
     if not factor > 0:
         fail(f"R's temperature factor is {factor:g}")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        fail("SIGNOFF_VDD is not set to a number")
+    vdd = signoff_vdd()
     found = []
     for vctrl in STEPS:
         check_state(folder / f"servo_op_{vctrl:.2f}", vctrl, vdd)

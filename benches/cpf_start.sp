@@ -4,7 +4,7 @@ cpf_start: recovery of cp_filter from the servo's wound-up states
 * or 1.5 V (VDD - 0.3 V at the corners' 1.8 V), above the clamp, where they are off. Each transient
 * runs 60 ms and measures the time from release until VCTRL passes the far end of 0.4 to 1.4 V. One
 * that ends first counts as the transient's whole 60 ms, which is past the row's 50 ms, so the row
-* fails there and never reads a small number (finding 18).
+* fails there and never reads a small number (Design review findings, finding 18).
 .include design/cp_filter.params.spice
 .param v0=0.4 trim0=0.05 upon=1
 

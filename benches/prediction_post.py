@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 DESIGN = Path("design/cp_filter.json")
+# The bench clamp across R in cpf_dc and cpf_servo conducts past this
+CLAMP_V = 0.5
 
 
 def fail(message):
@@ -73,6 +75,22 @@ def predicted(corner, key, path=DESIGN):
     if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
         fail(f"prediction {key} for corner {corner!r} in {path} is {value!r}, not a number")
     return float(value)
+
+
+def signoff_vdd():
+    """VDD of the run, from signoff's SIGNOFF_VDD; unset or not a number fails."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        fail("SIGNOFF_VDD is not set to a number")
+
+
+def check_vmult(where, vctrl, vmult, vdd):
+    """Fail a state with VMULT outside the rails or past the bench clamp's dead band around VCTRL."""
+    if not 0 <= vmult <= vdd:
+        fail(f"{where}, VMULT is at {vmult:g} V, outside the rails of 0 and {vdd:g} V")
+    if not abs(vmult - vctrl) < CLAMP_V:
+        fail(f"{where}, VMULT is {vmult - vctrl:+g} V from VCTRL, where the bench clamp across R conducts")
 
 
 def main():

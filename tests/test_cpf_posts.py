@@ -251,9 +251,17 @@ def test_sweep_without_its_expected_points_fails(tmp_path, name, change):
     refused(run(LEAK_POST, tmp_path), name, "expected VCTRL at")
 
 
-def test_leak_without_vdd_fails(tmp_path):
+@pytest.mark.parametrize("vdd", [None, "x"])
+def test_leak_without_vdd_fails(tmp_path, vdd):
     dc_files(tmp_path)
-    refused(run(LEAK_POST, tmp_path, vdd=None), "SIGNOFF_VDD")
+    refused(run(LEAK_POST, tmp_path, vdd=vdd), "SIGNOFF_VDD")
+
+
+@pytest.mark.parametrize("vdd", [None, "x"])
+def test_unity_gain_without_vdd_fails(tmp_path, vdd):
+    servo_files(tmp_path, [30.0] * 21)
+    done = run(SERVO_POST, tmp_path, vdd=vdd)
+    assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr and "unity_gain_hz" not in done.stdout
 
 
 def test_leak_without_the_corners_factor_fails(tmp_path):

@@ -347,7 +347,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For both, VDD unset or not a number. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
