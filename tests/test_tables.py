@@ -1,7 +1,9 @@
 """Device tables against a direct operating point."""
 
+import json
 import re
 
+import numpy as np
 import pytest
 
 from achene_loop import ngspice, spec, tables
@@ -64,3 +66,32 @@ def test_garbled_table_is_refused(tmp_path):
     path.write_bytes(b"not a table")
     with pytest.raises(spec.DesignError, match="unreadable device table"):
         tables.Table(path)
+
+
+@pytest.mark.parametrize("change", ["quantities", "vsb"])
+def test_table_swept_for_another_grid_is_refused(tables_folder, tmp_path, change):
+    # A table from before the junction current and the wider VSB sweep, made by editing the real one's record
+    with np.load(tables_folder / "tt.npz") as data:
+        arrays = {name: data[name] for name in data.files}
+    meta = json.loads(str(arrays["meta"]))
+    if change == "quantities":
+        meta["quantities"] = [name for name in meta["quantities"] if name != "ibd"]
+    else:
+        meta["vsb"] = meta["vsb"][:3]
+    arrays["meta"] = np.array(json.dumps(meta))
+    path = tmp_path / "tt.npz"
+    np.savez(path, **arrays)
+    with pytest.raises(spec.DesignError, match="run 'achene-loop tables' again"):
+        tables.Table(path)
+    # The real one is read
+    tables.Table(tables_folder / "tt.npz")
+
+
+@pytest.mark.parametrize("device, width, vds, fingers", [("nfet", 3.0, 0.6, 1), ("pfet", 12.0, 1.1, 4)])
+def test_junction_lookup_matches_the_bias_at_zero_gate(tables_folder, device, width, vds, fingers):
+    # The fast junction lookup is the drain junction's current of a full bias at VGS = 0 and VSB = 0,
+    # whose ibd is held against ngspice in test_table_point_matches_operating_point
+    table = tables.load([spec.corner("ff_hot")], tables_folder)["ff_hot"]
+    fast = table.junction(device, 0.5, width, vds, fingers)
+    full = table.at(device, 0.5, width, 0.0, vds, 0.0, fingers).ibd
+    assert fast > 0 and fast == pytest.approx(full, rel=1e-9)

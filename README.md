@@ -328,7 +328,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 | File | What it checks |
 |---|---|
-| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg and the drain junction's current) against direct ngspice operating points, one of them between swept widths, one below threshold between two VSB grid lines and one at ff_hot; the MiM fit against the kit's parameters; a garbled table |
+| `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg and the drain junction's current) against direct ngspice operating points, one of them between swept widths, one below threshold between two VSB grid lines and one at ff_hot; the junction lookup against the full bias at zero gate; the MiM fit against the kit's parameters; a garbled table, and a table swept without the junction current or at fewer VSB points, refused |
 | `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
 | `tests/test_loop.py` | R's temperature factor, which the cpf post scripts apply, against the card by hand at ss_cold and tt; the loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
