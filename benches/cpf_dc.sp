@@ -26,134 +26,45 @@ xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 * replica at the same point), VMULT and the VDD current, which also feeds IBIAS. A sweep that
 * still reaches a stray state is run again with another iteration limit, and then from its far
 * end back to 0.9 V, since which point strays changes with both.
-
-* Sweep with both off
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 0.4 -0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 0.4 0.9 0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
+* The states in order: both off, UP on, DN on; each swept from 0.9 V down to 0.4 V, then up to 1.4 V
+* The loop's counters live in the const plot, since each analysis makes a new current plot
+let state = 0
+foreach name off up dn
+  setplot const
+  let upon = state eq 1
+  let dnon = state eq 2
+  alter vupon dc = $&upon
+  alter vdnon dc = $&dnon
+  let far = 0.4
+  foreach side low high
+    setplot const
+    let delta = (far - 0.9) / 2
+    let back = -delta
+    foreach limit 20 50 100 35
+      option itl2=$limit
+      dc vctrl 0.9 $&far $&delta
+      let gap = vecmax(abs(v(vmult) - v(vctrl)))
+      if gap < 0.4
+        break
+      end
     end
-  end
-end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_off_low.txt i(vctrl) through_r v(vmult) i(vdd)
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 1.4 0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 1.4 0.9 -0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
+    if gap >= 0.4
+      foreach limit 20 50 100 35
+        option itl2=$limit
+        dc vctrl $&far 0.9 $&back
+        let gap = vecmax(abs(v(vmult) - v(vctrl)))
+        if gap < 0.4
+          break
+        end
+      end
     end
+    let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
+    wrdata cpf_dc_{$name}_{$side}.txt i(vctrl) through_r v(vmult) i(vdd)
+    setplot const
+    let far = 1.4
   end
+  setplot const
+  let state = state + 1
 end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_off_high.txt i(vctrl) through_r v(vmult) i(vdd)
-
-* Sweep with UP on
-alter vupon dc = 1
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 0.4 -0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 0.4 0.9 0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
-    end
-  end
-end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_up_low.txt i(vctrl) through_r v(vmult) i(vdd)
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 1.4 0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 1.4 0.9 -0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
-    end
-  end
-end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_up_high.txt i(vctrl) through_r v(vmult) i(vdd)
-
-* Sweep with DN on
-alter vupon dc = 0
-alter vdnon dc = 1
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 0.4 -0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 0.4 0.9 0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
-    end
-  end
-end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_dn_low.txt i(vctrl) through_r v(vmult) i(vdd)
-foreach limit 20 50 100 35
-  option itl2=$limit
-  dc vctrl 0.9 1.4 0.25
-  let gap = vecmax(abs(v(vmult) - v(vctrl)))
-  if gap < 0.4
-    break
-  end
-end
-if gap >= 0.4
-  foreach limit 20 50 100 35
-    option itl2=$limit
-    dc vctrl 1.4 0.9 -0.25
-    let gap = vecmax(abs(v(vmult) - v(vctrl)))
-    if gap < 0.4
-      break
-    end
-  end
-end
-let through_r = (v(vmult) - v(vctrl)) / (-0.1 / i(vrr))
-wrdata cpf_dc_dn_high.txt i(vctrl) through_r v(vmult) i(vdd)
 .endc
 .end

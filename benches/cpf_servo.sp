@@ -35,36 +35,23 @@ let vmult_best = vector(21) * 0 - 99
 * way a different point, so a step keeps the first state with VMULT within 0.1 V of VCTRL.
 foreach limit 20 50 100 35
   option itl2=$limit
-  if vecmin(vmult_best) < -1
-    dc vctrl 0.4 1.4 0.05
-    set sweep = $curplot
-    let found = v(vmult)
-    let held = v(vctrl)
-    setplot $keep
-    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-      let candidate = {$sweep}.found[$k]
-      let step = {$sweep}.held[$k]
-      let place = floor((step - 0.4) / 0.05 + 0.5)
-      if abs(candidate - step) < 0.1
-        if vmult_best[$&place] < -1
-          let vmult_best[$&place] = candidate
-        end
-      end
-    end
-  end
-  if vecmin(vmult_best) < -1
-    dc vctrl 1.4 0.4 -0.05
-    set sweep = $curplot
-    let found = v(vmult)
-    let held = v(vctrl)
-    setplot $keep
-    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-      let candidate = {$sweep}.found[$k]
-      let step = {$sweep}.held[$k]
-      let place = floor((step - 0.4) / 0.05 + 0.5)
-      if abs(candidate - step) < 0.1
-        if vmult_best[$&place] < -1
-          let vmult_best[$&place] = candidate
+  foreach start 0.4 1.4
+    if vecmin(vmult_best) < -1
+      let stop = 1.8 - $start
+      let delta = (stop - $start) / 20
+      dc vctrl $start $&stop $&delta
+      set sweep = $curplot
+      let found = v(vmult)
+      let held = v(vctrl)
+      setplot $keep
+      foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+        let candidate = {$sweep}.found[$k]
+        let step = {$sweep}.held[$k]
+        let place = floor((step - 0.4) / 0.05 + 0.5)
+        if abs(candidate - step) < 0.1
+          if vmult_best[$&place] < -1
+            let vmult_best[$&place] = candidate
+          end
         end
       end
     end

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -284,11 +285,15 @@ def test_deck_writes_what_the_post_script_reads():
     import cpf_dc_post
     assert set(cpf_dc_post.SWEEPS) == set(SWEEPS)
     deck = (ROOT / "benches/cpf_dc.sp").read_text().lower()
-    for name in SWEEPS:
-        assert f"wrdata {name} i(vctrl) through_r v(vmult) i(vdd)" in deck
+    # The deck writes one file for each state of its outer loop and each side of its inner loop
+    states = re.search(r"^foreach name (.+)$", deck, re.M).group(1).split()
+    sides = re.search(r"^  foreach side (.+)$", deck, re.M).group(1).split()
+    assert "    wrdata cpf_dc_{$name}_{$side}.txt i(vctrl) through_r v(vmult) i(vdd)\n" in deck
+    assert {f"cpf_dc_{state}_{side}.txt" for state in states for side in sides} == set(SWEEPS)
     assert "print supply_current_ua" not in deck
-    # Each sweep has its retries, forward and from the far end
-    assert deck.count("foreach limit 20 50 100 35") == 12
+    # Each sweep has its retries, forward and from the far end, inside both loops
+    assert deck.count("foreach limit 20 50 100 35") == 2
+    assert deck.index("  foreach side") < deck.index("foreach limit") < deck.index("wrdata")
     assert ("bclamp vmult vctrl i = 1m * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + "
             "tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))") in deck
 
