@@ -12,6 +12,10 @@ from .spec import DesignError, typical_corner
 # Sweep of the impedance phase over the band
 BAND_POINTS = 61
 
+# A pfet unit whose lag at the last search's width and I0 comes this close to the supply row is
+# searched again at its own
+SEARCH_SLACK_DEG = 5.0
+
 
 @dataclasses.dataclass(frozen=True)
 class Device:
@@ -102,9 +106,14 @@ def linear_device(table, kind, lengths, vgs, vds, current, least, grid):
 
 
 class Sizing:
-    """One candidate design: the unit width and I0 fixed, the rest sized at the typical corner."""
+    """One candidate design: the unit width, I0 and pfet source unit fixed, the rest sized at the typical corner.
 
-    def __init__(self, targets, corners, tables, unit_width, current):
+    The pfet side has no cascode: the reference diode MPR, the unit MP0 into node A and the 19
+    source units (MP1 and the trim MPT) drive their drains directly, so that the source keeps
+    its current at the 0.22 V left between VDD = 1.62 V and VMULT = 1.4 V.
+    """
+
+    def __init__(self, targets, corners, tables, unit_width, current, punit):
         self.t, self.corners, self.tables = targets, corners, tables
         self.ratio = int(targets["ratio"])
         self.current = current
@@ -112,7 +121,6 @@ class Sizing:
         typical = tables[self.typical_corner().name]
         grid = targets["width_grid_um"]
         drain = targets["drain_v"]
-        vmult = targets["vmult"]
         finger = targets["finger_max_um"]
 
         # Mirror unit
@@ -120,27 +128,21 @@ class Sizing:
         self.unit = device("nfet", unit_width, length, finger)
         v_a = held(typical, self.unit, current, drain).vgs
 
-        # Cascodes, wide enough to stay saturated at the ends of the VMULT range
+        # Nfet cascodes, wide enough to stay saturated at the low end of the VMULT range
         everywhere = list(tables.values())
-        low, high = targets["vmult_range"]
+        low, _ = targets["vmult_range"]
         c_length = targets["cascode_length_um"]
         c_limit = targets["cascode_vdsat_max_v"]
         self.ncascode = width_for_vdsat(everywhere, "nfet", c_length, current, low - drain, drain, c_limit, grid, finger)
-        self.pcascode = width_for_vdsat(everywhere, "pfet", c_length, current, self.vdd - drain - high, drain, c_limit,
-                                        grid, finger)
 
-        # Pfet unit
-        p_length = targets["pfet_unit_length_um"]
-        self.punit = width_for_vdsat(everywhere, "pfet", p_length, current, drain, 0.0, targets["pfet_vdsat_max_v"],
-                                     grid, finger)
-
-        # Bias branch source, a fraction of the pfet unit
+        # Pfet source unit, and the VCASN branch's source, a fraction of it
+        self.punit = punit
         fraction = targets["bias_fraction"]
-        self.pbias = device("pfet", max(grid, round(self.punit.w * fraction / grid) * grid), p_length, finger)
+        self.pbias = device("pfet", max(grid, round(punit.w * fraction / grid) * grid), punit.l, finger)
 
-        # Cascode bias stacks: a replica of the cascode at the bias current density over a linear-region device
+        # VCASN stack: a replica of the cascode at the bias current density over a linear-region device
         bias_grid, least = targets["bias_width_grid_um"], targets["bias_width_min_um"]
-        vsg_ref = held(typical, self.punit, current, drain).vgs
+        vsg_ref = self.reference_vsg(typical)
         self.ntop = Device("nfet", round(max(least, round(self.ncascode.w * fraction / bias_grid) * bias_grid), 3), c_length)
         bias = biased(typical, self.pbias, vsg_ref, self.vdd - drain - v_a).id
         lengths = targets["bias_lengths_um"]
@@ -148,74 +150,87 @@ class Sizing:
             vcasn = drain + typical.diode_vgs("nfet", c_length, self.ntop.w, bias, drain)
             bias = biased(typical, self.pbias, vsg_ref, self.vdd - vcasn).id
         self.nbottom = linear_device(typical, "nfet", lengths, vcasn, drain, bias, least, bias_grid)
-        self.ptop = Device("pfet", round(max(least, round(self.pcascode.w * fraction / bias_grid) * bias_grid), 3), c_length)
-        vsg = drain + typical.diode_vgs("pfet", c_length, self.ptop.w, bias, drain)
-        self.pbottom = linear_device(typical, "pfet", lengths, vsg, drain, bias, least, bias_grid)
-        self.vmult = vmult
+        self.vmult = targets["vmult"]
         self._figures = {}
 
     def typical_corner(self):
         return typical_corner(self.corners)
 
-    def devices(self):
-        return {"MN": self.unit, "MC": self.ncascode, "MP": self.punit, "MPC": self.pcascode, "MPB": self.pbias,
-                "MNBT": self.ntop, "MNBB": self.nbottom, "MPBT": self.ptop, "MPBB": self.pbottom}
+    def reference_vsg(self, table):
+        """VSG of the reference diode MPR carrying I0, which every pfet unit copies."""
+        p = self.punit
+        return table.diode_vgs(p.kind, p.l, p.w, self.current, 0.0, p.nf)
 
-    def operating_point(self, corner, vmult=None):
+    def devices(self):
+        return {"MN": self.unit, "MC": self.ncascode, "MP": self.punit, "MPB": self.pbias,
+                "MNBT": self.ntop, "MNBB": self.nbottom}
+
+    def operating_point(self, corner, vdd=None, vmult=None):
         """DC bias of every branch at one corner, solved by fixed-point iteration."""
-        table, vdd, i0 = self.tables[corner.name], corner.vdd, self.current
+        table, i0 = self.tables[corner.name], self.current
+        vdd = corner.vdd if vdd is None else vdd
         vmult = self.vmult if vmult is None else vmult
-        u, c, p, pc = self.unit, self.ncascode, self.punit, self.pcascode
-        d0 = d1 = sp0 = sp1 = self.t["drain_v"]
-        vcasn = 0.9
-        v_a = 0.6
-        for step in range(200):
-            vsg_ref = held(table, p, i0, sp0).vgs
+        u, c, p = self.unit, self.ncascode, self.punit
+        vsg_ref = self.reference_vsg(table)
+        if not 0.0 < vdd - vmult <= float(table.vds[-1]):
+            raise DesignError(f"corner {corner.name}: VMULT {vmult:g} V leaves no drop across the source at VDD {vdd:g} V")
+        d0 = d1 = self.t["drain_v"]
+        vcasn, v_a = 0.9, held(table, u, i0, d0).vgs
+        for step in range(400):
             bias = biased(table, self.pbias, vsg_ref, vdd - vcasn).id
             vcasn_new, middle_n = stack(table, self.ntop, self.nbottom, bias)
-            # The VCASP branch is sunk by a copy of the VCASN stack, so it carries the same current
-            vsg_casp, middle_p = stack(table, self.ptop, self.pbottom, bias)
-            vcasp = vdd - vsg_casp
-            d0_new = vcasn_new - held(table, c, i0, max(v_a - d0, 0.05), d0).vgs
-            d1_new = vcasn_new - held(table, c, i0, vmult - d1, d1).vgs
-            v_a_new = held(table, u, i0, d0_new).vgs
-            sp0_new = vsg_casp - held(table, pc, i0, max(vdd - sp0 - v_a, 0.05), sp0).vgs
-            sp1_new = vsg_casp - held(table, pc, i0, vdd - sp1 - vmult, sp1).vgs
-            old = np.array([vcasn, d0, d1, v_a, sp0, sp1])
-            new = np.array([vcasn_new, d0_new, d1_new, v_a_new, sp0_new, sp1_new])
-            if np.any(new[1:3] <= 0.0) or np.any(new[4:] <= 0.0):
-                raise DesignError(f"corner {corner.name}: a cascode bias leaves no drop across a unit device")
-            vcasn, d0, d1, v_a, sp0, sp1 = new
-            if np.max(np.abs(new - old)) < 1e-6:
+            # MP0 copies the reference into node A at its own drop, VDD - V(A)
+            i_a = table.current(p.kind, p.l, p.w, vsg_ref, vdd - v_a, 0.0, p.nf)
+            d0_new = vcasn_new - held(table, c, i_a, max(v_a - d0, 0.05), d0).vgs
+            i_1 = table.current(u.kind, u.l, u.w, v_a, d1, 0.0, u.nf)
+            d1_new = vcasn_new - held(table, c, i_1, vmult - d1, d1).vgs
+            v_a_new = held(table, u, i_a, d0_new).vgs
+            old = np.array([vcasn, d0, d1, v_a])
+            # Half steps on the drains, which the unit's current in its linear region ties to themselves,
+            # kept on the swept range while the iteration moves
+            new = np.array([vcasn_new, 0.5 * (d0 + d0_new), 0.5 * (d1 + d1_new), v_a_new])
+            new[1:3] = np.clip(new[1:3], 0.005, min(v_a, vmult) - 0.005)
+            vcasn, d0, d1, v_a = new
+            if np.max(np.abs(new - old)) < 1e-7:
                 break
         else:
             raise DesignError(f"corner {corner.name}: the bias did not settle")
-        return {"vcasn": vcasn, "vcasp": vcasp, "d0": d0, "d1": d1, "v_a": v_a, "sp0": sp0, "sp1": sp1,
-                "bias": bias, "bias3": bias, "middle_n": middle_n, "middle_p": middle_p}
+        if min(d0_new, d1_new) <= 0.0:
+            raise DesignError(f"corner {corner.name}: the cascode bias leaves no drop across a unit device")
+        i_a = table.current(p.kind, p.l, p.w, vsg_ref, vdd - v_a, 0.0, p.nf)
+        sink = table.current(u.kind, u.l, u.w, v_a, d1, 0.0, u.nf)
+        source = table.current(p.kind, p.l, p.w, vsg_ref, vdd - vmult, 0.0, p.nf)
+        return {"vcasn": vcasn, "d0": d0, "d1": d1, "v_a": v_a, "vsg_ref": vsg_ref, "bias": bias,
+                "middle_n": middle_n, "i_a": i_a, "sink_unit": sink, "source_unit": source}
 
-    def figures(self, corner):
-        """Small-signal model and predicted figures at one corner."""
-        if corner.name not in self._figures:
-            self._figures[corner.name] = self._figures_at(corner)
-        return self._figures[corner.name]
+    def figures(self, corner, vdd=None, vmult=None):
+        """Small-signal model and predicted figures at one corner, at the nominal VDD and VMULT unless given."""
+        vdd = corner.vdd if vdd is None else vdd
+        vmult = self.vmult if vmult is None else vmult
+        key = (corner.name, round(vdd, 6), round(vmult, 6))
+        if key not in self._figures:
+            self._figures[key] = self._figures_at(corner, vdd, vmult)
+        return self._figures[key]
 
-    def _figures_at(self, corner):
-        table, op, i0, ratio = self.tables[corner.name], self.operating_point(corner), self.current, self.ratio
-        u, c, p, pc = self.unit, self.ncascode, self.punit, self.pcascode
-        vdd, vmult = corner.vdd, self.vmult
+    def _figures_at(self, corner, vdd, vmult):
+        table, ratio = self.tables[corner.name], self.ratio
+        op = self.operating_point(corner, vdd, vmult)
+        u, c, p = self.unit, self.ncascode, self.punit
+        i_a = op["i_a"]
 
-        sense = held(table, u, i0, op["d0"])
-        mirror = held(table, u, i0, op["d1"])
-        ncas0 = held(table, c, i0, op["v_a"] - op["d0"], op["d0"])
-        ncas1 = held(table, c, i0, vmult - op["d1"], op["d1"])
-        pun1 = held(table, p, i0, op["sp1"])
-        pcas0 = held(table, pc, i0, vdd - op["sp0"] - op["v_a"], op["sp0"])
-        pcas1 = held(table, pc, i0, vdd - op["sp1"] - vmult, op["sp1"])
+        sense = held(table, u, i_a, op["d0"])
+        mirror = held(table, u, op["sink_unit"], op["d1"])
+        ncas0 = held(table, c, i_a, op["v_a"] - op["d0"], op["d0"])
+        ncas1 = held(table, c, op["sink_unit"], vmult - op["d1"], op["d1"])
+        pun0 = biased(table, p, op["vsg_ref"], vdd - op["v_a"])
+        pun1 = biased(table, p, op["vsg_ref"], vdd - vmult)
 
-        # Node A: the gates of all units, the two cascode drains on it, and the wiring
-        ca = ((ratio + 1) * sense.cgg + ncas0.capbd + ncas0.cgdo + pcas0.capbd + pcas0.cgdo
+        # Node A: the gates of all units, the drains of MC0 and MP0 on it, and the wiring
+        ca = ((ratio + 1) * sense.cgg + ncas0.capbd + ncas0.cgdo + pun0.capbd + pun0.cgdo
               + self.t["wiring_ff"] * 1e-15)
-        gout = ratio * (cascode_gout(ncas1, mirror) + cascode_gout(pcas1, pun1))
+        nfet_gout = ratio * cascode_gout(ncas1, mirror)
+        pfet_gout = ratio * pun1.gds
+        gout = nfet_gout + pfet_gout
         mim = self.mim
         c_mim = table.mim_capacitance(mim["w"], mim["l"], mim["units"])
         # The plates' own coupling beyond the kit's model acts as more C
@@ -225,23 +240,34 @@ class Sizing:
         band = np.geomspace(low, high, BAND_POINTS)
         lags = lag_deg(admittance(band, c, ca, sense.gm, gout, ratio))
         at_ceff = self.t["ceff_frequency_khz"] * 1e3
-        ceff = float(np.imag(admittance(at_ceff, c, ca, sense.gm, gout, ratio)) / (2 * math.pi * at_ceff))
+        y_ceff = admittance(at_ceff, c, ca, sense.gm, gout, ratio)
+        ceff = float(np.imag(y_ceff) / (2 * math.pi * at_ceff))
         loss = (90 - lags[0]) + (90 - lags[-1])
-        supply = (ratio + 2) * i0 + op["bias"] + op["bias3"]
+        # With the trim at its nominal voltage the source and the sink differ by the error current;
+        # the servo trims it away, so the supply counts the sink's current
+        error = ratio * (op["source_unit"] - op["sink_unit"])
+        supply = self.current + i_a + ratio * op["sink_unit"] + op["bias"]
         return {
             "c_mim_pf": c_mim * 1e12, "ceff_pf": ceff * 1e12, "ceff_ratio_1k": ceff / c_mim,
             "lag_low_deg": float(lags[0]), "lag_high_deg": float(lags[-1]), "lag_min_deg": float(lags.min()),
+            "lag_1k_deg": float(lag_deg(y_ceff)),
             "budget_used_deg": float(loss), "gm0_us": sense.gm * 1e6, "gm_id": sense.gm_id, "ca_pf": ca * 1e12,
-            "gout_ns": gout * 1e9, "v_a": op["v_a"], "v_d0": op["d0"], "v_d1": op["d1"],
-            "v_sdp0": op["sp0"], "v_sdp1": op["sp1"], "vcasn": op["vcasn"], "vcasp": op["vcasp"],
-            "bias_ua": op["bias"] * 1e6, "supply_ua": supply * 1e6,
-            "unit_vdsat": sense.vdsat, "ncascode_vdsat": ncas1.vdsat, "pcascode_vdsat": pcas1.vdsat,
-            "punit_vdsat": pun1.vdsat, "unit_gm_id": mirror.gm_id, "punit_gm_id": pun1.gm_id,
+            "gout_ns": gout * 1e9, "gout_nfet_ns": nfet_gout * 1e9, "gout_pfet_ns": pfet_gout * 1e9,
+            "resistive_khz": gout / (2 * math.pi * c * (ratio + 1)) / 1e3,
+            "v_a": op["v_a"], "v_d0": op["d0"], "v_d1": op["d1"], "vcasn": op["vcasn"], "v_iref": vdd - op["vsg_ref"],
+            "bias_ua": op["bias"] * 1e6, "supply_ua": supply * 1e6, "error_ua": error * 1e6,
+            "unit_vdsat": sense.vdsat, "ncascode_vdsat": ncas1.vdsat, "punit_vdsat": pun1.vdsat,
+            "punit_vsd": vdd - vmult, "unit_gm_id": mirror.gm_id, "punit_gm_id": pun1.gm_id,
         }
 
     def set_mim(self, mim):
         self.mim = mim
         self._figures = {}
+
+    def supply_grid(self, supply):
+        """Figures at every corner and every VDD and VMULT of the supply rows: {(corner, vdd, vmult): figures}."""
+        return {(corner.name, vdd, vmult): self.figures(corner, vdd, vmult)
+                for corner in self.corners for vdd in supply["vdd"] for vmult in supply["vmult"]}
 
     def error_sigma(self, corner, pelgrom):
         """Sigma of the DC error current of the 19 x I0 source against MN1, from Vth mismatch alone."""
@@ -251,11 +277,118 @@ class Sizing:
         source = pelgrom["pfet"] / math.sqrt(p.w * p.l) * figures["punit_gm_id"]
         return self.ratio * self.current * math.sqrt((sense ** 2 + source ** 2) * (1 + 1 / self.ratio))
 
-    def systematic_error(self, corner):
-        """Error current from the VMULT swing across the output conductance, at the worse end of the range."""
-        figures = self.figures(corner)
-        low, high = self.t["vmult_range"]
-        return figures["gout_ns"] * 1e-9 * max(abs(low - figures["v_a"]), abs(high - figures["v_a"]))
+
+def least(cases):
+    """The case with the least value of (value, where) pairs; the first of equal ones."""
+    if not cases:
+        raise DesignError("no cases to pick the least of")
+    found = cases[0]
+    for case in cases[1:]:
+        if case[0] < found[0]:
+            found = case
+    return found
+
+
+def worst_supply_lag(design, supply):
+    """The least lag over the supply grid, and where it lies."""
+    return least([(figures["lag_min_deg"], where) for where, figures in design.supply_grid(supply).items()])
+
+
+def holds_supply(design, supply):
+    """Whether the least lag over every corner, VDD and VMULT of the supply rows holds the row with its margin."""
+    return worst_supply_lag(design, supply)[0] >= supply["limit"] + design.t["supply_lag_margin_deg"]
+
+
+def pfet_candidates(targets):
+    """Pfet source units to try, by gate area and then by length."""
+    finger = targets["finger_max_um"]
+    found = [device("pfet", aspect * length, length, finger)
+             for length in targets["pfet_unit_lengths_um"] for aspect in targets["pfet_unit_aspects"]]
+    return sorted(found, key=lambda part: (part.w * part.l, part.l))
+
+
+def regulated_cascode(tables, corners, punit, current, headroom, amplifier):
+    """Where a regulated cascode of this unit cannot work in the headroom, corner by corner.
+
+    The stack is the source unit under a cascode of the same size, each at half the headroom;
+    both need their Vdsat within it. A single-stage amplifier with an nfet input pair (the
+    only input that reaches within a Vdsat of VDD) senses the node between them and drives the
+    cascode's gate, which sits VSG below that node; its output is the pair's drain, so that gate
+    must lie at least the pair's Vdsat above the pair's common source.
+    """
+    failures = {}
+    kind, length, width = amplifier["kind"], amplifier["l"], amplifier["w"]
+    for corner in corners:
+        table = tables[corner.name]
+        reasons = []
+        unit = held(table, punit, current, headroom / 2)
+        cascode = held(table, punit, current, headroom / 2, headroom / 2)
+        if unit.vdsat + cascode.vdsat > headroom:
+            reasons.append(f"the stack needs {(unit.vdsat + cascode.vdsat) * 1e3:.0f} mV of Vdsat in {headroom * 1e3:.0f} mV")
+        pair = held(table, Device(kind, width, length), amplifier["current"], amplifier["vds"],
+                    min(amplifier["vsb"], float(table.vsb[-1])))
+        short = cascode.vgs + pair.vdsat - pair.vgs
+        if short > 0:
+            reasons.append(f"the cascode's gate lies {cascode.vgs:.3f} V under the sensed node, but a single-stage "
+                           f"amplifier's output can fall only {pair.vgs - pair.vdsat:.3f} V under it")
+        if reasons:
+            failures[corner.name] = reasons
+    return failures
+
+
+def trim_need(design, supply, pelgrom_sigma):
+    """Current that the trim must shed and add: the error over the supply grid plus its random part, both ways."""
+    sigmas = design.t["trim_sigmas"]
+    errors = [(figures["error_ua"] * 1e-6, where) for where, figures in design.supply_grid(supply).items()]
+    surplus, at_surplus = least([(-error, where) for error, where in errors])
+    deficit, at_deficit = least(errors)
+    return {"shed": max(-surplus, 0.0) + sigmas * pelgrom_sigma, "add": max(-deficit, 0.0) + sigmas * pelgrom_sigma,
+            "surplus": -surplus, "surplus_at": at_surplus, "deficit": -deficit, "deficit_at": at_deficit,
+            "sigma": pelgrom_sigma}
+
+
+def trim_units(design, need, supply):
+    """The fewest trim units whose whole current, at the least a source unit carries over the grid, covers the shed."""
+    carried = [(design.operating_point(corner, vdd, vmult)["source_unit"], (corner.name, vdd, vmult))
+               for corner in design.corners for vdd in supply["vdd"] for vmult in supply["vmult"]]
+    units = math.ceil(need["shed"] / least(carried)[0] - 1e-9)
+    if not 1 <= units < design.ratio:
+        raise DesignError(f"the trim needs {units} units to shed {need['shed'] * 1e6:.2f} uA, which the {design.ratio} "
+                          "units of the source cannot hold")
+    return units
+
+
+def trim_range(design, supply, top, floor):
+    """Shed and add capacity of the trim against its need at every point of the supply grid.
+
+    top(corner, vdd) is the highest TRIM that the servo's clamp allows, where the trim sheds
+    its current; floor is the lowest TRIM that the servo drives, where the trim adds. A point
+    whose capacity falls short of the need in either direction is refused.
+    """
+    p, units, need = design.punit, design.trim["units"], design.trim["need"]
+    rows, short = [], []
+    for corner in design.corners:
+        table = design.tables[corner.name]
+        for vdd in supply["vdd"]:
+            high = top(corner, vdd)
+            for vmult in supply["vmult"]:
+                op = design.operating_point(corner, vdd, vmult)
+                vsd = vdd - vmult
+                nominal = units * op["source_unit"]
+                off = units * table.current(p.kind, p.l, p.w, max(vdd - high, 0.0), vsd, 0.0, p.nf)
+                full = units * table.current(p.kind, p.l, p.w, vdd - floor, vsd, 0.0, p.nf)
+                row = {"corner": corner.name, "vdd": vdd, "vmult": vmult, "trim_top_v": high,
+                       "shed_ua": (nominal - off) * 1e6, "add_ua": (full - nominal) * 1e6,
+                       "shed_margin_ua": (nominal - off - need["shed"]) * 1e6,
+                       "add_margin_ua": (full - nominal - need["add"]) * 1e6}
+                rows.append(row)
+                for direction in ("shed", "add"):
+                    if row[f"{direction}_margin_ua"] < 0:
+                        short.append(f"{corner.name} at VDD {vdd:g} V, VMULT {vmult:g} V: the trim can {direction} "
+                                     f"{row[f'{direction}_ua']:.2f} uA of the {need[direction] * 1e6:.2f} uA needed")
+    if short:
+        raise DesignError("trim range too small: " + "; ".join(short))
+    return rows
 
 
 def mim_array(targets, table):
@@ -274,8 +407,8 @@ def mim_array(targets, table):
     raise DesignError(f"no MiM array of units under {largest} um makes {targets['capacitance_pf']} pF")
 
 
-def candidate(targets, corners, tables, unit_width, current):
-    design = Sizing(targets, corners, tables, unit_width, current)
+def candidate(targets, corners, tables, unit_width, current, punit):
+    design = Sizing(targets, corners, tables, unit_width, current, punit)
     design.set_mim(mim_array(targets, tables[design.typical_corner().name]))
     return design
 
@@ -294,8 +427,8 @@ def meets_budget(design, corners):
     return all(design.figures(corner)["budget_used_deg"] <= budget for corner in corners)
 
 
-def size(targets, corners, sizing_corners, tables, pelgrom):
-    """The unit width and least I0 that meet the lag budget, then trim, pattern and predictions."""
+def search(targets, corners, sizing_corners, tables, punit):
+    """The unit width and least I0 that meet the lag budget with this pfet unit, or None."""
     low, high = targets["current_range_ua"]
     step = targets["current_step_ua"]
     steps = int(round((high - low) / step))
@@ -303,7 +436,7 @@ def size(targets, corners, sizing_corners, tables, pelgrom):
 
     def passing(width, current):
         try:
-            design = candidate(targets, corners, tables, width, current)
+            design = candidate(targets, corners, tables, width, current, punit)
             return design if meets_budget(design, sizing_corners) else None
         except DesignError:
             return None
@@ -324,23 +457,82 @@ def size(targets, corners, sizing_corners, tables, pelgrom):
                 high_index, found = middle, design
         if best is None or preferred((found.unit.w, found.current), (best.unit.w, best.current)):
             best = found
-    if best is None:
-        raise DesignError(f"no unit width in {targets['unit_widths_um']} meets the {targets['lag_budget_deg']} deg budget "
-                          f"with I0 up to {high} uA")
+    return best
 
+
+def size(targets, corners, sizing_corners, tables, pelgrom, supply):
+    """The unit width and least I0 that meet the lag budget, the least pfet unit that holds the supply rows,
+    then trim, pattern and predictions.
+
+    supply holds the supply rows' limit and their VDD and VMULT values. Where no pfet unit holds
+    them, the largest is kept and the miss is recorded in the design point.
+    """
+    choices = pfet_candidates(targets)
+    if not choices:
+        raise DesignError("no pfet source unit to try")
+    first = search(targets, corners, sizing_corners, tables, choices[0])
+    if first is None:
+        raise DesignError(f"no unit width in {targets['unit_widths_um']} meets the {targets['lag_budget_deg']} deg budget "
+                          f"with I0 up to {targets['current_range_ua'][1]} uA")
+
+    # Each unit is tried at the width and I0 of the last search, which depend on it only through
+    # its conductance at the nominal VMULT; the search is run again for a unit that comes within
+    # SEARCH_SLACK_DEG of the row, and the first that holds it is kept
+    best, tried = None, []
+    for punit in choices:
+        try:
+            trial = candidate(targets, corners, tables, first.unit.w, first.current, punit)
+            lag, where = worst_supply_lag(trial, supply)
+        except DesignError as error:
+            tried.append((punit, None, str(error)))
+            continue
+        if lag < supply["limit"] + targets["supply_lag_margin_deg"] - SEARCH_SLACK_DEG:
+            tried.append((punit, lag, where))
+            continue
+        final = search(targets, corners, sizing_corners, tables, punit)
+        if final is None:
+            tried.append((punit, lag, where))
+            continue
+        first = final
+        lag, where = worst_supply_lag(final, supply)
+        tried.append((punit, lag, where))
+        if holds_supply(final, supply):
+            best = final
+            break
+    if best is None:
+        # None holds: the unit with the largest least lag is kept, and its miss is recorded
+        scored = [(-lag, index) for index, (_, lag, _) in enumerate(tried) if lag is not None]
+        if not scored:
+            raise DesignError("no pfet source unit has an operating point over the supply rows")
+        kept = tried[least(scored)[1]][0]
+        best = search(targets, corners, sizing_corners, tables, kept)
+        if best is None:
+            raise DesignError(f"no unit width meets the lag budget with the pfet unit {kept}")
     best.sizing_corners = sizing_corners
+    best.supply = supply
+    best.tried = tried
+    best.supply_worst = worst_supply_lag(best, supply)
 
     # Trim device, as whole pfet units at the nominal trim voltage, from the measured Pelgrom coefficients
     pelgrom = {"nfet": pelgrom.vth("nfet", best.unit.l), "pfet": pelgrom.vth("pfet", best.punit.l)}
     sigma = max(best.error_sigma(corner, pelgrom) for corner in corners)
-    systematic = max(best.systematic_error(corner) for corner in corners)
-    trim_units = math.ceil((targets["trim_sigmas"] * sigma + systematic) / best.current - 1e-9)
-    if not 1 <= trim_units < best.ratio:
-        raise DesignError(f"the trim needs {trim_units} units, which the {best.ratio} units of the source cannot hold")
-    best.trim = {"units": trim_units, "error_sigma_ua": sigma * 1e6, "systematic_ua": systematic * 1e6,
-                 "sigmas": targets["trim_sigmas"], "pelgrom_vth_mv_um": {k: round(v * 1e3, 4) for k, v in pelgrom.items()}}
+    need = trim_need(best, supply, sigma)
+    units = trim_units(best, need, supply)
+    best.trim = {"units": units, "error_sigma_ua": sigma * 1e6, "surplus_ua": need["surplus"] * 1e6,
+                 "surplus_at": list(need["surplus_at"]), "deficit_ua": need["deficit"] * 1e6,
+                 "deficit_at": list(need["deficit_at"]), "shed_need_ua": need["shed"] * 1e6,
+                 "add_need_ua": need["add"] * 1e6, "sigmas": targets["trim_sigmas"], "need": need,
+                 "pelgrom_vth_mv_um": {k: round(v * 1e3, 4) for k, v in pelgrom.items()}}
 
     core = targets.get("pattern_core") or next(size for size in range(3, 99, 2) if size * size - 1 >= best.ratio)
     best.pattern = pattern.common_centroid(best.ratio, core, targets["pattern_ring"])
     pattern.check(best.pattern, best.ratio, targets["pattern_ring"])
     return best
+
+
+def error_swing(design, supply):
+    """Change of the DC error current over the VMULT range at each supply end and corner, in A."""
+    low, high = min(supply["vmult"]), max(supply["vmult"])
+    return {(corner.name, vdd): design.figures(corner, vdd, high)["error_ua"] * 1e-6
+            - design.figures(corner, vdd, low)["error_ua"] * 1e-6
+            for corner in design.corners for vdd in supply["vdd"]}

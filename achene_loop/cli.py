@@ -24,9 +24,12 @@ def _loop(args):
     pelgrom = mismatch.Pelgrom(args.tables)
     before = designpoint.existing(args.output)
 
+    rows = _supply(limits)
+
     # Size the multiplier for each probed C
     def size_at(capacitance_pf):
-        design = capmult.size(targets["cap_multiplier"] | {"capacitance_pf": capacitance_pf}, every, sizing, found, pelgrom)
+        design = capmult.size(targets["cap_multiplier"] | {"capacitance_pf": capacitance_pf}, every, sizing, found, pelgrom,
+                              rows)
         predicted = {corner.name: design.figures(corner) for corner in every}
         supply = max(figures["supply_ua"] for figures in predicted.values())
         return supply, {name: figures["ceff_ratio_1k"] for name, figures in predicted.items()}, design.mim["w"]
@@ -42,6 +45,19 @@ def _loop(args):
     Path(args.output).write_text(designpoint.text(data))
     _loop_report(section)
     print(f"loop: wrote the loop values into {args.output}")
+
+
+def _supply(limits):
+    """The limit and the VDD and VMULT values of row impedance_phase_supply, which size the pfet source."""
+    row = loop.spec_row(limits, "impedance_phase_supply")
+    try:
+        found = {"limit": float(row["min"]), "vdd": [float(v) for v in row["at"]["vdd"]],
+                 "vmult": [float(v) for v in row["at"]["vmult"]]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise DesignError(f"the limits' row impedance_phase_supply lacks its min or its VDD and VMULT values ({error!r})") from None
+    if not found["vdd"] or not found["vmult"]:
+        raise DesignError("the limits' row impedance_phase_supply has no VDD or VMULT values")
+    return found
 
 
 def _loop_report(section):
@@ -78,7 +94,12 @@ def _size(args):
     print(f"size: cap_multiplier, M = {targets['ratio']}, C = {targets['capacitance_pf']} pF from the loop values, "
           f"sized at {', '.join(corner.name for corner in sizing)}", flush=True)
     pelgrom = mismatch.Pelgrom(args.tables)
-    design = capmult.size(targets, every, sizing, found, pelgrom)
+    supply = _supply(spec.read_toml(args.limits))
+    design = capmult.size(targets, every, sizing, found, pelgrom, supply)
+    headroom = min(supply["vdd"]) - max(supply["vmult"])
+    amplifier = targets["regulated_cascode_amplifier"]
+    regulated = capmult.regulated_cascode(found, every, design.punit, design.current, headroom,
+                                          amplifier | {"current": amplifier["share"] * design.current})
 
     # Charge pump at the loop's Icp, with the multiplier's I0 as its third output
     print(f"size: charge_pump, Icp = {loop_section['icp_ua']:g} uA, I0 = {design.current * 1e6:g} uA", flush=True)
@@ -91,6 +112,10 @@ def _size(args):
     trim = {"device": design.devices()["MP"].as_dict(), "i0": design.current, "trim_units": design.trim["units"],
             "trim_vds": servo_targets["trim_vds_v"]}
     dc_servo = servo.size(servo_targets, every, found, pump, trim, loop_section, pelgrom)
+
+    # The trim's range within the TRIM swing that the servo's clamp allows, at every supply point
+    design.trim["range"] = capmult.trim_range(design, supply, dc_servo.trim_top, servo_targets["trim_floor_v"])
+    design.regulated = regulated
     top = topcell.record(loop_section, every, spec.typical_corner(every))
     data = designpoint.build(design, every, args.limits, args.targets, args.tables, loop_section,
                              chargepump.record(pump, every), servo.record(dc_servo, every, pelgrom), top)
@@ -116,6 +141,8 @@ def _report(data):
         print(f"size: {name:8} {figures['c_mim_pf']:7.2f} {figures['ceff_ratio_1k']:7.2f} {figures['lag_low_deg']:8.2f} "
               f"{figures['lag_high_deg']:9.2f} {figures['budget_used_deg']:7.2f} {figures['v_a']:6.3f} "
               f"{figures['v_d0']:6.3f} {figures['supply_ua']:7.1f}")
+    if "supply" in data:
+        _source_report(data)
     for miss in data["misses"]:
         print(f"size: predicted miss: {miss}")
     if "charge_pump" in data:
@@ -126,6 +153,50 @@ def _report(data):
         r, c3 = data["cp_filter"]["resistor"], data["cp_filter"]["c3_mim"]
         print(f"size: cp_filter R {r['model']} {r['w']:g} x {r['l']:g} um, {r['ohm'] / 1e3:.3f} kOhm at tt; "
               f"C3 {c3['units']} MiM units of {c3['w']:g} x {c3['l']:g} um")
+
+
+def _source_report(data):
+    supply, trim = data["supply"], data["trim"]
+    unit = data["devices"]["MP"]
+    for name, reasons in supply["regulated_cascode"].items():
+        print(f"size: regulated cascode at {name}: " + "; ".join(reasons))
+    if supply["regulated_cascode"]:
+        print(f"size: no regulated cascode fits every corner, so the source is {supply['source']}")
+    for tried in supply["tried"]:
+        if tried["least_lag_deg"] is None:
+            print(f"size: pfet unit {tried['w']:g}/{tried['l']:g}: {tried['at']}")
+        else:
+            print(f"size: pfet unit {tried['w']:g}/{tried['l']:g}: least lag {tried['least_lag_deg']:.2f} deg at "
+                  f"{tried['at'][0]}, VDD {tried['at'][1]:g} V, VMULT {tried['at'][2]:g} V")
+    corner, vdd, vmult = supply["least_at"]
+    print(f"size: pfet source unit {unit['w']:g}/{unit['l']:g} in {unit['nf']} fingers; least lag over the supply rows "
+          f"{supply['least_lag_deg']:.2f} deg at {corner}, VDD {vdd:g} V, VMULT {vmult:g} V, against {supply['limit_deg']:g} "
+          f"with {supply['margin_deg']:g} deg kept")
+    points = list(next(iter(supply["grid"].values())))
+    print(f"size: {'corner':8} " + " ".join(f"{point:>16}" for point in points) + "   (lag deg / lag at 1 kHz / error uA)")
+    for name, row in supply["grid"].items():
+        print(f"size: {name:8} " + " ".join(f"{row[p]['lag_min_deg']:5.1f}/{row[p]['lag_1k_deg']:4.1f}/{row[p]['error_ua']:+5.2f}"
+                                             for p in points))
+    costs = [row[p] for row in supply["grid"].values() for p in points]
+    print(f"size: costs of the uncascoded source: {min(c['gout_pfet_ns'] for c in costs) / 1e3:.1f} to "
+          f"{max(c['gout_pfet_ns'] for c in costs) / 1e3:.1f} uS at VMULT from the source, resistive below "
+          f"{min(c['resistive_khz'] for c in costs):.1f} to {max(c['resistive_khz'] for c in costs):.1f} kHz, "
+          f"lag at 1 kHz {min(c['lag_1k_deg'] for c in costs):.1f} to {max(c['lag_1k_deg'] for c in costs):.1f} deg")
+    swings = supply["error_swing_ua"]
+    for vdd in supply["vdd"]:
+        at = {key: value for key, value in swings.items() if key.endswith(f" {vdd:g} V")}
+        print(f"size: DC error change over VMULT {min(supply['vmult']):g} to {max(supply['vmult']):g} V at VDD {vdd:g} V: "
+              f"{min(at.values()):+.2f} to {max(at.values()):+.2f} uA over the corners")
+    print(f"size: trim {trim['units']} units: shed {trim['shed_need_ua']:.2f} uA (surplus {trim['surplus_ua']:.2f} uA at "
+          f"{trim['surplus_at'][0]}, {trim['surplus_at'][1]:g} V, {trim['surplus_at'][2]:g} V, plus {trim['sigmas']:g} sigma of "
+          f"{trim['error_sigma_ua']:.2f} uA), add {trim['add_need_ua']:.2f} uA (deficit {trim['deficit_ua']:.2f} uA)")
+    if "range" in trim:
+        shed = min(trim["range"], key=lambda row: row["shed_margin_ua"])
+        add = min(trim["range"], key=lambda row: row["add_margin_ua"])
+        print(f"size: trim range: sheds {shed['shed_ua']:.2f} uA at least (margin {shed['shed_margin_ua']:.2f} uA at "
+              f"{shed['corner']}, {shed['vdd']:g} V, {shed['vmult']:g} V, TRIM top {shed['trim_top_v']:.3f} V); adds "
+              f"{add['add_ua']:.2f} uA at least (margin {add['add_margin_ua']:.2f} uA at {add['corner']}, {add['vdd']:g} V, "
+              f"{add['vmult']:g} V)")
 
 
 def _servo_report(section):

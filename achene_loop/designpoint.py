@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import pattern
+from . import capmult, pattern
 from .spec import DesignError
 
 PATH = Path("design/cp_filter.json")
@@ -19,21 +19,61 @@ def instances(ratio, trim):
         ("MN1", "MN", "D1", "A", "VSS", "VSS", ratio),
         ("MC0", "MC", "A", "VCASN", "D0", "VSS", 1),
         ("MC1", "MC", "VMULT", "VCASN", "D1", "VSS", ratio),
-        ("MPR", "MP", "SPR", "IREF", "VDD", "VDD", 1),
-        ("MPRC", "MPC", "IREF", "VCASP", "SPR", "VDD", 1),
-        ("MP0", "MP", "SP0", "IREF", "VDD", "VDD", 1),
-        ("MPC0", "MPC", "A", "VCASP", "SP0", "VDD", 1),
-        ("MP1", "MP", "SP1", "IREF", "VDD", "VDD", ratio - trim),
-        ("MPT", "MP", "SP1", "TRIM", "VDD", "VDD", trim),
-        ("MPC1", "MPC", "VMULT", "VCASP", "SP1", "VDD", ratio),
+        ("MPR", "MP", "IREF", "IREF", "VDD", "VDD", 1),
+        ("MP0", "MP", "A", "IREF", "VDD", "VDD", 1),
+        ("MP1", "MP", "VMULT", "IREF", "VDD", "VDD", ratio - trim),
+        ("MPT", "MP", "VMULT", "TRIM", "VDD", "VDD", trim),
         ("MPB", "MPB", "VCASN", "IREF", "VDD", "VDD", 1),
         ("MNB1", "MNBT", "VCASN", "VCASN", "XN1", "VSS", 1),
         ("MNB2", "MNBB", "XN1", "VCASN", "VSS", "VSS", 1),
-        ("MNB3", "MNBT", "VCASP", "VCASN", "XN3", "VSS", 1),
-        ("MNB4", "MNBB", "XN3", "VCASN", "VSS", "VSS", 1),
-        ("MPB3", "MPBT", "VCASP", "VCASP", "XP", "VDD", 1),
-        ("MPB4", "MPBB", "XP", "VCASP", "VDD", "VDD", 1),
     ]
+
+
+def _rounded(value):
+    if isinstance(value, float):
+        return round(value, 6)
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_rounded(item) for item in value]
+    return value
+
+
+def supply_section(design):
+    """Predicted figures at every corner, VDD and VMULT of the supply rows, the source's choice and its costs."""
+    supply = design.supply
+    grid = {}
+    for (corner, vdd, vmult), figures in design.supply_grid(supply).items():
+        grid.setdefault(corner, {})[f"{vdd:g} V, {vmult:g} V"] = {
+            key: round(float(figures[key]), 6) for key in
+            ("lag_min_deg", "lag_low_deg", "lag_high_deg", "lag_1k_deg", "ceff_ratio_1k", "gout_ns", "gout_pfet_ns",
+             "resistive_khz", "error_ua", "punit_vdsat", "punit_vsd")}
+    lag, where = design.supply_worst
+    swing = capmult.error_swing(design, supply)
+    return {
+        "limit_deg": supply["limit"], "vdd": supply["vdd"], "vmult": supply["vmult"],
+        "margin_deg": design.t["supply_lag_margin_deg"],
+        "least_lag_deg": round(lag, 6), "least_at": list(where),
+        "regulated_cascode": design.regulated,
+        "source": "uncascoded pfet units",
+        "tried": [{"w": part.w, "l": part.l, "nf": part.nf, "least_lag_deg": None if lag is None else round(lag, 4),
+                   "at": at if lag is None else list(at)} for part, lag, at in design.tried],
+        "error_swing_ua": {f"{corner} {vdd:g} V": round(value * 1e6, 6) for (corner, vdd), value in swing.items()},
+        "grid": grid,
+    }
+
+
+def supply_misses(section):
+    """The supply rows that the prediction misses, point by point."""
+    misses = []
+    for corner, points in section["grid"].items():
+        for point, figures in points.items():
+            if figures["lag_min_deg"] < section["limit_deg"]:
+                misses.append(f"impedance_phase_supply at {corner}, {point}: predicted {figures['lag_min_deg']:.2f} deg, "
+                              f"at least {section['limit_deg']:g}")
+            if figures["ceff_ratio_1k"] < 16:
+                misses.append(f"ceff_ratio_supply at {corner}, {point}: predicted {figures['ceff_ratio_1k']:.2f}, at least 16")
+    return misses
 
 
 def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=None, dc_servo=None, top=None):
@@ -48,6 +88,8 @@ def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=
             misses.append(f"ceff_ratio at {name}: predicted {figures['ceff_ratio_1k']:.2f}, at least 16")
         if figures["lag_min_deg"] < 60:
             misses.append(f"impedance_phase at {name}: predicted {figures['lag_min_deg']:.2f} deg, at least 60")
+    supply = supply_section(design)
+    misses += supply_misses(supply)
     return {
         "generated": f"by achene-loop loop and achene-loop size from {targets_path}, {limits_path} and {tables_folder}; do not edit",
         "cell": "cap_multiplier",
@@ -65,8 +107,9 @@ def build(design, corners, limits_path, targets_path, tables_folder, loop, pump=
                       for row in instances(ratio, trim)],
         "mim": design.mim,
         "pattern": design.pattern,
-        "trim": {key: (round(float(value), 6) if isinstance(value, float) else value) for key, value in design.trim.items()},
+        "trim": _rounded({key: value for key, value in design.trim.items() if key != "need"}),
         "prediction": predictions,
+        "supply": supply,
         "misses": misses,
         "loop": loop,
     } | ({"charge_pump": pump} if pump is not None else {}) | ({"dc_servo": dc_servo} if dc_servo is not None else {}) \
@@ -86,6 +129,9 @@ def params_text(data):
              f".param iref={data['i0_ua']}u"]
     if "cp_filter" in data:
         lines.append(f".param r_l={data['cp_filter']['resistor']['l']}")
+    if "loop" in data and "c1_pf" in data["loop"]:
+        loop = data["loop"]
+        lines.append(f".param icp={loop['icp_ua']}u c_loop={round(loop['c1_pf'] + loop['c3_pf'], 3)}p")
     return "\n".join(lines) + "\n"
 
 
@@ -132,7 +178,7 @@ def read(path=PATH):
             raise DesignError(f"{path}: no {key!r}")
     ratio = data["ratio"]
     counts = {row["name"]: row["m"] for row in data["instances"]}
-    units = {"MN1": counts.get("MN1"), "MC1": counts.get("MC1"), "MPC1": counts.get("MPC1"),
+    units = {"MN1": counts.get("MN1"), "MC1": counts.get("MC1"),
              "MP1 + MPT": counts.get("MP1", 0) + counts.get("MPT", 0),
              "mirror units in the pattern": len(pattern.places(data["pattern"], pattern.MIRROR))}
     wrong = {name: count for name, count in units.items() if count != ratio}

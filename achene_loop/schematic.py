@@ -72,7 +72,7 @@ def annotations(data, cell):
         "cm_a": f"A {tt['v_a']:.3f} V at tt",
         "cm_drain": f"D0 {tt['v_d0']:.3f} V, D1 {tt['v_d1']:.3f} V at tt",
         "cm_vcasn": f"VCASN {tt['vcasn']:.3f} V at tt",
-        "cm_vcasp": f"VCASP {tt['vcasp']:.3f} V at tt",
+        "cm_source": f"no source cascode; IREF {tt['v_iref']:.3f} V, error {tt['error_ua']:+.2f} uA at the nominal TRIM at tt",
         "cm_supply": f"VDD {tt['supply_ua']:.1f} uA at tt, M = {data['ratio']}",
     }
 

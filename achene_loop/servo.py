@@ -385,6 +385,20 @@ class Servo:
         # Where the two diodes need more than VDD, the stack starves and MH3 holds CH at VSS
         return max(h1 - table.diode_vgs("pfet", ch.l, ch.w, current, vsb, ch.nf), 0.0)
 
+    def trim_top(self, corner, vdd):
+        """The highest TRIM: where the clamp MHC carries the larger boost current, the most that drives TRIM up."""
+        table = self.tables[corner.name]
+        bias = self.bias(corner, vdd)
+        level, hc = self.clamp_level(corner, bias), self._unit("HC")
+        top_vsb, drive = float(table.vsb[-1]), max(bias["boost_up"], bias["boost_down"])
+
+        def excess(trim):
+            return biased(table, hc, trim - level, min(trim, float(table.vds[-1])), min(vdd - trim, top_vsb)).id - drive
+
+        if excess(vdd) < 0:
+            raise DesignError(f"dc_servo at {corner.name}, VDD {vdd:g} V: the clamp never carries the boost current")
+        return optimize.brentq(excess, level, vdd, xtol=1e-6)
+
     def decision_drops(self, corner, vin, bias):
         """Drops across the decision transconductor's tails, pairs and level-shifted diodes."""
         table = self.tables[corner.name]

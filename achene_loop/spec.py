@@ -103,7 +103,8 @@ LOOP_KEYS = (
 CAP_MULTIPLIER_KEYS = (
     "ratio", "vmult", "vmult_range", "ceff_frequency_khz", "band_khz", "lag_budget_deg",
     "unit_length_um", "unit_widths_um", "current_range_ua", "current_step_ua", "finger_max_um", "width_grid_um",
-    "drain_v", "cascode_length_um", "cascode_vdsat_max_v", "pfet_unit_length_um", "pfet_vdsat_max_v",
+    "drain_v", "cascode_length_um", "cascode_vdsat_max_v", "pfet_unit_lengths_um", "pfet_unit_aspects",
+    "supply_lag_margin_deg", "regulated_cascode_amplifier",
     "bias_fraction", "bias_lengths_um", "bias_width_min_um", "bias_width_grid_um", "wiring_ff",
     "plate_parasitic_percent", "trim_sigmas", "mim_unit_max_um", "pattern_ring",
 )

@@ -24,6 +24,10 @@ let ceff_ratio_1k = ceff_1k/(imag(-i(vref))/(2*pi*1e3))
 print ceff_ratio_1k
 * Write Ceff to a file for the post script, so that it is not printed as a figure
 print ceff_1k > ceff_1k.txt
+* Lag of the impedance at 1 kHz: under 45 deg the multiplier is resistive there (stretch row
+* multiplier_phase_1k; Design review findings, finding 29)
+let phase_1k_deg = 180/pi*ph(-i(vmult))
+print phase_1k_deg
 
 * Least lag of the impedance over the band, both ends included, every 20 kHz
 * The least lag lies at an end of the band: at ss_hot, tt_cold, and ss_hot and ff_hot at

@@ -4,33 +4,23 @@ set cm_mim [dict create w 27.58 l 27.58 nx 3 ny 3]
 set cm_device [dict create \
     MN {kind nfet w 20 l 0.5 nf 4} \
     MC {kind nfet w 2.5 l 0.5 nf 1} \
-    MP {kind pfet w 14.49 l 1 nf 3} \
-    MPC {kind pfet w 7.5 l 0.5 nf 2} \
-    MPB {kind pfet w 3.5 l 1 nf 1} \
+    MP {kind pfet w 100 l 4 nf 20} \
+    MPB {kind pfet w 25 l 4 nf 5} \
     MNBT {kind nfet w 0.6 l 0.5 nf 1} \
-    MNBB {kind nfet w 0.8 l 4 nf 1} \
-    MPBT {kind pfet w 1.9 l 0.5 nf 1} \
-    MPBB {kind pfet w 0.9 l 1 nf 1} \
+    MNBB {kind nfet w 0.75 l 4 nf 1} \
 ]
 set cm_instances {
     {name MN0 class MN drain D0 gate A source VSS bulk VSS m 1}
     {name MN1 class MN drain D1 gate A source VSS bulk VSS m 19}
     {name MC0 class MC drain A gate VCASN source D0 bulk VSS m 1}
     {name MC1 class MC drain VMULT gate VCASN source D1 bulk VSS m 19}
-    {name MPR class MP drain SPR gate IREF source VDD bulk VDD m 1}
-    {name MPRC class MPC drain IREF gate VCASP source SPR bulk VDD m 1}
-    {name MP0 class MP drain SP0 gate IREF source VDD bulk VDD m 1}
-    {name MPC0 class MPC drain A gate VCASP source SP0 bulk VDD m 1}
-    {name MP1 class MP drain SP1 gate IREF source VDD bulk VDD m 15}
-    {name MPT class MP drain SP1 gate TRIM source VDD bulk VDD m 4}
-    {name MPC1 class MPC drain VMULT gate VCASP source SP1 bulk VDD m 19}
+    {name MPR class MP drain IREF gate IREF source VDD bulk VDD m 1}
+    {name MP0 class MP drain A gate IREF source VDD bulk VDD m 1}
+    {name MP1 class MP drain VMULT gate IREF source VDD bulk VDD m 16}
+    {name MPT class MP drain VMULT gate TRIM source VDD bulk VDD m 3}
     {name MPB class MPB drain VCASN gate IREF source VDD bulk VDD m 1}
     {name MNB1 class MNBT drain VCASN gate VCASN source XN1 bulk VSS m 1}
     {name MNB2 class MNBB drain XN1 gate VCASN source VSS bulk VSS m 1}
-    {name MNB3 class MNBT drain VCASP gate VCASN source XN3 bulk VSS m 1}
-    {name MNB4 class MNBB drain XN3 gate VCASN source VSS bulk VSS m 1}
-    {name MPB3 class MPBT drain VCASP gate VCASP source XP bulk VDD m 1}
-    {name MPB4 class MPBB drain XP gate VCASP source VDD bulk VDD m 1}
 }
 set cm_ports {VDD VSS IREF TRIM VMULT}
 set cm_pattern {
@@ -150,9 +140,9 @@ set ds_instances {
     {name MB4 class BNU drain BN gate BN source VSS bulk VSS m 1}
     {name MTN class BNU drain TN gate BN source VSS bulk VSS m 1}
     {name MIN1 class IN drain LP1 gate VMULT source TN bulk VSS m 1}
-    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 11}
+    {name MIN1D class IN drain VDD gate VMULT source TN bulk VSS m 7}
     {name MIN2 class IN drain LP2 gate VCTRL source TN bulk VSS m 1}
-    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 11}
+    {name MIN2D class IN drain VDD gate VCTRL source TN bulk VSS m 7}
     {name MLP1 class LP drain LP1 gate GP1 source VDD bulk VDD m 1}
     {name MF1 class SF drain VDD gate LP1 source GP1 bulk VSS m 1}
     {name MFS1 class BNU drain GP1 gate BN source VSS bulk VSS m 1}
@@ -165,9 +155,9 @@ set ds_instances {
     {name MLN4 class LN drain TRIM gate NF source VSS bulk VSS m 1}
     {name MTP class BPU drain TP gate BP source VDD bulk VDD m 1}
     {name MIP1 class IP drain LN1 gate VMULT source TP bulk VDD m 1}
-    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 11}
+    {name MIP1D class IP drain VSS gate VMULT source TP bulk VDD m 7}
     {name MIP2 class IP drain LN2 gate VCTRL source TP bulk VDD m 1}
-    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 11}
+    {name MIP2D class IP drain VSS gate VCTRL source TP bulk VDD m 7}
     {name MLN1 class LN drain LN1 gate LN1 source VSS bulk VSS m 1}
     {name MLN2 class LN drain TRIM gate LN1 source VSS bulk VSS m 1}
     {name MLN5 class LN drain LN2 gate LN2 source VSS bulk VSS m 1}

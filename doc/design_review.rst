@@ -25,8 +25,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        Icp, so some parts could not lock, and a leak row without mismatch would not show it.
      - Blocks release
      - ``dc_servo`` trims the source through the trim pfet (MPT) until no DC current flows in R.
-       The trim pfet is sized now, for four sigma of the error current predicted from the Vth
-       mismatch coefficients of the tool's own ``tt_mm`` runs (4.99 uA, four units).
+       The trim pfet is sized for four sigma of the error current predicted from the Vth
+       mismatch coefficients of the tool's own ``tt_mm`` runs (3.82 uA) plus the systematic error
+       over the supply rows' grid, both ways: three units (finding 20).
      - Row ``control_leak`` (``cpf_dc.leak_pct``) at every corner and row ``control_leak_mc`` over
        40 samples, run on the schematic of ``cp_filter``, which has no layout yet; see the README's
        results for the figures. Not built yet: the Release 2 lock bench.
@@ -164,12 +165,18 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - At VDD = 1.62 V and VMULT = 1.4 V the cascoded 19 x I0 source has 0.22 V of headroom and
        loses its output resistance.
      - Blocks the crossing
-     - Not fixed yet. The multiplier was re-sized at the loop's C with the same cascoded source.
-       The servo cannot cover it either: with VDD = 1.62 V at the cold corners the trim has no
-       headroom left at VCTRL near 1.4 V, and ``control_leak_supply`` misses there.
-     - ``signoff run``, with the multiplier biased by the charge pump: row ``ceff_ratio_supply``
-       is met (least 20.89), row ``impedance_phase_supply`` is not (least lag 18.3 deg at ff_hot,
-       VDD = 1.62 V, VMULT = 1.4 V) and stays in ``signoff/pending``.
+     - The pfet side has no cascode (finding 20). ``achene-loop size`` predicts the least lag at
+       every corner with VDD at 1.62 and 1.98 V and VMULT at 0.4 and 1.4 V from the tables, each
+       source unit's conductance read at its own VSD, and takes the least gate area that holds
+       60 deg with 1.5 deg to spare: 21 units of 100 um by 4 um, 62.68 deg predicted at ff_hot,
+       1.62 V, 1.4 V. The trim is sized for the error over the same grid plus four sigma, both
+       ways, and checked within the servo's TRIM swing.
+     - Row ``impedance_phase_supply`` met after extraction with wire resistance: least 61.83 deg
+       (ss_hot, 1.62 V, VMULT 1.4 V), and 65.08 deg at ff_hot, 1.62 V, 1.4 V, where the cascoded
+       source gave 15.76 deg (XRUNX). Rows ``ceff_ratio_supply`` (least 20.72) and
+       ``control_leak_supply`` on the schematic of cp_filter (at most 2.97 %, ss_hot, 1.62 V) in
+       the same run. ``tests/test_source.py``:
+       ``test_lag_at_the_crossing_against_ngspice_and_a_hand_calculation``.
    * - 14
      - At the joint extreme (Kvco = 100 MHz/V, R 20 % low, MiM 11.5 % low, Ceff = 16 C) the
        example loop has 40.6 deg of margin.
@@ -338,4 +345,51 @@ commit 236374d unless a row names another run.
        ``test_systematic_offset_against_an_operating_point`` at tt and ss_cold; at ff_hot the
        prediction is about 1.5 mV high, a known miss. Not done yet: ``make mc`` at ff_hot over 400
        samples.
+
+The multiplier at the supply crossing
+-------------------------------------
+
+The cascoded source of finding 13 was run again on the landed cell (main at 7b427c2) at the
+crossing, and its costs without the cascode were worked out before it was removed. The figures
+below come from XRUNX unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 20
+     - At ff_hot, VDD = 1.62 V and VMULT = 1.4 V, extracted: 15.2 deg. The cascodes MPC1 sat in
+       triode (VDS 0.081 V against a Vdsat of 0.167 V), the source units at the edge, and about
+       100 uS lay at VMULT where 21 uS is allowed.
+     - Blocks a row
+     - The cascodes MPC0, MPC1 and MPRC and the VCASP bias branch are gone; MPR is a plain diode
+       on IREF, MP0 drives node A and the 19 units drive VMULT. Before it takes the uncascoded
+       source the tool checks a regulated cascode at every corner and prints why it does not fit
+       (the stack needs 228 to 231 mV of Vdsat at the hot corners, and a single-stage amplifier
+       with an nfet input cannot reach the cascode's gate, 0.95 to 1.23 V under the sensed node).
+       A folded amplifier was not studied. The trim is three units: it must shed 15.72 uA (a
+       surplus of 0.45 uA plus four sigma of 3.82 uA) and sheds at least 19.21 uA at the servo's
+       clamp.
+     - ``tests/test_source.py``: the conductance at VMULT from the tool (16.68 uS) against
+       ngspice on the schematics (14.73 uS) and against 19 times one unit's gds (14.10 uS) at
+       ff_hot, 1.62 V, 1.4 V, each within 20 %, and the least lag within 3 deg (62.68 against
+       64.63 deg); a trim range just past its capacity, refused; a source just short of the row,
+       reported as a miss.
+   * - 29
+     - The uncascoded source leaves several uS at VMULT, so the multiplier is resistive below a
+       few kHz, and its DC error moves with VCTRL, which the servo must follow.
+     - Degrades the loop below a few kHz and the re-lock
+     - Accepted, and printed: the tool predicts 0.6 to 15.9 uS at VMULT from the source, a
+       resistive corner of 0.9 to 10 kHz, and a change of the DC error of -2.30 to -2.63 uA from
+       VMULT = 0.4 to 1.4 V at VDD = 1.62 V (-1.28 to -1.53 uA at 1.98 V). No regulated cascode
+       fits (finding 20).
+     - Stretch row ``multiplier_phase_1k`` (``capmult_ac.phase_1k_deg``): XPH1KX. Stretch row
+       ``servo_tracking`` (``cpf_track.settle_ms``): XTRACKX. ``tests/test_operating_point.py``:
+       ``test_error_swing_over_vmult_against_schematic`` (the change of the error at tt and ff_hot,
+       1.62 V, within 25 %: -2.31 against -2.26 uA at tt).
 

@@ -78,7 +78,7 @@ lassign [devices_by_kind $cm_instances $cm_device {MN0 MN1}] other_n other_p
 
 # Order nets
 # VMULT leads so that the MiM bottom plate reaches its trunk on metal3 without crossing another.
-set net_order [order_nets {VMULT A VSS VDD IREF TRIM VCASN VCASP} $cm_instances]
+set net_order [order_nets {VMULT A VSS VDD IREF TRIM VCASN} $cm_instances]
 
 # Build the mirror grid rows
 # Every grid row gets the same track list so that the grid pitch stays regular.

@@ -28,14 +28,15 @@ proc to_microns {units} {
 
 # Rule values, in um
 # Metal and via sizes follow the kit's minimums with a margin; the gaps keep tap rings,
-# wells and the MiM apart.
+# wells and the MiM apart. tap_reach is the farthest a row's top may lie above the last tap
+# before the row gets a tap row of its own, under the 15 um of the latch-up rules LU.2 and LU.3.
 set rules [dict create \
     track_width 0.30 track_pitch 0.60 via1_size 0.26 via2_size 0.28 via_pad 0.04 \
     track_end 0.10 stub_width 0.30 trunk_width 0.60 trunk_pitch 1.40 trunk_end 0.10 \
     trunk_min_length 1.00 unit_gap 0.30 channel_margin 0.40 well_gap 1.50 leg_overlap 0.05 \
     mim_gap 1.20 mim_clearance 2.00 mim_bus_height 1.00 mim_stripe_width 2.00 mim_via_size 0.40 \
     ring_width 0.17 ring_contact_gap 0.36 ring_contact_pitch 10.00 ring_clearance 0.60 \
-    ring_well_enclosure 0.40 mcon_size 0.17]
+    ring_well_enclosure 0.40 mcon_size 0.17 tap_reach 10.00]
 dict for {name value} $rules {
     set $name [to_grid $value]
 }
@@ -117,22 +118,27 @@ proc place_cell {cell x y} {
     return [getcell $cell child 0 0]
 }
 
-# Read rectangles by layer
+# Read rectangles by layer, in the internal units of half a lambda
+# Magic writes a cell whose coordinates are all even in lambda, with no magscale line (1 1), and
+# any other with magscale 1 2; a 0.75 um by 4 um nfet came out in lambda and was read at half size.
 proc read_mag_rects {path} {
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
     close $handle
     set rects [dict create]
     set layer ""
+    set scale 2
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            if {$numerator != 1 || $denominator != 2} {
-                error "layout: $path uses magscale $numerator $denominator, expected 1 2"
+            if {$numerator != 1 || $denominator ni {1 2}} {
+                error "layout: $path uses magscale $numerator $denominator, expected 1 1 or 1 2"
             }
+            set scale [expr {2 / $denominator}]
         } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+            dict lappend rects $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
         }
     }
     return $rects
@@ -449,7 +455,7 @@ proc pack_rows {devices limit} {
 # gate stubs cross on metal1), because a row with many gate tracks otherwise left its diffusion
 # more than 15 um from any tap (latch-up rules LU.2 and LU.3).
 proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
-    global channel_margin well_gap track_pitch track_width track_y row_bottoms tap_rows
+    global channel_margin well_gap track_pitch track_width track_y row_bottoms tap_rows tap_reach
     set track_y [dict create]
     set row_bottoms {}
     set tap_rows {}
@@ -457,6 +463,7 @@ proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
     set previous_gate_nets {}
     set previous_kind ""
     set row_index 0
+    set last_tap 0
     foreach row $rows {
         set cursor [expr {$cursor + $channel_margin}]
         set change [expr {$previous_kind ne "" && $previous_kind ne [dict get $row kind]}]
@@ -474,13 +481,22 @@ proc stack_rows {rows {ring_gap 0} {tap_gap 0}} {
         if {$change && $ring_gap > 0} {
             set cursor [expr {$cursor + $ring_gap}]
             dict set track_y kind_change [expr {$cursor - $ring_gap}]
+            set last_tap $cursor
         } elseif {$previous_kind ne "" && $tap_gap > 0} {
             lappend tap_rows [list $previous_kind [expr {$cursor + $tap_gap / 2}]]
             set cursor [expr {$cursor + $tap_gap}]
+            set last_tap $cursor
         }
         foreach net [dict get $row diffusion_nets] {
             dict set track_y [list $row_index diffusion $net] [expr {$cursor + $track_width / 2}]
             set cursor [expr {$cursor + $track_pitch}]
+        }
+        # A row whose top would lie farther than tap_reach from the last tap gets a tap row of its
+        # own right under it, which its diffusion legs cross on metal1
+        if {$tap_gap > 0 && $cursor + $channel_margin + [dict get $row height] - $last_tap > $tap_reach} {
+            lappend tap_rows [list [dict get $row kind] [expr {$cursor + $tap_gap / 2}]]
+            set cursor [expr {$cursor + $tap_gap}]
+            set last_tap $cursor
         }
         set cursor [expr {$cursor + $channel_margin}]
         lappend row_bottoms $cursor

@@ -294,7 +294,7 @@ def test_deck_writes_what_the_post_script_reads():
     # Each sweep has its retries, forward and from the far end, inside both loops
     assert deck.count("foreach limit 20 50 100 35") == 2
     assert deck.index("  foreach side") < deck.index("foreach limit") < deck.index("wrdata")
-    assert ("bclamp vmult vctrl i = 1m * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + "
+    assert ("bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + "
             "tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))") in deck
 
 

@@ -180,3 +180,48 @@ puts $message
 ])
 def test_interleave_places(tmp_path, groups, order):
     assert tcl(tmp_path, f"puts [interleave {{{groups}}}]") == [order]
+
+
+MAG_BODY = "tech sky130A\n{scale}timestamp 1\n<< nmos >>\nrect -200 -54 200 22\n<< checkpaint >>\nrect -830 -100 830 100\n<< end >>\n"
+
+
+@pytest.mark.parametrize("scale, rect", [
+    # Magic leaves out the magscale line where every coordinate is even in lambda: the file is in
+    # lambda, and a 4 um gate (400 lambda) is 800 internal units
+    ("", "-400 -108 400 44"),
+    ("magscale 1 2\n", "-200 -54 200 22"),
+    ("magscale 1 1\n", "-400 -108 400 44"),
+])
+def test_read_mag_rects_in_internal_units(tmp_path, scale, rect):
+    (tmp_path / "unit.mag").write_text("magic\n" + MAG_BODY.format(scale=scale))
+    assert tcl(tmp_path, "puts [lindex [dict get [read_mag_rects unit.mag] nmos] 0]") == [rect]
+
+
+def test_read_mag_rects_refuses_another_scale(tmp_path):
+    (tmp_path / "unit.mag").write_text("magic\n" + MAG_BODY.format(scale="magscale 1 4\n"))
+    tclsh = shutil.which("tclsh")
+    (tmp_path / "design").mkdir(exist_ok=True)
+    shutil.copy(ROOT / "design/cp_filter.tcl", tmp_path / "design/cp_filter.tcl")
+    script = tmp_path / "probe.tcl"
+    script.write_text(f"set cell_name probe\nsource {LIBRARY}\nputs [read_mag_rects unit.mag]\n")
+    done = subprocess.run([tclsh, str(script)], cwd=tmp_path, capture_output=True, text=True)
+    print(done.stdout, done.stderr)
+    assert done.returncode != 0 and "magscale 1 4" in done.stderr
+
+
+@pytest.mark.parametrize("height, taps, bottom", [
+    # Three devices on D1 to D3 and VSS: four diffusion tracks put the cursor at 80 + 4 x 120 = 560,
+    # so the row's top lies 560 + 80 + height above the ring; past tap_reach (2,000 units) the
+    # row gets a tap row at 560 + 137 = 697, and its bottom moves to 560 + 274 + 80 = 914
+    (1360, "", 640), (1361, "{n 697}", 914)])
+def test_stack_rows_gives_a_far_row_its_own_tap_row(tmp_path, height, taps, bottom):
+    lines = tcl(tmp_path, DEVICES + f"""
+lassign [ring_gaps] ring_gap tap_gap
+set devices [list [stand_in n 1000 {height} G1 D1 VSS] [stand_in n 1000 {height} G1 D2 VSS] \\
+    [stand_in n 1000 {height} G1 D3 VSS]]
+set rows [list [make_row $devices {{0 1060 2120}}]]
+stack_rows $rows $ring_gap $tap_gap
+puts "taps [lrange $tap_rows 0 end-1]"
+puts "bottoms $row_bottoms"
+""")
+    assert lines == [f"taps {taps}", f"bottoms {bottom}"]

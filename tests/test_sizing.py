@@ -9,6 +9,8 @@ import pytest
 from achene_loop import capmult, designpoint, mismatch, ngspice, spec, tables
 
 UNIT_WIDTH, UNIT_LENGTH, FINGERS = 10.0, 0.5, 2
+# A pfet source unit for the candidates below: the tool's own choice at the committed point
+PUNIT = capmult.Device("pfet", 100.0, 4.0, 20)
 
 
 @pytest.fixture(scope="module")
@@ -61,7 +63,7 @@ def test_sizing_rejects_3u5_and_accepts_about_5u(every):
     corners, found = every
     targets = targets_at_default_c()
     hot = [spec.corner("ss_hot")]
-    low = capmult.candidate(targets, corners, found, UNIT_WIDTH, 3.5e-6)
+    low = capmult.candidate(targets, corners, found, UNIT_WIDTH, 3.5e-6, PUNIT)
     print(f"I0 = 3.5 uA at ss_hot: {low.figures(hot[0])['lag_high_deg']:.2f} deg at 500 kHz, "
           f"budget used {low.figures(hot[0])['budget_used_deg']:.2f} deg")
     assert not capmult.meets_budget(low, hot)
@@ -70,7 +72,7 @@ def test_sizing_rejects_3u5_and_accepts_about_5u(every):
     passing = None
     for step in range(0, 25):
         current = (3.5 + 0.25 * step) * 1e-6
-        if capmult.meets_budget(capmult.candidate(targets, corners, found, UNIT_WIDTH, current), hot):
+        if capmult.meets_budget(capmult.candidate(targets, corners, found, UNIT_WIDTH, current, PUNIT), hot):
             passing = current
             break
     print(f"least passing I0 at ss_hot with W = 10 um: {passing}")
@@ -96,7 +98,7 @@ def test_admittance_against_hand_calculation():
 
 def test_error_sigma_against_hand_calculation(every):
     corners, found = every
-    design = capmult.candidate(targets_at_default_c(), corners, found, UNIT_WIDTH, 5e-6)
+    design = capmult.candidate(targets_at_default_c(), corners, found, UNIT_WIDTH, 5e-6, PUNIT)
     corner = spec.corner("tt")
     figures = design.figures(corner)
     pelgrom = {"nfet": 3.356e-3, "pfet": 5.856e-3}
@@ -108,11 +110,14 @@ def test_error_sigma_against_hand_calculation(every):
     assert design.error_sigma(corner, pelgrom) == pytest.approx(hand, rel=1e-6)
     assert mismatch.kit_vth() == pytest.approx(pelgrom)
 
-    # Systematic part: the output conductance across the wider swing of VMULT from node A
-    swing = max(abs(0.4 - figures["v_a"]), abs(1.4 - figures["v_a"]))
-    print(f"systematic error at tt: tool {design.systematic_error(corner) * 1e6:.3f} uA, "
-          f"hand {figures['gout_ns'] * 1e-3 * swing:.3f} uA")
-    assert design.systematic_error(corner) == pytest.approx(figures["gout_ns"] * 1e-9 * swing, rel=1e-6)
+    # Error at the nominal TRIM: the source units' current less MN1's, from the tables at one point
+    table = found["tt"]
+    op = design.operating_point(corner, 1.8, 1.4)
+    source = table.current("pfet", punit.l, punit.w, op["vsg_ref"], 1.8 - 1.4, 0.0, punit.nf)
+    sink = table.current("nfet", unit.l, unit.w, op["v_a"], op["d1"], 0.0, unit.nf)
+    print(f"error at tt, VMULT 1.4 V: tool {design.figures(corner, 1.8, 1.4)['error_ua']:.3f} uA, "
+          f"hand {19 * (source - sink) * 1e6:.3f} uA")
+    assert design.figures(corner, 1.8, 1.4)["error_ua"] == pytest.approx(19 * (source - sink) * 1e6, rel=1e-6)
 
 
 def test_design_point_is_consistent():
@@ -136,9 +141,9 @@ def test_preferred_design_in_both_orders(first, second, expected):
 def test_budget_just_past_its_limit(every):
     corners, found = every
     hot = [spec.corner("ss_hot")]
-    used = capmult.candidate(targets_at_default_c(), corners, found, UNIT_WIDTH, 5.75e-6).figures(hot[0])["budget_used_deg"]
+    used = capmult.candidate(targets_at_default_c(), corners, found, UNIT_WIDTH, 5.75e-6, PUNIT).figures(hot[0])["budget_used_deg"]
     for budget, expected in ((used - 0.01, False), (used + 0.01, True)):
-        design = capmult.candidate(targets_at_default_c() | {"lag_budget_deg": budget}, corners, found, UNIT_WIDTH, 5.75e-6)
+        design = capmult.candidate(targets_at_default_c() | {"lag_budget_deg": budget}, corners, found, UNIT_WIDTH, 5.75e-6, PUNIT)
         print(f"budget {budget:.3f} deg against {used:.3f} deg used: {'meets' if expected else 'misses'}")
         assert capmult.meets_budget(design, hot) is expected
 

@@ -7,13 +7,13 @@ E {}
 T {cap_multiplier} -500 -800 0 0 0.8 0.8 {}
 T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic writes the sizes (W, L, nf, mult, MF) and the figures at tt from design/cp_filter.json.} -500 -740 0 0 0.35 0.35 {}
 T {Sense unit MN0 and mirror MN1 (M units)} -150 520 0 0 0.4 0.4 {}
-T {I0 sources, 19 x I0 with the trim, and the cascode bias} -400 -680 0 0 0.4 0.4 {}
+T {I0 sources without cascodes, 19 x I0 with the trim, and the VCASN bias} -400 -680 0 0 0.4 0.4 {}
 T {I0 6.5 uA sunk from IREF} -520 -180 0 0 0.3 0.3 {annotation=cm_i0}
 T {A 0.599 V at tt} 40 120 0 0 0.3 0.3 {annotation=cm_a}
-T {D0 0.163 V, D1 0.165 V at tt} 40 300 0 0 0.3 0.3 {annotation=cm_drain}
-T {VCASN 0.914 V at tt} 640 40 0 0 0.3 0.3 {annotation=cm_vcasn}
-T {VCASP 0.576 V at tt} 840 -20 0 0 0.3 0.3 {annotation=cm_vcasp}
-T {VDD 140.2 uA at tt, M = 19} 600 -560 0 0 0.3 0.3 {annotation=cm_supply}
+T {D0 0.150 V, D1 0.152 V at tt} 40 300 0 0 0.3 0.3 {annotation=cm_drain}
+T {VCASN 0.898 V at tt} 640 40 0 0 0.3 0.3 {annotation=cm_vcasn}
+T {no source cascode; IREF 0.718 V, error -0.36 uA at the nominal TRIM at tt} 520 -120 0 0 0.3 0.3 {annotation=cm_source}
+T {VDD 138.3 uA at tt, M = 19} 600 -560 0 0 0.3 0.3 {annotation=cm_supply}
 N -20 400 -40 400 {lab=}
 N -40 400 -40 470 {lab=}
 N 280 400 260 400 {lab=}
@@ -32,7 +32,6 @@ N 540 340 540 60 {lab=}
 N 540 60 620 60 {lab=}
 N 20 250 20 100 {lab=}
 N 20 100 20 -20 {lab=}
-N 20 -20 20 -250 {lab=}
 N 20 100 -100 100 {lab=}
 N -100 100 -100 470 {lab=}
 N -200 10 -200 -20 {lab=}
@@ -48,27 +47,11 @@ N 560 -400 560 -470 {lab=}
 N -360 -470 560 -470 {lab=}
 N 430 -400 410 -400 {lab=}
 N 410 -400 410 -520 {lab=}
-N -320 -280 -340 -280 {lab=}
-N -340 -280 -340 -330 {lab=}
-N -280 -370 -280 -345 {lab=}
-N -280 -345 -280 -310 {lab=}
-N -20 -280 -40 -280 {lab=}
-N -40 -280 -40 -330 {lab=}
-N 20 -370 20 -345 {lab=}
-N 20 -345 20 -310 {lab=}
-N 280 -280 260 -280 {lab=}
-N 260 -280 260 -330 {lab=}
-N 320 -370 320 -345 {lab=}
-N 320 -345 320 -310 {lab=}
 N 470 -370 470 -345 {lab=}
 N 470 -345 320 -345 {lab=}
-N -340 -330 260 -330 {lab=}
-N -280 -250 -280 -200 {lab=}
 N -280 -200 -360 -200 {lab=}
 N -360 -200 -360 -470 {lab=}
 N -440 -200 -360 -200 {lab=}
-N 20 -250 20 -250 {lab=}
-N 320 -250 320 0 {lab=}
 N 320 0 320 250 {lab=}
 N 480 0 320 0 {lab=}
 N 620 -370 620 60 {lab=}
@@ -80,20 +63,10 @@ N 560 100 620 100 {lab=}
 N 580 280 560 280 {lab=}
 N 560 280 560 160 {lab=}
 N 620 190 620 250 {lab=}
-N 780 160 760 160 {lab=}
-N 760 160 760 220 {lab=}
-N 760 220 760 280 {lab=}
-N 760 280 780 280 {lab=}
-N 820 190 820 250 {lab=}
-N 820 130 820 0 {lab=}
-N 820 0 820 -100 {lab=}
-N 820 -100 820 -130 {lab=}
-N 780 -160 760 -160 {lab=}
-N 760 -160 760 -100 {lab=}
-N 760 -100 820 -100 {lab=}
-N 780 -280 760 -280 {lab=}
-N 760 -280 760 -160 {lab=}
-N 820 -190 820 -250 {lab=}
+N -280 -370 -280 -200 {lab=}
+N 20 -370 20 -20 {lab=}
+N 320 -370 320 -345 {lab=}
+N 320 -345 320 0 {lab=}
 C {iopin.sym} -500 -640 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -600 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 410 -520 0 0 {name=p3 lab=TRIM}
@@ -121,44 +94,20 @@ C {lab_pin.sym} 620 -430 2 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -400 2 0 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -430 2 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 470 -400 2 0 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -280 -280 2 0 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -280 -345 2 0 {name=l24 sig_type=std_logic lab=SPR}
-C {lab_pin.sym} 20 -280 2 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 -345 2 0 {name=l26 sig_type=std_logic lab=SP0}
-C {lab_pin.sym} 320 -280 2 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 -345 2 0 {name=l28 sig_type=std_logic lab=SP1}
-C {lab_pin.sym} -340 -330 0 0 {name=l29 sig_type=std_logic lab=VCASP}
 C {lab_pin.sym} 620 160 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 280 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 310 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 60 2 0 {name=l33 sig_type=std_logic lab=VCASN}
 C {lab_pin.sym} 620 190 2 0 {name=l34 sig_type=std_logic lab=XN1}
-C {lab_pin.sym} 820 160 2 0 {name=l35 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 280 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 310 2 0 {name=l37 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=VCASN}
-C {lab_pin.sym} 820 190 2 0 {name=l39 sig_type=std_logic lab=XN3}
-C {lab_pin.sym} 820 -160 2 0 {name=l40 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -280 2 0 {name=l41 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -310 2 0 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -190 2 0 {name=l43 sig_type=std_logic lab=XP}
-C {lab_pin.sym} 820 0 2 0 {name=l44 sig_type=std_logic lab=VCASP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN0 W=20 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MN1 W=20 L=0.5 nf=4 mult=19 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 0 280 0 0 {name=MC0 W=2.5 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 280 0 0 {name=MC1 W=2.5 L=0.5 nf=1 mult=19 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -200 40 0 0 {name=C1 W=27.58 L=27.58 MF=9 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPR W=14.49 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0 W=14.49 L=1 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP1 W=14.49 L=1 nf=3 mult=15 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPB W=3.5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -400 0 0 {name=MPT W=14.49 L=1 nf=3 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -280 0 0 {name=MPRC W=7.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MPC0 W=7.5 L=0.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -280 0 0 {name=MPC1 W=7.5 L=0.5 nf=2 mult=19 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MPR W=100 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MP0 W=100 L=4 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=MP1 W=100 L=4 nf=20 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MPB W=25 L=4 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -400 0 0 {name=MPT W=100 L=4 nf=20 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=MNB1 W=0.6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 600 280 0 0 {name=MNB2 W=0.8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 160 0 0 {name=MNB3 W=0.6 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 800 280 0 0 {name=MNB4 W=0.8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=MPB3 W=1.9 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -280 0 0 {name=MPB4 W=0.9 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 280 0 0 {name=MNB2 W=0.75 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -9,16 +9,16 @@ T {Drawn sheet, placed once by a script that is not kept; achene-loop schematic 
 T {Bias from IBIAS} 0 -460 0 0 0.4 0.4 {}
 T {31.3 nA from IBIAS, 0.78 nA to BN at tt} 0 0 0 0 0.3 0.3 {annotation=ds_bias}
 T {nfet transconductor, folded: VMULT side into TRIM, VCTRL side out of it; pfet diodes closed through nfet followers} 550 -460 0 0 0.4 0.4 {}
-T {tails 0.81 and 0.78 nA at tt; inputs split 12 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
+T {tails 0.80 and 0.77 nA at tt; inputs split 8 ways} 550 0 0 0 0.3 0.3 {annotation=ds_tails}
 T {pfet transconductor, folded: VCTRL side into TRIM, VMULT side out of it} 550 160 0 0 0.4 0.4 {}
 T {Integrator and clamp} 2800 -460 0 0 0.4 0.4 {}
-T {integrator 49.4 pF at tt} 2800 80 0 0 0.3 0.3 {annotation=ds_clamp}
+T {integrator 48.5 pF at tt} 2800 80 0 0 0.3 0.3 {annotation=ds_clamp}
 T {Decision transconductor, nfet pair: pfet diodes closed through nfet followers} 3650 -460 0 0 0.4 0.4 {}
 T {Decision transconductor, pfet pair} 3650 160 0 0 0.4 0.4 {}
 T {Boost down: copies of the decision currents, inverter, switched sink} 5000 -460 0 0 0.4 0.4 {}
 T {Boost up: copies of the decision currents, inverter, switched source} 6100 -460 0 0 0.4 0.4 {}
 T {boost 31 nA down, 31 nA up at tt} 5000 80 0 0 0.3 0.3 {annotation=ds_boost}
-T {unity gain 32.0 Hz at most at tt, 50.4 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
+T {unity gain 40.9 Hz at most at tt, 65.0 Hz at ss_cold (R from its card), target 70 Hz} -300 200 0 0 0.35 0.35 {annotation=ds_unity}
 N -300 -600 -250 -600 {lab=}
 N -300 -560 -250 -560 {lab=}
 N -300 -520 -250 -520 {lab=}
@@ -370,12 +370,12 @@ C {lab_pin.sym} 2020 -180 2 0 {name=l200 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1950 -180 0 0 {name=l201 sig_type=std_logic lab=NF}
 C {lab_pin.sym} 2020 -230 2 0 {name=l202 sig_type=std_logic lab=TRIM}
 C {lab_pin.sym} 2020 -130 2 0 {name=l203 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -180 0 0 {name=MIN1D W=3 L=8 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -180 0 0 {name=MIN1D W=3 L=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -180 2 0 {name=l204 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2150 -180 0 0 {name=l205 sig_type=std_logic lab=VMULT}
 C {lab_pin.sym} 2220 -230 2 0 {name=l206 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2220 -130 2 0 {name=l207 sig_type=std_logic lab=TN}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MIN2D W=3 L=8 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -180 0 0 {name=MIN2D W=3 L=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -180 2 0 {name=l208 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2350 -180 0 0 {name=l209 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 2420 -230 2 0 {name=l210 sig_type=std_logic lab=VDD}
@@ -414,10 +414,10 @@ C {lab_pin.sym} 1200 560 0 0 {name=l78 sig_type=std_logic lab=LN2}
 C {sky130_fd_pr/pfet_01v8.sym} 1450 440 0 0 {name=MLP6 W=3 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1470 440 2 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1400 440 0 0 {name=l80 sig_type=std_logic lab=PF}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 440 0 0 {name=MIP1D W=3 L=8 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1650 440 0 0 {name=MIP1D W=3 L=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1670 440 2 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 440 0 0 {name=l82 sig_type=std_logic lab=VMULT}
-C {sky130_fd_pr/pfet_01v8.sym} 1850 440 0 0 {name=MIP2D W=3 L=8 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 440 0 0 {name=MIP2D W=3 L=8 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1870 440 2 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1800 440 0 0 {name=l84 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1070 510 2 0 {name=l85 sig_type=std_logic lab=TRIM}

@@ -22,12 +22,20 @@ current_step_ua = 0.5
 finger_max_um = 5.0
 width_grid_um = 0.5
 
-# Low-voltage cascodes: drop across each unit device, and the cascodes' headroom
+# Low-voltage cascode of the nfet mirror: drop across each unit device, and the cascodes' headroom
 drain_v = 0.15
 cascode_length_um = 0.5
 cascode_vdsat_max_v = 0.15
-pfet_unit_length_um = 1.0
-pfet_vdsat_max_v = 0.15
+
+# Pfet source units, uncascoded (Design review findings, finding 20): the least gate area of these
+# lengths and W/L that holds the supply rows' lag, with this margin for the extracted wiring
+pfet_unit_lengths_um = [1.0, 2.0, 4.0]
+pfet_unit_aspects = [10, 15, 20, 25, 30, 40, 50, 60, 80]
+supply_lag_margin_deg = 1.5
+
+# The regulated cascode that the tool checks before it takes the uncascoded source: its amplifier's
+# nfet input device and bias (a fifth of I0), with its source about 0.8 V above VSS
+regulated_cascode_amplifier = {kind = "nfet", w = 4.0, l = 2.0, share = 0.2, vds = 0.3, vsb = 0.8}
 
 # Cascode bias branches, each carrying this fraction of I0
 bias_fraction = 0.25

@@ -61,7 +61,7 @@ C1 = Icp Kvco (x^2 - 1)/(N wc^2 x), C3 = Icp Kvco/(N wc^2 x), R = N wc x^2/(Icp 
 2. Spreads. R's spread comes from the res_xhigh_po card: the sheet resistance of each res corner and the body's tc1 and tc2 at each corner's temperature, because ngspice 45 drops those coefficients from the kit's subcircuit. The MiM's spread comes from the tables' fit of the cap_mim_m3_1 model at each corner.
 3. Icp. For each probed Icp on a 0.5 uA grid from 4 to 10 uA it sizes the multiplier at C = C1/Ceff ratio and adds the plan's figures for the cells not sized yet (IBIAS 10 uA, the buffer 40 uA, the servo 1 uA and the charge pump's branches at 6 Icp). It keeps the largest Icp whose total stays 15 uA under the 250 uA of row 6, because the charge pump's noise and the static phase error from any leak fall relative to Icp. It repeats while the multiplier's predicted Ceff ratio or MiM unit moves the spreads.
 
-The committed loop values, from `make design` on 2026-12-20 (`design/cp_filter.json`, key `loop`):
+The committed loop values, from `make design` on 2026-12-21 (`design/cp_filter.json`, key `loop`):
 
 | Item | Value |
 |---|---|
@@ -75,32 +75,38 @@ The committed loop values, from `make design` on 2026-12-20 (`design/cp_filter.j
 | MiM over the corners | 0.884 to 1.122 times its value at tt |
 | Worst joint extreme | 45.04 deg at 100 MHz/V, 8 MHz, R x0.679, MiM x0.884, Ceff = 16 C (crossover 88 kHz, zero 75 kHz) |
 | Highest crossover over the extremes | 382 kHz, at 300 MHz/V with R x1.366 and the MiM low |
-| Supply current, predicted | 230.5 uA at Icp = 6.5 uA, of which the multiplier takes 140.5 uA. The next step, 7 uA, would need 244.0 uA |
+| Supply current, predicted | 228.6 uA at Icp = 6.5 uA, of which the multiplier takes 138.6 uA. The next step, 7 uA, would need 242.3 uA |
 
 The least C1 puts the worst extreme on the 45 deg limit with nothing to spare, and the crossover at the top of its range, since C1 falls as 1/fc^2. The card's R spread is wider than the 0.76 to 1.28 of the plan: the card writes tc1 as -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at the nominal 2,000 ohm/sq, where the plan took -1.47e-3/K. With the wider spread the zero and pole sit 5.82 times either side of the crossover, not the 3.73 of a 60 deg loop, and C1 at 150 kHz would have been 60 % above the plan's example. `achene-loop loop` prints the margin at every joint extreme and writes them under `loop.table`.
 
 ### Sizing the multiplier
 
-The capacitor C runs from VMULT (bottom plate) to node A, the input of the sense unit MN0. MN1, 19 units wide, sinks 19 times the capacitor current from VMULT, so VMULT sees C (M + 1) below the mirror's pole. Both mirrors are low-voltage cascode mirrors: the drains of MN0, MN1 and of the pfet source units sit near 0.15 V, set by bias stacks that replicate the cascodes over a linear-region device. The 19 x I0 source is 15 pfet units plus the trim pfet MPT, four units wide, whose gate is the TRIM input; at the nominal trim voltage, which is the mirror's own gate voltage, MPT carries four units' current.
+The capacitor C runs from VMULT (bottom plate) to node A, the input of the sense unit MN0. MN1, 19 units wide, sinks 19 times the capacitor current from VMULT, so VMULT sees C (M + 1) below the mirror's pole. The nfet mirror is a low-voltage cascode mirror: the drains of MN0 and MN1 sit near 0.15 V, set by a bias stack that replicates the cascode over a linear-region device. The pfet side has no cascode (Design review findings, findings 13 and 20): the reference diode MPR on IREF, the unit MP0 into node A and the 19 x I0 source drive their drains directly, because at VDD = 1.62 V and VMULT = 1.4 V only 0.22 V is left for the source, and the first, cascoded source lost its output resistance there (a least lag of 15.76 deg at ff_hot, extracted). The 19 x I0 source is 16 pfet units plus the trim pfet MPT, three units wide, whose gate is the TRIM input; at the nominal trim voltage, which is the mirror's own gate voltage, MPT carries three units' current.
 
 `achene-loop size` reads `design/targets.toml` and takes C from the loop values in the design point (`--loop` names another design point). For each unit width in the targets it finds the least I0 on a 0.5 uA grid, a whole number of the charge pump's reference fingers (IBIAS over 20), which mirror it, for which the lag lost at 20 kHz and at 500 kHz together stays within one 30 deg budget at the hot corners and the high-capacitance corners, using the admittance
 
 Y = sC (gm0 (M + 1) + s Ca) / (gm0 + s (C + Ca)) + 1/ro
 
-with gm0, Ca and ro from the tables at the solved bias of every branch. Ca holds the gates of the 20 units, the two cascode drains on node A and a wiring allowance; the wiring allowance (150 fF) and the plates' own coupling (5 % of C) were read from the extracted layout. The least I0 wins, then the widest unit. It then sizes the trim for four sigma of the DC error current predicted from the measured Vth mismatch coefficients, picks the MiM array (the fewest units of at most 30 um by 30 um, in a near-square grid) and the exact 1:19 common-centroid pattern (MN0 at the centre of a 5 x 5 core, five inner dummies whose offsets sum to zero, and a ring of dummies). The design point is written even when a prediction misses a row; the miss is printed.
+with gm0, Ca and ro from the tables at the solved bias of every branch. Ca holds the gates of the 20 units, the drains of MC0 and MP0 on node A and a wiring allowance; the wiring allowance (150 fF) and the plates' own coupling (5 % of C) were read from an earlier extracted layout. The least I0 wins, then the widest unit.
 
-At the loop's C = 13.84 pF the committed design point, from `make design` on 2026-12-20, has:
+The pfet source unit is the least gate area, over lengths of 1, 2 and 4 um and W/L from 10 to 80, whose least lag over every corner at VDD = 1.62 and 1.98 V and VMULT = 0.4 and 1.4 V (the values of row `impedance_phase_supply`, read from the limits file) holds the row's 60 deg with 1.5 deg to spare for the extracted wiring. Each unit's conductance is read from the tables at its own VSD, so a unit near the edge of saturation at 0.22 V is seen as such. Before it takes an uncascoded source, the tool checks a regulated cascode (a cascode over the source unit with an amplifier holding the node between them) at every corner, and prints why it does not fit: the stack needs 228 to 231 mV of Vdsat in the 220 mV at the hot corners, and at every corner the cascode's gate lies 0.95 to 1.23 V under the node that the amplifier senses, while a single-stage amplifier with an nfet input pair (the only input that reaches within a Vdsat of VDD) can put its output only 0.59 to 0.77 V under it. A folded amplifier, which could, was not studied. The uncascoded source has costs that rows 3 and 4 do not see (finding 29), and the tool prints them: 0.6 to 15.9 uS at VMULT from the source, so the multiplier is resistive below 0.9 to 10 kHz, with a lag at 1 kHz of 5.7 deg at ff_hot, 1.62 V and 1.4 V; and a DC error that moves by -2.30 to -2.63 uA from VMULT = 0.4 to 1.4 V at VDD = 1.62 V (-1.28 to -1.53 uA at 1.98 V), which the servo must follow (stretch row `servo_tracking`, bench `cpf_track`).
+
+The trim is sized for the DC error over the same grid plus four sigma of its random part, both ways. The error at the nominal TRIM is the source units' current at their VSD less MN1's, from the tables: from +0.45 uA (surplus, ss_cold, 1.62 V, VMULT 0.4 V) to -2.41 uA (deficit, ff_hot, 1.62 V, VMULT 1.4 V), with a sigma of 3.82 uA from the measured Vth mismatch coefficients. The trim must shed 15.72 uA and add 17.69 uA; three units shed it with the trim off. Once the servo is sized, the tool checks the range within the TRIM swing that the servo allows, at every corner and supply point: up to the servo's clamp, where the clamp pfet carries the larger boost current (the trim then sheds at least 19.21 uA, 3.49 uA to spare at ss_hot, 1.62 V, VMULT 1.4 V), and down to 0.3 V, where the servo's nfet outputs still pull (it adds at least 85 uA). It refuses a trim whose range falls short either way, and a trim that would need every unit of the source.
+
+It then picks the MiM array (the fewest units of at most 30 um by 30 um, in a near-square grid) and the exact 1:19 common-centroid pattern (MN0 at the centre of a 5 x 5 core, five inner dummies whose offsets sum to zero, and a ring of dummies). The design point is written even when a prediction misses a row; the miss is printed.
+
+At the loop's C = 13.84 pF the committed design point, from `make design` on 2026-12-21, has:
 
 | Item | Value |
 |---|---|
 | I0 | 6.5 uA |
 | Mirror unit (MN0, MN1, dummies) | nfet W = 20 um (4 fingers), L = 0.5 um |
 | nfet cascode unit | W = 2.5 um, L = 0.5 um |
-| pfet source unit | W = 14.49 um (3 fingers), L = 1 um |
-| pfet cascode unit | W = 7 um (2 fingers), L = 0.5 um |
+| pfet unit (MPR, MP0, MP1, MPT) | W = 100 um (20 fingers), L = 4 um, no cascode |
 | MiM | 9 units of 27.58 um by 27.58 um |
-| Trim | 4 pfet units, for a predicted error sigma of 4.99 uA |
-| VDD current | 140.2 uA at tt, predicted |
+| Trim | 3 pfet units, for a predicted error sigma of 3.82 uA |
+| Least lag over the supply rows, predicted | 62.68 deg (ff_hot, VDD = 1.62 V, VMULT = 1.4 V) |
+| VDD current | 138.3 uA at tt, predicted with the servo balancing the source |
 
 ### Sizing the charge pump
 
@@ -124,7 +130,7 @@ The tool prints a miss for the buffer at the cold corners and tt with VDD = 1.62
 
 ### Sizing the DC servo
 
-`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's four trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (Design review findings, finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 12 parts, one to the mirrors and eleven to a rail, which lowers gm_s twelvefold at the same tail current.
+`dc_servo` senses VCTRL against VMULT and drives TRIM, the gate of the multiplier's three trim pfets (MPT), through a 50 pF pfet MOS capacitor to VDD. It has an nfet and a pfet input pair, so that it keeps the right sign from VSS to VDD (Design review findings, finding 11). Each pair's two drain currents are folded through mirrors to both rails, one into TRIM and one out of it, so TRIM can swing below and above its inputs. Every current comes from IBIAS through unit devices 1 um by 8 um: one nfet unit on the IBIAS gate feeds a pfet diode of 40 units, and one pfet unit of that feeds an nfet diode, so the tails carry about 0.9 nA. Each input device is split into 8 parts, one to the mirrors and seven to a rail, which lowers gm_s eightfold at the same tail current.
 
 The nfet pair's pfet diodes (MLP1, MLP3) are closed through nfet source followers (MF1, MF2), so that each diode's drain sits a follower's VGS above its gate. The pair then keeps about 0.4 V across it at VDD = 1.62 V with VCTRL at 1.4 V. With plain diodes its drains sat at VDD - VSG, 3 mV above its tail on the cold corners, and the pair passed 13 pA of its 1 nA (Design review findings, finding 21). The followers are wide and short (12 um by 0.5 um), so that the diodes keep 4 kT/q across them at 125 C.
 
@@ -144,24 +150,24 @@ The tool then takes the narrowest signal-path width, from 1, 2, 3, 4 and 6 um, w
 
 | Width, um | 1 | 2 | 3 | 4 | 6 |
 |---|---|---|---|---|---|
-| Split of the input devices | 8 | 12 | 12 | 12 | 12 |
-| Offset sigma, largest, mV | 3.85 | 2.89 | 2.41 | 2.12 | 1.76 |
-| Systematic offset, largest, mV | 6.97 | 6.25 | 3.59 | 6.70 | 10.46 |
-| Sigma allowed, mV | 0.02 | 0.20 | 0.86 | 0.08 | -0.86 |
+| Split of the input devices | 8 | 8 | 8 | 8 | 8 |
+| Offset sigma, largest, mV | 3.85 | 2.83 | 2.36 | 2.08 | 1.73 |
+| Systematic offset, largest, mV | 6.72 | 4.62 | 2.92 | 5.35 | 8.91 |
+| Sigma allowed, mV | 0.08 | 0.60 | 1.03 | 0.42 | -0.47 |
 
-At 3 um the offset sigma is 1.82 mV at VCTRL = 0.9 V and 2.41 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (Design review findings, finding 22), for 1,440 um2 of gate in the signal path with the inputs' dump parts, three times the first servo's 480 um2. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
+At 3 um the offset sigma is 1.81 mV at VCTRL = 0.9 V and 2.36 mV at 1.4 V at tt, against 3.4 and 4.2 mV for the first servo (Design review findings, finding 22), for 1,056 um2 of gate in the signal path with the inputs' dump parts, 2.2 times the first servo's 480 um2. With three trim units of the uncascoded source (g_t 236 to 360 uS) the unity-gain target is met with the inputs split 8 ways, where the cascoded source's four units needed 12. The pfet mirrors carry most of the variance at 1.4 V, where the pfet pair is off. From `make design` on 2026-12-21:
 
 | Corner | Largest unity gain, Hz (at VCTRL) | At 1.62 / 1.98 V, Hz | C_int, pF | g_t, uS | Tails n/p, nA | Trips up/down at 1.62 V, mV | Offset sigma at 0.9 / 1.4 V, mV |
 |---|---|---|---|---|---|---|---|
-| tt | 32.0 (1.00 V) | 31.4 / 32.6 | 49.4 | 343 | 0.81 / 0.78 | 44 / -44 | 1.82 / 2.41 |
-| tt_cold | 49.6 (0.85 V) | 48.3 / 50.8 | 53.3 | 414 | 0.83 / 0.78 | 47 / -47 | 1.72 / 2.04 |
-| ss_cold | 50.4 (0.85 V) | 49.0 / 51.6 | 53.6 | 411 | 0.74 / 0.69 | 49 / -49 | 1.73 / 2.06 |
-| ff_cold | 47.4 (0.85 V) | 46.3 / 48.6 | 53.0 | 417 | 0.94 / 0.89 | 45 / -45 | 1.72 / 2.03 |
-| tt_hot | 33.4 (1.05 V) | 33.0 / 33.7 | 45.4 | 281 | 1.61 / 1.38 | 55 / -55 | 1.85 / 2.23 |
-| ss_hot | 35.2 (1.05 V) | 34.8 / 35.6 | 45.7 | 279 | 1.53 / 1.30 | 55 / -55 | 1.85 / 2.26 |
-| ff_hot | 31.0 (1.05 V) | 30.6 / 31.3 | 45.1 | 282 | 1.70 / 1.46 | 55 / -55 | 1.85 / 2.20 |
+| tt | 40.9 (0.95 V) | 40.1 / 41.6 | 48.5 | 293 | 0.80 / 0.77 | 45 / -45 | 1.81 / 2.36 |
+| tt_cold | 63.2 (0.85 V) | 61.5 / 64.5 | 52.7 | 358 | 0.83 / 0.77 | 47 / -47 | 1.70 / 1.99 |
+| ss_cold | 65.0 (0.85 V) | 63.3 / 66.4 | 52.8 | 358 | 0.73 / 0.68 | 49 / -49 | 1.71 / 2.00 |
+| ff_cold | 60.2 (0.85 V) | 58.6 / 61.5 | 52.7 | 360 | 0.94 / 0.87 | 45 / -45 | 1.70 / 1.98 |
+| tt_hot | 36.3 (1.05 V) | 35.9 / 36.7 | 43.9 | 237 | 1.33 / 1.17 | 55 / -55 | 1.85 / 2.26 |
+| ss_hot | 38.1 (1.05 V) | 37.7 / 38.5 | 44.0 | 236 | 1.25 / 1.09 | 55 / -55 | 1.85 / 2.29 |
+| ff_hot | 33.7 (1.05 V) | 33.4 / 34.1 | 43.9 | 238 | 1.42 / 1.25 | 55 / -55 | 1.85 / 2.23 |
 
-The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 228 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 19 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 3.59 mV, is at ff_hot, VDD = 1.8 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
+The hot tails are about twice the cold ones because of the parts' source junctions. The trips are the largest over VCTRL at 1.62 V. The tool predicts no headroom miss: at 1.62 V the least drop over 4 kT/q is 227 mV for the nfet pair (ff_hot, VCTRL = 1.4 V) and 28 mV for the level-shifted diodes (ss_hot, 0.4 V). The largest systematic offset, 2.92 mV, is at ss_hot, VDD = 1.62 V, VCTRL = 1.4 V. `tests/test_servo.py` holds the predictions against the schematic in ngspice. At 125 C the systematic offset is predicted within about 1.5 mV only, so the test there is a known miss (see Tests).
 
 The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at tt (the loop's value), from two lengths simulated in ngspice at tt; C3 is six MiM units of 26.99 by 26.99 um. The design point also holds R's temperature factor at each corner, R at the corner's temperature over R at the card's 25 C with the same passives (0.765 at ss_hot to 1.182 at ss_cold), which ngspice 45 leaves out (Design review findings, finding 17) and the post scripts of cpf_dc and cpf_servo apply.
 
@@ -175,7 +181,7 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 |---|---|---|---|---|
 | VDD | supply | power | 1.62 to 1.98 V | supply |
 | VSS | supply | ground | 0 V | ground and substrate |
-| IREF | input | current | I0 (6.5 uA) sunk, about 1.0 to 1.2 V | the pfet mirror's diode; the charge pump's IMULT sinks I0 from it |
+| IREF | input | current | I0 (6.5 uA) sunk, 0.60 to 0.89 V at VDD = 1.8 V (predicted at the seven corners), and 0.18 V lower at 1.62 V | the pfet mirror's diode; the charge pump's IMULT sinks I0 from it |
 | TRIM | input | voltage | near the IREF voltage | gate of the trim pfet MPT, from the DC servo; the benches tie it to IREF |
 | VMULT | analog | node | 0.4 to 1.4 V | the multiplied capacitor, R's far end in cp_filter |
 
@@ -216,11 +222,11 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 
 ### Layout
 
-The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 115 by 119 um (13,718 um2). With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). cap_multiplier is extracted with wire resistance and charge_pump with capacitance only; see RC extraction below.
+The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. The library reads each generated device at its file's own scale: Magic writes a cell whose coordinates are all even in lambda without a `magscale` line, and the library once read such a cell (a 0.75 by 4 um nfet) at half its size and placed it over its neighbour, which drc and lvs caught. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 126 by 298 um (37,707 um2 in signoff's lvs at the present design point): each of the 21 pfet units, 100 um in 20 fingers 4 um long, fills a row of its own, so the pfet rows, not the MiM, now set the cell's size. The cell with the cascoded source was 115 by 119 um. With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg in that earlier cell (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). cap_multiplier is extracted with wire resistance and charge_pump with capacitance only; see RC extraction below.
 
-`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 209 by 212 um (`make build` at the present design point; signoff's lvs gives 57,642 um2); its capacitor is not yet under a MiM, which only the top cell has.
+`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 217 by 259 um (`make build` at the present design point; signoff's lvs gives 56,160 um2); its capacitor is not yet under a MiM, which only the top cell has.
 
-`layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. The cell is 206 by 207 um (42,699 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+`layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. A row whose top would lie more than 10 um above the last tap row, because of the diffusion tracks under it, also gets a tap row of its own right under it, which its legs cross on metal1: the servo re-sized for the uncascoded multiplier source had an nfet row 18 diffusion points out of reach (Magic's LU.2). The cell is 206 by 217 um (44,724 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
 ### RC extraction
 
@@ -258,9 +264,11 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | impedance_phase_supply (not met) | 18.3 deg (ff_hot, 1.62 V, VMULT 1.4 V) | 15.2 deg (the same point) |
 | mismatch_sigma_samples (stretch) | 1.025 | 0.886 |
 
+Both runs had the cascoded multiplier source. Without it, impedance_phase_supply is met with cap_multiplier extracted with RC (see Results).
+
 ### Benches
 
-`benches/capmult_ac.sp` holds VMULT at `{vmult}` (0.9 V by default) and prints `ceff_ratio_1k`, Ceff at 1 kHz over a reference cap_mim_m3_1 of the design point's size in the same run, and `phase_lag_min_deg`, the least lag from 20 to 500 kHz. Its post script, `benches/prediction_post.py`, prints `ceff_to_prediction` against the design point's prediction for the corner. The multiplier's bias comes from the extracted charge_pump's IMULT output, with IBIAS from the bench's current source and both switches off, and TRIM is tied to IREF.
+`benches/capmult_ac.sp` holds VMULT at `{vmult}` (0.9 V by default) and prints `ceff_ratio_1k`, Ceff at 1 kHz over a reference cap_mim_m3_1 of the design point's size in the same run, `phase_1k_deg`, the lag at 1 kHz (stretch row `multiplier_phase_1k`; under 45 deg the multiplier is resistive there), and `phase_lag_min_deg`, the least lag from 20 to 500 kHz. Its post script, `benches/prediction_post.py`, prints `ceff_to_prediction` against the design point's prediction for the corner. The multiplier's bias comes from the extracted charge_pump's IMULT output, with IBIAS from the bench's current source and both switches off, and TRIM is tied to IREF.
 
 | Bench | What it runs | Figures |
 |---|---|---|
@@ -270,13 +278,14 @@ Worst figure of each row met with each extraction. "Capacitance only" is the 2-c
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into VMULT. DC sweeps over the steps find where the servo balances VMULT, and each step's AC run has VMULT pinned there at DC through 1e15 H, which is open in AC. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL, at most 1 uA in the pin) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
+| `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run |
 
-cp_filter has no layout yet, so signoff runs its three benches on its schematic, with the schematics of its cells.
+cp_filter has no layout yet, so signoff runs its four benches on its schematic, with the schematics of its cells.
 
 VMULT floats at DC in cpf_dc and cpf_servo, and ngspice can settle there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts. They appeared at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver, and starting each point from the sweep's last state, from its own `.nodeset` or from a transient did not rule them out. The first servo met them at one VCTRL step of cpf_servo at tt and at ff_cold and in three of 40 mismatch samples of cpf_dc. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The two decks therefore do four things:
 
 - They start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`.
-- A bench clamp across R, a behavioural current that is zero within 0.5 V and at most 1 mA past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
+- A bench clamp across R, a behavioural current that is zero within 0.5 V and at most 1 A past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. With at most 1 mA, as first drawn, sample 14 of cpf_dc at tt settled at VMULT = 3.75 V with 0.53 A from VDD at one point after every retry once the multiplier's source lost its cascode; with 1 A it gave a valid state there, and the valid states of that sample moved by about 1e-5 of their value. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
 - A sweep that still reaches a state with VMULT more than 0.4 V from VCTRL runs again with another iteration limit (`itl2` 20, 50, 100, 35), and then from its far end. cpf_servo keeps, at each step, the first state with VMULT within 0.1 V of VCTRL from its sweeps up and down, and pins VMULT there at DC for that step's AC run, since an operating point sought afresh for each step met the strays at as many as three steps of a corner.
 - The post scripts check every state that they read and fail the run rather than print a figure from a stray one: VMULT within the rails and within the clamp's 0.5 V of VCTRL at every point, and in cpf_servo at most 1 uA in the pin, which is about 3 mV of TRIM at the trim's g_t. cpf_dc's post script also checks the pump's own current at every UP and DN point against Icp at the corner in `charge_pump.prediction` of the design point.
 
@@ -329,10 +338,12 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | File | What it checks |
 |---|---|
 | `tests/test_tables.py` | Table points (ID, gm, gds, Vth, Vdsat, Cgg and the drain junction's current) against direct ngspice operating points, one of them between swept widths, one below threshold between two VSB grid lines and one at ff_hot; the junction lookup against the full bias at zero gate; the MiM fit against the kit's parameters; a garbled table, and a table swept without the junction current or at fewer VSB points, refused |
-| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, error sigma and systematic error against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
+| `tests/test_sizing.py` | The admittance model against ngspice for the unit mirror at ss_hot at 20 and 500 kHz (about 56 deg at 500 kHz with I0 = 3.5 uA); the sizing rejects 3.5 uA and accepts 4.5 to 6 uA there; the admittance, the error sigma and the DC error at one point against hand calculations; the choice between two candidates in both orders; the lag budget and the largest MiM side just past their limits; the committed Ceff prediction against C (M + 1) by hand |
 | `tests/test_loop.py` | R's temperature factor, which the cpf post scripts apply, against the card by hand at ss_cold and tt; the loop solver against the plan's example by hand (C1, C3, R, zero, pole, 60 deg, and 56.625 deg with the 8 MHz delay) and at the review's joint extreme (40.6 deg); the second-order limit against the dissertation's equations 4.3 and 4.4; R's spread against a hand evaluation of the card, and ngspice's kit resistor against the card at -40 and 125 C; the MiM spread against the card; the worst extreme found in either order; a margin just past each limit and a crossover out of range reported as misses; the largest Icp within a supply budget on either side of a grid point; a targets file without `[loop]` and a design point without loop values; the committed loop values against their limits |
 | `tests/test_centroid.py` | The centroid check on arrays drawn for the test by `tests/cases/centroid/draw.py`: the design's pattern, one unit moved by one place (offset against 1/19 by hand), no dummy ring, a hole, the sense and mirror nets met in either order, swapped counts, 18 mirror units, a missing, garbled, cut-off or cell-less GDS and a bad design point; and the built cap_multiplier |
-| `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot |
+| `tests/test_operating_point.py` | The predicted bias voltages and VDD current against an ngspice operating point of the schematic at tt and ss_hot; the change of the DC error from VMULT = 0.4 to 1.4 V at VDD = 1.62 V against the schematic at tt and ff_hot (within 25 %) |
+| `tests/test_source.py` | The uncascoded source at ff_hot, VDD = 1.62 V and VMULT = 1.4 V: the conductance at VMULT (the real part of Y at 20 kHz) from the tool against ngspice on the schematics and against 19 times one unit's gds measured at the bench's own IREF (each within 20 %), and the least lag against ngspice (within 3 deg); a source just either side of the supply rows' limit, and units too small, which the design point lists as a miss; the least lag picked from unequal values in both orders, and from none; the trim's need both ways and from a one-sided error; a trim range just either side of its capacity in each direction, refused past it; a trim that needs every unit, refused; the regulated-cascode check with too little and ample headroom |
+| `tests/test_track_post.py` | The post script of cpf_track on waveforms written for the test: the longer settle of two holds in both orders, a current at and just under 10 % of Icp, the part through R scaled by R's temperature factor, a hold that ends above the limit, a state outside the rails, past the bench clamp or off its hold, a missing or garbled file of each kind, a run that ends before the last hold, VDD unset, and the deck's written files against the script's |
 | `tests/test_chargepump.py` | The measured Vth mismatch coefficients against the kit's card at L = 4 um; their interpolation in 1/L and a length outside them; a missing or garbled coefficient file; Icp at tt against 10 uA x 13/20 by hand; the sigma against a hand sum over the four devices; a sigma target just under the chosen design's figure, and one out of reach; the worst variance taken corner by corner, with unequal values in both orders; an Icp off the reference finger grid; the committed design point against its own targets |
 | `tests/test_chargepump_op.py` | The predicted VCN, VCP, IBIAS and pfet mirror gate voltages, VDD plus IBIAS current and IMULT current against an ngspice operating point of the schematic at tt, ss_hot and ff_cold; at the predicted ends of the buffer's input range (VDD = 1.62 V, ss_cold and tt), each pair's tail at the edge of saturation in ngspice |
 | `tests/test_guard_ring.py` | The guard-ring check on layouts drawn for the test by `tests/cases/guard_ring/draw.py`: closed rings; a ring with a 0.2 um gap, just wider than a 0.17 um contact, with the gap's place; a ring around the nfets but not one pfet; one ringed and one unringed nfet in either order; a ring on the wrong net; a cell without transistors; a missing, empty or garbled GDS and an unknown cell; the built charge_pump, and its count of gates against Magic's flat extraction |
@@ -344,7 +355,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
-| `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, and the interleaving of unit groups in either order |
+| `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
 | `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For both, VDD unset or not a number. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
