@@ -173,7 +173,7 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        ways, and checked within the servo's TRIM swing.
      - Row ``impedance_phase_supply`` met after extraction with wire resistance: least 61.83 deg
        (ss_hot, 1.62 V, VMULT 1.4 V), and 65.08 deg at ff_hot, 1.62 V, 1.4 V, where the cascoded
-       source gave 15.76 deg (XRUNX). Rows ``ceff_ratio_supply`` (least 20.72) and
+       source gave 15.76 deg (the CI run at b9c4dab). Rows ``ceff_ratio_supply`` (least 20.72) and
        ``control_leak_supply`` on the schematic of cp_filter (at most 2.97 %, ss_hot, 1.62 V) in
        the same run. ``tests/test_source.py``:
        ``test_lag_at_the_crossing_against_ngspice_and_a_hand_calculation``.
@@ -351,7 +351,7 @@ The multiplier at the supply crossing
 
 The cascoded source of finding 13 was run again on the landed cell (main at 7b427c2) at the
 crossing, and its costs without the cascode were worked out before it was removed. The figures
-below come from XRUNX unless a row names another run.
+below come from the CI run at b9c4dab unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -388,8 +388,8 @@ below come from XRUNX unless a row names another run.
        resistive corner of 0.9 to 10 kHz, and a change of the DC error of -2.30 to -2.63 uA from
        VMULT = 0.4 to 1.4 V at VDD = 1.62 V (-1.28 to -1.53 uA at 1.98 V). No regulated cascode
        fits (finding 20).
-     - Stretch row ``multiplier_phase_1k`` (``capmult_ac.phase_1k_deg``): XPH1KX. Stretch row
-       ``servo_tracking`` (``cpf_track.settle_ms``): XTRACKX. ``tests/test_operating_point.py``:
+     - Stretch row ``multiplier_phase_1k`` (``capmult_ac.phase_1k_deg``): 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V, 32 to 50 deg at the other supply points, extracted with wire resistance. Stretch row
+       ``servo_tracking`` (``cpf_track.settle_ms``): 2.1 ms (tt) to 12.5 ms (tt_hot) on the schematic of cp_filter. ``tests/test_operating_point.py``:
        ``test_error_swing_over_vmult_against_schematic`` (the change of the error at tt and ff_hot,
        1.62 V, within 25 %: -2.31 against -2.26 uA at tt).
 

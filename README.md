@@ -329,7 +329,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit 77c1bfe (see Timed CI runs); the 8-core run at the same commit gave the same figures. In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.096 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.153 %), `supply_sensitivity` (at most 0.060 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.80), `ceff_ratio_mc` (least 19.84), `impedance_phase` (worst lag 62.54 deg at ss_hot), `ceff_prediction`, `ceff_ratio_range`, `impedance_phase_range` and `ceff_ratio_supply`. On the schematic of cp_filter these rows are met: `supply_current` (at most 196.2 uA, ff_hot), `control_leak` (at most 2.59 %, ss_hot), `control_leak_supply` (at most 4.19 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 3.90 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 42.6 Hz, ss_cold), `servo_unity_gain_supply` (at most 45.4 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 1.79 ms, ss_hot). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). Row `impedance_phase_supply` is not met (15.76 deg at ff_hot, VDD = 1.62 V, VMULT = 1.4 V; Design review findings, finding 13), and `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 1.106. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 8-core CI run at commit b9c4dab (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.096 %, at ss_cold), `mismatch_0v9_mc` (at most 0.89 % over 40 samples), `mismatch_range` (at most 0.153 %), `supply_sensitivity` (at most 0.060 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.98 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.89 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; 65.08 deg at ff_hot there, where the cascoded source gave 15.76 deg). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the other supply points: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.03 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 2.1 to 12.5 ms (stretch row `servo_tracking`, slowest at tt_hot). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.937. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -393,8 +393,9 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `taskset -c 2,3 bash .ci/run` | 6005217 | 2 | 2,377 s | 245 tests passed; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `bash .ci/run` | 77c1bfe | 8 | 1,536 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `taskset -c 0,1 bash .ci/run` | 77c1bfe | 2 | 3,360 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
+| `bash .ci/run` | b9c4dab | 8 | 530 s | 428 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 
-`doc/results.md` is the spec table of the 2-core run at 77c1bfe; the 8-core run at that commit wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the 8-core run at b9c4dab; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
