@@ -16,6 +16,8 @@ xdut vdd 0 iref iref vmult cap_multiplier
 vref ref 0 dc {vmult} ac 1
 xref 0 ref sky130_fd_pr__cap_mim_m3_1 w={mim_w} l={mim_l} mult={mim_units} m={mim_units}
 
+.csparam mismatch_run={MC_MM_SWITCH}
+
 .control
 * Ceff at 1 kHz, against the reference
 ac lin 1 1e3 1e3
@@ -32,9 +34,13 @@ print phase_1k_deg
 * Least lag of the impedance over the band, both ends included, every 20 kHz
 * The least lag lies at an end of the band: at ss_hot, tt_cold, and ss_hot and ff_hot at
 * VDD = 1.62 V and VMULT = 1.4 V, 25 points and 481 points gave the same figure to 7 digits.
-ac lin 25 20e3 500e3
-let lag = 180/pi*ph(-i(vmult))
-let phase_lag_min_deg = vecmin(lag)
-print phase_lag_min_deg
+* A mismatch sample (the kit's MC_MM_SWITCH at 1) runs a short form without it: its one row,
+* ceff_ratio_mc, reads Ceff at 1 kHz alone.
+if mismatch_run = 0
+  ac lin 25 20e3 500e3
+  let lag = 180/pi*ph(-i(vmult))
+  let phase_lag_min_deg = vecmin(lag)
+  print phase_lag_min_deg
+end
 .endc
 .end

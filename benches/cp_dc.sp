@@ -1,6 +1,9 @@
 cp_dc: UP and DOWN currents of charge_pump over VCTRL
 * One copy, so that a mismatch sample compares its own UP and DOWN sources. UPON and DNON set
-* which inputs are high.
+* which inputs are high. A mismatch sample (the kit's MC_MM_SWITCH at 1) runs a short form: its
+* rows, mismatch_0v9_mc and the stretch row mismatch_sigma_samples, read the mismatch at 0.9 V
+* alone, so it solves UP on and DN on at 0.9 V and leaves out the sweeps over the range and the
+* dummy node with both off.
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -11,28 +14,43 @@ bdn dn 0 v = v(vdd) * v(dnon)
 vctrl vctrl 0 0.9
 vimult imult 0 1.2
 xdut vdd 0 ibias up dn vctrl imult charge_pump
+.csparam mismatch_run={MC_MM_SWITCH}
 
 .control
-* UP on, then DN on, over the control range in 50 mV steps; 0.9 V is step 10
-dc vctrl 0.4 1.4 0.05
-let iup = i(vctrl)
-alter vupon dc = 0
-alter vdnon dc = 1
-dc vctrl 0.4 1.4 0.05
-let idn = -i(vctrl)
+if mismatch_run > 0
+  * Short form: UP on, then DN on, at 0.9 V
+  op
+  let iup = i(vctrl)
+  alter vupon dc = 0
+  alter vdnon dc = 1
+  op
+  let idn = -i(vctrl)
+  let icp = (op1.iup + op2.idn) / 2
+  let mismatch_0v9_pct = 100 * abs(op1.iup - op2.idn) / icp
+  let mismatch_signed = 100 * (op1.iup - op2.idn) / icp
+  print mismatch_0v9_pct
+else
+  * UP on, then DN on, over the control range in 50 mV steps; 0.9 V is step 10
+  dc vctrl 0.4 1.4 0.05
+  let iup = i(vctrl)
+  alter vupon dc = 0
+  alter vdnon dc = 1
+  dc vctrl 0.4 1.4 0.05
+  let idn = -i(vctrl)
 
-* Both off, where the buffer holds the dummy node for the next switching
-alter vdnon dc = 0
-dc vctrl 0.4 1.4 0.05
-let dummy = abs(v(xdut.vdm) - v(vctrl))
+  * Both off, where the buffer holds the dummy node for the next switching
+  alter vdnon dc = 0
+  dc vctrl 0.4 1.4 0.05
+  let dummy = abs(v(xdut.vdm) - v(vctrl))
 
-* Figures at 0.9 V and over the range, as shares of Icp at 0.9 V
-let icp = (dc1.iup[10] + dc2.idn[10]) / 2
-let mismatch_0v9_pct = 100 * abs(dc1.iup[10] - dc2.idn[10]) / icp
-let mismatch_range_pct = 100 * vecmax(abs(dc1.iup - dc2.idn)) / icp
-let mismatch_signed = 100 * (dc1.iup[10] - dc2.idn[10]) / icp
-let dummy_error_mv = 1000 * vecmax(dummy)
-print mismatch_0v9_pct mismatch_range_pct dummy_error_mv
+  * Figures at 0.9 V and over the range, as shares of Icp at 0.9 V
+  let icp = (dc1.iup[10] + dc2.idn[10]) / 2
+  let mismatch_0v9_pct = 100 * abs(dc1.iup[10] - dc2.idn[10]) / icp
+  let mismatch_range_pct = 100 * vecmax(abs(dc1.iup - dc2.idn)) / icp
+  let mismatch_signed = 100 * (dc1.iup[10] - dc2.idn[10]) / icp
+  let dummy_error_mv = 1000 * vecmax(dummy)
+  print mismatch_0v9_pct mismatch_range_pct dummy_error_mv
+end
 * Icp and the signed mismatch go to a file for the post script, so that they are not figures
 print icp > cp_dc.txt
 print mismatch_signed >> cp_dc.txt

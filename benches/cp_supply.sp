@@ -9,6 +9,10 @@ bdn dn 0 v = v(vdd) * (1 - v(sel))
 vctrl vctrl 0 0.9
 vimult imult 0 1.2
 xdut vdd 0 ibias up dn vctrl imult charge_pump
+* 1e12 Ohm from every node to ground, under 2 pA a node: with the charge pump extracted with wire
+* resistance, KLU failed gmin stepping at every VDD point and fell back to source stepping, 57.7 s
+* against 1.9 s with the shunts at tt; the shunts move supply_shift_pct from 0.05162 to 0.05174 %
+.option rshunt=1e12
 
 .control
 * VDD from 1.62 to 1.98 V in 60 mV steps; 1.8 V is step 3

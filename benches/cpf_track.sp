@@ -29,7 +29,12 @@ xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 
 .control
 let stop = tend
-tran 20u $&stop 0 20u
+* Steps of at most 5 us: with 20 us and KLU, the run at ss_cold jumped to a state with VMULT held
+* 0.5 V above VCTRL by the bench clamp at the first switch edge, and stayed there. The figure moves
+* with the step: at tt 2.10, 3.55, 2.73 and 2.44 ms with steps of at most 20, 5, 1 and 0.5 us,
+* because the servo's boost fires during the pump's ramp, and how far it moves TRIM there sets
+* the current that is left to decay. Read it to about 1.5 ms.
+tran 5u $&stop 0 5u
 let rr_current = -i(vrr)
 wrdata cpf_track.txt v(vctrl) v(vmult) rr_current
 let start_s = tstart

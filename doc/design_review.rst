@@ -194,16 +194,13 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - RC extraction with a tap ring around every transistor makes each AC run about 20 times
        slower.
      - Blocks RC extraction in CI
-     - Done in part. No cell has a tap ring around each transistor: one p+ ring on VSS around the
+     - Done. No cell has a tap ring around each transistor: one p+ ring on VSS around the
        nfet rows and one n+ ring on VDD around the pfet rows, with a tap row between each two rows
        and above the last row of each kind, serve the whole cell, and their contacts are single
-       cuts at most 10 um apart. cap_multiplier and dc_servo are extracted with
-       ``parasitics = "rc"``. charge_pump is not: its RC netlist has 2,698 resistors (11,245 in
-       the first trial), but one cp_dc run still takes 215 s against 14 s with capacitance only,
-       because the bodies of its 249 fingers sit on the resistive tap and well network; that does
-       not fit CI's 60 minutes on 2 cores. The first RC run found a real fault: each mirror
-       device drawn as one block put its reference and outputs at different places on 330 um of
-       supply track, and the UP/DOWN mismatch rose from 0.034 % to 1.18 %. The mirror units are
+       cuts at most 10 um apart. Every cell is extracted with ``parasitics = "rc"``; charge_pump's
+       benches fit CI since they run on KLU (finding 26). The first RC run found a real fault: each
+       mirror device drawn as one block put its reference and outputs at different places on 330 um
+       of supply track, and the UP/DOWN mismatch rose from 0.034 % to 1.18 %. The mirror units are
        now interleaved (0.075 %).
      - ``signoff run`` with RC for both cells at commit 0bb048f (all rows of both cells, figures in
        the README's RC table), single runs of cp_dc, cp_supply and capmult_ac timed with each
@@ -392,4 +389,37 @@ below come from the CI run at b9c4dab unless a row names another run.
        ``servo_tracking`` (``cpf_track.settle_ms``): 2.1 ms (tt) to 12.5 ms (tt_hot) on the schematic of cp_filter. ``tests/test_operating_point.py``:
        ``test_error_swing_over_vmult_against_schematic`` (the change of the error at tt and ff_hot,
        1.62 V, within 25 %: -2.31 against -2.26 uA at tt).
+
+The solver and CI's budget
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 12 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 26
+     - RC extraction of the charge pump did not fit CI: one cp_dc run with wire resistance took
+       about 215 s; with ngspice's KLU solver the same deck took 39 s against 131 s with the
+       default Sparse 1.3.
+     - Blocks RC extraction in CI
+     - ``[spice] options = "klu"`` for every bench, and every cell extracted with wire
+       resistance. cp_supply, a sweep of VDD, failed gmin stepping at every point under KLU on the
+       RC charge pump (57.7 s at tt); its deck adds 1e12 Ohm from every node to ground, which
+       converges in 1.9 s and moves its figure by 0.2 %.
+     - ``tests/test_solver.py`` (a DC sweep, the servo's nA points, an AC run and a transient,
+       each with and without KLU); the charge pump's rows with RC in ZRUNZ.
+   * - 30
+     - The CI budget no longer closed on 2 cores with the charge pump RC: cp_dc's 47 runs alone
+       would take about 15 minutes.
+     - Blocks CI on a 2-core machine
+     - One run of each bench kind timed with KLU on 2 cores (README, RC extraction). The mismatch
+       samples of cp_dc and capmult_ac run a short form that holds only the points their rows
+       read (a cp_dc sample 0.7 to 1.2 s against 7.9 s for a corner run). Each bench runs a corner
+       and supply point in one ngspice process.
+     - ZTIMEZ
 

@@ -15,7 +15,7 @@ BENCH = ROOT / "benches/capmult_ac.sp"
 PUMP = ROOT / "build/xschem/charge_pump.spice"
 
 
-def run_bench(folder, stand_in):
+def run_bench(folder, stand_in, sample=False):
     """The bench's own lines, with models at tt, the design point's sizes, the charge pump's schematic and a stand-in
     for the multiplier."""
     data = designpoint.read()
@@ -25,7 +25,11 @@ def run_bench(folder, stand_in):
     lines = BENCH.read_text().splitlines()
     body = [line.replace("design/", f"{ROOT}/design/") if line.startswith(".include") else line for line in lines[1:]]
     body = [re.sub(r" cap_multiplier$", f" {stand_in}", line) for line in body]
-    deck = "\n".join([lines[0], *ngspice.model_lines(spec.corner("tt")), ".param vdd=1.8", f".param cref={cref}",
+    models = ngspice.model_lines(spec.corner("tt"))
+    if sample:
+        # A mismatch sample's run, as signoff gives it
+        models = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else line for line in models]
+    deck = "\n".join([lines[0], *models, ".param vdd=1.8", f".param cref={cref}",
                       f".include {CASES / 'capmult_fakes.spice'}", f".include {PUMP}", *body, ""])
     log = ngspice.run(deck, folder, "bench")
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
@@ -58,3 +62,12 @@ def test_post_script_reads_the_bench(tmp_path):
     hand = simulated / (data["prediction"]["tt"]["ceff_pf"] * 1e-12)
     assert float(done.stdout.split("=")[1]) == pytest.approx(hand, rel=1e-5)
     assert math.isfinite(hand)
+
+
+def test_short_form_of_a_sample_reads_ceff_alone(tmp_path):
+    # The kit's mismatch, switched on for the sample, moves the reference MiM by about 1e-5 here
+    full = run_bench(tmp_path / "full", "fake_series")
+    short = run_bench(tmp_path / "short", "fake_series", sample=True)
+    assert short["ceff_ratio_1k"] == pytest.approx(full["ceff_ratio_1k"], rel=1e-3)
+    assert "phase_lag_min_deg" in full and "phase_lag_min_deg" not in short
+

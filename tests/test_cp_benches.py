@@ -10,11 +10,12 @@ from conftest import CASES, ROOT
 FAKES = CASES / "cp_fakes.spice"
 
 
-def run_bench(folder, bench, stand_in):
-    """The bench's own lines with a stand-in for the cell, at 1.8 V and no models."""
+def run_bench(folder, bench, stand_in, sample=False):
+    """The bench's own lines with a stand-in for the cell, at 1.8 V and no models; a mismatch sample's run
+    has the kit's MC_MM_SWITCH at 1, as signoff gives it."""
     lines = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
     body = [re.sub(r" charge_pump$", f" {stand_in}", line) for line in lines[1:]]
-    deck = "\n".join([lines[0], ".param vdd=1.8", f".include {FAKES}", *body, ""])
+    deck = "\n".join([lines[0], f".param MC_MM_SWITCH={int(sample)}", ".param vdd=1.8", f".include {FAKES}", *body, ""])
     log = ngspice.run(deck, folder, bench)
     values = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", log, re.M)}
     print(f"{bench} on {stand_in}: {values}")
@@ -45,3 +46,16 @@ def test_cp_supply_picks_the_larger_shift_in_either_order(tmp_path, stand_in):
     # One source moves 1 % a volt and the other 3 %: over 1.8 +- 0.18 V the larger shift is 0.54 %
     values, _ = run_bench(tmp_path, "cp_supply", stand_in)
     assert values["supply_shift_pct"] == pytest.approx(0.54, rel=1e-4)
+
+
+@pytest.mark.parametrize("stand_in", ["fake_up_high", "fake_down_high"])
+def test_cp_dc_short_form_of_a_sample_reads_the_same_point(tmp_path, stand_in):
+    # A sample solves 0.9 V alone: the same mismatch, Icp and signed mismatch as the full sweep,
+    # and no figure over the range
+    full, _ = run_bench(tmp_path / "full", "cp_dc", stand_in)
+    full_written = written(tmp_path / "full")
+    short, log = run_bench(tmp_path / "short", "cp_dc", stand_in, sample=True)
+    assert short["mismatch_0v9_pct"] == pytest.approx(full["mismatch_0v9_pct"], rel=1e-9)
+    assert set(short) == {"mismatch_0v9_pct"}
+    assert written(tmp_path / "short") == pytest.approx(full_written, rel=1e-9)
+

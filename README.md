@@ -222,7 +222,7 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 
 ### Layout
 
-The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. The library reads each generated device at its file's own scale: Magic writes a cell whose coordinates are all even in lambda without a `magscale` line, and the library once read such a cell (a 0.75 by 4 um nfet) at half its size and placed it over its neighbour, which drc and lvs caught. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 126 by 298 um (37,707 um2 in signoff's lvs at the present design point): each of the 21 pfet units, 100 um in 20 fingers 4 um long, fills a row of its own, so the pfet rows, not the MiM, now set the cell's size. The cell with the cascoded source was 115 by 119 um. With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg in that earlier cell (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). cap_multiplier is extracted with wire resistance and charge_pump with capacitance only; see RC extraction below.
+The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. The library reads each generated device at its file's own scale: Magic writes a cell whose coordinates are all even in lambda without a `magscale` line, and the library once read such a cell (a 0.75 by 4 um nfet) at half its size and placed it over its neighbour, which drc and lvs caught. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 126 by 298 um (37,707 um2 in signoff's lvs at the present design point): each of the 21 pfet units, 100 um in 20 fingers 4 um long, fills a row of its own, so the pfet rows, not the MiM, now set the cell's size. The cell with the cascoded source was 115 by 119 um. With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg in that earlier cell (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). Every laid-out cell is extracted with wire resistance; see RC extraction below.
 
 `layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 217 by 259 um (`make build` at the present design point; signoff's lvs gives 56,160 um2); its capacitor is not yet under a MiM, which only the top cell has.
 
@@ -230,9 +230,25 @@ The procedures that the cells use are in `layout/library.tcl`, which each cell s
 
 ### RC extraction
 
-cap_multiplier and dc_servo are extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`); charge_pump is not yet. Its netlist shrank fourfold in this work, but its benches are still 5 to 15 times slower with wire resistance: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which left ngspice a matrix with 32,562 fill-ins against 4,516 with the supply nets made ideal (a probe of the netlist with ring contacts 30 um apart), and about twice the gmin stepping. With it, `signoff run` spent 2,180 s on its spec rows on 6 cores, which does not fit CI's 60 minutes on 2 cores. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
+Every laid-out cell is extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`), and every bench runs on ngspice's KLU solver (`[spice] options = "klu"`), which ngspice 45 here is built with but does not use unless told (Design review findings, finding 26). With the default solver (Sparse 1.3) the charge pump's benches were 5 to 15 times slower with wire resistance than with capacitance only: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which left ngspice a matrix with 32,562 fill-ins against 4,516 with the supply nets made ideal (a probe of the netlist with ring contacts 30 um apart), and about twice the gmin stepping. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
 
-Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores. "Before" is the state at the start of this work (commit 8ea30a6); the cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here.
+`tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over its 18 points, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. One bench does not take KLU as it is: cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
+
+One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `taskset -c 0,1 signoff sim signoff/cp_filter.toml BENCH --corner tt --samples 0` (and `--samples 2` for the sampled benches) on the tree of commit YCOMMITY, timed from each run's deck to its log:
+
+| Bench | Corner run | Mismatch sample |
+|---|---|---|
+| cp_dc | 7.9 s | 0.7 to 1.2 s (short form) |
+| cp_supply | 1.9 s (with the shunts; 57.7 s without) | no samples |
+| capmult_ac | 4.9 s | 2.3 to 3.4 s (short form) |
+| cpf_dc | 4.9 s | 5.1 to 5.3 s |
+| cpf_servo | 10.9 s | no samples |
+| cpf_start | 1.7 s | no samples |
+| cpf_track | 1.8 s | no samples |
+
+The mismatch samples of cp_dc and capmult_ac run a short form, chosen in the deck by the kit's `MC_MM_SWITCH`, which signoff sets to 1 for a sample. A cp_dc sample solves UP on and DN on at VCTRL = 0.9 V alone: its rows (`mismatch_0v9_mc` and the stretch row `mismatch_sigma_samples`) read the mismatch at 0.9 V, so it leaves out the sweeps over 0.4 to 1.4 V and the dummy node with both off, which rows `mismatch_range` and the buffer's figure read at the corners only. A capmult_ac sample leaves out the 25-point sweep of the lag from 20 to 500 kHz, which no sampled row reads (`ceff_ratio_mc` reads Ceff at 1 kHz). cpf_dc's samples run whole: `control_leak_mc` reads the leak at every point with both off, and the UP and DN points that give Icp. Each bench runs all the points of one corner and supply point in one ngspice process; signoff runs each supply and VMULT point of a row's `at` as its own run.
+
+Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores, all with the default solver. "Before" is the state at the start of issue 9's work (commit 8ea30a6); "now" is the layout at 0bb048f, with the cascoded multiplier source. The cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here. Without its source cascode, the present cap_multiplier has 6,296 resistors (21 pfet units of 20 fingers each) and charge_pump 2,546.
 
 | Cell or bench | Capacitance only, before | RC, before | Capacitance only, now | RC, now |
 |---|---|---|---|---|
@@ -278,7 +294,7 @@ Both runs had the cascoded multiplier source. Without it, impedance_phase_supply
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into VMULT. DC sweeps over the steps find where the servo balances VMULT, and each step's AC run has VMULT pinned there at DC through 1e15 H, which is open in AC. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL, at most 1 uA in the pin) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
-| `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run |
+| `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run. The figure moves with the transient's largest step (at tt 2.10, 3.55, 2.73 and 2.44 ms with 20, 5, 1 and 0.5 us; the deck takes 5 us), because the servo's boost fires during the ramp; read it to about 1.5 ms |
 
 cp_filter has no layout yet, so signoff runs its four benches on its schematic, with the schematics of its cells.
 
