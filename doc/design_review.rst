@@ -412,7 +412,7 @@ The solver and CI's budget
        RC charge pump (57.7 s at tt); its deck adds 1e12 Ohm from every node to ground, which
        converges in 1.9 s and moves its figure by 0.2 %.
      - ``tests/test_solver.py`` (a DC sweep, the servo's nA points, an AC run and a transient,
-       each with and without KLU); the charge pump's rows with RC in ZRUNZ.
+       each with and without KLU); the charge pump's rows with RC in the 2-core CI run at c4720d5 (``mismatch_0v9`` at most 0.129 %, ``mismatch_range`` at most 1.44 %).
    * - 30
      - The CI budget no longer closed on 2 cores with the charge pump RC: cp_dc's 47 runs alone
        would take about 15 minutes.
@@ -421,5 +421,6 @@ The solver and CI's budget
        samples of cp_dc and capmult_ac run a short form that holds only the points their rows
        read (a cp_dc sample 0.7 to 1.2 s against 7.9 s for a corner run). Each bench runs a corner
        and supply point in one ngspice process.
-     - ZTIMEZ
+     - The 2-core CI run at c4720d5: 910 s in all, the spec stage 427 s against about 440 s
+       estimated from the single runs, and the seven faults 146 s.
 

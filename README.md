@@ -234,17 +234,19 @@ Every laid-out cell is extracted with wire resistance (`parasitics = "rc"` in `s
 
 `tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over its 18 points, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. One bench does not take KLU as it is: cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
 
-One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `taskset -c 0,1 signoff sim signoff/cp_filter.toml BENCH --corner tt --samples 0` (and `--samples 2` for the sampled benches) on the tree of commit YCOMMITY, timed from each run's deck to its log:
+One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `taskset -c 2,3 signoff sim signoff/cp_filter.toml BENCH --corner tt --samples 0` (and `--samples 2` for the sampled benches, whose corner run is the one shown) at commit c4720d5, timed from each run's deck to its log, while the 2-core CI run of the same commit used cores 0 and 1:
 
-| Bench | Corner run | Mismatch sample |
-|---|---|---|
-| cp_dc | 7.9 s | 0.7 to 1.2 s (short form) |
-| cp_supply | 1.9 s (with the shunts; 57.7 s without) | no samples |
-| capmult_ac | 4.9 s | 2.3 to 3.4 s (short form) |
-| cpf_dc | 4.9 s | 5.1 to 5.3 s |
-| cpf_servo | 10.9 s | no samples |
-| cpf_start | 1.7 s | no samples |
-| cpf_track | 1.8 s | no samples |
+| Bench | Corner run | Mismatch sample | Runs in `signoff run` | Estimate on 2 cores |
+|---|---|---|---|---|
+| cp_dc | 11.0 s | 0.6 to 0.8 s (short form) | 7 corners and 40 samples | 53 s |
+| cp_supply | 1.9 s (with the shunts; 57.7 s without) | no samples | 7 | 7 s |
+| capmult_ac | 2.7 s | 2.2 s (short form) | 49 corner and supply points and 40 samples | 110 s |
+| cpf_dc | 4.9 s | 4.5 to 4.9 s | 21 corner and supply points and 40 samples | 145 s |
+| cpf_servo | 10.0 s | no samples | 21 | 105 s |
+| cpf_start | 1.5 s | no samples | 7 | 5 s |
+| cpf_track | 4.8 s | no samples | 7 | 17 s |
+
+In all, about 440 s of spec runs on 2 cores at tt's pace, against 1,937 s for the spec stage of the 2-core CI run at 77c1bfe, with the charge pump at capacitance only and the default solver.
 
 The mismatch samples of cp_dc and capmult_ac run a short form, chosen in the deck by the kit's `MC_MM_SWITCH`, which signoff sets to 1 for a sample. A cp_dc sample solves UP on and DN on at VCTRL = 0.9 V alone: its rows (`mismatch_0v9_mc` and the stretch row `mismatch_sigma_samples`) read the mismatch at 0.9 V, so it leaves out the sweeps over 0.4 to 1.4 V and the dummy node with both off, which rows `mismatch_range` and the buffer's figure read at the corners only. A capmult_ac sample leaves out the 25-point sweep of the lag from 20 to 500 kHz, which no sampled row reads (`ceff_ratio_mc` reads Ceff at 1 kHz). cpf_dc's samples run whole: `control_leak_mc` reads the leak at every point with both off, and the UP and DN points that give Icp. Each bench runs all the points of one corner and supply point in one ngspice process; signoff runs each supply and VMULT point of a row's `at` as its own run.
 
@@ -345,7 +347,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 8-core CI run at commit b9c4dab (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners, extracted with capacitance only: `mismatch_0v9` (at most 0.096 %, at ss_cold), `mismatch_0v9_mc` (at most 0.89 % over 40 samples), `mismatch_range` (at most 0.153 %), `supply_sensitivity` (at most 0.060 %) and `icp_prediction` (0.9995 to 1.0000). The multiplier, extracted with wire resistance and biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.98 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.89 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; 65.08 deg at ff_hot there, where the cascoded source gave 15.76 deg). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the other supply points: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.03 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 2.1 to 12.5 ms (stretch row `servo_tracking`, slowest at tt_hot). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.937. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit c4720d5 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo, each extracted with wire resistance; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 1.44 %, at ff_hot), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). With capacitance only (8-core CI run at b9c4dab) `mismatch_range` was at most 0.153 %; with wire resistance it is 0.09 to 0.19 % at six corners and 1.44 % at ff_hot, where it has not been looked into yet. The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; at ff_hot there the cascoded source gave 15.76 deg in the 2-core CI run at 77c1bfe). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.02 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 3.5 to 12.6 ms (stretch row `servo_tracking`, slowest at tt_hot and ff_hot; the figure is good to about 1.5 ms, see Benches). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught, `up_source_half_width` among them with the charge pump RC. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -368,8 +370,9 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
 | `tests/test_reproduction.py` | The committed design point (loop, charge pump, servo and top cell included), the sized sheets and symbols of the four cells, and the layout parameters against a fresh run of their generators; the sheets' note and their wires |
 | `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail; the top sheet's resistor length from the design point, and a top sheet without R1 or with an unknown resistor, which fail |
-| `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz |
-| `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order |
+| `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz; a mismatch sample's short form, which reads Ceff alone |
+| `tests/test_solver.py` | One bench of each kind on the schematics with ngspice's default solver and with KLU, each figure within a stated tolerance: cp_dc (a DC sweep, 1e-4), cpf_dc (the servo's nA points: leak and offset 1 %, supply current 0.2 %), capmult_ac (AC, 1e-5) and cpf_track (a transient, 5 %) |
+| `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order; cp_dc's short form for a mismatch sample, which gives the same mismatch, Icp and signed mismatch at 0.9 V and no figure over the range |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
@@ -385,20 +388,20 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at 77c1bfe below. The tables stage also runs the two Pelgrom decks of 2,400 transistors each; since the servo's pair needed VSB up to 1 V in six steps and the junction current, it takes 543 s, against 290 s at 6005217, and its budget went from 6 to 10 minutes. `signoff run` spends most of its time on the 40 mismatch samples of cp_dc, capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points (about 50 s of one core each) and on the seven faults; cap_multiplier and dc_servo are extracted with wire resistance, and cp_filter's benches run on its schematic. pytest runs its cases one after another, so more cores do not shorten it. The room left is about 4 minutes, which does not hold the layout of cp_filter with RC extraction or cpf_loop: before those, the run needs less bench time or pytest beside `signoff run` on the second core. The charge pump with RC does not fit either: from the single-run times in RC extraction, its 47 runs of cp_dc would take about 200 s more each and the 89 runs of capmult_ac about 25 s more, some 100 more minutes on 2 cores.
+Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c4720d5 below, the first with every cell extracted with wire resistance and every bench on KLU. The budget was rebuilt from one timed run of each bench kind on 2 cores (RC extraction): about 440 s of spec runs at tt's pace, and the run's spec stage took 427 s. `signoff run` spends most of its time on the 40 mismatch samples of capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points, on the 28 supply points of capmult_ac and on the seven faults. The samples of cp_dc and capmult_ac run their short forms (RC extraction), which is what lets the charge pump's RC netlist into CI: its 47 runs of cp_dc at tt's 11 s a corner run would have taken about 260 s on 2 cores, and take about 53 s. pytest runs its cases one after another; at 211 s it needs no second core. The room left on 2 cores is about 45 minutes, for the layout of cp_filter with RC extraction, where one cpf_dc run on the three cells extracted with RC took 424 s with KLU, and for cpf_loop.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
-| Python set-up (`.venv` from PyPI) | 2 min | 56 s |
-| Tables, 7 corners of 156 devices, and the Pelgrom decks | 10 min | 543 s |
-| Netlists and GDS | 1 min | 7 s |
-| Layout checks, pytest and `signoff run`, whole | 47 min | 2,754 s (pytest 521 s, drc, lvs and pex 94 s, spec 1,937 s, faults 291 s) |
-| Loop and sizing (`make design`, not part of CI) | 3 min | about 80 s on 8 cores |
-| CI in all | 60 min | 3,360 s |
+| Python set-up (`.venv` from PyPI) | 2 min | 16 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 10 min | 106 s |
+| Netlists and GDS | 1 min | 2 s |
+| Layout checks, pytest and `signoff run`, whole | 47 min | 786 s (pytest 211 s, drc, lvs and pex 38 s, spec 427 s, faults 146 s) |
+| Loop and sizing (`make design`, not part of CI) | 3 min | about 120 s on 8 cores |
+| CI in all | 60 min | 910 s |
 
 ## Timed CI runs
 
-The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3.
+The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3, and the bench timings of RC extraction ran on cores 2 and 3 during the run at c4720d5.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
@@ -410,8 +413,9 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `bash .ci/run` | 77c1bfe | 8 | 1,536 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `taskset -c 0,1 bash .ci/run` | 77c1bfe | 2 | 3,360 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `bash .ci/run` | b9c4dab | 8 | 530 s | 428 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
+| `taskset -c 0,1 bash .ci/run` | c4720d5 | 2 | 910 s | 435 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; every cell RC, every bench on KLU |
 
-`doc/results.md` is the spec table of the 8-core run at b9c4dab; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the 2-core run at c4720d5; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
