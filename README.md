@@ -250,7 +250,7 @@ In all, about 440 s of spec runs on 2 cores at tt's pace, against 1,937 s for th
 
 The mismatch samples of cp_dc and capmult_ac run a short form, chosen in the deck by the kit's `MC_MM_SWITCH`, which signoff sets to 1 for a sample. A cp_dc sample solves UP on and DN on at VCTRL = 0.9 V alone: its rows (`mismatch_0v9_mc` and the stretch row `mismatch_sigma_samples`) read the mismatch at 0.9 V, so it leaves out the sweeps over 0.4 to 1.4 V and the dummy node with both off, which rows `mismatch_range` and the buffer's figure read at the corners only. A capmult_ac sample leaves out the 25-point sweep of the lag from 20 to 500 kHz, which no sampled row reads (`ceff_ratio_mc` reads Ceff at 1 kHz). cpf_dc's samples run whole: `control_leak_mc` reads the leak at every point with both off, and the UP and DN points that give Icp. Each bench runs all the points of one corner and supply point in one ngspice process; signoff runs each supply and VMULT point of a row's `at` as its own run.
 
-Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores, all with the default solver. "Before" is the state at the start of issue 9's work (commit 8ea30a6); "now" is the layout at 0bb048f, with the cascoded multiplier source. The cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here. Without its source cascode, the present cap_multiplier has 6,296 resistors (21 pfet units of 20 fingers each) and charge_pump 2,546.
+Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores, all with the default solver. "Before" is the state before RC extraction came in (commit 8ea30a6); "now" is the layout at 0bb048f, with the cascoded multiplier source. The cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here. Without its source cascode, the present cap_multiplier has 6,296 resistors (21 pfet units of 20 fingers each) and charge_pump 2,546.
 
 | Cell or bench | Capacitance only, before | RC, before | Capacitance only, now | RC, now |
 |---|---|---|---|---|
@@ -263,26 +263,26 @@ Resistor counts of the extracted netlists, and one run of each bench on one core
 
 capmult_ac now takes 25 AC points from 20 to 500 kHz: the least lag lies at an end of the band, and at ss_hot, tt_cold, and ss_hot and ff_hot at VDD = 1.62 V and VMULT = 1.4 V, 25 points and 481 gave the same figure to seven digits.
 
-Worst figure of each row met with each extraction. "Capacitance only" is the 2-core CI run at 695b52a, before the layout changes of this work; "both RC" is a `signoff run` with both cells RC at commit 0bb048f, whose layout is the present one.
+Worst figure of each row met with each extraction. "Capacitance only" is the 2-core CI run at 695b52a, before the layout changes that brought in RC extraction; "both RC" is a `signoff run` with both cells RC at commit 0bb048f; both ran on the default solver. "Every cell RC" is the 2-core CI run at c4720d5, on KLU, with the multiplier without its source cascode and the re-sized servo, so its multiplier figures are of another design.
 
-| Row | Capacitance only (695b52a) | Both cells RC (0bb048f) |
-|---|---|---|
-| mismatch_0v9 | 0.089 % (ss_cold) | 0.124 % (ss_cold) |
-| mismatch_0v9_mc | 0.80 % (sample 23) | 1.04 % (sample 2) |
-| mismatch_range | 0.144 % (ff_cold) | 0.185 % (ff_cold) |
-| supply_sensitivity | 0.058 % (ff_cold) | 0.069 % (ff_cold) |
-| icp_prediction | 0.9995 (ss_cold) to 1.0000 | 1.0000 to 1.0008 |
-| ceff_ratio | 20.95 (ss_cold) | 20.80 (ss_cold) |
-| ceff_ratio_mc | 20.08 (sample 37) | 19.77 (sample 39) |
-| impedance_phase | 63.29 deg (ss_hot) | 62.53 deg (ss_hot) |
-| ceff_prediction | 1.011 (ff_hot) | 0.990 (ss_cold) |
-| ceff_ratio_range | 20.89 (ss_cold, VMULT 0.4 V) | 20.73 (ss_cold, VMULT 0.4 V) |
-| impedance_phase_range | 63.20 deg (ss_hot, VMULT 1.4 V) | 62.42 deg (ss_hot, VMULT 1.4 V) |
-| ceff_ratio_supply | 20.89 (ss_cold, 1.62 V, VMULT 0.4 V) | 20.73 (ss_cold, 1.62 V, VMULT 0.4 V) |
-| impedance_phase_supply (not met) | 18.3 deg (ff_hot, 1.62 V, VMULT 1.4 V) | 15.2 deg (the same point) |
-| mismatch_sigma_samples (stretch) | 1.025 | 0.886 |
+| Row | Capacitance only (695b52a) | Both cells RC (0bb048f) | Every cell RC, KLU (c4720d5) |
+|---|---|---|---|
+| mismatch_0v9 | 0.089 % (ss_cold) | 0.124 % (ss_cold) | 0.129 % (ss_cold) |
+| mismatch_0v9_mc | 0.80 % (sample 23) | 1.04 % (sample 2) | 0.93 % (sample 33) |
+| mismatch_range | 0.144 % (ff_cold) | 0.185 % (ff_cold) | 1.44 % (ff_hot) |
+| supply_sensitivity | 0.058 % (ff_cold) | 0.069 % (ff_cold) | 0.071 % (ff_cold) |
+| icp_prediction | 0.9995 (ss_cold) to 1.0000 | 1.0000 to 1.0008 | 1.0001 to 1.0008 (tt_hot) |
+| ceff_ratio | 20.95 (ss_cold) | 20.80 (ss_cold) | 20.81 (ss_cold) |
+| ceff_ratio_mc | 20.08 (sample 37) | 19.77 (sample 39) | 20.34 (sample 40) |
+| impedance_phase | 63.29 deg (ss_hot) | 62.53 deg (ss_hot) | 61.97 deg (ss_hot) |
+| ceff_prediction | 1.011 (ff_hot) | 0.990 (ss_cold) | 0.991 (ss_cold) |
+| ceff_ratio_range | 20.89 (ss_cold, VMULT 0.4 V) | 20.73 (ss_cold, VMULT 0.4 V) | 20.72 (ss_cold, VMULT 0.4 V) |
+| impedance_phase_range | 63.20 deg (ss_hot, VMULT 1.4 V) | 62.42 deg (ss_hot, VMULT 1.4 V) | 61.88 deg (ss_hot, VMULT 0.4 V) |
+| ceff_ratio_supply | 20.89 (ss_cold, 1.62 V, VMULT 0.4 V) | 20.73 (ss_cold, 1.62 V, VMULT 0.4 V) | 20.72 (ss_cold, 1.98 V, VMULT 0.4 V) |
+| impedance_phase_supply (not met in the first two) | 18.3 deg (ff_hot, 1.62 V, VMULT 1.4 V) | 15.2 deg (the same point) | 61.83 deg (ss_hot, 1.62 V, VMULT 1.4 V), met |
+| mismatch_sigma_samples (stretch) | 1.025 | 0.886 | 0.936 |
 
-Both runs had the cascoded multiplier source. Without it, impedance_phase_supply is met with cap_multiplier extracted with RC (see Results).
+The first two runs had the cascoded multiplier source. Without it, impedance_phase_supply is met with cap_multiplier extracted with RC (see Results).
 
 ### Benches
 
