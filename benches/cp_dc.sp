@@ -15,6 +15,12 @@ vctrl vctrl 0 0.9
 vimult imult 0 1.2
 xdut vdd 0 ibias up dn vctrl imult charge_pump
 .csparam mismatch_run={MC_MM_SWITCH}
+* gmin of 1e-15 S in place of ngspice's 1e-12 S: with KLU on the charge pump extracted with wire
+* resistance, the UP sweep at ff_hot settled at VCTRL = 0.85 V 1.4 % under its neighbours and read
+* mismatch_range_pct as 1.44 % against 0.092 % with the default solver; with 1e-15 S it reads
+* 0.092 %, and mismatch_0v9_pct at tt moves by 2e-4 of itself. The post script checks that each
+* point of the sweeps lies on the curve of its neighbours.
+.option gmin=1e-15
 
 .control
 if mismatch_run > 0
@@ -50,9 +56,15 @@ else
   let mismatch_signed = 100 * (dc1.iup[10] - dc2.idn[10]) / icp
   let dummy_error_mv = 1000 * vecmax(dummy)
   print mismatch_0v9_pct mismatch_range_pct dummy_error_mv
+  * Every point of the UP and DN sweeps, for the post script's check
+  let up_all = dc1.iup
+  let dn_all = dc2.idn
+  wrdata cp_dc_sweep.txt up_all dn_all
 end
-* Icp and the signed mismatch go to a file for the post script, so that they are not figures
+* Icp, the signed mismatch and the form go to a file for the post script, so that they are not figures
+let short_form = mismatch_run
 print icp > cp_dc.txt
 print mismatch_signed >> cp_dc.txt
+print short_form >> cp_dc.txt
 .endc
 .end

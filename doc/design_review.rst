@@ -410,7 +410,10 @@ The solver and CI's budget
      - ``[spice] options = "klu"`` for every bench, and every cell extracted with wire
        resistance. cp_supply, a sweep of VDD, failed gmin stepping at every point under KLU on the
        RC charge pump (57.7 s at tt); its deck adds 1e12 Ohm from every node to ground, which
-       converges in 1.9 s and moves its figure by 0.2 %.
+       converges in 1.9 s and moves its figure by 0.2 %. cp_dc settled one point of its UP sweep
+       at ff_hot 1.4 % under its neighbours under KLU, which read ``mismatch_range`` as 1.44 %
+       against 0.092 % with the default solver; its deck sets gmin to 1e-15 S, which puts the point
+       on the curve, and its post script fails a point off the line through its neighbours.
      - ``tests/test_solver.py`` (a DC sweep, the servo's nA points, an AC run and a transient,
        each with and without KLU); the charge pump's rows with RC in the 2-core CI run at c4720d5 (``mismatch_0v9`` at most 0.129 %, ``mismatch_range`` at most 1.44 %).
    * - 30

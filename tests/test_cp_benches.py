@@ -57,5 +57,10 @@ def test_cp_dc_short_form_of_a_sample_reads_the_same_point(tmp_path, stand_in):
     short, log = run_bench(tmp_path / "short", "cp_dc", stand_in, sample=True)
     assert short["mismatch_0v9_pct"] == pytest.approx(full["mismatch_0v9_pct"], rel=1e-9)
     assert set(short) == {"mismatch_0v9_pct"}
-    assert written(tmp_path / "short") == pytest.approx(full_written, rel=1e-9)
+    short_written = written(tmp_path / "short")
+    assert (short_written["short_form"], full_written["short_form"]) == (1, 0)
+    for name in ("icp", "mismatch_signed"):
+        assert short_written[name] == pytest.approx(full_written[name], rel=1e-9)
+    # Only the full form writes its sweeps for the post script's check
+    assert (tmp_path / "full/cp_dc_sweep.txt").is_file() and not (tmp_path / "short/cp_dc_sweep.txt").exists()
 

@@ -232,7 +232,7 @@ The procedures that the cells use are in `layout/library.tcl`, which each cell s
 
 Every laid-out cell is extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`), and every bench runs on ngspice's KLU solver (`[spice] options = "klu"`), which ngspice 45 here is built with but does not use unless told (Design review findings, finding 26). With the default solver (Sparse 1.3) the charge pump's benches were 5 to 15 times slower with wire resistance than with capacitance only: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which left ngspice a matrix with 32,562 fill-ins against 4,516 with the supply nets made ideal (a probe of the netlist with ring contacts 30 um apart), and about twice the gmin stepping. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
 
-`tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over its 18 points, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. One bench does not take KLU as it is: cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
+`tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over its 18 points, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. Two benches do not take KLU as they are. cp_dc, on the charge pump extracted with RC, settled one point of its UP sweep at ff_hot 1.4 % under its neighbours (VCTRL = 0.85 V), which read `mismatch_range_pct` as 1.44 % against 0.092 % with the default solver; with ngspice's gmin at 1e-15 S in place of 1e-12 S the point lies on the curve, at the same speed, and `mismatch_0v9_pct` at tt moves by 2e-4 of itself, so its deck sets it, and its post script checks every point against its neighbours. cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
 
 One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `taskset -c 2,3 signoff sim signoff/cp_filter.toml BENCH --corner tt --samples 0` (and `--samples 2` for the sampled benches, whose corner run is the one shown) at commit c4720d5, timed from each run's deck to its log, while the 2-core CI run of the same commit used cores 0 and 1:
 
@@ -290,7 +290,7 @@ The first two runs had the cascoded multiplier source. Without it, impedance_pha
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
+| `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off; a mismatch sample solves UP on and DN on at 0.9 V alone | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` checks Icp within 10 % of the prediction and, for a corner run, every point of the UP and DN sweeps positive and within 0.2 % of the line through its neighbours, and prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
@@ -347,7 +347,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit c4720d5 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo, each extracted with wire resistance; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 1.44 %, at ff_hot), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). With capacitance only (8-core CI run at b9c4dab) `mismatch_range` was at most 0.153 %; with wire resistance it is 0.09 to 0.19 % at six corners and 1.44 % at ff_hot, where it has not been looked into yet. The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; at ff_hot there the cascoded source gave 15.76 deg in the 2-core CI run at 77c1bfe). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.02 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 3.5 to 12.6 ms (stretch row `servo_tracking`, slowest at tt_hot and ff_hot; the figure is good to about 1.5 ms, see Benches). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught, `up_source_half_width` among them with the charge pump RC. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit c4720d5 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo, each extracted with wire resistance; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 1.44 %, at ff_hot), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). With capacitance only (8-core CI run at b9c4dab) `mismatch_range` was at most 0.153 %; with wire resistance it was 0.09 to 0.19 % at six corners and 1.44 % at ff_hot, from one point of the UP sweep that KLU settled 1.4 % under its neighbours. With ngspice's gmin at 1e-15 S in cp_dc, ff_hot reads 0.092 %, as with the default solver, and cp_dc's post script now fails a sweep with a point off its neighbours (`signoff sim signoff/cp_filter.toml cp_dc --samples 2` after the change: `mismatch_range` at most 0.192 %, ff_cold). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; at ff_hot there the cascoded source gave 15.76 deg in the 2-core CI run at 77c1bfe). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.02 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 3.5 to 12.6 ms (stretch row `servo_tracking`, slowest at tt_hot and ff_hot; the figure is good to about 1.5 ms, see Benches). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught, `up_source_half_width` among them with the charge pump RC. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -373,7 +373,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz; a mismatch sample's short form, which reads Ceff alone |
 | `tests/test_solver.py` | One bench of each kind on the schematics with ngspice's default solver and with KLU, each figure within a stated tolerance: cp_dc (a DC sweep, 1e-4), cpf_dc (the servo's nA points: leak and offset 1 %, supply current 0.2 %), capmult_ac (AC, 1e-5) and cpf_track (a transient, 5 %) |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order; cp_dc's short form for a mismatch sample, which gives the same mismatch, Icp and signed mismatch at 0.9 V and no figure over the range |
-| `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input |
+| `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input; for cp_dc also Icp just either side of 10 % of the prediction, a smooth sweep, a point 1.4 % off its neighbours inside and at each end of the UP and the DN sweep and one just either side of 0.2 %, a point that is not positive, a sweep short of a point, and a missing or garbled sweep |
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
