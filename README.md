@@ -388,7 +388,7 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c4720d5 below, the first with every cell extracted with wire resistance and every bench on KLU. The budget was rebuilt from one timed run of each bench kind on 2 cores (RC extraction): about 440 s of spec runs at tt's pace, and the run's spec stage took 427 s. `signoff run` spends most of its time on the 40 mismatch samples of capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points, on the 28 supply points of capmult_ac and on the seven faults. The samples of cp_dc and capmult_ac run their short forms (RC extraction), which is what lets the charge pump's RC netlist into CI: its 47 runs of cp_dc at tt's 11 s a corner run would have taken about 260 s on 2 cores, and take about 53 s. pytest runs its cases one after another; at 211 s it needs no second core. The room left on 2 cores is about 45 minutes, for the layout of cp_filter with RC extraction, where one cpf_dc run on the three cells extracted with RC took 424 s with KLU, and for cpf_loop.
+Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c4720d5 below, the first with every cell extracted with wire resistance and every bench on KLU. The budget was rebuilt from one timed run of each bench kind on 2 cores (RC extraction): about 440 s of spec runs at tt's pace, and the run's spec stage took 427 s. `signoff run` spends most of its time on the 40 mismatch samples of capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points, on the 28 supply points of capmult_ac and on the seven faults. The samples of cp_dc and capmult_ac run their short forms (RC extraction), which is what lets the charge pump's RC netlist into CI: its 47 runs of cp_dc at tt's 11 s a corner run would have taken about 260 s on 2 cores, and take about 53 s. pytest runs its cases one after another; at 211 s it needs no second core. The room left on 2 cores is about 45 minutes, for the layout of cp_filter with RC extraction and for cpf_loop. The first will need its benches to converge faster: one run of cpf_dc at tt on cp_filter's schematic with the three cells' RC netlists in place of their schematics, on main at 7b427c2, took 424 s with KLU, most of its points after gmin or source stepping.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
