@@ -10,9 +10,11 @@ from prediction_post import fail, predicted, simulated, table  # noqa: E402
 # The sweeps' VCTRL points
 POINTS = [round(0.4 + 0.05 * k, 2) for k in range(21)]
 VCTRL_TOLERANCE = 1e-6
-# Icp against the prediction: icp_prediction reads 1.0001 to 1.0008 at the corners, and a sample's
-# mismatch moves it by about 1 %
-ICP_TOLERANCE = 0.1
+# Icp against the prediction, as a check of the state and not of the design, which row
+# icp_prediction judges: a state settled elsewhere (a switch on the wrong side, a dead bias) moves
+# Icp by about its whole value, while the fault up_source_half_width moves it by 25 %, and its
+# mismatch must still be printed
+ICP_TOLERANCE = 0.5
 # Each point against the line through its neighbours: over 0.4 to 1.4 V the currents move by under
 # 0.2 % in all, so a point off by this much is a state the solver settled in, not the circuit
 SMOOTH = 2e-3

@@ -155,9 +155,11 @@ def test_a_missing_or_garbled_sweep_fails(tmp_path, text):
     assert done.returncode != 0 and "error" in done.stderr
 
 
-@pytest.mark.parametrize("icp, verdict", [(5.8434e-06, False), (5.8566e-06, True), (7.1566e-06, False), (7.1434e-06, True)])
-def test_icp_just_either_side_of_10_pct(tmp_path, icp, verdict):
-    # 6.5 uA predicted: 5.85 and 7.15 uA are the limits
+@pytest.mark.parametrize("icp, verdict", [(3.2435e-06, False), (3.2565e-06, True), (9.7565e-06, False), (9.7435e-06, True),
+                                          (4.875e-06, True)])
+def test_icp_just_either_side_of_50_pct(tmp_path, icp, verdict):
+    # 6.5 uA predicted: 3.25 and 9.75 uA are the limits; an UP source of half its width gives 4.875 uA,
+    # whose mismatch must still be printed
     (tmp_path / "cp_dc.txt").write_text(f"icp = {icp}\nmismatch_signed = 0.1\nshort_form = 1\n")
     assert (run_pump_post(tmp_path, "ss_cold", PUMP_DESIGN).returncode == 0) is verdict
 

@@ -290,7 +290,7 @@ The first two runs had the cascoded multiplier source. Without it, impedance_pha
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off; a mismatch sample solves UP on and DN on at 0.9 V alone | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` checks Icp within 10 % of the prediction and, for a corner run, every point of the UP and DN sweeps positive and within 0.2 % of the line through its neighbours, and prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
+| `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off; a mismatch sample solves UP on and DN on at 0.9 V alone | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` checks Icp within 50 % of the prediction (a state check: the fault `up_source_half_width` moves it by 25 % and must still print its mismatch) and, for a corner run, every point of the UP and DN sweeps positive and within 0.2 % of the line through its neighbours, and prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
@@ -373,7 +373,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz; a mismatch sample's short form, which reads Ceff alone |
 | `tests/test_solver.py` | One bench of each kind on the schematics with ngspice's default solver and with KLU, each figure within a stated tolerance: cp_dc (a DC sweep, 1e-4), cpf_dc (the servo's nA points: leak and offset 1 %, supply current 0.2 %), capmult_ac (AC, 1e-5) and cpf_track (a transient, 5 %) |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order; cp_dc's short form for a mismatch sample, which gives the same mismatch, Icp and signed mismatch at 0.9 V and no figure over the range |
-| `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input; for cp_dc also Icp just either side of 10 % of the prediction, a smooth sweep, a point 1.4 % off its neighbours inside and at each end of the UP and the DN sweep and one just either side of 0.2 %, a point that is not positive, a sweep short of a point, and a missing or garbled sweep |
+| `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input; for cp_dc also Icp just either side of 50 % of the prediction and at the half-width fault's 75 %, a smooth sweep, a point 1.4 % off its neighbours inside and at each end of the UP and the DN sweep and one just either side of 0.2 %, a point that is not positive, a sweep short of a point, and a missing or garbled sweep |
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
