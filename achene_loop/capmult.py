@@ -258,6 +258,7 @@ class Sizing:
             "bias_ua": op["bias"] * 1e6, "supply_ua": supply * 1e6, "error_ua": error * 1e6,
             "unit_vdsat": sense.vdsat, "ncascode_vdsat": ncas1.vdsat, "punit_vdsat": pun1.vdsat,
             "punit_vsd": vdd - vmult, "unit_gm_id": mirror.gm_id, "punit_gm_id": pun1.gm_id,
+            "source_unit_ua": op["source_unit"] * 1e6,
         }
 
     def set_mim(self, mim):
@@ -282,11 +283,7 @@ def least(cases):
     """The case with the least value of (value, where) pairs; the first of equal ones."""
     if not cases:
         raise DesignError("no cases to pick the least of")
-    found = cases[0]
-    for case in cases[1:]:
-        if case[0] < found[0]:
-            found = case
-    return found
+    return min(cases, key=lambda case: case[0])
 
 
 def worst_supply_lag(design, supply):
@@ -349,8 +346,7 @@ def trim_need(design, supply, pelgrom_sigma):
 
 def trim_units(design, need, supply):
     """The fewest trim units whose whole current, at the least a source unit carries over the grid, covers the shed."""
-    carried = [(design.operating_point(corner, vdd, vmult)["source_unit"], (corner.name, vdd, vmult))
-               for corner in design.corners for vdd in supply["vdd"] for vmult in supply["vmult"]]
+    carried = [(figures["source_unit_ua"] * 1e-6, where) for where, figures in design.supply_grid(supply).items()]
     units = math.ceil(need["shed"] / least(carried)[0] - 1e-9)
     if not 1 <= units < design.ratio:
         raise DesignError(f"the trim needs {units} units to shed {need['shed'] * 1e6:.2f} uA, which the {design.ratio} "
@@ -372,9 +368,8 @@ def trim_range(design, supply, top, floor):
         for vdd in supply["vdd"]:
             high = top(corner, vdd)
             for vmult in supply["vmult"]:
-                op = design.operating_point(corner, vdd, vmult)
                 vsd = vdd - vmult
-                nominal = units * op["source_unit"]
+                nominal = units * design.figures(corner, vdd, vmult)["source_unit_ua"] * 1e-6
                 off = units * table.current(p.kind, p.l, p.w, max(vdd - high, 0.0), vsd, 0.0, p.nf)
                 full = units * table.current(p.kind, p.l, p.w, vdd - floor, vsd, 0.0, p.nf)
                 row = {"corner": corner.name, "vdd": vdd, "vmult": vmult, "trim_top_v": high,

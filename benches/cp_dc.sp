@@ -1,9 +1,5 @@
 cp_dc: UP and DOWN currents of charge_pump over VCTRL
-* One copy, so that a mismatch sample compares its own UP and DOWN sources. UPON and DNON set
-* which inputs are high. A mismatch sample (the kit's MC_MM_SWITCH at 1) runs a short form: its
-* rows, mismatch_0v9_mc and the stretch row mismatch_sigma_samples, read the mismatch at 0.9 V
-* alone, so it solves UP on and DN on at 0.9 V and leaves out the sweeps over the range and the
-* dummy node with both off.
+* One copy, so that a mismatch sample compares its own UP and DOWN sources; UPON and DNON set the inputs.
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -24,7 +20,7 @@ xdut vdd 0 ibias up dn vctrl imult charge_pump
 
 .control
 if mismatch_run > 0
-  * Short form: UP on, then DN on, at 0.9 V
+  * A mismatch sample's short form: its rows read the mismatch at 0.9 V alone (README, RC extraction)
   op
   let iup = i(vctrl)
   alter vupon dc = 0

@@ -13,13 +13,7 @@ vctrl vctrl 0 0.9
 * VMULT's operating point is started at VCTRL, TRIM at VDD - 1 V and the boost decisions off
 .nodeset v(vmult)=0.9 v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* A bench clamp across R, dead within 0.5 V and at most 1 A past it, keeps the search off stray
-* states with VMULT volts outside the rails and up to 0.6 A in forward-biased junctions, which the
-* sweeps otherwise reach at some points of some corners and samples. A clamp of at most 1 mA did
-* not: with the uncascoded multiplier source, sample 14 at tt settled at VMULT = 3.75 V with 0.53 A
-* from VDD at one point after every retry below. A valid point has a few mV across R, where the
-* clamp passes nothing; the post script fails a point where it would conduct.
-bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))
+.include benches/bench_clamp.spice
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

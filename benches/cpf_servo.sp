@@ -18,8 +18,7 @@ vpin pin 0 {vmult_pin}
 lpin pin pinl 1e15
 rpin pinl vmult {pin_ohm}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* The bench clamp of cpf_dc, dead within 0.5 V across R, where its conductance is zero in AC too
-bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))
+.include benches/bench_clamp.spice
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

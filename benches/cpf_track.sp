@@ -1,11 +1,5 @@
 cpf_track: the servo following a VCTRL step across the control range
-* VCTRL is held by a voltage source, as a PLL in lock holds it: at 0.4 V, then ramped to 1.4 V
-* with UP on, held, ramped back to 0.4 V with DN on and held again. Each ramp moves 1 V at the
-* charge pump's own slew, Icp over C1 + C3, so that the pump carries it and the source supplies
-* only the difference. The multiplier's DC error moves with VMULT (Design review findings, finding
-* 29), and until the servo follows, it flows through R into VCTRL. The deck writes VCTRL, VMULT and
-* the current of R's replica at 0.1 V; the post script times each hold from the end of its ramp
-* until the current through R stays under 10 % of Icp, and prints the longer as settle_ms.
+* VCTRL held at 0.4 V, ramped to 1.4 V by the pump, held, and back; see the README, Benches.
 .include design/cp_filter.params.spice
 * Hold times, past the servo's time constant of 5 to 10 ms at 15 to 35 Hz
 .param tstart=0.2m thold=30m tramp={c_loop / icp}
@@ -21,9 +15,7 @@ vctrl vctrl 0 pwl(0 0.4 {tstart} 0.4 {tstart + tramp} 1.4 {tstart + tramp + thol
 * VMULT's operating point is started at VCTRL, TRIM at VDD - 1 V and the boost decisions off
 .nodeset v(vmult)=0.4 v(xdut.trim)={vdd - 1.0} v(xdut.xds.xu)=0 v(xdut.xds.xd)={vdd} v(xdut.xds.qb)=0 v(xdut.xds.rd)={vdd}
 xdut vdd 0 ibias up dn vctrl vmult cp_filter
-* The bench clamp of cpf_dc across R, dead within 0.5 V, keeps the starting operating point off stray
-* states; the post script fails a point where it would conduct
-bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))
+.include benches/bench_clamp.spice
 vrr rr 0 0.1
 xrr rr 0 0 sky130_fd_pr__res_xhigh_po_1p41 L={r_l} mult=1 m=1
 

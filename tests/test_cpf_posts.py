@@ -294,8 +294,19 @@ def test_deck_writes_what_the_post_script_reads():
     # Each sweep has its retries, forward and from the far end, inside both loops
     assert deck.count("foreach limit 20 50 100 35") == 2
     assert deck.index("  foreach side") < deck.index("foreach limit") < deck.index("wrdata")
-    assert ("bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - 0.5, 0)) + "
-            "tanh(20 * min(v(vmult, vctrl) + 0.5, 0)))") in deck
+    assert ".include benches/bench_clamp.spice\n" in deck
+
+
+@pytest.mark.parametrize("bench", ["cpf_dc", "cpf_servo", "cpf_track"])
+def test_benches_share_the_clamp_of_the_post_scripts(bench):
+    # One clamp for the three decks, dead within the band that the post scripts check
+    sys.path.insert(0, str(ROOT / "benches"))
+    import prediction_post
+    assert ".include benches/bench_clamp.spice" in (ROOT / f"benches/{bench}.sp").read_text().splitlines()
+    clamp = [line for line in (ROOT / "benches/bench_clamp.spice").read_text().splitlines() if line.startswith("bclamp ")]
+    band = prediction_post.CLAMP_V
+    assert clamp == [f"bclamp vmult vctrl i = 1 * (tanh(20 * max(v(vmult, vctrl) - {band:g}, 0)) + "
+                     f"tanh(20 * min(v(vmult, vctrl) + {band:g}, 0)))"]
 
 
 def servo_files(folder, unity, skip=None, states=None, pins=None):

@@ -2,6 +2,8 @@
 
 import shutil
 
+import pytest
+
 from conftest import CASES, ROOT, TABLES, copy_tables, tool
 
 
@@ -61,3 +63,22 @@ def test_inconsistent_design_point_is_rejected(tmp_path):
     print(done.stderr)
     assert done.returncode != 0 and "inconsistent with M = 9" in done.stderr
     assert not (tmp_path / "cp_filter.tcl").exists()
+
+
+@pytest.mark.parametrize("row, words", [
+    ({"name": "impedance_phase_supply", "min": 60}, "lacks its min or its VDD and VMULT"),
+    ({"name": "impedance_phase_supply", "at": {"vdd": [1.62], "vmult": [1.4]}}, "lacks its min"),
+    ({"name": "impedance_phase_supply", "min": 60, "at": {"vdd": "x", "vmult": [1.4]}}, "lacks its min"),
+    ({"name": "impedance_phase_supply", "min": 60, "at": {"vdd": [], "vmult": [1.4]}}, "no VDD or VMULT"),
+    ({"name": "impedance_phase", "min": 60}, "no row 'impedance_phase_supply'")])
+def test_supply_row_missing_or_garbled_is_refused(row, words):
+    from achene_loop import cli
+    from achene_loop.spec import DesignError
+    with pytest.raises(DesignError, match=words):
+        cli._supply({"spec": [row]})
+
+
+def test_supply_row_is_read():
+    from achene_loop import cli
+    row = {"name": "impedance_phase_supply", "min": 60, "at": {"vdd": [1.62, 1.98], "vmult": [0.4, 1.4]}}
+    assert cli._supply({"spec": [row]}) == {"limit": 60.0, "vdd": [1.62, 1.98], "vmult": [0.4, 1.4]}

@@ -1,13 +1,4 @@
-"""The layout library's placement procedures against hand calculations.
-
-Each case sources layout/library.tcl in tclsh, from a scratch folder that holds a copy of the
-design's layout parameters, calls one procedure and reads what it prints. Only procedures that
-compute places are called; none of them needs Magic. The figures below are in Magic's internal
-unit of 5 nm (200 to the um), with the rule values of the library's table: ring_width 0.17 um,
-ring_contact_gap 0.36, ring_contact_pitch 10.00, ring_clearance 0.60, ring_well_enclosure 0.40,
-unit_gap 0.30, channel_margin 0.40, well_gap 1.50, track_pitch 0.60, track_width 0.30 and
-trunk_pitch 1.40.
-"""
+"""The layout library's placement procedures against hand calculations."""
 
 import shutil
 import subprocess
@@ -18,9 +9,15 @@ from conftest import ROOT
 
 LIBRARY = ROOT / "layout/library.tcl"
 
+# Each case sources the library in tclsh from a scratch folder with a copy of the layout parameters
+# and calls procedures that need no Magic. Figures are in Magic's internal unit of 5 nm (200 to the
+# um), with the library's rule values: ring_width 0.17 um, ring_contact_gap 0.36, ring_contact_pitch
+# 10.00, ring_clearance 0.60, ring_well_enclosure 0.40, unit_gap 0.30, channel_margin 0.40, well_gap
+# 1.50, track_pitch 0.60, track_width 0.30, trunk_pitch 1.40 and tap_reach 10.00.
 
-def tcl(tmp_path, body):
-    """Source the library in tclsh and run body; return its printed lines."""
+
+def run_tcl(tmp_path, body):
+    """Source the library in tclsh and run body; return the finished process."""
     tclsh = shutil.which("tclsh")
     if tclsh is None:
         pytest.fail("tclsh is not installed")
@@ -30,6 +27,12 @@ def tcl(tmp_path, body):
     script.write_text(f"set cell_name probe\nsource {LIBRARY}\n{body}\n")
     done = subprocess.run([tclsh, str(script)], cwd=tmp_path, capture_output=True, text=True)
     print(done.stdout, done.stderr)
+    return done
+
+
+def tcl(tmp_path, body):
+    """Source the library in tclsh and run body; return its printed lines."""
+    done = run_tcl(tmp_path, body)
     assert done.returncode == 0, done.stderr
     return [line for line in done.stdout.splitlines() if not line.startswith("probe:")]
 
@@ -199,13 +202,7 @@ def test_read_mag_rects_in_internal_units(tmp_path, scale, rect):
 
 def test_read_mag_rects_refuses_another_scale(tmp_path):
     (tmp_path / "unit.mag").write_text("magic\n" + MAG_BODY.format(scale="magscale 1 4\n"))
-    tclsh = shutil.which("tclsh")
-    (tmp_path / "design").mkdir(exist_ok=True)
-    shutil.copy(ROOT / "design/cp_filter.tcl", tmp_path / "design/cp_filter.tcl")
-    script = tmp_path / "probe.tcl"
-    script.write_text(f"set cell_name probe\nsource {LIBRARY}\nputs [read_mag_rects unit.mag]\n")
-    done = subprocess.run([tclsh, str(script)], cwd=tmp_path, capture_output=True, text=True)
-    print(done.stdout, done.stderr)
+    done = run_tcl(tmp_path, "puts [read_mag_rects unit.mag]")
     assert done.returncode != 0 and "magscale 1 4" in done.stderr
 
 

@@ -1,10 +1,4 @@
-"""Each bench kind run once with ngspice's default solver and once with KLU, on the schematics.
-
-signoff runs every bench with KLU (`[spice] options` in signoff/cp_filter.toml). Each kind is
-compared at one corner within a tolerance that a real difference would exceed: a DC point or an
-AC point agrees to the solver's own precision, the servo's balance sits on nA currents, and a
-transient's timing follows the time steps that each solver's iterations lead to.
-"""
+"""Each bench kind run on the schematics with ngspice's default solver and with KLU."""
 
 import os
 import re
@@ -16,10 +10,12 @@ import pytest
 from achene_loop import ngspice, spec
 from conftest import ROOT
 
+# signoff runs every bench with KLU ([spice] options). Each kind is compared at one corner within a
+# tolerance that a real difference would exceed; the tolerances are stated by kind below.
 # bench: (corner, cell netlist, post script or None, {figure: relative tolerance})
 KINDS = {
     # A DC sweep of the charge pump: the mismatch is a difference of two currents at 0.1 % of Icp,
-    # which agreed to seven digits in the issue's run
+    # which agreed to seven digits on the RC charge pump on main at 7b427c2
     "cp_dc": ("tt", "charge_pump", None, {"mismatch_0v9_pct": 1e-4, "mismatch_range_pct": 1e-4, "dummy_error_mv": 1e-4}),
     # The servo's nA operating points: the leak and the offset, VMULT - VCTRL of under a mV, agreed
     # to about 1e-5 at tt, and 1 % still catches the servo settled at another balance. The supply
@@ -42,7 +38,7 @@ def run(folder, bench, klu):
     corner_name, cell, post, _ = KINDS[bench]
     corner = spec.corner(corner_name)
     lines = (ROOT / f"benches/{bench}.sp").read_text().splitlines()
-    body = [line.replace("design/", f"{ROOT}/design/") if line.startswith(".include") else line for line in lines[1:]]
+    body = [f".include {ROOT}/{line.split()[1]}" if line.startswith(".include ") else line for line in lines[1:]]
     body = ["\n".join([".control", "set numdgt=10"]) if line.strip() == ".control" else line for line in body]
     netlists = [ROOT / f"build/xschem/{name}.spice" for name in NETLISTS[cell]]
     for path in netlists:

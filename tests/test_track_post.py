@@ -127,8 +127,3 @@ def test_deck_writes_what_the_post_script_reads():
     assert "wrdata cpf_track.txt v(vctrl) v(vmult) rr_current" in deck
     written = re.findall(r"^print (\w+) >>? cpf_track_times\.txt$", deck, re.M)
     assert written == ["start_s", "ramp_s", "hold_s"]
-
-
-def test_deck_has_the_bench_clamp_of_cpf_dc():
-    clamp = [line for line in (ROOT / "benches/cpf_dc.sp").read_text().splitlines() if line.startswith("bclamp ")]
-    assert len(clamp) == 1 and clamp[0] in DECK.read_text().splitlines()

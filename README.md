@@ -303,7 +303,7 @@ cp_filter has no layout yet, so signoff runs its four benches on its schematic, 
 VMULT floats at DC in cpf_dc and cpf_servo, and ngspice can settle there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts. They appeared at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver, and starting each point from the sweep's last state, from its own `.nodeset` or from a transient did not rule them out. The first servo met them at one VCTRL step of cpf_servo at tt and at ff_cold and in three of 40 mismatch samples of cpf_dc. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The two decks therefore do four things:
 
 - They start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`.
-- A bench clamp across R, a behavioural current that is zero within 0.5 V and at most 1 A past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. With at most 1 mA, as first drawn, sample 14 of cpf_dc at tt settled at VMULT = 3.75 V with 0.53 A from VDD at one point after every retry once the multiplier's source lost its cascode; with 1 A it gave a valid state there, and the valid states of that sample moved by about 1e-5 of their value. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
+- A bench clamp across R (`benches/bench_clamp.spice`, which cpf_dc, cpf_servo and cpf_track include), a behavioural current that is zero within 0.5 V and at most 1 A past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. With at most 1 mA, as first drawn, sample 14 of cpf_dc at tt settled at VMULT = 3.75 V with 0.53 A from VDD at one point after every retry once the multiplier's source lost its cascode; with 1 A it gave a valid state there, and the valid states of that sample moved by about 1e-5 of their value. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
 - A sweep that still reaches a state with VMULT more than 0.4 V from VCTRL runs again with another iteration limit (`itl2` 20, 50, 100, 35), and then from its far end. cpf_servo keeps, at each step, the first state with VMULT within 0.1 V of VCTRL from its sweeps up and down, and pins VMULT there at DC for that step's AC run, since an operating point sought afresh for each step met the strays at as many as three steps of a corner.
 - The post scripts check every state that they read and fail the run rather than print a figure from a stray one: VMULT within the rails and within the clamp's 0.5 V of VCTRL at every point, and in cpf_servo at most 1 uA in the pin, which is about 3 mV of TRIM at the trim's g_t. cpf_dc's post script also checks the pump's own current at every UP and DN point against Icp at the corner in `charge_pump.prediction` of the design point.
 
@@ -367,7 +367,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_guard_ring.py` | The guard-ring check on layouts drawn for the test by `tests/cases/guard_ring/draw.py`: closed rings; a ring with a 0.2 um gap, just wider than a 0.17 um contact, with the gap's place; a ring around the nfets but not one pfet; one ringed and one unringed nfet in either order; a ring on the wrong net; a cell without transistors; a missing, empty or garbled GDS and an unknown cell; the built charge_pump, and its count of gates against Magic's flat extraction |
 | `tests/test_cp_mc_post.py` | The cp_mc generator against the committed deck, and its post script: a hand-computed sigma, ratios just inside and outside 0.8 and 1.2, unequal sigma in both orders, shuffled copies and swapped files, fewer or more than 400 values, a duplicate, a garbled line, a missing file, a wrong-signed current and a missing prediction |
 | `tests/test_pattern.py` | The common centroid, a pattern moved by one position, a missing dummy ring |
-| `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, and a design point with M = 9 but 19 MN1 units |
+| `tests/test_inputs.py` | A missing or stale table, a garbled targets file, one without the charge pump's section, an unknown corner, the kit `nokit`, a design point with M = 9 but 19 MN1 units, and a limits row `impedance_phase_supply` without its min, without or with garbled or empty VDD and VMULT values, or missing, which the sizing refuses |
 | `tests/test_reproduction.py` | The committed design point (loop, charge pump, servo and top cell included), the sized sheets and symbols of the four cells, and the layout parameters against a fresh run of their generators; the sheets' note and their wires |
 | `tests/test_schematic.py` | The size rewrite of the drawn sheets: the committed sheets unchanged by it, new sizes that change only the sized lines, a figure that follows the design point, and a sheet that lacks an instance, has one the design point does not know, draws one twice or as the other kind, has an unknown figure or is missing, which fail; the top sheet's resistor length from the design point, and a top sheet without R1 or with an unknown resistor, which fail |
 | `tests/test_bench.py` | The multiplier bench's measurements on stand-ins of known admittance, biased by the charge pump's schematic, one with its least lag at 20 kHz and one at 500 kHz; a mismatch sample's short form, which reads Ceff alone |
@@ -377,7 +377,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For both, VDD unset or not a number. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For both, VDD unset or not a number, and the one bench clamp of cpf_dc, cpf_servo and cpf_track, whose dead band is the post scripts' 0.5 V. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
