@@ -10,8 +10,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cap_multiplier charge_pump dc_servo cp_filter
-# Cells laid out so far; cp_filter has a schematic only
-LAYOUT_CELLS := cap_multiplier charge_pump dc_servo
+LAYOUT_CELLS := cap_multiplier charge_pump dc_servo cp_filter
 DESIGN := design/cp_filter.json design/cp_filter.params.spice design/cp_filter.tcl \
 	$(foreach cell,$(CELLS),xschem/$(cell).sch xschem/$(cell).sym)
 
@@ -62,6 +61,9 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 gds: $(foreach cell,$(LAYOUT_CELLS),build/gds/$(cell).gds)
+
+# The top cell places the three cells' saved views as subcells
+build/gds/cp_filter.gds: $(foreach cell,cap_multiplier charge_pump dc_servo,build/gds/$(cell).gds)
 
 # Magic exits 0 when a script fails, so the old GDS goes first and its absence fails the rule
 build/gds/%.gds: layout/%.tcl layout/library.tcl design/cp_filter.tcl

@@ -21,6 +21,8 @@ def text(data):
         lines += ["", *_cell_lines("cp", data["charge_pump"])]
     if "dc_servo" in data:
         lines += ["", *_cell_lines("ds", data["dc_servo"])]
+    if "cp_filter" in data:
+        lines += ["", *_top_lines(data["cp_filter"])]
     return "\n".join(lines) + "\n"
 
 
@@ -36,6 +38,14 @@ def _cell_lines(prefix, cell):
     lines.append("}")
     lines.append(f"set {prefix}_ports {{{' '.join(cell['ports'])}}}")
     return lines
+
+
+def _top_lines(top):
+    """The top cell's ports, its resistor R and its MiM units of C3 as Tcl variables named cf_."""
+    resistor, c3 = top["resistor"], top["c3_mim"]
+    return [f"set cf_resistor {_dict((key, resistor[key]) for key in ('w', 'l'))}",
+            f"set cf_c3 {_dict((key, c3[key]) for key in ('w', 'l', 'nx', 'ny'))}",
+            f"set cf_ports {{{' '.join(top['ports'])}}}"]
 
 
 def write(data, path=PATH):

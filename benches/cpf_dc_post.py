@@ -1,45 +1,74 @@
 """Supply current and control leak of cpf_dc."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from prediction_post import check_vmult, fail, predicted, signoff_vdd, table  # noqa: E402
+from prediction_post import check_vmult, fail, predicted, signoff_vdd  # noqa: E402
 
-DOWN = (0.9, 0.65, 0.4)
-UP = (0.9, 1.15, 1.4)
-SWEEPS = {
-    "cpf_dc_off_low.txt": ("off", DOWN),
-    "cpf_dc_off_high.txt": ("off", UP),
-    "cpf_dc_up_low.txt": ("up", DOWN),
-    "cpf_dc_up_high.txt": ("up", UP),
-    "cpf_dc_dn_low.txt": ("dn", DOWN),
-    "cpf_dc_dn_high.txt": ("dn", UP),
-}
 STATES = {"off": "both off", "up": "UP on", "dn": "DN on"}
+# The deck's points: pt / 5 is the state and pt modulo 5 the VCTRL step
+STATE_ORDER = ("off", "up", "dn")
+VCTRL = (0.4, 0.65, 0.9, 1.15, 1.4)
+FULL = {(state, vctrl) for state in STATE_ORDER for vctrl in VCTRL}
+# A mismatch sample's short form: both off at every VCTRL, and each switch on at 0.9 V
+SHORT = {("off", vctrl) for vctrl in VCTRL} | {("up", 0.9), ("dn", 0.9)}
+NAMES = ("point", "held_v", "current", "through_r", "vmult_v", "supply")
 VCTRL_TOLERANCE = 1e-6
 ICP_TOLERANCE = 0.2
 
 
-def read_sweep(path, expected):
-    """(VCTRL, current into VCTRL, part through R, VMULT, VDD current) at each expected VCTRL.
+def read_points(path):
+    """(state, VCTRL) -> (VCTRL, current into VCTRL, part through R, VMULT, VDD current).
 
-    wrdata writes the sweep before each vector, so VCTRL comes four times in every row.
+    The deck prints each point as six lines 'name = value' in the order of NAMES.
     """
-    points = []
-    for vctrl, current, second, through, third, vmult, fourth, supply in table(path, 8):
-        if not vctrl == second == third == fourth:
-            fail(f"{path}: VCTRL differs between the columns of the row at {vctrl:g} V")
-        points.append((vctrl, current, through, vmult, supply))
-    # A sweep run again from its far end writes its points in the other order
-    if len(points) == len(expected) and abs(points[0][0] - expected[-1]) <= VCTRL_TOLERANCE:
-        points.reverse()
-    found = [point[0] for point in points]
-    if len(found) != len(expected) or any(abs(a - b) > VCTRL_TOLERANCE for a, b in zip(found, expected)):
-        wanted = ", ".join(f"{v:g}" for v in expected)
-        fail(f"{path}: expected VCTRL at {wanted} V, found {', '.join(f'{v:g}' for v in found)} V")
+    values = []
+    for line in read_text(path).splitlines():
+        if not line.strip():
+            continue
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() != NAMES[len(values) % len(NAMES)]:
+            fail(f"{path}: expected {NAMES[len(values) % len(NAMES)]} = value, found {line!r}")
+        try:
+            values.append(float(parts[1]))
+        except ValueError:
+            fail(f"{path}: {line!r} holds no number")
+    if not values or len(values) % len(NAMES):
+        fail(f"{path}: {len(values)} values, not a whole number of points of {len(NAMES)}")
+    points = {}
+    for start in range(0, len(values), len(NAMES)):
+        index, held, current, through, vmult, supply = values[start:start + len(NAMES)]
+        if index != int(index) or not 0 <= index < len(STATE_ORDER) * len(VCTRL):
+            fail(f"{path}: no point {index:g}")
+        key = (STATE_ORDER[int(index) // len(VCTRL)], VCTRL[int(index) % len(VCTRL)])
+        if abs(held - key[1]) > VCTRL_TOLERANCE:
+            fail(f"{path}: point {index:g} held VCTRL at {held:g} V, not {key[1]:g} V")
+        if key in points:
+            fail(f"{path}: point {index:g} comes twice")
+        points[key] = (held, current, through, vmult, supply)
     return points
+
+
+def read_text(path):
+    if not path.is_file():
+        fail(f"{path} is missing")
+    return path.read_text()
+
+
+def read_form(path):
+    """True for the short form of a mismatch sample, from the deck's short_form = 0 or 1."""
+    text = read_text(path)
+    found = re.fullmatch(r"\s*short_form = (\S+)\s*", text)
+    try:
+        value = float(found[1]) if found else None
+    except ValueError:
+        value = None
+    if value not in (0, 1):
+        fail(f"{path}: expected short_form = 0 or 1, found {text!r}")
+    return value == 1
 
 
 def check_point(path, state, point, vdd, icp_expected):
@@ -80,27 +109,28 @@ def main():
     if not icp_expected > 0:
         fail(f"the predicted Icp at {corner!r} is {icp_expected:g} A")
 
-    # Read and check every point of the six sweeps
-    sweeps = {}
-    for name, (state, expected) in SWEEPS.items():
-        path = folder / name
-        sweeps[name] = read_sweep(path, expected)
-        print(f"cpf_dc_post: {name}, {len(sweeps[name])} points read", file=sys.stderr)
-        for point in sweeps[name]:
-            check_point(path, state, point, vdd, icp_expected)
+    # Read and check every point that the form holds
+    points = read_points(folder / "cpf_dc_points.txt")
+    expected = SHORT if read_form(folder / "cpf_dc_form.txt") else FULL
+    if set(points) != expected:
+        wrong = sorted(set(points) ^ expected)
+        fail(f"cpf_dc_points.txt holds other points than the form asks: {wrong}")
+    print(f"cpf_dc_post: {len(points)} points read", file=sys.stderr)
+    for (state, _), point in sorted(points.items()):
+        check_point("cpf_dc_points.txt", state, point, vdd, icp_expected)
 
-    # Take Icp at 0.9 V, the first point with UP on and with DN on, from the pump's own currents
-    up, dn = sweeps["cpf_dc_up_low.txt"][0], sweeps["cpf_dc_dn_low.txt"][0]
+    # Take Icp at 0.9 V from the pump's own currents with UP on and with DN on
+    up, dn = points["up", 0.9], points["dn", 0.9]
     icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
 
     # Scale the part through R by the card's temperature factor, which ngspice 45 drops (Design review findings, finding 17)
-    leaks = [(point[1], point[2]) for name, (state, _) in SWEEPS.items() if state == "off" for point in sweeps[name]]
+    leaks = [(point[1], point[2]) for (state, _), point in points.items() if state == "off"]
     leak = leak_pct(icp, leaks, factor)
 
-    supply = max(-point[4] for points in sweeps.values() for point in points)
+    supply = max(-point[4] for point in points.values())
 
     # Set the servo's offset at 0.9 V against the predicted sigma at tt, where the mismatch samples run
-    offset = sweeps["cpf_dc_off_low.txt"][0][3] - sweeps["cpf_dc_off_low.txt"][0][0]
+    offset = points["off", 0.9][3] - points["off", 0.9][0]
     sigma = predicted("tt", "dc_servo.offset_sigma.CORNER.0v9.sigma_mv") * 1e-3
     if not sigma > 0:
         fail(f"the predicted offset sigma at tt is {sigma:g} V")

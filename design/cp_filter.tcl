@@ -205,3 +205,7 @@ set ds_instances {
     {name MQK class BNU drain QS gate IBIAS source VSS bulk VSS m 1}
 }
 set ds_ports {VDD VSS IBIAS VCTRL VMULT TRIM}
+
+set cf_resistor [dict create w 1.41 l 10.76]
+set cf_c3 [dict create w 26.99 l 26.99 nx 3 ny 2]
+set cf_ports {VDD VSS IBIAS UP DN VCTRL VMULT}

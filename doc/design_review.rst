@@ -29,8 +29,8 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        mismatch coefficients of the tool's own ``tt_mm`` runs (3.82 uA) plus the systematic error
        over the supply rows' grid, both ways: three units (finding 20).
      - Row ``control_leak`` (``cpf_dc.leak_pct``) at every corner and row ``control_leak_mc`` over
-       40 samples, run on the schematic of ``cp_filter``, which has no layout yet; see the README's
-       results for the figures. Not built yet: the Release 2 lock bench.
+       40 samples, run on the extracted ``cp_filter``; see the README's results for the figures.
+       Not built yet: the Release 2 lock bench.
    * - 2
      - Row 4 fails at 500 kHz at the hot corners with I0 = 3.5 uA (about 56 deg), because gm/ID of
        nfet_01v8 tops out near 17 at 125 C and the gates of the 20 units add to C.
@@ -426,4 +426,23 @@ The solver and CI's budget
        and supply point in one ngspice process.
      - The 2-core CI run at c4720d5: 910 s in all, the spec stage 427 s against about 440 s
        estimated from the single runs, and the seven faults 146 s.
+   * - 31
+     - The top cell's benches with wire resistance: cpf_dc at tt with the three cells' RC netlists
+       in cp_filter's schematic took 424 s and 1 GB with KLU, because 14 of its 18 operating
+       points needed gmin stepping and 5 source stepping; with nodesets on its 57 named nets it
+       took 231 s, and the start chose the state of one point (Icp 6.505 against 6.328 uA). On
+       the extracted cp_filter, one operating point with the deck's six nodesets failed gmin and
+       source stepping after 7 minutes.
+     - Blocks CI with cp_filter extracted
+     - ``benches/start.py`` runs each of the top cell's decks twice: on the schematic, which
+       writes the operating point of every point, and on the extracted cell with a ``.nodeset``
+       on every one of its 3,788 nodes, each piece of a net at its net's voltage at that point,
+       chosen by the deck's ``pt``. Each point is a fresh ``op`` after ``reset``: a DC sweep from
+       a converged point to the next 50 mV away still needed stepping at one point of ten. A
+       mismatch sample of cpf_dc runs a short form of 7 points (both off at every VCTRL, and
+       each switch on at 0.9 V) against 15.
+     - ``tests/test_start.py``: cpf_dc at tt on the extracted cell with no stepping, and the same
+       Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. No stepping at
+       any corner, supply point or sample of cpf_dc, cpf_servo, cpf_start and cpf_track in
+       ``signoff sim`` at 5b5b0c0 (see the README's time budget).
 

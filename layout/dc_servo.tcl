@@ -21,4 +21,7 @@ lassign [devices_by_kind $instances $sizes] devices_n devices_p
 
 # Rows, rings, routing and ports
 draw_row_cell $cell_name $ds_ports $devices_n $devices_p
+
+# Where the integrating capacitor's units lie, for the top cell's MiM (layout/cp_filter.tcl)
+write_unit_box $mag_dir/dc_servo.capacitor [dict get $class_unit CI_unit cell]
 quit -noprompt

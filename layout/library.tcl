@@ -529,10 +529,12 @@ proc draw_leg {strip origin_x origin_y track_center} {
 }
 
 # Place rows and draw their legs and stubs
-# Returns the right edge of the rows; track_vias collects the via x positions of every track.
+# Returns the right edge of the rows; track_vias collects the via x positions of every track, and
+# placed_units the cell and box of every unit placed.
 proc place_rows {rows} {
-    global track_y row_bottoms track_vias stub_width leg_overlap
+    global track_y row_bottoms track_vias stub_width leg_overlap placed_units
     set track_vias [dict create]
+    set placed_units {}
     set row_index 0
     set block_right 0
     foreach row $rows bottom $row_bottoms {
@@ -542,6 +544,8 @@ proc place_rows {rows} {
             set origin_x [expr {$offset - $ex1}]
             set origin_y [expr {$bottom - $ey1}]
             place_cell [dict get $unit cell] $origin_x $origin_y
+            lappend placed_units [list [dict get $unit cell] $offset $bottom \
+                [expr {$offset + $ex2 - $ex1}] [expr {$bottom + $ey2 - $ey1}]]
             set block_right [expr {max($block_right, $offset + $ex2 - $ex1)}]
 
             # Connect drains, sources, ring
@@ -647,16 +651,21 @@ proc label_ports {ports} {
         box values [expr {$center - $trunk_width / 2}] [expr {$high - $trunk_width}] \
             [expr {$center + $trunk_width / 2}] $high
         label $net c metal3
-        port make $index
-        port class inout
-        if {$net eq "VDD"} {
-            port use power
-        } elseif {$net eq "VSS"} {
-            port use ground
-        } else {
-            port use signal
-        }
+        mark_port $net $index
         incr index
+    }
+}
+
+# Make the label under the box port number index, of the use its net gives
+proc mark_port {net index} {
+    port make $index
+    port class inout
+    if {$net eq "VDD"} {
+        port use power
+    } elseif {$net eq "VSS"} {
+        port use ground
+    } else {
+        port use signal
     }
 }
 
@@ -855,4 +864,204 @@ proc finish_cell {cell gds} {
     save_cell $cell
     gds write $gds
     puts "$cell: wrote $gds"
+}
+
+# MiM arrays
+# Generate a MiM unit of at most 30 um by 30 um and read its extent and top-plate contact.
+proc mim_unit {w l} {
+    if {$w > 30.0 || $l > 30.0} {
+        error "layout: MiM units are limited to 30 um, got $w x $l"
+    }
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
+    set rects [save_generated $cell]
+    return [dict create cell $cell extent [cell_extent $rects] \
+        contact [bounding_box [layer_rects $rects {mimcapcontact}]]]
+}
+
+# Pitch and size of an array of units, mim_gap apart: {pitch_x pitch_y width height}
+proc mim_array_size {unit nx ny} {
+    global mim_gap
+    lassign [dict get $unit extent] x1 y1 x2 y2
+    set pitch_x [expr {$x2 - $x1 + $mim_gap}]
+    set pitch_y [expr {$y2 - $y1 + $mim_gap}]
+    return [list $pitch_x $pitch_y [expr {($nx - 1) * $pitch_x + $x2 - $x1}] \
+        [expr {($ny - 1) * $pitch_y + $y2 - $y1}]]
+}
+
+# Places of an array's top-plate contacts with its lower left corner at left, bottom
+# Returns the centre x of each column's contacts and the centre y of each row's.
+proc mim_contact_places {unit nx ny left bottom} {
+    lassign [dict get $unit extent] x1 y1 x2 y2
+    lassign [dict get $unit contact] cx1 cy1 cx2 cy2
+    lassign [mim_array_size $unit $nx $ny] pitch_x pitch_y
+    set columns {}
+    for {set column 0} {$column < $nx} {incr column} {
+        lappend columns [expr {$left + $column * $pitch_x - $x1 + ($cx1 + $cx2) / 2}]
+    }
+    set rows {}
+    for {set row 0} {$row < $ny} {incr row} {
+        lappend rows [expr {$bottom + $row * $pitch_y - $y1 + ($cy1 + $cy2) / 2}]
+    }
+    return [list $columns $rows]
+}
+
+# Place the array's units
+proc place_mim_array {unit nx ny left bottom} {
+    lassign [dict get $unit extent] x1 y1
+    lassign [mim_array_size $unit $nx $ny] pitch_x pitch_y
+    for {set column 0} {$column < $nx} {incr column} {
+        for {set row 0} {$row < $ny} {incr row} {
+            place_cell [dict get $unit cell] [expr {$left + $column * $pitch_x - $x1}] \
+                [expr {$bottom + $row * $pitch_y - $y1}]
+        }
+    }
+}
+
+# Box of the placed units of one generated cell, written to a file as x1 y1 x2 y2 in internal units
+proc write_unit_box {path cell} {
+    global placed_units
+    set boxes {}
+    foreach item $placed_units {
+        if {[lindex $item 0] eq $cell} {
+            lappend boxes [lrange $item 1 4]
+        }
+    }
+    if {[llength $boxes] == 0} {
+        error "layout: no unit of $cell was placed"
+    }
+    set handle [open $path w]
+    puts $handle [bounding_box $boxes]
+    close $handle
+}
+
+# Read a box that write_unit_box wrote
+proc read_box {path} {
+    set handle [open $path r]
+    set text [string trim [read $handle]]
+    close $handle
+    if {![regexp {^-?\d+ -?\d+ -?\d+ -?\d+$} $text]} {
+        error "layout: $path holds no box: $text"
+    }
+    return $text
+}
+
+# Top cell: subcells in a row and a routing channel above them
+# Ports of a saved cell: each label that a port line follows, as net -> box in internal units.
+proc read_mag_ports {path} {
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set ports [dict create]
+    set scale 2
+    set last ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            if {$numerator != 1 || $denominator ni {1 2}} {
+                error "layout: $path uses magscale $numerator $denominator, expected 1 1 or 1 2"
+            }
+            set scale [expr {2 / $denominator}]
+        } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $line -> x1 y1 x2 y2 net] ||
+                [regexp {^flabel \S+ \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) (?:\S+ ){6}(\S+)$} $line -> x1 y1 x2 y2 net]} {
+            set last [list $net [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]]
+        } elseif {[regexp {^port } $line]} {
+            if {$last eq ""} {
+                error "layout: $path has a port line without a label before it"
+            }
+            dict set ports {*}$last
+            set last ""
+        } else {
+            set last ""
+        }
+    }
+    if {[dict size $ports] == 0} {
+        error "layout: $path has no ports"
+    }
+    return $ports
+}
+
+# Origins of cells in a row
+# Given each cell's box in its own coordinates, returns the {x y} at which to place each so that
+# the boxes run left to right from x = 0, gap apart, with their bottoms at y = 0.
+proc row_origins {extents gap} {
+    set origins {}
+    set cursor 0
+    foreach extent $extents {
+        lassign $extent x1 y1 x2 y2
+        lappend origins [list [expr {$cursor - $x1}] [expr {-$y1}]]
+        set cursor [expr {$cursor + $x2 - $x1 + $gap}]
+    }
+    return $origins
+}
+
+# Channel tracks
+# Horizontal metal2 tracks from bottom upwards, one a net in the order given, each as wide as
+# widths gives (track_width by default) and space apart. Returns net -> {centre width} and sets
+# channel_top to the top of the last track.
+proc channel_tracks {nets widths bottom space} {
+    global track_width channel_top
+    set tracks [dict create]
+    set cursor $bottom
+    foreach net $nets {
+        set width [expr {[dict exists $widths $net] ? [dict get $widths $net] : $track_width}]
+        dict set tracks $net [list [expr {$cursor + $width / 2}] $width]
+        set cursor [expr {$cursor + $width + $space}]
+    }
+    set channel_top [expr {$cursor - $space}]
+    return $tracks
+}
+
+# Draw a channel
+# pins is a list of {net x y}: a metal3 stub rises at x from y to its net's track, with a via2
+# there (one for each um of the track's width). Each track runs on metal2 from its leftmost to
+# its rightmost stub.
+proc draw_channel {tracks pins} {
+    global trunk_width via2_size track_end trunk_end
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x y
+        if {![dict exists $tracks $net]} {
+            error "layout: no channel track for $net"
+        }
+        lassign [dict get $tracks $net] center width
+        if {$y > $center} {
+            error "layout: a pin of $net at [to_microns $y] um lies above its track at [to_microns $center] um"
+        }
+        # The stub covers the track and reaches trunk_end past its outer vias
+        set offsets [via_offsets $width]
+        set reach [expr {[lindex $offsets end] + $via2_size / 2 + $trunk_end}]
+        draw_rect metal3 [expr {$x - $trunk_width / 2}] [expr {min($y, $center - $reach)}] \
+            [expr {$x + $trunk_width / 2}] [expr {max($center + $width / 2, $center + $reach)}]
+        foreach offset $offsets {
+            draw_square via2 $x [expr {$center + $offset}] $via2_size
+        }
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        lassign [dict get $tracks $net] center width
+        draw_rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - $trunk_width / 2 - $track_end}] \
+            [expr {$center - $width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $trunk_width / 2 + $track_end}] \
+            [expr {$center + $width / 2}]
+    }
+}
+
+# Offsets of the vias across a track from its centre: one via for each 1 um of width
+proc via_offsets {width} {
+    set count [expr {max(1, $width / [to_grid 1.0])}]
+    set offsets {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend offsets [expr {int(round(($index - ($count - 1) / 2.0) * [to_grid 1.0]))}]
+    }
+    return $offsets
+}
+
+# Label a top-cell port on a metal3 pin from its track up to the top edge
+proc label_pin {net index x bottom top} {
+    global trunk_width
+    draw_rect metal3 [expr {$x - $trunk_width / 2}] $bottom [expr {$x + $trunk_width / 2}] $top
+    box values [expr {$x - $trunk_width / 2}] [expr {$top - $trunk_width}] \
+        [expr {$x + $trunk_width / 2}] $top
+    label $net c metal3
+    mark_port $net $index
 }

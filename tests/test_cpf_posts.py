@@ -13,17 +13,12 @@ from conftest import ROOT
 
 LEAK_POST = ROOT / "benches/cpf_dc_post.py"
 SERVO_POST = ROOT / "benches/cpf_servo_post.py"
-STEPS = [f"{0.40 + 0.05 * k:.2f}" for k in range(21)]
-SWEEPS = {
-    "cpf_dc_off_low.txt": (0.9, 0.65, 0.4),
-    "cpf_dc_off_high.txt": (0.9, 1.15, 1.4),
-    "cpf_dc_up_low.txt": (0.9, 0.65, 0.4),
-    "cpf_dc_up_high.txt": (0.9, 1.15, 1.4),
-    "cpf_dc_dn_low.txt": (0.9, 0.65, 0.4),
-    "cpf_dc_dn_high.txt": (0.9, 1.15, 1.4),
-}
+STEPS = [f"{0.40 + 0.1 * k:.2f}" for k in range(11)]
+VCTRL = (0.4, 0.65, 0.9, 1.15, 1.4)
+STATE_ORDER = ("off", "up", "dn")
+SHORT = {("off", vctrl) for vctrl in VCTRL} | {("up", 0.9), ("dn", 0.9)}
 PUMP = {"off": 0.0, "up": 5e-6, "dn": -5e-6}
-OFF_POINTS = [(name, k) for name in ("cpf_dc_off_low.txt", "cpf_dc_off_high.txt") for k in range(3)]
+OFF_POINTS = [("off", vctrl) for vctrl in VCTRL]
 
 
 def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8", icp_ua=5.0, offset_sigma_mv=1.5):
@@ -45,22 +40,27 @@ def run(script, folder, corner="tt", factor=1.0, design=True, vdd="1.8", icp_ua=
     return done
 
 
-def dc_files(folder, changes=None):
-    """The six sweeps of cpf_dc as ngspice's wrdata writes them.
+def dc_files(folder, changes=None, short=False, form=None):
+    """The points of cpf_dc as its deck prints them, and its form.
 
     Every point has 5 uA from the pump with UP or DN on, nothing into VCTRL with both off, nothing
-    through R, VMULT at VCTRL and 100 uA from VDD. changes maps (file, row) to the values that
+    through R, VMULT at VCTRL and 100 uA from VDD. changes maps (state, VCTRL) to the values that
     differ: current into VCTRL, through R, VMULT and i(vdd), which is negative when VDD sources.
+    The short form holds only the points of a mismatch sample.
     """
     changes = changes or {}
-    for name, points in SWEEPS.items():
-        rows = []
-        for k, vctrl in enumerate(points):
-            values = {"current": PUMP[name.split("_")[2]], "through": 0.0, "vmult": vctrl, "vdd": -1e-4}
-            values |= changes.get((name, k), {})
-            columns = (values[key] for key in ("current", "through", "vmult", "vdd"))
-            rows.append("".join(f" {vctrl:.10e} {value:.10e}" for value in columns))
-        (folder / name).write_text("\n".join(rows) + "\n")
+    lines = []
+    for index in range(15):
+        state, vctrl = STATE_ORDER[index // 5], VCTRL[index % 5]
+        if short and (state, vctrl) not in SHORT:
+            continue
+        values = {"current": PUMP[state], "through": 0.0, "vmult": vctrl, "vdd": -1e-4}
+        values |= changes.get((state, vctrl), {})
+        for name, value in zip(("point", "held_v", "current", "through_r", "vmult_v", "supply"),
+                               (index, vctrl, values["current"], values["through"], values["vmult"], values["vdd"])):
+            lines.append(f"{name} = {value:.10e}")
+    (folder / "cpf_dc_points.txt").write_text("\n".join(lines) + "\n")
+    (folder / "cpf_dc_form.txt").write_text(form if form is not None else f"short_form = {float(short):.10e}\n")
 
 
 def leaks(values):
@@ -89,10 +89,10 @@ def test_leak_figures_of_a_clean_run(tmp_path):
 
 @pytest.mark.parametrize("values, worst", [
     # 0.3, 0.5 and 0.2 uA of 5 uA, all through R: the largest is 10 %
-    ([(3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7), (0.0, 0.0), (2e-7, 2e-7), (0.0, 0.0)], 10.0),
+    ([(3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7), (0.0, 0.0), (2e-7, 2e-7)], 10.0),
     # the same values in other orders, the largest at either end
-    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0), (0.0, 0.0)], 10.0),
-    ([(2e-7, 2e-7), (0.0, 0.0), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0), (-5e-7, -5e-7)], 10.0),
+    ([(-5e-7, -5e-7), (2e-7, 2e-7), (3e-7, 3e-7), (0.0, 0.0), (0.0, 0.0)], 10.0),
+    ([(2e-7, 2e-7), (0.0, 0.0), (3e-7, 3e-7), (0.0, 0.0), (-5e-7, -5e-7)], 10.0),
 ])
 def test_leak_is_the_largest_share_of_icp(tmp_path, values, worst):
     dc_files(tmp_path, leaks(values))
@@ -117,21 +117,21 @@ def test_leak_just_either_side_of_the_limit(tmp_path, leak, verdict):
 def test_icp_is_the_mean_of_up_and_dn_at_0v9(tmp_path):
     # UP 5.5 uA and DN 4.5 uA at 0.9 V give Icp 5 uA, the other points do not count
     dc_files(tmp_path, leaks([(5e-7, 0.0)]) | {
-        ("cpf_dc_up_low.txt", 0): {"current": 5.5e-6},
-        ("cpf_dc_dn_low.txt", 0): {"current": -4.5e-6},
-        ("cpf_dc_up_high.txt", 2): {"current": 4.1e-6},
-        ("cpf_dc_dn_high.txt", 1): {"current": -5.9e-6},
+        ("up", 0.9): {"current": 5.5e-6},
+        ("dn", 0.9): {"current": -4.5e-6},
+        ("up", 1.4): {"current": 4.1e-6},
+        ("dn", 1.15): {"current": -5.9e-6},
     })
     assert figure(run(LEAK_POST, tmp_path), "leak_pct") == pytest.approx(10.0)
 
 
 @pytest.mark.parametrize("first, second", [
-    # the largest at the first point of the first sweep, at the last point of the last, and in
-    # sweeps between them, each against a smaller value in both orders
-    ((("cpf_dc_off_low.txt", 0), 1.5e-4), (("cpf_dc_dn_high.txt", 2), 1.2e-4)),
-    ((("cpf_dc_off_low.txt", 0), 1.2e-4), (("cpf_dc_dn_high.txt", 2), 1.5e-4)),
-    ((("cpf_dc_up_high.txt", 1), 1.5e-4), (("cpf_dc_dn_low.txt", 0), 1.2e-4)),
-    ((("cpf_dc_up_high.txt", 1), 1.2e-4), (("cpf_dc_dn_low.txt", 0), 1.5e-4)),
+    # the largest at the first point, at the last point, and at points between them, each against
+    # a smaller value in both orders
+    ((("off", 0.4), 1.5e-4), (("dn", 1.4), 1.2e-4)),
+    ((("off", 0.4), 1.2e-4), (("dn", 1.4), 1.5e-4)),
+    ((("up", 1.15), 1.5e-4), (("dn", 0.9), 1.2e-4)),
+    ((("up", 1.15), 1.2e-4), (("dn", 0.9), 1.5e-4)),
 ])
 def test_supply_is_the_largest_over_every_point(tmp_path, first, second):
     dc_files(tmp_path, {place: {"vdd": -current} for place, current in (first, second)})
@@ -140,26 +140,24 @@ def test_supply_is_the_largest_over_every_point(tmp_path, first, second):
 
 @pytest.mark.parametrize("current", [1e-4, 0.0])
 def test_supply_that_does_not_flow_from_vdd_fails(tmp_path, current):
-    dc_files(tmp_path, {("cpf_dc_up_low.txt", 1): {"vdd": current}})
-    refused(run(LEAK_POST, tmp_path), "cpf_dc_up_low.txt", "0.65 V", "does not flow out of VDD")
+    dc_files(tmp_path, {("up", 0.65): {"vdd": current}})
+    refused(run(LEAK_POST, tmp_path), "cpf_dc_points.txt", "0.65 V", "UP on", "does not flow out of VDD")
 
 
-@pytest.mark.parametrize("place, current", [(("cpf_dc_up_low.txt", 0), 0.508), (("cpf_dc_dn_low.txt", 0), -0.508)])
+@pytest.mark.parametrize("place, current", [(("up", 0.9), 0.508), (("dn", 0.9), -0.508)])
 def test_diverged_state_fails(tmp_path, place, current):
     # VMULT at -3.26 V and 0.508 A at 0.9 V, as one mismatch sample settled: with 0.33 uA of leak,
     # Icp would read 0.254 A and the leak 0.00013 %, a pass, if the point were not checked
     dc_files(tmp_path, leaks([(3.3e-7, 0.0)]) | {place: {"current": current, "vmult": -3.26, "vdd": -abs(current)}})
-    refused(run(LEAK_POST, tmp_path), place[0], "VCTRL 0.9 V", "-3.26 V")
+    refused(run(LEAK_POST, tmp_path), "cpf_dc_points.txt", "VCTRL 0.9 V", "-3.26 V")
 
 
 @pytest.mark.parametrize("place, vmult, verdict", [
-    (("cpf_dc_off_low.txt", 2), 0.001, "passes"), (("cpf_dc_off_low.txt", 2), 0.0, "passes"),
-    (("cpf_dc_off_low.txt", 2), -0.001, "fails"),
-    (("cpf_dc_up_high.txt", 2), 1.799, "passes"), (("cpf_dc_up_high.txt", 2), 1.8, "passes"),
-    (("cpf_dc_up_high.txt", 2), 1.801, "fails"),
-    (("cpf_dc_dn_low.txt", 2), 0.001, "passes"), (("cpf_dc_dn_low.txt", 2), -0.001, "fails"),
-    (("cpf_dc_dn_high.txt", 2), 1.799, "passes"), (("cpf_dc_dn_high.txt", 2), 1.801, "fails"),
-    (("cpf_dc_off_high.txt", 0), 5.44, "fails"),
+    (("off", 0.4), 0.001, "passes"), (("off", 0.4), 0.0, "passes"), (("off", 0.4), -0.001, "fails"),
+    (("up", 1.4), 1.799, "passes"), (("up", 1.4), 1.8, "passes"), (("up", 1.4), 1.801, "fails"),
+    (("dn", 0.4), 0.001, "passes"), (("dn", 0.4), -0.001, "fails"),
+    (("dn", 1.4), 1.799, "passes"), (("dn", 1.4), 1.801, "fails"),
+    (("off", 0.9), 5.44, "fails"),
 ])
 def test_vmult_must_lie_within_the_rails(tmp_path, place, vmult, verdict):
     dc_files(tmp_path, {place: {"vmult": vmult}})
@@ -167,27 +165,27 @@ def test_vmult_must_lie_within_the_rails(tmp_path, place, vmult, verdict):
     if verdict == "passes":
         assert figure(done, "leak_pct") == 0.0
     else:
-        refused(done, place[0], "outside the rails", f"{vmult:g} V")
+        refused(done, "cpf_dc_points.txt", "outside the rails", f"{vmult:g} V")
 
 
-@pytest.mark.parametrize("place", [("cpf_dc_up_high.txt", 2), ("cpf_dc_dn_low.txt", 1)])
+@pytest.mark.parametrize("place", [("up", 1.4), ("dn", 0.65)])
 @pytest.mark.parametrize("ratio, verdict", [(0.801, "passes"), (0.799, "fails"), (1.199, "passes"), (1.201, "fails")])
 def test_pump_current_within_20_pct_of_the_prediction(tmp_path, place, ratio, verdict):
-    sign = 1 if "_up_" in place[0] else -1
+    sign = 1 if place[0] == "up" else -1
     dc_files(tmp_path, {place: {"current": sign * ratio * 5e-6}})
     done = run(LEAK_POST, tmp_path)
     if verdict == "passes":
         assert figure(done, "leak_pct") == 0.0
     else:
-        refused(done, place[0], "from the predicted Icp")
+        refused(done, "cpf_dc_points.txt", "from the predicted Icp")
 
 
 @pytest.mark.parametrize("place", [
-    ("cpf_dc_up_low.txt", 0), ("cpf_dc_up_high.txt", 1), ("cpf_dc_dn_low.txt", 2), ("cpf_dc_dn_high.txt", 0)])
+    ("up", 0.9), ("up", 1.15), ("dn", 0.4), ("dn", 0.9)])
 def test_pump_current_of_the_wrong_sign_fails(tmp_path, place):
-    sign = 1 if "_up_" in place[0] else -1
+    sign = 1 if place[0] == "up" else -1
     dc_files(tmp_path, {place: {"current": -sign * 5e-6}})
-    refused(run(LEAK_POST, tmp_path), place[0], "wrong sign")
+    refused(run(LEAK_POST, tmp_path), "cpf_dc_points.txt", "wrong sign")
 
 
 def test_pump_current_checked_against_the_corners_prediction(tmp_path):
@@ -196,60 +194,72 @@ def test_pump_current_checked_against_the_corners_prediction(tmp_path):
     refused(run(LEAK_POST, tmp_path, corner="ss_hot", icp_ua=6.667), "from the predicted Icp")
 
 
-GARBLED = [
-    (None, "is missing"),
-    (" 0.9 0 0.9 0 0.9 0.9 0.9\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
-     "expected 8 finite numbers"),
-    (" 0.9 0 0.9 0 0.9 0.9 0.9 -1e-4 0\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
-     "expected 8 finite numbers"),
-    (" 0.9 nan 0.9 0 0.9 0.9 0.9 -1e-4\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
-     "expected 8 finite numbers"),
-    (" 0.9 x 0.9 0 0.9 0.9 0.9 -1e-4\n 0.65 0 0.65 0 0.65 0.65 0.65 -1e-4\n 0.4 0 0.4 0 0.4 0.4 0.4 -1e-4\n",
-     "unreadable line"),
-    ("", "fewer than two points"),
-]
-
-
-@pytest.mark.parametrize("name", list(SWEEPS))
-@pytest.mark.parametrize("text, words", GARBLED)
-def test_missing_or_garbled_sweep_fails(tmp_path, name, text, words):
+def points_text(tmp_path):
     dc_files(tmp_path)
-    if text is None:
-        (tmp_path / name).unlink()
+    return (tmp_path / "cpf_dc_points.txt").read_text().splitlines()
+
+
+@pytest.mark.parametrize("change, words", [
+    ("missing", "cpf_dc_points.txt is missing"),
+    ("empty", "not a whole number of points"),
+    ("no equals sign", "expected held_v = value"),
+    ("name out of order", "expected current = value"),
+    ("not a number", "holds no number"),
+    ("a value short", "not a whole number of points"),
+    ("point twice", "comes twice"),
+    ("no such point", "no point 15"),
+    ("VCTRL off its point", "held VCTRL at 0.91 V, not 0.9 V"),
+    ("a point left out", "other points than the form asks"),
+])
+def test_missing_or_garbled_points_fail(tmp_path, change, words):
+    lines = points_text(tmp_path)
+    path = tmp_path / "cpf_dc_points.txt"
+    if change == "missing":
+        path.unlink()
     else:
-        (tmp_path / name).write_text(text)
-    refused(run(LEAK_POST, tmp_path), name, words)
+        if change == "empty":
+            lines = []
+        elif change == "no equals sign":
+            lines[1] = lines[1].replace("=", "")
+        elif change == "name out of order":
+            lines[2], lines[3] = lines[3], lines[2]
+        elif change == "not a number":
+            lines[2] = "current = x"
+        elif change == "a value short":
+            lines = lines[:-1]
+        elif change == "point twice":
+            lines = lines + lines[-6:]
+        elif change == "no such point":
+            lines[-6] = "point = 15"
+        elif change == "VCTRL off its point":
+            lines[13] = "held_v = 0.91"
+        else:
+            lines = lines[6:]
+        path.write_text("\n".join(lines) + "\n")
+    refused(run(LEAK_POST, tmp_path), words)
 
 
-@pytest.mark.parametrize("name", list(SWEEPS))
-def test_vctrl_that_differs_between_columns_fails(tmp_path, name):
-    dc_files(tmp_path)
-    path = tmp_path / name
-    rows = path.read_text().splitlines()
-    columns = rows[1].split()
-    columns[6] = f"{float(columns[6]) + 0.05:.10e}"
-    rows[1] = " " + " ".join(columns)
-    path.write_text("\n".join(rows) + "\n")
-    refused(run(LEAK_POST, tmp_path), name, "VCTRL differs between the columns")
+@pytest.mark.parametrize("form", [None, "", "short_form = 2\n", "short_form = x\n", "form = 0\n"])
+def test_missing_or_garbled_form_fails(tmp_path, form):
+    dc_files(tmp_path, form=form if form is not None else "")
+    if form is None:
+        (tmp_path / "cpf_dc_form.txt").unlink()
+    refused(run(LEAK_POST, tmp_path), "cpf_dc_form.txt")
 
 
-@pytest.mark.parametrize("name", list(SWEEPS))
-@pytest.mark.parametrize("change", ["drop the last", "drop the first", "repeat one", "shift one"])
-def test_sweep_without_its_expected_points_fails(tmp_path, name, change):
-    dc_files(tmp_path)
-    path = tmp_path / name
-    rows = path.read_text().splitlines()
-    if change == "drop the last":
-        rows = rows[:-1]
-    elif change == "drop the first":
-        rows = rows[1:]
-    elif change == "repeat one":
-        rows = rows + rows[-1:]
-    else:
-        vctrl = float(rows[1].split()[0]) + 0.01
-        rows[1] = " ".join(f"{vctrl:.10e}" if k % 2 == 0 else part for k, part in enumerate(rows[1].split()))
-    path.write_text("\n".join(rows) + "\n")
-    refused(run(LEAK_POST, tmp_path), name, "expected VCTRL at")
+def test_short_form_reads_its_seven_points(tmp_path):
+    # Both off at every VCTRL with 0.2 uA at 1.15 V, and UP and DN at 0.9 V only: 4 % of 5 uA
+    dc_files(tmp_path, {("off", 1.15): {"current": 2e-7}}, short=True)
+    done = run(LEAK_POST, tmp_path)
+    assert figure(done, "leak_pct") == pytest.approx(4.0)
+    assert "7 points read" in done.stderr
+
+
+@pytest.mark.parametrize("short, form", [(False, 1.0), (True, 0.0)])
+def test_points_of_the_other_form_fail(tmp_path, short, form):
+    # The full points under a short form, and the short form's under a full one
+    dc_files(tmp_path, short=short, form=f"short_form = {form:.10e}\n")
+    refused(run(LEAK_POST, tmp_path), "other points than the form asks")
 
 
 @pytest.mark.parametrize("vdd", [None, "x"])
@@ -260,7 +270,7 @@ def test_leak_without_vdd_fails(tmp_path, vdd):
 
 @pytest.mark.parametrize("vdd", [None, "x"])
 def test_unity_gain_without_vdd_fails(tmp_path, vdd):
-    servo_files(tmp_path, [30.0] * 21)
+    servo_files(tmp_path, [30.0] * 11)
     done = run(SERVO_POST, tmp_path, vdd=vdd)
     assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr and "unity_gain_hz" not in done.stdout
 
@@ -283,17 +293,17 @@ def test_leak_with_a_garbled_design_point_fails(tmp_path):
 def test_deck_writes_what_the_post_script_reads():
     sys.path.insert(0, str(ROOT / "benches"))
     import cpf_dc_post
-    assert set(cpf_dc_post.SWEEPS) == set(SWEEPS)
+    assert cpf_dc_post.VCTRL == VCTRL and cpf_dc_post.STATE_ORDER == STATE_ORDER and cpf_dc_post.SHORT == SHORT
     deck = (ROOT / "benches/cpf_dc.sp").read_text().lower()
-    # The deck writes one file for each state of its outer loop and each side of its inner loop
-    states = re.search(r"^foreach name (.+)$", deck, re.M).group(1).split()
-    sides = re.search(r"^  foreach side (.+)$", deck, re.M).group(1).split()
-    assert "    wrdata cpf_dc_{$name}_{$side}.txt i(vctrl) through_r v(vmult) i(vdd)\n" in deck
-    assert {f"cpf_dc_{state}_{side}.txt" for state in states for side in sides} == set(SWEEPS)
-    assert "print supply_current_ua" not in deck
-    # Each sweep has its retries, forward and from the far end, inside both loops
-    assert deck.count("foreach limit 20 50 100 35") == 2
-    assert deck.index("  foreach side") < deck.index("foreach limit") < deck.index("wrdata")
+    assert "    print point held_v current through_r vmult_v supply >> cpf_dc_points.txt\n" in deck
+    assert tuple(cpf_dc_post.NAMES) == ("point", "held_v", "current", "through_r", "vmult_v", "supply")
+    # The deck's two lists of points, by index, are the post script's two forms
+    short, full = (set(int(k) for k in found.split()) for found in re.findall(r"set points = \( ([\d ]+) \)", deck))
+    as_keys = lambda indices: {(STATE_ORDER[k // 5], VCTRL[k % 5]) for k in indices}
+    assert as_keys(full) == cpf_dc_post.FULL and len(full) == 15
+    assert as_keys(short) == SHORT and len(short) == 7
+    # The deck's own parameters place each point where the post script reads it
+    assert ".param state={floor(pt / 5)} held={0.4 + 0.25 * (pt - 5 * floor(pt / 5))}\n" in deck
     assert ".include benches/bench_clamp.spice\n" in deck
 
 
@@ -309,14 +319,13 @@ def test_benches_share_the_clamp_of_the_post_scripts(bench):
                      f"tanh(20 * min(v(vmult, vctrl) + {band:g}, 0)))"]
 
 
-def servo_files(folder, unity, skip=None, states=None, pins=None):
+def servo_files(folder, unity, skip=None, states=None):
     """|T| = unity / f at each VCTRL from 0.1 Hz to 1 kHz, 20 points a decade, and each step's
-    operating point with VMULT at VCTRL and nothing in the pin unless states and pins give them."""
+    operating point with VMULT at VCTRL unless states gives it."""
     for step, crossing in zip(STEPS, unity):
         vmult = (states or {}).get(step, float(step))
-        pin = (pins or {}).get(step, 0.0)
         (folder / f"servo_op_{step}").write_text(
-            f" 0.00000000e+00  {vmult:.8e}  0.00000000e+00  {float(step):.8e}  0.00000000e+00  {pin:.8e}\n")
+            f" 0.00000000e+00  {vmult:.8e}  0.00000000e+00  {float(step):.8e}\n")
         if step == skip:
             continue
         rows = []
@@ -327,18 +336,18 @@ def servo_files(folder, unity, skip=None, states=None, pins=None):
 
 
 def test_unity_gain_is_the_largest_crossing_times_the_factor(tmp_path):
-    # |T| = f_u / f crosses 1 at f_u; the largest, 60 Hz at 0.65 V, times 1.1 is 66 Hz
-    unity = [30.0] * 21
+    # |T| = f_u / f crosses 1 at f_u; the largest, 60 Hz at 0.9 V, times 1.1 is 66 Hz
+    unity = [30.0] * 11
     unity[5] = 60.0
     servo_files(tmp_path, unity)
     done = run(SERVO_POST, tmp_path, factor=1.1)
     assert figure(done, "unity_gain_hz") == pytest.approx(66.0, rel=1e-3)
-    assert figure(done, "unity_gain_at_v") == pytest.approx(0.65)
+    assert figure(done, "unity_gain_at_v") == pytest.approx(0.9)
 
 
-@pytest.mark.parametrize("place", [0, 20])
+@pytest.mark.parametrize("place", [0, 10])
 def test_unity_gain_largest_at_either_end(tmp_path, place):
-    unity = [40.0] * 21
+    unity = [40.0] * 11
     unity[place] = 50.0
     servo_files(tmp_path, unity)
     done = run(SERVO_POST, tmp_path)
@@ -348,7 +357,7 @@ def test_unity_gain_largest_at_either_end(tmp_path, place):
 
 @pytest.mark.parametrize("crossing", [99.9, 100.1])
 def test_unity_gain_just_either_side_of_the_limit(tmp_path, crossing):
-    servo_files(tmp_path, [crossing] * 21)
+    servo_files(tmp_path, [crossing] * 11)
     value = figure(run(SERVO_POST, tmp_path), "unity_gain_hz")
     assert value == pytest.approx(crossing, rel=1e-4)
     assert (value <= 100) == (crossing < 100)
@@ -356,19 +365,19 @@ def test_unity_gain_just_either_side_of_the_limit(tmp_path, crossing):
 
 def test_unity_gain_without_a_crossing_fails(tmp_path):
     # A loop gain under 1 over the whole sweep gives no figure, not a small one
-    servo_files(tmp_path, [0.01] * 21)
+    servo_files(tmp_path, [0.01] * 11)
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and "does not fall through 1" in done.stderr
 
 
 def test_unity_gain_with_a_missing_step_fails(tmp_path):
-    servo_files(tmp_path, [30.0] * 21, skip="0.90")
+    servo_files(tmp_path, [30.0] * 11, skip="0.90")
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and "servo_0.90 is missing" in done.stderr
 
 
 def test_unity_gain_with_a_garbled_file_fails(tmp_path):
-    servo_files(tmp_path, [30.0] * 21)
+    servo_files(tmp_path, [30.0] * 11)
     (tmp_path / "servo_1.00").write_text("frequency gain\n")
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and "unreadable line" in done.stderr
@@ -384,14 +393,14 @@ def test_crossing_by_hand():
 
 def test_offset_over_its_predicted_sigma_by_hand(tmp_path):
     # VMULT 3 mV above VCTRL at 0.9 V with both off, against a predicted sigma of 1.5 mV: 2.0
-    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": 0.903}})
+    dc_files(tmp_path, {("off", 0.9): {"vmult": 0.903}})
     done = run(LEAK_POST, tmp_path)
     assert figure(done, "offset_mv") == pytest.approx(3.0)
     assert figure(done, "offset_to_sigma") == pytest.approx(2.0)
 
 
 def test_offset_below_vctrl_is_negative(tmp_path):
-    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": 0.897}})
+    dc_files(tmp_path, {("off", 0.9): {"vmult": 0.897}})
     assert figure(run(LEAK_POST, tmp_path), "offset_to_sigma") == pytest.approx(-2.0)
 
 
@@ -406,7 +415,7 @@ def test_offset_without_a_predicted_sigma_fails(tmp_path):
     ("dn", -2e-6, -7e-6, "passes"), ("dn", -2e-6, -5e-6, "fails"),
 ])
 def test_pump_current_is_taken_less_the_part_through_r(tmp_path, state, through, current, verdict):
-    dc_files(tmp_path, {(f"cpf_dc_{state}_high.txt", 2): {"current": current, "through": through}})
+    dc_files(tmp_path, {(state, 1.4): {"current": current, "through": through}})
     done = run(LEAK_POST, tmp_path)
     if verdict == "passes":
         assert done.returncode == 0
@@ -417,7 +426,7 @@ def test_pump_current_is_taken_less_the_part_through_r(tmp_path, state, through,
 @pytest.mark.parametrize("vmult, verdict", [(1.399, "passes"), (1.401, "fails"), (0.401, "passes"), (0.399, "fails")])
 def test_point_where_the_bench_clamp_conducts_fails(tmp_path, vmult, verdict):
     # The clamp across R is dead within 0.5 V: VMULT 0.499 V either side of VCTRL = 0.9 V passes, 0.501 V fails
-    dc_files(tmp_path, {("cpf_dc_off_low.txt", 0): {"vmult": vmult}})
+    dc_files(tmp_path, {("off", 0.9): {"vmult": vmult}})
     done = run(LEAK_POST, tmp_path)
     if verdict == "passes":
         assert done.returncode == 0
@@ -431,7 +440,7 @@ def test_point_where_the_bench_clamp_conducts_fails(tmp_path, vmult, verdict):
     # inside the rails but past the clamp's dead band either way
     (1.401, "bench clamp"), (0.399, "bench clamp")])
 def test_unity_gain_from_a_step_with_a_bad_state_fails(tmp_path, vmult, words):
-    servo_files(tmp_path, [30.0] * 21, states={"0.90": vmult})
+    servo_files(tmp_path, [30.0] * 11, states={"0.90": vmult})
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and words in done.stderr and "unity_gain_hz" not in done.stdout
 
@@ -439,15 +448,15 @@ def test_unity_gain_from_a_step_with_a_bad_state_fails(tmp_path, vmult, words):
 @pytest.mark.parametrize("vmult", [1.399, 0.401, 0.0, 1.8])
 def test_unity_gain_from_a_state_just_inside_passes(tmp_path, vmult):
     place = {1.399: "0.90", 0.401: "0.90", 0.0: "0.40", 1.8: "1.40"}[vmult]
-    servo_files(tmp_path, [30.0] * 21, states={place: vmult})
+    servo_files(tmp_path, [30.0] * 11, states={place: vmult})
     assert figure(run(SERVO_POST, tmp_path), "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("text, words", [(None, "servo_op_1.00 is missing"), ("", "expected one row of six numbers"),
-                                         (" 0 1.0 0 1.0\n", "expected one row of six numbers"),
-                                         (" 0 x 0 1.0 0 0\n", "unreadable row"), (" 0 1.0 0 0.95 0 0\n", "not a step at 1")])
+@pytest.mark.parametrize("text, words", [(None, "servo_op_1.00 is missing"), ("", "expected one row of four numbers"),
+                                         (" 0 1.0 0 1.0 0 0\n", "expected one row of four numbers"),
+                                         (" 0 x 0 1.0\n", "unreadable row"), (" 0 1.0 0 0.95\n", "not a step at 1")])
 def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words):
-    servo_files(tmp_path, [30.0] * 21)
+    servo_files(tmp_path, [30.0] * 11)
     if text is None:
         (tmp_path / "servo_op_1.00").unlink()
     else:
@@ -456,20 +465,27 @@ def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words)
     assert done.returncode != 0 and words in done.stderr
 
 
-@pytest.mark.parametrize("pin, verdict", [(1e-6, "passes"), (-1e-6, "passes"), (1.01e-6, "fails"), (-1.01e-6, "fails")])
-def test_unity_gain_with_the_pin_off_balance_fails(tmp_path, pin, verdict):
-    # The pin on VMULT may carry 1 uA at a step, either way, and no more
-    servo_files(tmp_path, [30.0] * 21, pins={"0.65": pin})
-    done = run(SERVO_POST, tmp_path)
-    if verdict == "passes":
-        assert figure(done, "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
-    else:
-        assert done.returncode != 0 and "pin on VMULT" in done.stderr
+START_POST = ROOT / "benches/cpf_start_post.py"
 
 
-def test_a_sweep_written_from_its_far_end_is_read_in_order(tmp_path):
-    # The sweep up, run again from 1.4 V, writes 1.4, 1.15 and 0.9 V; the leak at 1.4 V is still read there
-    dc_files(tmp_path, leaks([(0.0, 0.0)] * 5 + [(4e-7, 0.0)]))
-    path = tmp_path / "cpf_dc_off_high.txt"
-    path.write_text("\n".join(reversed(path.read_text().strip().splitlines())) + "\n")
-    assert figure(run(LEAK_POST, tmp_path), "leak_pct") == pytest.approx(8.0)
+@pytest.mark.parametrize("text, words", [
+    (None, "cpf_start_travel.txt is missing"), ("", "expected 1 lines for travel_ms"),
+    ("travel = 1.5\n", "expected 'travel_ms = value'"), ("travel_ms = x\n", "unreadable value"),
+    ("travel_ms = 0\n", "not positive"), ("travel_ms = -1.2\n", "not positive")])
+def test_recovery_from_a_missing_or_garbled_file_fails(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "cpf_start_travel.txt").write_text(text)
+    done = run(START_POST, tmp_path, design=False)
+    assert done.returncode != 0 and words in done.stderr and "travel_ms" not in done.stdout
+
+
+def test_recovery_is_printed_as_the_deck_wrote_it(tmp_path):
+    (tmp_path / "cpf_start_travel.txt").write_text("travel_ms = 1.483668e+00\n")
+    assert figure(run(START_POST, tmp_path, design=False), "travel_ms") == pytest.approx(1.483668, rel=1e-5)
+
+
+def test_start_deck_writes_the_largest_of_its_four_transients():
+    deck = (ROOT / "benches/cpf_start.sp").read_text()
+    assert ("let travel_ms = 1e3 * max(max(tran1.up_low, tran2.up_high), max(tran3.dn_low, tran4.dn_high))\n"
+            "print travel_ms > cpf_start_travel.txt\n") in deck
+    assert [int(k) for k in re.findall(r"^alterparam pt = (\d)$", deck, re.M)] == [1, 2, 3]

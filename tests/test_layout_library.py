@@ -222,3 +222,118 @@ puts "taps [lrange $tap_rows 0 end-1]"
 puts "bottoms $row_bottoms"
 """)
     assert lines == [f"taps {taps}", f"bottoms {bottom}"]
+
+
+# The top cell's procedures
+
+def test_row_origins_put_boxes_gap_apart(tmp_path):
+    # A box from (-10, -5) to (90, 45) goes to x = 0 at origin (10, 5); it ends at 100, so with a gap
+    # of 20 the next box, from (0, 0) to (50, 100), starts at 120 and the third, from (30, 40) to
+    # (60, 70), at 120 + 50 + 20 = 190, at origin (190 - 30, -40)
+    assert tcl(tmp_path, "puts [row_origins {{-10 -5 90 45} {0 0 50 100} {30 40 60 70}} 20]") == [
+        "{10 5} {120 0} {160 -40}"]
+
+
+def test_channel_tracks_from_the_bottom(tmp_path):
+    # track_width is 0.30 um (60 units): A centred at 1,000 + 30; B, 400 wide, starts at
+    # 1,000 + 60 + 160 = 1,220 and is centred at 1,420; C starts at 1,220 + 400 + 160 = 1,780 and
+    # is centred at 1,810; the channel's top is 1,780 + 60 = 1,840
+    lines = tcl(tmp_path, """
+set tracks [channel_tracks {A B C} [dict create B 400] 1000 160]
+dict for {net track} $tracks { puts "$net $track" }
+puts "top $channel_top"
+""")
+    assert lines == ["A 1030 60", "B 1420 400", "C 1810 60", "top 1840"]
+
+
+@pytest.mark.parametrize("width, offsets", [
+    # One via for each whole um of width, 1 um (200 units) apart about the centre, and at least one
+    (60, "0"), (399, "0"), (400, "-100 100"), (600, "-200 0 200")])
+def test_via_offsets_across_a_track(tmp_path, width, offsets):
+    assert tcl(tmp_path, f"puts [via_offsets {width}]") == [offsets]
+
+
+# A stand-in MiM unit: 5,700 units wide and high from -2,800, its contact from -2,500 to 2,500
+MIM_UNIT = "set unit [dict create cell u extent {-2800 -2800 2900 2900} contact {-2500 -2500 2500 2500}]\n"
+
+
+def test_mim_array_size_and_contact_places(tmp_path):
+    # mim_gap is 1.20 um (240 units), so the pitch is 5,700 + 240 = 5,940; three columns are
+    # 2 x 5,940 + 5,700 = 17,580 wide and two rows 5,940 + 5,700 = 11,640 high. With the lower left
+    # corner at (1,000, 2,000) the first unit's origin is at 1,000 + 2,800 and its contact's centre
+    # at 0 from there, so the columns' contacts lie at 3,800, 9,740 and 15,680 and the rows' at
+    # 4,800 and 10,740
+    lines = tcl(tmp_path, MIM_UNIT + """
+puts [mim_array_size $unit 3 2]
+puts [mim_contact_places $unit 3 2 1000 2000]
+""")
+    assert lines == ["5940 5940 17580 11640", "{3800 9740 15680} {4800 10740}"]
+
+
+def test_mim_unit_over_30_um_fails(tmp_path):
+    done = run_tcl(tmp_path, "mim_unit 30.01 20")
+    assert done.returncode != 0 and "limited to 30 um" in done.stderr
+
+
+PORTS_MAG = """magic
+tech sky130A
+{scale}timestamp 1
+<< labels >>
+rlabel metal3 100 200 160 260 0 VDD
+port 1 nsew power bidirectional
+rlabel metal1 0 0 10 10 0 inner
+flabel metal3 s 300 -40 360 20 0 FreeSans 400 0 0 0 VCTRL
+port 2 nsew signal bidirectional
+<< end >>
+"""
+
+
+@pytest.mark.parametrize("scale, vdd, vctrl", [
+    ("magscale 1 2\n", "100 200 160 260", "300 -40 360 20"),
+    # A file in lambda: twice the figures in internal units
+    ("", "200 400 320 520", "600 -80 720 40")])
+def test_read_mag_ports_takes_labels_with_a_port_line(tmp_path, scale, vdd, vctrl):
+    # The label "inner" has no port line and is left out
+    (tmp_path / "cell.mag").write_text(PORTS_MAG.format(scale=scale))
+    lines = tcl(tmp_path, "dict for {net box} [read_mag_ports cell.mag] { puts \"$net $box\" }")
+    assert lines == [f"VDD {vdd}", f"VCTRL {vctrl}"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (PORTS_MAG.format(scale="").replace("rlabel metal3 100 200 160 260 0 VDD\n", ""), "port line without a label"),
+    ("magic\ntech sky130A\n<< labels >>\nrlabel metal1 0 0 10 10 0 inner\n<< end >>\n", "has no ports"),
+    # A garbled label line is not a label, so its port line has none before it
+    (PORTS_MAG.format(scale="").replace("rlabel metal3 100 200 160 260 0 VDD", "rlabel metal3 100 200 VDD"),
+     "port line without a label")])
+def test_read_mag_ports_refuses_a_bad_file(tmp_path, text, message):
+    (tmp_path / "cell.mag").write_text(text)
+    done = run_tcl(tmp_path, "puts [read_mag_ports cell.mag]")
+    assert done.returncode != 0 and message in done.stderr
+
+
+def test_read_mag_ports_of_a_missing_file_fails(tmp_path):
+    done = run_tcl(tmp_path, "puts [read_mag_ports missing.mag]")
+    assert done.returncode != 0 and "missing.mag" in done.stderr
+
+
+def test_unit_box_of_one_cell_written_and_read(tmp_path):
+    # Two units of A, from (0, 100) to (50, 150) and from (60, 90) to (110, 140), and one of B
+    # further out: A's box is (0, 90) to (110, 150)
+    lines = tcl(tmp_path, """
+set placed_units {{A 0 100 50 150} {B 500 500 600 600} {A 60 90 110 140}}
+write_unit_box box.txt A
+puts [read_box box.txt]
+""")
+    assert lines == ["0 90 110 150"]
+
+
+def test_unit_box_of_a_cell_never_placed_fails(tmp_path):
+    done = run_tcl(tmp_path, "set placed_units {{A 0 0 1 1}}\nwrite_unit_box box.txt C")
+    assert done.returncode != 0 and "no unit of C was placed" in done.stderr
+
+
+@pytest.mark.parametrize("text", ["", "0 90 110\n", "0 90 x 150\n"])
+def test_read_box_refuses_a_garbled_file(tmp_path, text):
+    (tmp_path / "box.txt").write_text(text)
+    done = run_tcl(tmp_path, "puts [read_box box.txt]")
+    assert done.returncode != 0 and "holds no box" in done.stderr
