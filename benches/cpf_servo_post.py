@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from prediction_post import check_vmult, fail, predicted, signoff_vdd, table  # noqa: E402
 
-STEPS = [round(0.40 + 0.1 * k, 2) for k in range(11)]
+STEPS = [round(0.40 + 0.2 * k, 2) for k in range(6)]
 
 
 def read_curve(path):

@@ -11,8 +11,9 @@ So the deck runs twice:
 1. On the schematic (build/xschem/cp_filter.spice), with the same models, where every point
    converges in a fraction of a second; with start_pass = 1 the deck's control block writes each
    point's operating point (print all) to start_K.txt.
-2. On $SIGNOFF_NETLIST, with a .nodeset on every node of the cell: each piece of a net that the
-   extraction split takes its net's voltage at the point, chosen by the deck's parameter pt.
+2. On $SIGNOFF_NETLIST, with a .nodeset on every node of the cell off ground: each piece of a net
+   that the extraction split takes its net's voltage at the point, chosen by the deck's parameter
+   pt. The pieces of the ground net start at 0 V, which is their value.
 
 The post command then reads the second run's files in $SIGNOFF_DIR and prints the figures.
 Any point that still needed stepping is named on stderr and counted in start.txt.
@@ -200,7 +201,8 @@ def main():
     log = run_ngspice(folder, "run", f"{title}\n.include {header}\n.include {netlist}\n{run_body}\n"
                                       f".include nodesets.spice\n")
     stepped = len(STEPPING.findall(log))
-    (folder / "start.txt").write_text(f"points {len(starts)}\nstepping {stepped}\nnodesets {len(lines)}\n")
+    nodesets = sum(line.startswith(".nodeset") for line in lines)
+    (folder / "start.txt").write_text(f"points {len(starts)}\nstepping {stepped}\nnodesets {nodesets}\n")
     if stepped:
         print(f"start: {stepped} operating points needed stepping; see {folder / 'run.log'}", file=sys.stderr)
 

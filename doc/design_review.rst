@@ -127,8 +127,11 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
      - The MiM for C and C3 needs about 17,500 to 18,000 um2, not 15,000.
      - Degrades the area stretch row
      - Transistors, the servo capacitor and R go under the MiM. In the committed cap_multiplier
-       layout, 754 of the 1,371 um2 of diffusion lie under the MiM array.
-     - Not built yet: ``cp_filter.area_um2``.
+       layout, 754 of the 1,371 um2 of diffusion lie under the MiM array, and C3 lies wholly over
+       the servo's capacitor in ``cp_filter``. R is not under a MiM: it lies above the charge
+       pump, where the cells' heights leave room.
+     - ``cp_filter.area_um2`` (stretch): 178,680 um2 in signoff's lvs, against at most 30,000;
+       the three cells alone take 138,591 um2, so the row is out of reach at this design point.
    * - 10
      - The phase detector's half-period sampling delay takes the example loop's margin from 60 to
        about 56.5 deg.
@@ -436,11 +439,13 @@ The solver and CI's budget
      - Blocks CI with cp_filter extracted
      - ``benches/start.py`` runs each of the top cell's decks twice: on the schematic, which
        writes the operating point of every point, and on the extracted cell with a ``.nodeset``
-       on every one of its 3,788 nodes, each piece of a net at its net's voltage at that point,
+       on each of its 3,723 nodes off VSS, each piece of a net at its net's voltage at that point,
        chosen by the deck's ``pt``. Each point is a fresh ``op`` after ``reset``: a DC sweep from
-       a converged point to the next 50 mV away still needed stepping at one point of ten. A
-       mismatch sample of cpf_dc runs a short form of 7 points (both off at every VCTRL, and
-       each switch on at 0.9 V) against 15.
+       a converged point to the next 50 mV away still needed stepping at one point of ten, and
+       UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19
+       corner and supply runs and 9 of 40 samples of cpf_dc (a trial deck, not kept, run by
+       ``signoff sim``; two runs were stopped unfinished). A mismatch sample of cpf_dc runs
+       a short form of 7 points (both off at every VCTRL, and each switch on at 0.9 V) against 15.
      - ``tests/test_start.py``: cpf_dc at tt on the extracted cell with no stepping, and the same
        Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. No stepping at
        any corner, supply point or sample of cpf_dc, cpf_servo, cpf_start and cpf_track in

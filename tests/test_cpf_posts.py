@@ -13,7 +13,7 @@ from conftest import ROOT
 
 LEAK_POST = ROOT / "benches/cpf_dc_post.py"
 SERVO_POST = ROOT / "benches/cpf_servo_post.py"
-STEPS = [f"{0.40 + 0.1 * k:.2f}" for k in range(11)]
+STEPS = [f"{0.40 + 0.2 * k:.2f}" for k in range(6)]
 VCTRL = (0.4, 0.65, 0.9, 1.15, 1.4)
 STATE_ORDER = ("off", "up", "dn")
 SHORT = {("off", vctrl) for vctrl in VCTRL} | {("up", 0.9), ("dn", 0.9)}
@@ -270,7 +270,7 @@ def test_leak_without_vdd_fails(tmp_path, vdd):
 
 @pytest.mark.parametrize("vdd", [None, "x"])
 def test_unity_gain_without_vdd_fails(tmp_path, vdd):
-    servo_files(tmp_path, [30.0] * 11)
+    servo_files(tmp_path, [30.0] * 6)
     done = run(SERVO_POST, tmp_path, vdd=vdd)
     assert done.returncode != 0 and "SIGNOFF_VDD" in done.stderr and "unity_gain_hz" not in done.stdout
 
@@ -336,18 +336,18 @@ def servo_files(folder, unity, skip=None, states=None):
 
 
 def test_unity_gain_is_the_largest_crossing_times_the_factor(tmp_path):
-    # |T| = f_u / f crosses 1 at f_u; the largest, 60 Hz at 0.9 V, times 1.1 is 66 Hz
-    unity = [30.0] * 11
-    unity[5] = 60.0
+    # |T| = f_u / f crosses 1 at f_u; the largest, 60 Hz at 0.6 V, times 1.1 is 66 Hz
+    unity = [30.0] * 6
+    unity[1] = 60.0
     servo_files(tmp_path, unity)
     done = run(SERVO_POST, tmp_path, factor=1.1)
     assert figure(done, "unity_gain_hz") == pytest.approx(66.0, rel=1e-3)
-    assert figure(done, "unity_gain_at_v") == pytest.approx(0.9)
+    assert figure(done, "unity_gain_at_v") == pytest.approx(0.6)
 
 
-@pytest.mark.parametrize("place", [0, 10])
+@pytest.mark.parametrize("place", [0, 5])
 def test_unity_gain_largest_at_either_end(tmp_path, place):
-    unity = [40.0] * 11
+    unity = [40.0] * 6
     unity[place] = 50.0
     servo_files(tmp_path, unity)
     done = run(SERVO_POST, tmp_path)
@@ -357,7 +357,7 @@ def test_unity_gain_largest_at_either_end(tmp_path, place):
 
 @pytest.mark.parametrize("crossing", [99.9, 100.1])
 def test_unity_gain_just_either_side_of_the_limit(tmp_path, crossing):
-    servo_files(tmp_path, [crossing] * 11)
+    servo_files(tmp_path, [crossing] * 6)
     value = figure(run(SERVO_POST, tmp_path), "unity_gain_hz")
     assert value == pytest.approx(crossing, rel=1e-4)
     assert (value <= 100) == (crossing < 100)
@@ -365,19 +365,19 @@ def test_unity_gain_just_either_side_of_the_limit(tmp_path, crossing):
 
 def test_unity_gain_without_a_crossing_fails(tmp_path):
     # A loop gain under 1 over the whole sweep gives no figure, not a small one
-    servo_files(tmp_path, [0.01] * 11)
+    servo_files(tmp_path, [0.01] * 6)
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and "does not fall through 1" in done.stderr
 
 
 def test_unity_gain_with_a_missing_step_fails(tmp_path):
-    servo_files(tmp_path, [30.0] * 11, skip="0.90")
+    servo_files(tmp_path, [30.0] * 6, skip="0.80")
     done = run(SERVO_POST, tmp_path)
-    assert done.returncode != 0 and "servo_0.90 is missing" in done.stderr
+    assert done.returncode != 0 and "servo_0.80 is missing" in done.stderr
 
 
 def test_unity_gain_with_a_garbled_file_fails(tmp_path):
-    servo_files(tmp_path, [30.0] * 11)
+    servo_files(tmp_path, [30.0] * 6)
     (tmp_path / "servo_1.00").write_text("frequency gain\n")
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and "unreadable line" in done.stderr
@@ -437,18 +437,18 @@ def test_point_where_the_bench_clamp_conducts_fails(tmp_path, vmult, verdict):
 @pytest.mark.parametrize("vmult, words", [
     # -3.7 V, the state of one ff_cold step before the bench clamp, and just outside either rail
     (-3.7, "outside the rails"), (-0.001, "outside the rails"), (1.801, "outside the rails"),
-    # inside the rails but past the clamp's dead band either way
-    (1.401, "bench clamp"), (0.399, "bench clamp")])
+    # inside the rails but past the clamp's dead band either way, at the step of 0.8 V
+    (1.301, "bench clamp"), (0.299, "bench clamp")])
 def test_unity_gain_from_a_step_with_a_bad_state_fails(tmp_path, vmult, words):
-    servo_files(tmp_path, [30.0] * 11, states={"0.90": vmult})
+    servo_files(tmp_path, [30.0] * 6, states={"0.80": vmult})
     done = run(SERVO_POST, tmp_path)
     assert done.returncode != 0 and words in done.stderr and "unity_gain_hz" not in done.stdout
 
 
-@pytest.mark.parametrize("vmult", [1.399, 0.401, 0.0, 1.8])
+@pytest.mark.parametrize("vmult", [1.299, 0.301, 0.0, 1.8])
 def test_unity_gain_from_a_state_just_inside_passes(tmp_path, vmult):
-    place = {1.399: "0.90", 0.401: "0.90", 0.0: "0.40", 1.8: "1.40"}[vmult]
-    servo_files(tmp_path, [30.0] * 11, states={place: vmult})
+    place = {1.299: "0.80", 0.301: "0.80", 0.0: "0.40", 1.8: "1.40"}[vmult]
+    servo_files(tmp_path, [30.0] * 6, states={place: vmult})
     assert figure(run(SERVO_POST, tmp_path), "unity_gain_hz") == pytest.approx(30.0, rel=1e-3)
 
 
@@ -456,7 +456,7 @@ def test_unity_gain_from_a_state_just_inside_passes(tmp_path, vmult):
                                          (" 0 1.0 0 1.0 0 0\n", "expected one row of four numbers"),
                                          (" 0 x 0 1.0\n", "unreadable row"), (" 0 1.0 0 0.95\n", "not a step at 1")])
 def test_unity_gain_with_a_missing_or_garbled_state_fails(tmp_path, text, words):
-    servo_files(tmp_path, [30.0] * 11)
+    servo_files(tmp_path, [30.0] * 6)
     if text is None:
         (tmp_path / "servo_op_1.00").unlink()
     else:

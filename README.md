@@ -1,6 +1,6 @@
 # achene-loop
 
-achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Three of its four cells are laid out: `cap_multiplier`, which carries the loop filter's large capacitor, `charge_pump`, which also biases the multiplier, and `dc_servo`, which holds the multiplier's DC error current at zero. The top cell `cp_filter` has a schematic only.
+achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Its four cells are laid out: `cap_multiplier`, which carries the loop filter's large capacitor, `charge_pump`, which also biases the multiplier, `dc_servo`, which holds the multiplier's DC error current at zero, and the top cell `cp_filter`, which places the three with the loop filter's R and C3.
 
 ## What you need
 
@@ -220,13 +220,26 @@ The top cell's zero resistor R is a res_xhigh_po_1p41 of 10.76 um, 15.94 kOhm at
 | VCTRL | output | node | 0.4 to 1.4 V | the loop filter node that drives the VCO |
 | VMULT | analog | node | 0.4 to 1.4 V | the multiplied-capacitor node, for test |
 
+Each port is labelled on a metal3 pin that reaches the cell's top edge, at the right end of the routing channel, in the order of the table from the left, 1.4 um apart.
+
 ### Layout
 
-The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, and `draw_row_cell`, which draws a cell of rows in its two rings from its device lists. Each cell script keeps its own device list, net order, placement and ports. The library reads each generated device at its file's own scale: Magic writes a cell whose coordinates are all even in lambda without a `magscale` line, and the library once read such a cell (a 0.75 by 4 um nfet) at half its size and placed it over its neighbour, which drc and lvs caught. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 126 by 298 um (37,707 um2 in signoff's lvs at the present design point): each of the 21 pfet units, 100 um in 20 fingers 4 um long, fills a row of its own, so the pfet rows, not the MiM, now set the cell's size. The cell with the cascoded source was 115 by 119 um. With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg in that earlier cell (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). Every laid-out cell is extracted with wire resistance; see RC extraction below.
+The procedures that the cells use are in `layout/library.tcl`, which each cell script sources after naming its cell: reading the layout parameters, the rule values in one table, generating and saving a device, the net order and device lists, packing and stacking rows with their channels, placing them, the guard rings and tap rows, the trunks and the port labels, `draw_row_cell`, which draws a cell of rows in its two rings from its device lists, MiM arrays for the top cell, and the top cell's placement of subcells in a row, its channel tracks and its pins. Each cell script keeps its own device list, net order, placement and ports. The library reads each generated device at its file's own scale: Magic writes a cell whose coordinates are all even in lambda without a `magscale` line, and the library once read such a cell (a 0.75 by 4 um nfet) at half its size and placed it over its neighbour, which drc and lvs caught. `layout/cap_multiplier.tcl` draws the cell with Magic's sky130 device generators from `design/cp_filter.tcl`. The 49 mirror units (MN0, 19 MN1 units and 29 dummies) are one generated cell on a regular grid and every other device is drawn unit by unit. No transistor has a tap ring of its own: as in the charge pump, a p+ ring on VSS surrounds the nfet rows and an n+ ring in the n-well on VDD the pfet rows, with a tap row between each two rows. Each net runs on metal2 tracks in the channels between the rows and on a metal3 trunk at the right edge, where the five ports are labelled. The MiM array sits over the transistors, which use only metal1 and metal2 beneath it. The cell is 126 by 298 um (37,707 um2 in signoff's lvs at the present design point): each of the 21 pfet units, 100 um in 20 fingers 4 um long, fills a row of its own, so the pfet rows, not the MiM, now set the cell's size. The cell with the cascoded source was 115 by 119 um. With the shared rings the worst lag at ss_hot moved from 63.30 to 63.29 deg in that earlier cell (`signoff sim signoff/cp_filter.toml capmult_ac --corner ss_hot`, capacitance only). Every laid-out cell is extracted with wire resistance; see RC extraction below.
 
-`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 217 by 259 um (`make build` at the present design point; signoff's lvs gives 56,160 um2); its capacitor is not yet under a MiM, which only the top cell has.
+`layout/dc_servo.tcl` splits the 50 pF capacitor into units of five fingers and draws the cell with the library's `draw_row_cell`, as `layout/charge_pump.tcl` does: the devices packed into rows, the rows stacked with their channels, the two guard rings and tap rows, one metal3 trunk a net and the port labels. The cell is 217 by 259 um (`make build` at the present design point; signoff's lvs gives 56,160 um2). It writes the box of its capacitor's units to `build/mag/dc_servo.capacitor`, for the top cell's MiM.
 
 `layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. A row whose top would lie more than 10 um above the last tap row, because of the diffusion tracks under it, also gets a tap row of its own right under it, which its legs cross on metal1: the servo re-sized for the uncascoded multiplier source had an nfet row 18 diffusion points out of reach (Magic's LU.2). The cell is 206 by 217 um (44,724 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
+
+`layout/cp_filter.tcl` places the three cells' saved views as subcells in a row, 4 um apart: charge_pump, dc_servo and cap_multiplier, bottoms aligned (`row_origins`). A routing channel above the row holds one metal2 track a net (IREF, TRIM, VMULT, VCTRL, DN, UP, IBIAS, VSS and VDD from the bottom, the supplies 2 um wide), and each port of a cell rises to its net's track on metal3 from its label at the top of the cell's trunk (`read_mag_ports`, `channel_tracks`, `draw_channel`). C3, six MiM units of 26.99 um in three columns and two rows, lies over the servo, centred on the box of its capacitor's units, wholly over them: its 88 by 58 um cover about a quarter of that box, 162 by 126 um. Its bottom plates join on metal3 and rise to VSS, its top plates join on metal4 stripes and a bus above the array and rise to VCTRL; the script stops if the array, its bus or the columns above them would meet the servo's metal3, which lies only in its trunks at its right. R, the kit's res_xhigh_po_1p41 at the design point's length, lies above the charge pump, each end on a via stack to its track. Each of the seven ports is labelled on a metal3 pin from its track to the top edge, at the right end of the channel. The channel and the empty room above the two lower cells make the cell 568 by 315 um. Cell areas from signoff's lvs (2-core CI run below):
+
+| Cell | Size | Area |
+|---|---|---|
+| `cap_multiplier` | 126 by 298 um | 37,707 um2 |
+| `charge_pump` | 206 by 217 um | 44,724 um2 |
+| `dc_servo` | 217 by 259 um | 56,160 um2 |
+| `cp_filter` | 568 by 315 um | 178,680 um2 |
+
+The stretch row `area` asks for at most 30,000 um2 for cp_filter; the three cells alone take 138,591 um2, most of it the 8 um long sources of the charge pump, the 21 pfet units of the multiplier and the servo's 50 pF capacitor, so the row is far out of reach at this design point and is printed as unmet.
 
 ### RC extraction
 
@@ -293,21 +306,19 @@ The first two runs had the cascoded multiplier source. Without it, impedance_pha
 | `benches/cp_dc.sp` | one charge_pump, VCTRL swept from 0.4 to 1.4 V in 50 mV steps with UP on, with DN on, and with both off; a mismatch sample solves UP on and DN on at 0.9 V alone | `mismatch_0v9_pct` (abs(Iup - Idn) at 0.9 V over Icp), `mismatch_range_pct` (the largest over the sweep, over Icp at 0.9 V), `dummy_error_mv` (the largest abs(VDM - VCTRL) with both off); its post script `benches/cp_dc_post.py` checks Icp within 50 % of the prediction (a state check: the fault `up_source_half_width` moves it by 25 % and must still print its mismatch) and, for a corner run, every point of the UP and DN sweeps positive and within 0.2 % of the line through its neighbours, and prints `icp_to_prediction` and `mismatch_to_sigma` (the signed mismatch over the predicted sigma) |
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
-| `benches/cpf_dc.sp` | cp_filter with VCTRL held and swept from 0.9 V down to 0.4 V and up to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point of the six sweeps | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and for a sweep without exactly its three VCTRL points |
-| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 50 mV step from 0.4 to 1.4 V and an AC current into VMULT. DC sweeps over the steps find where the servo balances VMULT, and each step's AC run has VMULT pinned there at DC through 1e15 H, which is open in AC. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL, at most 1 uA in the pin) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
-| `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
+| `benches/cpf_dc.sp` | cp_filter with VCTRL held at 0.4 to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point: 15 points, each a fresh operating point. A mismatch sample runs a short form of 7 points, both off at every VCTRL and each switch on at 0.9 V, the points that its rows read. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and when the points differ from those of its form (full or short) |
+| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 0.2 V step from 0.4 to 1.4 V and an AC current into VMULT, 5 points a decade from 5 to 500 Hz. VMULT floats, so each step's operating point is the servo's balance, and the AC run follows it. Near its largest the unity gain is flat over VCTRL: on the extracted cell at every corner and supply point the largest over 0.1 V steps lay within 0.4 % of the largest over 50 mV steps (`signoff sim` of cpf_servo at 21f8fd2's layout), and the largest over 0.2 V steps within 1.35 % of the largest over 0.1 V steps (the 2-core CI run at 21f8fd2), against a limit of 100 Hz and figures under 61 Hz. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
+| `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end, which the deck writes and `benches/cpf_start_post.py` prints; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 | `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run. The figure moves with the transient's largest step (at tt 2.10, 3.55, 2.73 and 2.44 ms with 20, 5, 1 and 0.5 us; the deck takes 5 us), because the servo's boost fires during the ramp; read it to about 1.5 ms |
 
-cp_filter has no layout yet, so signoff runs its four benches on its schematic, with the schematics of its cells.
+The four benches of cp_filter run on its extracted netlist through `benches/start.py`, which signoff runs as each bench's command (Design review findings, finding 31). On the cell extracted with wire resistance, the decks' own starts failed: one operating point of cpf_dc at tt with the deck's six nodesets went through gmin and source stepping for 7 minutes and failed, and on main at 7b427c2 a start from the 57 named nets changed the state that one point settled in by 2.7 % of Icp. So each deck runs twice. First on the schematic, with the corner's models from signoff: there every point converges in well under a second, and the deck's control block, with `start_pass` set, writes each point's operating point. Then on the extracted netlist, with a `.nodeset` on each of its 3,723 nodes off VSS (whose pieces start at 0 V, their value): each piece that wire resistance split off a net starts at its net's voltage at that point, chosen by the deck's parameter `pt`, and each point is a fresh operating point after `reset`. No point needed gmin or source stepping at any corner, supply point or sample of the four benches (`signoff sim` of each bench at every corner and sample, and the CI run below; `start.txt` in each run folder counts them). A DC sweep from a converged point to one 50 mV away still needed stepping once in ten points, and UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19 corner and supply runs and 9 of 40 samples (a trial deck, not kept, under `signoff sim`), which is why each point starts afresh from its own. `tests/test_start.py` runs cpf_dc at tt on the extracted cell as signoff does and again from starts 30 mV off every net's value, alternately up and down: both need no stepping and give the same Icp (6.43686 uA) and leak (0.6916 %, within 4e-5 %). cpf_start ties VCTRL, VMULT and TRIM to their starting values through 1 Ohm in the schematic pass, as `.ic` ties them in the transient's own operating point; cpf_track starts from its sources' values at time 0.
 
-VMULT floats at DC in cpf_dc and cpf_servo, and ngspice can settle there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts. They appeared at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver, and starting each point from the sweep's last state, from its own `.nodeset` or from a transient did not rule them out. The first servo met them at one VCTRL step of cpf_servo at tt and at ff_cold and in three of 40 mismatch samples of cpf_dc. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The two decks therefore do four things:
+VMULT floats at DC in cpf_dc and cpf_servo. Before these starts, ngspice settled there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts: at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The decks keep two guards:
 
-- They start VMULT at VCTRL, TRIM at VDD - 1 V and both boost decisions off with a `.nodeset`.
-- A bench clamp across R (`benches/bench_clamp.spice`, which cpf_dc, cpf_servo and cpf_track include), a behavioural current that is zero within 0.5 V and at most 1 A past it, keeps the search off the strays, which the two bench diodes on VMULT that the decks held before did not. With at most 1 mA, as first drawn, sample 14 of cpf_dc at tt settled at VMULT = 3.75 V with 0.53 A from VDD at one point after every retry once the multiplier's source lost its cascode; with 1 A it gave a valid state there, and the valid states of that sample moved by about 1e-5 of their value. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
-- A sweep that still reaches a state with VMULT more than 0.4 V from VCTRL runs again with another iteration limit (`itl2` 20, 50, 100, 35), and then from its far end. cpf_servo keeps, at each step, the first state with VMULT within 0.1 V of VCTRL from its sweeps up and down, and pins VMULT there at DC for that step's AC run, since an operating point sought afresh for each step met the strays at as many as three steps of a corner.
-- The post scripts check every state that they read and fail the run rather than print a figure from a stray one: VMULT within the rails and within the clamp's 0.5 V of VCTRL at every point, and in cpf_servo at most 1 uA in the pin, which is about 3 mV of TRIM at the trim's g_t. cpf_dc's post script also checks the pump's own current at every UP and DN point against Icp at the corner in `charge_pump.prediction` of the design point.
+- A bench clamp across R (`benches/bench_clamp.spice`, which cpf_dc, cpf_servo and cpf_track include), a behavioural current that is zero within 0.5 V and at most 1 A past it, keeps the search off the strays. With at most 1 mA, as first drawn, sample 14 of cpf_dc at tt settled at VMULT = 3.75 V with 0.53 A from VDD; with 1 A it gave a valid state there. It passes nothing at a valid point, which has a few mV across R, and has no conductance in AC there.
+- The post scripts check every state that they read and fail the run rather than print a figure from a stray one: VMULT within the rails and within the clamp's 0.5 V of VCTRL at every point. cpf_dc's post script also checks the pump's own current at every UP and DN point against Icp at the corner in `charge_pump.prediction` of the design point.
 
-With these, cpf_dc gave a valid state at every point of the 21 corner runs and the 40 mismatch samples, and cpf_servo at every step of its 21 runs (`signoff sim` at commit 236374d). cpf_servo takes the servo's loop gain from the imaginary part of Y R, because at VDD = 1.62 V and VMULT = 1.4 V on the hot corners the multiplier leaves about 100 uS at VMULT (row `impedance_phase_supply`), a real part that kept |Y R - 1| above 1 at every frequency, so that the first form of the bench gave no crossing there.
+cpf_servo takes the servo's loop gain from the imaginary part of Y R, because at VDD = 1.62 V and VMULT = 1.4 V on the hot corners the multiplier leaves about 100 uS at VMULT (row `impedance_phase_supply`), a real part that kept |Y R - 1| above 1 at every frequency, so that the first form of the bench gave no crossing there.
 
 The UP and DN inputs of cp_dc and cp_supply follow the swept VDD through behavioural sources, and one copy of the cell carries both states, so a mismatch sample compares its own two sources. `benches/cp_mc.sp` is written by `benches/cp_mc_deck.py`. It is not in the sign-off configuration: ngspice 45 takes about 0.8 MB for each of the kit's transistors, and Magic extracts one for each finger. With the cell at 137 fingers, 25 copies took 63 s and 2.8 GB and 50 copies 222 s and 5.5 GB on this machine; the cell now has 249 fingers, and 400 copies would need about 80 GB. Row `mismatch_prediction` therefore stays open. The project's own stretch row `mismatch_sigma_samples` stands in for it: the sigma of `mismatch_to_sigma` over the 40 samples of cp_dc, which has about 11 % of sampling error against the 3.5 % of 400 copies.
 
@@ -374,10 +385,11 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_solver.py` | One bench of each kind on the schematics with ngspice's default solver and with KLU, each figure within a stated tolerance: cp_dc (a DC sweep, 1e-4), cpf_dc (the servo's nA points: leak and offset 1 %, supply current 0.2 %), capmult_ac (AC, 1e-5) and cpf_track (a transient, 5 %) |
 | `tests/test_cp_benches.py` | The measurements of cp_dc and cp_supply on stand-ins of known currents (`tests/cases/cp_fakes.spice`): the mismatch at 0.9 V and over the range, its sign, Icp and the dummy-node error against hand calculations with the larger source on either side, and the larger supply shift with the two sources in either order; cp_dc's short form for a mismatch sample, which gives the same mismatch, Icp and signed mismatch at 0.9 V and no figure over the range |
 | `tests/test_post.py` | The post scripts of capmult_ac and cp_dc against hand calculations, a signed mismatch of either sign, and a missing or garbled input; for cp_dc also Icp just either side of 50 % of the prediction and at the half-width fault's 75 %, a smooth sweep, a point 1.4 % off its neighbours inside and at each end of the UP and the DN sweep and one just either side of 0.2 %, a point that is not positive, a sweep short of a point, and a missing or garbled sweep |
-| `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, and a generated cell read at each of Magic's scales (and another scale, refused) |
+| `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, a generated cell read at each of Magic's scales (and another scale, refused); for the top cell, cells placed in a row with unequal boxes, channel tracks of unequal widths, the vias across a track, a MiM array's size and contact places, a MiM unit over 30 um (refused), a cell's ports read from its labels at either scale (a label without a port line left out; a port line without a label, no ports, a garbled label line and a missing file refused), and the box of one cell's units written and read (a cell never placed and a garbled box refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_cpf_posts.py` | The post scripts of cpf_dc and cpf_servo: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, a sweep written from its far end, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled file of each kind, a sweep without its VCTRL points, a missing prediction, and the deck's written files against the script's. For both, VDD unset or not a number, and the one bench clamp of cpf_dc, cpf_servo and cpf_track, whose dead band is the post scripts' 0.5 V. For cpf_servo also a step whose state lies outside either rail, past the clamp's band or with the pin just over 1 uA either way, and a missing or garbled state |
+| `tests/test_start.py` | The starts of the top cell's benches (`benches/start.py`): an extracted node's name in the schematic's operating point (a piece of a port's net, of a subcell's net, of a top net), the nodes of a subcircuit with a continuation line, nodesets chosen by point with unequal values, a net missing from the operating point, a missing or garbled listing or netlist, signoff's variables unset, a deck without a start pass; and cpf_dc at tt on the extracted cell, from the schematic's operating points and from starts 30 mV off every net's value, with no stepping and the same Icp and leak |
+| `tests/test_cpf_posts.py` | The post scripts of cpf_dc, cpf_servo and cpf_start: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled points file (a line without its value, a name out of order, a point short, twice or unknown, VCTRL off its point, a point left out) or form, the short form's seven points, each form's points under the other, a missing prediction, and the deck's points and forms against the script's. For both, VDD unset or not a number, and the one bench clamp of cpf_dc, cpf_servo and cpf_track, whose dead band is the post scripts' 0.5 V. For cpf_servo also a step whose state lies outside either rail or past the clamp's band, and a missing or garbled state. For cpf_start a missing, garbled, zero or negative recovery time, and the deck's largest of its four transients |
 | `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
