@@ -7,8 +7,8 @@ cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
 * Step pt holds VCTRL at 0.4 V + pt x 0.2 V; VMULT floats, so each step's operating point is the
 * servo's balance there. Near its largest the unity gain over VCTRL is flat: on the extracted cell
 * at every corner and supply point, the largest over 0.1 V steps lay within 0.4 % of that over
-* 50 mV steps (signoff sim of cpf_servo at 21f8fd2's layout), and the largest over 0.2 V steps
-* within 1.35 % of that over 0.1 V steps (the 2-core CI run at 21f8fd2)
+* 50 mV steps (signoff sim of cpf_servo with C3 at its first place, before 21f8fd2), and the
+* largest over 0.2 V steps within 1.35 % of that over 0.1 V steps (the 2-core CI run at 21f8fd2)
 .param pt=0
 .param start_pass=0
 .param held={0.4 + 0.2 * pt}

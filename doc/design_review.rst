@@ -447,7 +447,8 @@ The solver and CI's budget
        ``signoff sim``; two runs were stopped unfinished). A mismatch sample of cpf_dc runs
        a short form of 7 points (both off at every VCTRL, and each switch on at 0.9 V) against 15.
      - ``tests/test_start.py``: cpf_dc at tt on the extracted cell with no stepping, and the same
-       Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. No stepping at
-       any corner, supply point or sample of cpf_dc, cpf_servo, cpf_start and cpf_track in
-       ``signoff sim`` at 5b5b0c0 (see the README's time budget).
+       Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. The 2-core CI
+       run at c292643: no stepping in any of the 96 runs of cpf_dc, cpf_servo, cpf_start and
+       cpf_track, 3,401 s in all (the README's time budget). cpf_track at tt_cold stopped later
+       in its transient, at the DN edge (README, Notes).
 

@@ -245,7 +245,7 @@ The stretch row `area` asks for at most 30,000 um2 for cp_filter; the three cell
 
 Every laid-out cell is extracted with wire resistance (`parasitics = "rc"` in `signoff/cp_filter.toml`), and every bench runs on ngspice's KLU solver (`[spice] options = "klu"`), which ngspice 45 here is built with but does not use unless told (Design review findings, finding 26). With the default solver (Sparse 1.3) the charge pump's benches were 5 to 15 times slower with wire resistance than with capacitance only: the bodies of its 249 fingers sit on the tap rows and n-well, and with their resistance the supply nets couple every device, which left ngspice a matrix with 32,562 fill-ins against 4,516 with the supply nets made ideal (a probe of the netlist with ring contacts 30 um apart), and about twice the gmin stepping. The RC run found a real fault, which is now mended: with each mirror device drawn as one block, the UP/DOWN mismatch at tt was 1.18 % with RC against 0.034 % with capacitance only, from drops of up to 2.4 mV along 330 um of supply track; with the mirror units interleaved it is 0.075 %.
 
-`tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over its 18 points, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. Two benches do not take KLU as they are. cp_dc, on the charge pump extracted with RC, settled one point of its UP sweep at ff_hot 1.4 % under its neighbours (VCTRL = 0.85 V), which read `mismatch_range_pct` as 1.44 % against 0.092 % with the default solver; with ngspice's gmin at 1e-15 S in place of 1e-12 S the point lies on the curve, at the same speed, and `mismatch_0v9_pct` at tt moves by 2e-4 of itself, so its deck sets it, and its post script checks every point against its neighbours. cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
+`tests/test_solver.py` runs one bench of each kind at one corner on the schematics with and without KLU: cp_dc (a DC sweep) agreed to 4e-8, capmult_ac (AC) to 1e-10, cpf_dc's leak and offset (the servo's nA operating points) to 1e-5, and cpf_track's settling (a transient) exactly. cpf_dc's supply current, the largest over the 18 points of the deck of that time, moved by 0.07 %: at VCTRL = 0.65 V the two solvers settled the VDD current 0.13 to 0.26 uA apart. Two benches do not take KLU as they are. cp_dc, on the charge pump extracted with RC, settled one point of its UP sweep at ff_hot 1.4 % under its neighbours (VCTRL = 0.85 V), which read `mismatch_range_pct` as 1.44 % against 0.092 % with the default solver; with ngspice's gmin at 1e-15 S in place of 1e-12 S the point lies on the curve, at the same speed, and `mismatch_0v9_pct` at tt moves by 2e-4 of itself, so its deck sets it, and its post script checks every point against its neighbours. cp_supply sweeps VDD, and on the charge pump extracted with RC, KLU failed gmin stepping at every VDD point and fell back to source stepping (57.7 s at tt against 8.6 s with Sparse). Its deck therefore adds `.option rshunt=1e12`, 1e12 Ohm from every node to ground (under 2 pA a node), which let KLU converge at every point in 1.9 s and moved `supply_shift_pct` at tt from 0.05162 to 0.05174 %. cp_dc, where the same shunts gave no speed and moved the mismatch by 0.6 %, has none.
 
 One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `taskset -c 2,3 signoff sim signoff/cp_filter.toml BENCH --corner tt --samples 0` (and `--samples 2` for the sampled benches, whose corner run is the one shown) at commit c4720d5, timed from each run's deck to its log, while the 2-core CI run of the same commit used cores 0 and 1:
 
@@ -261,7 +261,7 @@ One run of each bench kind at tt on 2 cores with every cell RC and KLU, from `ta
 
 In all, about 440 s of spec runs on 2 cores at tt's pace, against 1,937 s for the spec stage of the 2-core CI run at 77c1bfe, with the charge pump at capacitance only and the default solver.
 
-The mismatch samples of cp_dc and capmult_ac run a short form, chosen in the deck by the kit's `MC_MM_SWITCH`, which signoff sets to 1 for a sample. A cp_dc sample solves UP on and DN on at VCTRL = 0.9 V alone: its rows (`mismatch_0v9_mc` and the stretch row `mismatch_sigma_samples`) read the mismatch at 0.9 V, so it leaves out the sweeps over 0.4 to 1.4 V and the dummy node with both off, which rows `mismatch_range` and the buffer's figure read at the corners only. A capmult_ac sample leaves out the 25-point sweep of the lag from 20 to 500 kHz, which no sampled row reads (`ceff_ratio_mc` reads Ceff at 1 kHz). cpf_dc's samples run whole: `control_leak_mc` reads the leak at every point with both off, and the UP and DN points that give Icp. Each bench runs all the points of one corner and supply point in one ngspice process; signoff runs each supply and VMULT point of a row's `at` as its own run.
+The mismatch samples of cp_dc and capmult_ac run a short form, chosen in the deck by the kit's `MC_MM_SWITCH`, which signoff sets to 1 for a sample. A cp_dc sample solves UP on and DN on at VCTRL = 0.9 V alone: its rows (`mismatch_0v9_mc` and the stretch row `mismatch_sigma_samples`) read the mismatch at 0.9 V, so it leaves out the sweeps over 0.4 to 1.4 V and the dummy node with both off, which rows `mismatch_range` and the buffer's figure read at the corners only. A capmult_ac sample leaves out the 25-point sweep of the lag from 20 to 500 kHz, which no sampled row reads (`ceff_ratio_mc` reads Ceff at 1 kHz). cpf_dc's samples run a short form too (since 21f8fd2, with cp_filter extracted): `control_leak_mc` reads the leak at every point with both off, and the UP and DN points at 0.9 V that give Icp, so a sample solves those 7 points of the 15. Each bench runs all the points of one corner and supply point in one ngspice process; signoff runs each supply and VMULT point of a row's `at` as its own run.
 
 Resistor counts of the extracted netlists, and one run of each bench on one core at tt (capmult_ac at ss_hot) with other runs on the other cores, all with the default solver. "Before" is the state before RC extraction came in (commit 8ea30a6); "now" is the layout at 0bb048f, with the cascoded multiplier source. The cap_multiplier count before is the plan's, from a trial with a ring around every transistor, not rerun here. Without its source cascode, the present cap_multiplier has 6,296 resistors (21 pfet units of 20 fingers each) and charge_pump 2,546.
 
@@ -307,11 +307,11 @@ The first two runs had the cascoded multiplier source. Without it, impedance_pha
 | `benches/cp_supply.sp` | VDD swept from 1.62 to 1.98 V in 60 mV steps at VCTRL = 0.9 V, UP on and then DN on | `supply_shift_pct`, the larger change of the UP or DOWN current from its value at 1.8 V |
 | `benches/cp_mc.sp` | 400 copies of charge_pump in one deck, UP on and then DN on at VCTRL = 0.9 V | its post script `benches/cp_mc_post.py` prints `sigma_ratio`, the sigma of the 400 signed mismatches over the predicted sigma |
 | `benches/cpf_dc.sp` | cp_filter with VCTRL held at 0.4 to 1.4 V in 0.25 V steps, both off, UP on and DN on, VMULT floating behind R so that the servo balances at each point: 15 points, each a fresh operating point. A mismatch sample runs a short form of 7 points, both off at every VCTRL and each switch on at 0.9 V, the points that its rows read. The deck writes VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current at every point | its post script `benches/cpf_dc_post.py` checks every point and then prints `supply_current_ua` (VDD, which feeds the IBIAS source too, the largest over every point), `leak_pct`, the largest current into VCTRL with both off over Icp at 0.9 V, with the part through R divided by R's temperature factor, `offset_mv`, VMULT - VCTRL with both off at 0.9 V, and `offset_to_sigma`, that offset over the tool's predicted offset sigma at tt. The run fails with no figure at a point with VMULT outside 0 to VDD or more than 0.5 V from VCTRL, or a VDD current that does not flow out of VDD, at a point with UP or DN on whose pump current (the current into VCTRL less the part through R) has the wrong sign or lies more than 20 % from the corner's predicted Icp, and when the points differ from those of its form (full or short) |
-| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 0.2 V step from 0.4 to 1.4 V and an AC current into VMULT, 5 points a decade from 5 to 500 Hz. VMULT floats, so each step's operating point is the servo's balance, and the AC run follows it. Near its largest the unity gain is flat over VCTRL: on the extracted cell at every corner and supply point the largest over 0.1 V steps lay within 0.4 % of the largest over 50 mV steps (`signoff sim` of cpf_servo at 21f8fd2's layout), and the largest over 0.2 V steps within 1.35 % of the largest over 0.1 V steps (the 2-core CI run at 21f8fd2), against a limit of 100 Hz and figures under 61 Hz. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
+| `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 0.2 V step from 0.4 to 1.4 V and an AC current into VMULT, 5 points a decade from 5 to 500 Hz. VMULT floats, so each step's operating point is the servo's balance, and the AC run follows it. Near its largest the unity gain is flat over VCTRL: on the extracted cell at every corner and supply point the largest over 0.1 V steps lay within 0.4 % of the largest over 50 mV steps (`signoff sim` of cpf_servo with C3 at the servo's top edge, its first place, before 21f8fd2), and the largest over 0.2 V steps within 1.35 % of the largest over 0.1 V steps (the 2-core CI run at 21f8fd2), against a limit of 100 Hz and figures under 61 Hz. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V and above the clamp, four 60 ms transients | `travel_ms`, the longest time from release to VCTRL passing the far end, which the deck writes and `benches/cpf_start_post.py` prints; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 | `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run. The figure moves with the transient's largest step (at tt 2.10, 3.55, 2.73 and 2.44 ms with 20, 5, 1 and 0.5 us; the deck takes 5 us), because the servo's boost fires during the ramp; read it to about 1.5 ms |
 
-The four benches of cp_filter run on its extracted netlist through `benches/start.py`, which signoff runs as each bench's command (Design review findings, finding 31). On the cell extracted with wire resistance, the decks' own starts failed: one operating point of cpf_dc at tt with the deck's six nodesets went through gmin and source stepping for 7 minutes and failed, and on main at 7b427c2 a start from the 57 named nets changed the state that one point settled in by 2.7 % of Icp. So each deck runs twice. First on the schematic, with the corner's models from signoff: there every point converges in well under a second, and the deck's control block, with `start_pass` set, writes each point's operating point. Then on the extracted netlist, with a `.nodeset` on each of its 3,723 nodes off VSS (whose pieces start at 0 V, their value): each piece that wire resistance split off a net starts at its net's voltage at that point, chosen by the deck's parameter `pt`, and each point is a fresh operating point after `reset`. No point needed gmin or source stepping at any corner, supply point or sample of the four benches (`signoff sim` of each bench at every corner and sample, and the CI run below; `start.txt` in each run folder counts them). A DC sweep from a converged point to one 50 mV away still needed stepping once in ten points, and UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19 corner and supply runs and 9 of 40 samples (a trial deck, not kept, under `signoff sim`), which is why each point starts afresh from its own. `tests/test_start.py` runs cpf_dc at tt on the extracted cell as signoff does and again from starts 30 mV off every net's value, alternately up and down: both need no stepping and give the same Icp (6.43686 uA) and leak (0.6916 %, within 4e-5 %). cpf_start ties VCTRL, VMULT and TRIM to their starting values through 1 Ohm in the schematic pass, as `.ic` ties them in the transient's own operating point; cpf_track starts from its sources' values at time 0.
+The four benches of cp_filter run on its extracted netlist through `benches/start.py`, which signoff runs as each bench's command (Design review findings, finding 31). On the cell extracted with wire resistance, the decks' own starts failed: one operating point of cpf_dc at tt with the deck's six nodesets went through gmin and source stepping for 7 minutes and failed, and on main at 7b427c2 a start from the 57 named nets changed the state that one point settled in by 2.7 % of Icp. So each deck runs twice. First on the schematic, with the corner's models from signoff: there every point converges in well under a second, and the deck's control block, with `start_pass` set, writes each point's operating point. Then on the extracted netlist, with a `.nodeset` on each of its 3,723 nodes off VSS (whose pieces start at 0 V, their value): each piece that wire resistance split off a net starts at its net's voltage at that point, chosen by the deck's parameter `pt`, and each point is a fresh operating point after `reset`. No operating point needed gmin or source stepping in the 96 runs of the four benches in the 2-core CI run at c292643 (`start.txt` in each run folder counts them, and the log of cpf_track at tt_cold, whose transient stopped later at a switch edge; see Notes). A DC sweep from a converged point to one 50 mV away still needed stepping once in ten points, and UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19 corner and supply runs and 9 of 40 samples (a trial deck, not kept, under `signoff sim`), which is why each point starts afresh from its own. `tests/test_start.py` runs cpf_dc at tt on the extracted cell as signoff does and again from starts 30 mV off every net's value, alternately up and down: both need no stepping and give the same Icp (6.43686 uA) and leak (0.6916 %, within 4e-5 %). cpf_start ties VCTRL, VMULT and TRIM to their starting values through 1 Ohm in the schematic pass, as `.ic` ties them in the transient's own operating point; cpf_track starts from its sources' values at time 0.
 
 VMULT floats at DC in cpf_dc and cpf_servo. Before these starts, ngspice settled there at stray states, with VMULT volts outside the rails and up to 0.6 A in forward-biased drain junctions of the multiplier, which its own operating-point search accepts: at some points of some corners and samples, a different point for each iteration limit, step, sweep direction and solver. One sample of cpf_dc settled at its first UP point with VMULT at -3.26 V and 0.508 A flowing, and read a leak of 0.00013 % where the true figure was 5.2 %. The decks keep two guards:
 
@@ -358,7 +358,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit c4720d5 (see Timed CI runs). In that run drc, lvs and pex pass for cap_multiplier, charge_pump and dc_servo, each extracted with wire resistance; cp_filter has a schematic only, so signoff runs its rows on that schematic and holds each of them open until its layout exists. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 1.44 %, at ff_hot), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). With capacitance only (8-core CI run at b9c4dab) `mismatch_range` was at most 0.153 %; with wire resistance it was 0.09 to 0.19 % at six corners and 1.44 % at ff_hot, from one point of the UP sweep that KLU settled 1.4 % under its neighbours. With ngspice's gmin at 1e-15 S in cp_dc, ff_hot reads 0.092 %, as with the default solver, and cp_dc's post script now fails a sweep with a point off its neighbours (`signoff sim signoff/cp_filter.toml cp_dc --samples 2` after the change: `mismatch_range` at most 0.192 %, ff_cold). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and, without its source cascode, `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V; at ff_hot there the cascoded source gave 15.76 deg in the 2-core CI run at 77c1bfe). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the schematic of cp_filter these rows are met: `supply_current` (at most 194.2 uA, ff_hot), `control_leak` (at most 2.06 %, ff_hot), `control_leak_supply` (at most 2.97 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 4.46 %, sample 31, all 40 samples with a value), `servo_unity_gain` (at most 56.8 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.6 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.02 ms, ss_hot). After a step of VCTRL across the range the current through R falls under 10 % of Icp within 3.5 to 12.6 ms (stretch row `servo_tracking`, slowest at tt_hot and ff_hot; the figure is good to about 1.5 ms, see Benches). The servo's offset over the 40 samples has a sigma of 0.92 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught, `up_source_half_width` among them with the charge pump RC. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit c292643 (see Timed CI runs). In that run drc, lvs and pex pass for all four cells, each extracted with wire resistance, and every row of cp_filter runs on its extracted netlist. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.192 %, at ff_cold), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the extracted cp_filter these rows are met: `supply_current` (at most 193.5 uA, ff_hot), `control_leak` (at most 2.05 %, ff_hot), `control_leak_supply` (at most 2.85 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 6.26 %, sample 39, all 40 samples with a value), `servo_unity_gain` (at most 56.3 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.2 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.01 ms, ss_hot). On the schematic the same rows read 194.2 uA, 2.06 %, 2.97 %, 4.46 %, 56.8 Hz, 60.6 Hz and 2.02 ms (2-core CI run at c4720d5); the leak over the samples moved because the mismatch draws follow the netlist's device order, which the layout changed. After a step of VCTRL across the range the current through R falls under 10 % of Icp within 4.4 to 9.2 ms at six corners (stretch row `servo_tracking`, slowest at tt_hot; the figure is good to about 1.5 ms, see Benches). At tt_cold the transient stops at the DN edge with "Timestep too small" (trouble with node ibias), so the row has no figure there; the other ways tried each stopped at another corner (see Notes). The stretch row `area` reads 178,675 um2 against at most 30,000. The servo's offset over the 40 samples has a sigma of 1.16 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -400,20 +400,32 @@ Test inputs written for the project are in `tests/cases`. A test case that fails
 
 ## Time budget
 
-Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c4720d5 below, the first with every cell extracted with wire resistance and every bench on KLU. The budget was rebuilt from one timed run of each bench kind on 2 cores (RC extraction): about 440 s of spec runs at tt's pace, and the run's spec stage took 427 s. `signoff run` spends most of its time on the 40 mismatch samples of capmult_ac and cpf_dc, on the 21 steps of cpf_servo at each of 21 corner and supply points, on the 28 supply points of capmult_ac and on the seven faults. The samples of cp_dc and capmult_ac run their short forms (RC extraction), which is what lets the charge pump's RC netlist into CI: its 47 runs of cp_dc at tt's 11 s a corner run would have taken about 260 s on 2 cores, and take about 53 s. pytest runs its cases one after another; at 211 s it needs no second core. The room left on 2 cores is about 45 minutes, for the layout of cp_filter with RC extraction and for cpf_loop. The first will need its benches to converge faster: one run of cpf_dc at tt on cp_filter's schematic with the three cells' RC netlists in place of their schematics, on main at 7b427c2, took 424 s with KLU, most of its points after gmin or source stepping.
+Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c292643 below, the first with cp_filter laid out and extracted with wire resistance: 3,401 s in all. The spec stage is most of it, and the top cell's four benches are most of that. Each of their runs loads the extracted cell of 1,201 devices, 12,532 resistors and 3,191 capacitors (1.0 to 1.8 GB in ngspice), solves the schematic pass, and then spends about 2.5 s on each fresh operating point, most of it in `reset`. Times of each run from its first file to its last in the same CI run, two runs at a time:
+
+| Bench | Runs | Corner run | Mismatch sample | In all |
+|---|---|---|---|---|
+| cp_dc | 7 corners and 40 samples | 18.6 s | 1.4 s (short form) | 184 s |
+| cp_supply | 7 | 3.2 s | no samples | 22 s |
+| capmult_ac | 49 corner and supply points and 40 samples | 3.8 s | 3.2 s (short form) | 315 s |
+| cpf_dc | 21 corner and supply points and 40 samples | 51.6 s (15 points) | 20.6 s (short form, 7 points) | 1,907 s |
+| cpf_servo | 21 corner and supply points | 31.4 s (6 steps) | no samples | 659 s |
+| cpf_start | 7 | 51.3 s (four 60 ms transients) | no samples | 359 s |
+| cpf_track | 7 | 191.2 s (one 60 ms transient, steps of at most 5 us) | no samples | 1,338 s |
+
+In all 4,784 s of runs, which the spec stage ran on 2 cores in 2,465 s. With 11 steps, cpf_servo took 80.3 s a run in the 2-core run at 21f8fd2, which took about 73 minutes in all with other work on the machine's other cores (see Timed CI runs). The room left on 2 cores is about 3 minutes. What would make more: a third core (the spec stage's runs are independent, and signoff runs as many at a time as there are cores); cpf_track with a largest step of 10 or 20 us (158 and 88 s at tt against about 200 s with 5 us, each on one core beside other runs, but it stopped at ss_cold; see Notes); a start that reaches the next point without `reset`, which ngspice does not offer for nodesets.
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
-| Python set-up (`.venv` from PyPI) | 2 min | 16 s |
-| Tables, 7 corners of 156 devices, and the Pelgrom decks | 10 min | 106 s |
-| Netlists and GDS | 1 min | 2 s |
-| Layout checks, pytest and `signoff run`, whole | 47 min | 786 s (pytest 211 s, drc, lvs and pex 38 s, spec 427 s, faults 146 s) |
+| Python set-up (`.venv` from PyPI) | 1 min | 24 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 4 min | 156 s |
+| Netlists and GDS | 1 min | 4 s |
+| Layout checks, pytest and `signoff run`, whole | 54 min | 3,217 s (pytest 431 s, drc, lvs and pex 138 s, spec 2,465 s, faults 319 s) |
 | Loop and sizing (`make design`, not part of CI) | 3 min | about 120 s on 8 cores |
-| CI in all | 60 min | 910 s |
+| CI in all | 60 min | 3,401 s |
 
 ## Timed CI runs
 
-The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3, and the bench timings of RC extraction ran on cores 2 and 3 during the run at c4720d5.
+The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3, as did the runs at 21f8fd2 and c292643 for 22 minutes, with trial runs of cpf_dc, cpf_servo and cpf_track on the other cores during both, and the bench timings of RC extraction ran on cores 2 and 3 during the run at c4720d5.
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
@@ -426,9 +438,13 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `taskset -c 0,1 bash .ci/run` | 77c1bfe | 2 | 3,360 s | 383 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `bash .ci/run` | b9c4dab | 8 | 530 s | 428 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass |
 | `taskset -c 0,1 bash .ci/run` | c4720d5 | 2 | 910 s | 435 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; every cell RC, every bench on KLU |
+| `taskset -c 0,1 bash .ci/run` | 21f8fd2 | 2 | 4,469 s | 469 tests passed, 1 known miss; `SIGNOFF FAIL`: two mismatch samples of cpf_dc were killed by a `pkill` aimed at trial runs on the other cores, whose pattern matched their command line; spec 3,597 s with cpf_servo at 11 steps; the seven faults pass (450 s) |
+| `taskset -c 2,3 bash .ci/run` | c292643 | 2 | 3,401 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cp_filter laid out and extracted with wire resistance |
 
-`doc/results.md` is the spec table of the 2-core run at c4720d5; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the 2-core run at c292643; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
+
+cpf_track on the extracted cp_filter stops at tt_cold with "Timestep too small" at the DN edge (30.2 ms; trouble with node ibias), in both 2-core CI runs at 21f8fd2 and c292643. Each other way tried by hand with `benches/start.py` on the extracted netlist of the layout at 21f8fd2 stopped at an edge at another corner: trapezoidal integration with a largest step of 10 or 20 us (ss_cold; at tt it gave 10.21 and 10.16 ms, against 7.78 ms with 5 us in the CI run), Gear integration (tt_cold passed at 4.10 ms; ff_cold, ss_cold and ss_hot stopped), gmin at 1e-15 S (tt_cold 5.66 ms; ff_cold stopped), `.option rshunt=1e12` (tt_cold stopped at once), UP and DN edges of 10 us in place of 1 us (tt_cold stopped), and 1 pF on the bench's IBIAS node (tt_cold with trapezoidal integration stopped; ff_cold with Gear passed at 4.44 ms and with gmin at 1e-15 S stopped). A largest step of 2 us passed tt_cold (5.14 ms) but took 524 s for that one corner, and was not run at the others. The row is a stretch row, so it gates nothing; it stays without a figure at tt_cold.
 
 spicelib reads the tables' binary raw files. Left to load its traces lazily, it made a pass over the file for each of the 625 traces (11 s and 8 GB for one 13 MB sweep), so the tool names the traces it wants, which makes spicelib read them in one pass.
