@@ -358,7 +358,7 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit c292643 (see Timed CI runs). In that run drc, lvs and pex pass for all four cells, each extracted with wire resistance, and every row of cp_filter runs on its extracted netlist. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.192 %, at ff_cold), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the extracted cp_filter these rows are met: `supply_current` (at most 193.5 uA, ff_hot), `control_leak` (at most 2.05 %, ff_hot), `control_leak_supply` (at most 2.85 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 6.26 %, sample 39, all 40 samples with a value), `servo_unity_gain` (at most 56.3 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.2 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.01 ms, ss_hot). On the schematic the same rows read 194.2 uA, 2.06 %, 2.97 %, 4.46 %, 56.8 Hz, 60.6 Hz and 2.02 ms (2-core CI run at c4720d5); the leak over the samples moved because the mismatch draws follow the netlist's device order, which the layout changed. After a step of VCTRL across the range the current through R falls under 10 % of Icp within 4.4 to 9.2 ms at six corners (stretch row `servo_tracking`, slowest at tt_hot; the figure is good to about 1.5 ms, see Benches). At tt_cold the transient stops at the DN edge with "Timestep too small" (trouble with node ibias), so the row has no figure there; the other ways tried each stopped at another corner (see Notes). The stretch row `area` reads 178,675 um2 against at most 30,000. The servo's offset over the 40 samples has a sigma of 1.16 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+`doc/results.md` holds the spec table of the 2-core CI run at commit c292643 (see Timed CI runs). In that run drc, lvs and pex pass for all four cells, each extracted with wire resistance, and every row of cp_filter runs on its extracted netlist. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.192 %, at ff_cold), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the extracted cp_filter these rows are met: `supply_current` (at most 193.5 uA, ff_hot), `control_leak` (at most 2.05 %, ff_hot), `control_leak_supply` (at most 2.85 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 6.26 %, sample 39, all 40 samples with a value), `servo_unity_gain` (at most 56.3 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.2 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.01 ms, ss_hot). On the schematic the same rows read 194.2 uA, 2.06 %, 2.97 %, 4.46 %, 56.8 Hz, 60.6 Hz and 2.02 ms (2-core CI run at c4720d5); the leak over the samples moved because the mismatch draws follow the netlist's device order, which the layout changed. After a step of VCTRL across the range the current through R falls under 10 % of Icp within 4.4 to 9.2 ms at six corners (stretch row `servo_tracking`, slowest at tt_hot; the figure is good to about 1.5 ms, see Benches). At tt_cold the transient stops at the DN edge with "Timestep too small" (trouble with node ibias), so the row has no figure there (at tt in the 8-core run at 0513026, from another extraction of the same layout); the other ways tried each stopped at another corner (see Notes). The stretch row `area` reads 178,675 um2 against at most 30,000. The servo's offset over the 40 samples has a sigma of 1.16 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
 
 ## Tests
 
@@ -440,11 +440,12 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `taskset -c 0,1 bash .ci/run` | c4720d5 | 2 | 910 s | 435 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; every cell RC, every bench on KLU |
 | `taskset -c 0,1 bash .ci/run` | 21f8fd2 | 2 | 4,469 s | 469 tests passed, 1 known miss; `SIGNOFF FAIL`: two mismatch samples of cpf_dc were killed by a `pkill` aimed at trial runs on the other cores, whose pattern matched their command line; spec 3,597 s with cpf_servo at 11 steps; the seven faults pass (450 s) |
 | `taskset -c 2,3 bash .ci/run` | c292643 | 2 | 3,401 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cp_filter laid out and extracted with wire resistance |
+| `bash .ci/run` | 0513026 | 8 | 1,216 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; the same figures as at c292643 within 1e-4 of each, but for cpf_track (see Notes) |
 
 `doc/results.md` is the spec table of the 2-core run at c292643; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
 
 ## Notes
 
-cpf_track on the extracted cp_filter stops at tt_cold with "Timestep too small" at the DN edge (30.2 ms; trouble with node ibias), in both 2-core CI runs at 21f8fd2 and c292643. Each other way tried by hand with `benches/start.py` on the extracted netlist of the layout at 21f8fd2 stopped at an edge at another corner: trapezoidal integration with a largest step of 10 or 20 us (ss_cold; at tt it gave 10.21 and 10.16 ms, against 7.78 ms with 5 us in the CI run), Gear integration (tt_cold passed at 4.10 ms; ff_cold, ss_cold and ss_hot stopped), gmin at 1e-15 S (tt_cold 5.66 ms; ff_cold stopped), `.option rshunt=1e12` (tt_cold stopped at once), UP and DN edges of 10 us in place of 1 us (tt_cold stopped), and 1 pF on the bench's IBIAS node (tt_cold with trapezoidal integration stopped; ff_cold with Gear passed at 4.44 ms and with gmin at 1e-15 S stopped). A largest step of 2 us passed tt_cold (5.14 ms) but took 524 s for that one corner, and was not run at the others. The row is a stretch row, so it gates nothing; it stays without a figure at tt_cold.
+cpf_track on the extracted cp_filter stops at one corner with "Timestep too small" at the DN edge (30.2 ms; trouble with node ibias): at tt_cold in both 2-core CI runs at 21f8fd2 and c292643, and at tt in the 8-core CI run at 0513026, where tt_cold passed (4.10 ms). The RC network that Magic extracts from the same layout differs from run to run (16,928 and 16,917 lines of netlist in the runs at c292643 and 0513026, the devices in the same order), and the corner where the transient stops moved with it. Each other way tried by hand with `benches/start.py` on the extracted netlist of the layout at 21f8fd2 stopped at an edge at another corner: trapezoidal integration with a largest step of 10 or 20 us (ss_cold; at tt it gave 10.21 and 10.16 ms, against 7.78 ms with 5 us in the CI run), Gear integration (tt_cold passed at 4.10 ms; ff_cold, ss_cold and ss_hot stopped), gmin at 1e-15 S (tt_cold 5.66 ms; ff_cold stopped), `.option rshunt=1e12` (tt_cold stopped at once), UP and DN edges of 10 us in place of 1 us (tt_cold stopped), and 1 pF on the bench's IBIAS node (tt_cold with trapezoidal integration stopped; ff_cold with Gear passed at 4.44 ms and with gmin at 1e-15 S stopped). A largest step of 2 us passed tt_cold (5.14 ms) but took 524 s for that one corner, and was not run at the others. The row is a stretch row, so it gates nothing; it stays without a figure at tt_cold.
 
 spicelib reads the tables' binary raw files. Left to load its traces lazily, it made a pass over the file for each of the 625 traces (11 s and 8 GB for one 13 MB sweep), so the tool names the traces it wants, which makes spicelib read them in one pass.
