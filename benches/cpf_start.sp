@@ -1,12 +1,5 @@
 cpf_start: recovery of cp_filter from the servo's wound-up states
-* VCTRL and VMULT start at 0.4 V with UP held on, or at 1.4 V with DN held on, and the servo's
-* integrator (TRIM) starts at either end of its range: 0.05 V, where the trim pfets conduct most,
-* or 1.5 V (VDD - 0.3 V at the corners' 1.8 V), above the clamp, where they are off. Each transient
-* runs 60 ms and measures the time from release until VCTRL passes the far end of 0.4 to 1.4 V. One
-* that ends first counts as the transient's whole 60 ms, which is past the row's 50 ms, so the row
-* fails there and never reads a small number (Design review findings, finding 18).
-* benches/start.py runs this deck, first on the schematic and then on the extracted cell from the
-* schematic's operating point at each transient's start (see its opening comment).
+* Four 60 ms transients (README, Benches); benches/start.py runs the deck.
 .include design/cp_filter.params.spice
 * Transient pt: UP held from 0.4 V for pt 0 and 1, DN held from 1.4 V for pt 2 and 3; TRIM starts
 * at its low end for even pt and at its high end for odd pt
@@ -37,7 +30,9 @@ if start_pass > 0.5
   end
   quit
 end
-* UP held from 0.4 V, the integrator at its low end, then at its high end
+* UP held from 0.4 V, the integrator at its low end, then at its high end. A transient that never
+* reaches the far end counts as its whole 60 ms, past the row's 50 ms, never as a small number
+* (Design review findings, finding 18).
 tran 20u 60m 0 200u
 if vecmax(v(vctrl) ge 1.4) > 0
   meas tran up_low when v(vctrl)=1.4 rise=1

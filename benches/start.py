@@ -1,22 +1,6 @@
-"""Run a bench of the top cell from starts taken from its schematic's operating points.
+"""Run a top-cell bench from its schematic's operating points: python3 benches/start.py DECK POST...
 
-    python3 benches/start.py DECK POST...
-
-signoff runs this as the bench's command, once for each corner and sample, with the corner's
-models in $SIGNOFF_HEADER and the cells, extracted with wire resistance, in $SIGNOFF_NETLIST. With
-the plain starts of the deck, most operating points of the extracted cp_filter needed gmin or
-source stepping, and one of them settled in another state (Design review findings, finding 31).
-So the deck runs twice:
-
-1. On the schematic (build/xschem/cp_filter.spice), with the same models, where every point
-   converges in a fraction of a second; with start_pass = 1 the deck's control block writes each
-   point's operating point (print all) to start_K.txt.
-2. On $SIGNOFF_NETLIST, with a .nodeset on every node of the cell off ground: each piece of a net
-   that the extraction split takes its net's voltage at the point, chosen by the deck's parameter
-   pt. The pieces of the ground net start at 0 V, which is their value.
-
-The post command then reads the second run's files in $SIGNOFF_DIR and prints the figures.
-Any point that still needed stepping is named on stderr and counted in start.txt.
+signoff runs this as the bench's command; README, Benches, and Design review findings, finding 31.
 """
 
 import os
@@ -171,7 +155,8 @@ def main():
     instance, outside = found[1].lower(), [word.lower() for word in found[2].split()]
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # Pass 1: the schematic's operating point at every point, with the same models
+    # Pass 1: the schematic's operating point at every point, with the same models; with
+    # start_pass = 1 the deck writes each point's listing to start_K.txt
     start_body = START_PASS.sub(".param start_pass=1", body)
     run_ngspice(folder, "start", f"{title}\n.include {header}\n.include {SCHEMATIC}\n{start_body}")
     starts = {}
@@ -195,16 +180,19 @@ def main():
                               starts)
     (folder / "nodesets.spice").write_text("\n".join(lines) + "\n")
 
-    # Pass 2: the bench on the given netlist from those starts
-    # The deck's own few nodesets served the start pass; these replace them
+    # Pass 2: the bench on the given netlist from those starts. Each piece that wire resistance
+    # split off a net starts at its net's voltage; the pieces of ground start at 0 V, their value.
+    # The deck's own few nodesets served the start pass; these replace them.
     run_body = re.sub(r"^\.nodeset .*\n(\+.*\n)*", "", body, flags=re.M | re.I)
     log = run_ngspice(folder, "run", f"{title}\n.include {header}\n.include {netlist}\n{run_body}\n"
                                       f".include nodesets.spice\n")
+    # start.txt counts ngspice's starts of gmin or source stepping (up to three for one point)
     stepped = len(STEPPING.findall(log))
     nodesets = sum(line.startswith(".nodeset") for line in lines)
     (folder / "start.txt").write_text(f"points {len(starts)}\nstepping {stepped}\nnodesets {nodesets}\n")
     if stepped:
-        print(f"start: {stepped} operating points needed stepping; see {folder / 'run.log'}", file=sys.stderr)
+        print(f"start: ngspice started gmin or source stepping {stepped} times; see {folder / 'run.log'}",
+              file=sys.stderr)
 
     done = subprocess.run(post, cwd=ROOT, env=os.environ, capture_output=True, text=True)
     sys.stdout.write(done.stdout)

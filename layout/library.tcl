@@ -118,6 +118,14 @@ proc place_cell {cell x y} {
     return [getcell $cell child 0 0]
 }
 
+# Internal units of half a lambda for each unit of a .mag file with this magscale line
+proc mag_scale {path numerator denominator} {
+    if {$numerator != 1 || $denominator ni {1 2}} {
+        error "layout: $path uses magscale $numerator $denominator, expected 1 1 or 1 2"
+    }
+    return [expr {2 / $denominator}]
+}
+
 # Read rectangles by layer, in the internal units of half a lambda
 # Magic writes a cell whose coordinates are all even in lambda, with no magscale line (1 1), and
 # any other with magscale 1 2; a 0.75 um by 4 um nfet came out in lambda and was read at half size.
@@ -130,10 +138,7 @@ proc read_mag_rects {path} {
     set scale 2
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            if {$numerator != 1 || $denominator ni {1 2}} {
-                error "layout: $path uses magscale $numerator $denominator, expected 1 1 or 1 2"
-            }
-            set scale [expr {2 / $denominator}]
+            set scale [mag_scale $path $numerator $denominator]
         } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
@@ -956,10 +961,7 @@ proc read_mag_ports {path} {
     set last ""
     foreach line $lines {
         if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
-            if {$numerator != 1 || $denominator ni {1 2}} {
-                error "layout: $path uses magscale $numerator $denominator, expected 1 1 or 1 2"
-            }
-            set scale [expr {2 / $denominator}]
+            set scale [mag_scale $path $numerator $denominator]
         } elseif {[regexp {^rlabel \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) \S+ (\S+)$} $line -> x1 y1 x2 y2 net] ||
                 [regexp {^flabel \S+ \S+ (-?\d+) (-?\d+) (-?\d+) (-?\d+) (?:\S+ ){6}(\S+)$} $line -> x1 y1 x2 y2 net]} {
             set last [list $net [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \

@@ -301,6 +301,7 @@ def test_read_mag_ports_takes_labels_with_a_port_line(tmp_path, scale, vdd, vctr
 
 @pytest.mark.parametrize("text, message", [
     (PORTS_MAG.format(scale="").replace("rlabel metal3 100 200 160 260 0 VDD\n", ""), "port line without a label"),
+    (PORTS_MAG.format(scale="magscale 1 4\n"), "magscale 1 4"),
     ("magic\ntech sky130A\n<< labels >>\nrlabel metal1 0 0 10 10 0 inner\n<< end >>\n", "has no ports"),
     # A garbled label line is not a label, so its port line has none before it
     (PORTS_MAG.format(scale="").replace("rlabel metal3 100 200 160 260 0 VDD", "rlabel metal3 100 200 VDD"),
