@@ -1,6 +1,6 @@
 """Run a top-cell bench from its schematic's operating points: python3 benches/start.py DECK POST...
 
-signoff runs this as the bench's command; README, Benches, and Design review findings, finding 31.
+signoff runs this as the bench's command; doc/benches.md, and Design review findings, finding 31.
 """
 
 import os
@@ -100,6 +100,22 @@ def schematic_name(node, instance, ports, outside):
     return f"{instance}.{net}"
 
 
+def one_node_a_net(nodes, name_of):
+    """One node of each net: the one that bears the net's own name, else the first of its pieces.
+
+    Wire resistance joins the other pieces to it, so a nodeset there starts them all. A nodeset on
+    every node made each operating point of the extracted cp_filter about 20 times slower, because
+    ngspice searches every node for each nodeset while it loads the matrix.
+    """
+    chosen = {}
+    for node in sorted(nodes):
+        name = name_of(node)
+        whole = "__" not in node.rsplit(".", 1)[-1]
+        if name not in chosen or (whole and "__" in chosen[name].rsplit(".", 1)[-1]):
+            chosen[name] = node
+    return set(chosen.values())
+
+
 def nodeset_lines(nodes, name_of, starts):
     """A .param a net and a .nodeset a node, each net's voltage chosen by the deck's pt."""
     points = sorted(starts)
@@ -176,13 +192,12 @@ def main():
         lines = nodeset_lines(names, lambda name: name, starts)
     else:
         nodes = {f"{instance}.{node}" for node in instance_nodes(cell_body) if node not in ports}
-        lines = nodeset_lines(nodes, lambda node: schematic_name(node.split(".", 1)[1], instance, ports, outside),
-                              starts)
+        name_of = lambda node: schematic_name(node.split(".", 1)[1], instance, ports, outside)
+        lines = nodeset_lines(one_node_a_net(nodes, name_of), name_of, starts)
     (folder / "nodesets.spice").write_text("\n".join(lines) + "\n")
 
-    # Pass 2: the bench on the given netlist from those starts. Each piece that wire resistance
-    # split off a net starts at its net's voltage; the pieces of ground start at 0 V, their value.
-    # The deck's own few nodesets served the start pass; these replace them.
+    # Pass 2: the bench on the given netlist from those starts, one node of each net at its net's
+    # voltage. The deck's own few nodesets served the start pass; these replace them.
     run_body = re.sub(r"^\.nodeset .*\n(\+.*\n)*", "", body, flags=re.M | re.I)
     log = run_ngspice(folder, "run", f"{title}\n.include {header}\n.include {netlist}\n{run_body}\n"
                                       f".include nodesets.spice\n")
