@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capmult, chargepump, designpoint, layout, loop, mismatch, report, schematic, servo, spec, tables, topcell
+from . import capmult, chargepump, designpoint, layout, loop, mismatch, plots, report, schematic, servo, spec, tables, topcell
 from .spec import DesignError
 
 
@@ -255,7 +255,18 @@ def _layout(args):
 
 
 def _results(args):
-    print(f"results: wrote {report.write(args.source, args.output, args.name)}")
+    values = designpoint.loop_values(args.design)
+    try:
+        filter_values = (values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c3_pf"] * 1e-12)
+    except (KeyError, TypeError) as error:
+        raise DesignError(f"{args.design}: the loop values lack R, C1 or C3 ({error!r})") from None
+    text = report.text(args.source, args.name)
+    caption = f"{args.name} ({args.source}, commit {report.commit()})"
+    impedance, bode, (run, vctrl, margin) = plots.write(args.source, args.plots, caption, filter_values)
+    args.output.write_text(text)
+    print(f"results: wrote {args.output}")
+    print(f"results: wrote {impedance} and {bode}, the open loop of run {run} at VCTRL = {vctrl:g} V "
+          f"(least margin, {margin:.2f} deg)")
 
 
 def main(argv=None):
@@ -297,6 +308,8 @@ def main(argv=None):
     command.add_argument("--signoff-run", dest="source", default=report.RUN, type=Path, help="signoff's run folder")
     command.add_argument("--output", default=report.PATH, type=Path)
     command.add_argument("--name", default="the last sign-off run", help="words that name the run in the report")
+    command.add_argument("--plots", default=Path("doc"), type=Path, help="folder of the loop filter's plots")
+    command.add_argument("--design", default=designpoint.PATH, type=Path, help="design point with the loop values")
     command.set_defaults(run=_results)
 
     args = parser.parse_args(argv)
