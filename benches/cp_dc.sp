@@ -20,7 +20,7 @@ xdut vdd 0 ibias up dn vctrl imult charge_pump
 
 .control
 if mismatch_run > 0
-  * A mismatch sample's short form: its rows read the mismatch at 0.9 V alone (README, RC extraction)
+  * A mismatch sample's short form: its rows read the mismatch at 0.9 V alone (doc/layout.md, RC extraction)
   op
   let iup = i(vctrl)
   alter vupon dc = 0

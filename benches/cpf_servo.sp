@@ -1,6 +1,6 @@
 cpf_servo: the DC servo's loop gain in cp_filter, over VCTRL
 * VCTRL held at each 0.2 V step from 0.4 to 1.4 V and an AC current into VMULT; the servo's loop
-* gain R / (w L) is the imaginary part of Y R below the zero (see the README's benches).
+* gain R / (w L) is the imaginary part of Y R below the zero (see doc/benches.md).
 * benches/start.py runs this deck, first on the schematic and then on the extracted cell from the
 * schematic's operating point at each step (see its opening comment).
 .include design/cp_filter.params.spice

@@ -1,5 +1,5 @@
 cpf_start: recovery of cp_filter from the servo's wound-up states
-* Four 60 ms transients (README, Benches); benches/start.py runs the deck.
+* Four 60 ms transients (doc/benches.md); benches/start.py runs the deck.
 .include design/cp_filter.params.spice
 * Transient pt: UP held from 0.4 V for pt 0 and 1, DN held from 1.4 V for pt 2 and 3; TRIM starts
 * at its low end for even pt and at its high end for odd pt

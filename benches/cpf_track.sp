@@ -1,5 +1,5 @@
 cpf_track: the servo following a VCTRL step across the control range
-* VCTRL held at 0.4 V, ramped to 1.4 V by the pump, held, and back; see the README, Benches.
+* VCTRL held at 0.4 V, ramped to 1.4 V by the pump, held, and back; see doc/benches.md.
 * benches/start.py runs this deck, first on the schematic and then on the extracted cell from the
 * schematic's operating point at the transient's start (see its opening comment).
 .include design/cp_filter.params.spice

@@ -9,7 +9,7 @@ so far. Findings 11 to 14 are also the four cases of the second
 reading of the plan against the specification. This page keeps the findings in the project's terms: what
 fails, how much it matters, what the design does about it, and which test or run shows that it
 holds. A finding whose cover is marked "not built yet" or "not done yet" has its open item in
-``signoff/pending`` or in the README's list of open work.
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        decks run beside them; the design faults name the corner rows; a time budget per stage.
        The 400-copy mismatch deck is left out of the configuration (finding 4), because it
        would not fit the machine at all.
-     - The time budget and the timed CI runs in the README.
+     - The time budget and the timed CI runs in doc/verification.md.
    * - 9
      - The MiM for C and C3 needs about 17,500 to 18,000 um2, not 15,000.
      - Degrades the area stretch row
@@ -206,7 +206,7 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        of supply track, and the UP/DOWN mismatch rose from 0.034 % to 1.18 %. The mirror units are
        now interleaved (0.075 %).
      - ``signoff run`` with RC for both cells at commit 0bb048f (all rows of both cells, figures in
-       the README's RC table), single runs of cp_dc, cp_supply and capmult_ac timed with each
+       the RC table of doc/layout.md), single runs of cp_dc, cp_supply and capmult_ac timed with each
        extraction, and the timed 2-core CI run. ``tests/test_layout_library.py`` checks the
        contact places against a hand calculation.
    * - 16
@@ -313,7 +313,7 @@ commit 236374d unless a row names another run.
        within the rails and within 0.5 V of VCTRL, a VDD current out of VDD, and at every UP and
        DN point the pump's own current of the right sign and within 20 % of the predicted Icp.
        Stray states are kept off by a current-limited bench clamp across R and by sweeping again,
-       and cpf_servo checks each step's state too (see the README's benches).
+       and cpf_servo checks each step's state too (see doc/benches.md).
      - ``tests/test_cpf_posts.py``: diverged states at an UP and a DN point, VMULT just inside and
        outside either rail and the clamp's band, pump currents just inside and outside 20 % on
        both sides, a wrong sign, missing and garbled files. Every point of the 21 corner runs and
@@ -423,7 +423,7 @@ The solver and CI's budget
      - The CI budget no longer closed on 2 cores with the charge pump RC: cp_dc's 47 runs alone
        would take about 15 minutes.
      - Blocks CI on a 2-core machine
-     - One run of each bench kind timed with KLU on 2 cores (README, RC extraction). The mismatch
+     - One run of each bench kind timed with KLU on 2 cores (doc/layout.md, RC extraction). The mismatch
        samples of cp_dc and capmult_ac run a short form that holds only the points their rows
        read (a cp_dc sample 0.7 to 1.2 s against 7.9 s for a corner run). Each bench runs a corner
        and supply point in one ngspice process.
@@ -449,6 +449,6 @@ The solver and CI's budget
      - ``tests/test_start.py``: cpf_dc at tt on the extracted cell with no stepping, and the same
        Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. The 2-core CI
        run at c292643: no stepping in any of the 96 runs of cpf_dc, cpf_servo, cpf_start and
-       cpf_track, 3,401 s in all (the README's time budget). cpf_track at tt_cold stopped later
-       in its transient, at the DN edge (README, Notes).
+       cpf_track, 3,401 s in all (the time budget in doc/verification.md). cpf_track at tt_cold stopped later
+       in its transient, at the DN edge (doc/benches.md, Known trouble).
 
