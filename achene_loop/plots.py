@@ -11,30 +11,40 @@ from .spec import DesignError
 
 IMPEDANCE = "loop_impedance.png"
 BODE = "loop_bode.png"
-KEYS = ("corner", "kvco_hz", "fref_hz", "divide", "icp_a", "r_factor", "frequency_hz", "vctrl")
+NUMBERS = ("kvco_hz", "fref_hz", "divide", "icp_a", "r_factor")
+
+
+def read_record(path):
+    """One run's cpf_loop.json with its numbers read; a missing field or a garbled value fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DesignError(f"{path}: unreadable cpf_loop record ({error!r})") from None
+    missing = [key for key in ("corner", *NUMBERS, "frequency_hz", "vctrl") if not isinstance(data, dict) or key not in data]
+    if missing:
+        raise DesignError(f"{path}: the cpf_loop record lacks {', '.join(missing)}")
+    try:
+        record = {key: float(data[key]) for key in NUMBERS} | {"corner": str(data["corner"])}
+        record["frequency_hz"] = [float(value) for value in data["frequency_hz"]]
+        record["vctrl"] = {float(vctrl): {"impedance": [complex(float(real), float(imag)) for real, imag in point["impedance"]],
+                                          "margin_deg": float(point["margin_deg"]),
+                                          "crossover_hz": float(point["crossover_hz"])}
+                           for vctrl, point in data["vctrl"].items()}
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise DesignError(f"{path}: unreadable cpf_loop record ({error!r})") from None
+    if not record["vctrl"] or len(record["frequency_hz"]) < 2:
+        raise DesignError(f"{path}: the cpf_loop record lacks its points")
+    for vctrl, point in record["vctrl"].items():
+        if len(point["impedance"]) != len(record["frequency_hz"]):
+            raise DesignError(f"{path}: {len(point['impedance'])} impedances for {len(record['frequency_hz'])} "
+                              f"frequencies at VCTRL = {vctrl:g} V")
+    return record
 
 
 def read_runs(run):
-    """(folder name, data) of every cpf_loop run of a sign-off run, in name order."""
+    """(folder name, record) of every cpf_loop run of a sign-off run, in name order."""
     folder = Path(run) / "spec/cpf_loop"
-    found = []
-    for path in sorted(folder.glob("*/cpf_loop.json")):
-        try:
-            data = json.loads(path.read_text())
-            missing = [key for key in KEYS if key not in data]
-            frequencies = [float(value) for value in data["frequency_hz"]] if not missing else []
-            points = {}
-            for vctrl, point in (data["vctrl"].items() if not missing else ()):
-                impedance = [complex(float(real), float(imag)) for real, imag in point["impedance"]]
-                if len(impedance) != len(frequencies):
-                    raise ValueError(f"VCTRL {vctrl}: {len(impedance)} impedances for {len(frequencies)} frequencies")
-                points[float(vctrl)] = {"impedance": impedance, "margin_deg": float(point["margin_deg"]),
-                                        "crossover_hz": float(point["crossover_hz"])}
-        except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-            raise DesignError(f"{path}: unreadable cpf_loop record ({error!r})") from None
-        if missing or not points or len(frequencies) < 2:
-            raise DesignError(f"{path}: the cpf_loop record lacks {', '.join(missing) or 'its points'}")
-        found.append((path.parent.name, data | {"frequency_hz": frequencies, "vctrl": points}))
+    found = [(path.parent.name, read_record(path)) for path in sorted(folder.glob("*/cpf_loop.json"))]
     if not found:
         raise DesignError(f"{folder} holds no cpf_loop.json: the run has no cpf_loop bench")
     return found
@@ -97,7 +107,8 @@ def write(run, folder, caption, loop_values):
                   fontsize=10)
     for axis in (top, bottom):
         axis.grid(True, which="both", alpha=0.3)
-    figure.text(0.01, 0.005, f"{note}, run {typical_name}", fontsize=7)
+    figure.subplots_adjust(bottom=0.14)
+    figure.text(0.01, 0.01, f"{note},\nits cpf_loop run {typical_name}", fontsize=7)
     impedance_path = folder / IMPEDANCE
     figure.savefig(impedance_path, dpi=100, metadata=metadata)
     pyplot.close(figure)
@@ -118,14 +129,15 @@ def write(run, folder, caption, loop_values):
         axis.grid(True, which="both", alpha=0.3)
     bottom.annotate("", xy=(crossover, -180), xytext=(crossover, margin - 180),
                     arrowprops={"arrowstyle": "<->", "color": "r"})
-    bottom.text(crossover * 1.15, margin / 2 - 180, f"phase margin {margin:.1f} deg\nat {crossover / 1e3:.1f} kHz",
+    bottom.text(frequencies[0] * 2, -250, f"phase margin {margin:.1f} deg\nat {crossover / 1e3:.1f} kHz",
                 color="r", fontsize=9)
     top.set_ylabel("|open-loop gain|, dB")
     bottom.set_ylabel("phase, deg")
     bottom.set_xlabel("frequency, Hz")
     top.set_title(f"Open loop at the least margin: {worst['corner']}, Kvco {worst['kvco_hz'] / 1e6:g} MHz/V, "
                   f"fref {worst['fref_hz'] / 1e6:g} MHz, VCTRL {worst_vctrl:g} V", fontsize=10)
-    figure.text(0.01, 0.005, f"{note}, run {worst_name}", fontsize=7)
+    figure.subplots_adjust(bottom=0.14)
+    figure.text(0.01, 0.01, f"{note},\nits cpf_loop run {worst_name}", fontsize=7)
     bode_path = folder / BODE
     figure.savefig(bode_path, dpi=100, metadata=metadata)
     pyplot.close(figure)

@@ -184,10 +184,13 @@ def main():
 
     # Rebuild the impedance with R at the card's temperature factor, which ngspice 45 drops (Design
     # review findings, finding 17), and take the margin at each VCTRL
-    found, record = [], {}
+    found, record, sweep = [], {}, None
     for vctrl, point in AC_POINTS.items():
         path = folder / f"cpf_loop_ac_{point}"
         frequencies, vc, vm = read_ac(path)
+        if sweep not in (None, frequencies):
+            fail(f"{path}: the sweep's frequencies differ from the other points'")
+        sweep = frequencies
         check_impedance(f"{path.name}, as simulated", frequencies, vc, loop)
         impedance = [rebuilt(c, m, rsim, factor) for c, m in zip(vc, vm)]
         check_impedance(f"{path.name}, R scaled", frequencies, impedance, loop)

@@ -140,8 +140,9 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        45 deg over the ranges are read from the locked rows ``loop_margin_nominal`` and
        ``loop_margin``.
      - ``tests/test_loop.py``: ``test_example_margin_without_and_with_the_delay`` (60 deg, and
-       56.625 deg at 8 MHz against the hand figure of 60 - 3.375 deg). Not built yet: row
-       ``loop_margin_nominal`` on the built filter.
+       56.625 deg at 8 MHz against the hand figure of 60 - 3.375 deg). Row
+       ``loop_margin_nominal`` on the extracted ``cp_filter``, with the delay: 64.24 deg at 8 MHz
+       and 65.79 deg at 12 MHz (the 2-core CI run at 9db44f2).
    * - 11
      - Servo lock-up at a rail: with the trim at an extreme, an input stage that cuts off near a
        rail never moves the trim, while every DC row still passes.
@@ -192,7 +193,13 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        and the supply follow from that C.
      - ``tests/test_loop.py``: ``test_example_at_the_joint_extreme_of_the_review`` (40.6 deg, zero
        71 kHz, crossover 79 kHz), ``test_worst_extreme_found_in_either_order``,
-       ``test_margin_just_past_its_limit_is_a_miss``. Not built yet: row ``loop_margin``.
+       ``test_margin_just_past_its_limit_is_a_miss``. Rows ``loop_margin`` and
+       ``loop_margin_nominal`` (``cpf_loop`` on the extracted ``cp_filter`` at every corner, the
+       2-core CI run at 9db44f2): least 48.58 deg at ss_cold, 300 MHz/V and 8 MHz, and 64.24 deg
+       at tt, 200 MHz/V and 8 MHz. The built block is worst at the high-Kvco end, where the loop
+       step's ideal filter reads 3 to 4 deg high, because it leaves out the 1.1 pF more at VCTRL
+       and the multiplier's own lag (doc/benches.md, Loop margin). ``tests/test_cpf_loop_post.py``:
+       the post script on plain R, C1 and C3 against the loop step within 0.5 deg.
    * - 15
      - RC extraction with a tap ring around every transistor makes each AC run about 20 times
        slower.
@@ -236,7 +243,10 @@ holds. A finding whose cover is marked "not built yet" or "not done yet" has its
        ``test_resistor_temperature_factor_against_the_card`` (the factor that the post scripts of
        ``cpf_dc`` and ``cpf_servo`` apply, by hand at ss_cold and tt). ``benches/cpf_dc_post.py``
        divides the current through R by the factor and ``benches/cpf_servo_post.py`` multiplies
-       the crossing by it; ``tests/test_cpf_posts.py`` checks both. Not built yet: ``cpf_loop``.
+       the crossing by it; ``tests/test_cpf_posts.py`` checks both. ``benches/cpf_loop_post.py``
+       rebuilds the filter's impedance with R times the factor; ``tests/test_cpf_loop_post.py``
+       checks it by hand at 100 kHz and on plain elements at ss_cold and ff_hot, whose factors move
+       the margin by more than 1.5 deg.
    * - 18
      - ``cpf_start`` timed from crossing to crossing misses the stuck phase.
      - Blocks a row
@@ -439,16 +449,20 @@ The solver and CI's budget
      - Blocks CI with cp_filter extracted
      - ``benches/start.py`` runs each of the top cell's decks twice: on the schematic, which
        writes the operating point of every point, and on the extracted cell with a ``.nodeset``
-       on each of its 3,723 nodes off VSS, each piece of a net at its net's voltage at that point,
-       chosen by the deck's ``pt``. Each point is a fresh ``op`` after ``reset``: a DC sweep from
+       on one node of each of its 67 nets off VSS, at the net's voltage at that point, chosen by
+       the deck's ``pt`` (until 905e24e one on each of its 3,725 nodes, which made each operating
+       point about 20 times slower). Each point is a fresh ``op`` after ``reset``: a DC sweep from
        a converged point to the next 50 mV away still needed stepping at one point of ten, and
        UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19
        corner and supply runs and 9 of 40 samples of cpf_dc (a trial deck, not kept, run by
        ``signoff sim``; two runs were stopped unfinished). A mismatch sample of cpf_dc runs
        a short form of 7 points (both off at every VCTRL, and each switch on at 0.9 V) against 15.
      - ``tests/test_start.py``: cpf_dc at tt on the extracted cell with no stepping, and the same
-       Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value. The 2-core CI
+       Icp (to 1e-4) and leak (to 1e-3 %) from starts 30 mV off every net's value, which with one
+       nodeset a net needed gmin stepping at one point (a listed known miss). The 2-core CI
        run at c292643: no stepping in any of the 96 runs of cpf_dc, cpf_servo, cpf_start and
-       cpf_track, 3,401 s in all (the time budget in doc/verification.md). cpf_track at tt_cold stopped later
-       in its transient, at the DN edge (doc/benches.md, Known trouble).
+       cpf_track, 3,401 s in all. The 2-core CI run at 9db44f2, with one nodeset a net: no
+       stepping in any of the 126 runs of cpf_dc, cpf_loop, cpf_servo, cpf_start and cpf_track,
+       3,108 s in all (the time budget in doc/verification.md). cpf_track stopped later in its
+       transient at ff_cold and tt_cold (doc/benches.md, Known trouble).
 

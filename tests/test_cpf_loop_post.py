@@ -232,6 +232,14 @@ def test_replica_just_either_side_of_its_range(tmp_path, scale, passes):
         assert "not within" in done.stderr
 
 
+def test_sweeps_of_unequal_frequencies_fail(tmp_path):
+    folder = write_files(tmp_path)
+    write_files(tmp_path / "other", frequencies=[1e3 * 10 ** (step / 10) for step in range(41)])
+    (folder / "cpf_loop_ac_4").write_text((tmp_path / "other/cpf_loop_ac_4").read_text())
+    done = run_post(folder)
+    assert done.returncode != 0 and "differ from the other points'" in done.stderr
+
+
 def test_sweep_short_of_10_mhz_fails(tmp_path):
     done = run_post(write_files(tmp_path, frequencies=FREQUENCIES[:61]))
     assert done.returncode != 0 and "not over" in done.stderr

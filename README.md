@@ -94,4 +94,54 @@ Each port is labelled on a metal3 pin that reaches the cell's top edge, at the r
 
 ## Results
 
-`doc/results.md` holds the spec table of the 2-core CI run at commit c292643 (see Timed CI runs). In that run drc, lvs and pex pass for all four cells, each extracted with wire resistance, and every row of cp_filter runs on its extracted netlist. The charge pump's rows are met at all seven corners: `mismatch_0v9` (at most 0.129 %, at ss_cold), `mismatch_0v9_mc` (at most 0.93 % over 40 samples), `mismatch_range` (at most 0.192 %, at ff_cold), `supply_sensitivity` (at most 0.071 %) and `icp_prediction` (1.0001 to 1.0008). The multiplier, biased by the charge pump, meets `ceff_ratio` (least 20.81), `ceff_ratio_mc` (least 20.34), `impedance_phase` (worst lag 61.97 deg at ss_hot), `ceff_prediction` (0.991 to 1.007), `ceff_ratio_range`, `impedance_phase_range` (61.88 deg at ss_hot, VMULT 0.4 V), `ceff_ratio_supply` (least 20.72) and `impedance_phase_supply` (least 61.83 deg at ss_hot with VDD = 1.62 V and VMULT = 1.4 V). Its lag at 1 kHz (stretch row `multiplier_phase_1k`) is 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and 32 to 50 deg at the supply points with more headroom: below a few kHz the uncascoded source makes the multiplier resistive (Design review findings, finding 29). On the extracted cp_filter these rows are met: `supply_current` (at most 193.5 uA, ff_hot), `control_leak` (at most 2.05 %, ff_hot), `control_leak_supply` (at most 2.85 %, ss_hot with VDD = 1.62 V), `control_leak_mc` (at most 6.26 %, sample 39, all 40 samples with a value), `servo_unity_gain` (at most 56.3 Hz, ss_cold), `servo_unity_gain_supply` (at most 60.2 Hz, ss_cold with VDD = 1.98 V) and `servo_recovery` (at most 2.01 ms, ss_hot). On the schematic the same rows read 194.2 uA, 2.06 %, 2.97 %, 4.46 %, 56.8 Hz, 60.6 Hz and 2.02 ms (2-core CI run at c4720d5); the leak over the samples moved because the mismatch draws follow the netlist's device order, which the layout changed. After a step of VCTRL across the range the current through R falls under 10 % of Icp within 4.4 to 9.2 ms at six corners (stretch row `servo_tracking`, slowest at tt_hot; the figure is good to about 1.5 ms, see Benches). At tt_cold the transient stops at the DN edge with "Timestep too small" (trouble with node ibias), so the row has no figure there (at tt in the 8-core run at 0513026, from another extraction of the same layout); the other ways tried each stopped at another corner (see Notes). The stretch row `area` reads 178,675 um2 against at most 30,000. The servo's offset over the 40 samples has a sigma of 1.16 times the tool's prediction at tt (stretch row `servo_offset_sigma_samples`). `mismatch_prediction` has no bench in the configuration; its stand-in, the stretch row `mismatch_sigma_samples`, reads 0.936. `loop_margin` and `loop_margin_nominal` have no bench yet. All seven faults are caught. Every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason, so the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The figures below come from the 2-core CI run at commit 9db44f2 (`bash .ci/run` on a clean clone), in which drc, lvs and pex pass for all four cells, each extracted with wire resistance, and every row of cp_filter runs on its extracted netlist at the seven corners of the locked limits. `doc/results.md` holds that run's whole spec table. The verdict is `SIGNOFF OPEN`, which is not a sign-off: every row, cell, fault and view of the specification that is not met or not built is open in `signoff/pending` with its reason.
+
+| Row | Limit | Worst on the extracted cell | Where |
+|---|---|---|---|
+| `mismatch_0v9`, UP/DOWN mismatch at VCTRL = 0.9 V | at most 2 % | 0.129 % | ss_cold |
+| `mismatch_0v9_mc`, the same over 40 samples | at most 2 % | 0.934 % | sample 33 |
+| `mismatch_range`, over VCTRL = 0.4 to 1.4 V | at most 5 % | 0.192 % | ff_cold |
+| `supply_sensitivity`, VDD 1.62 to 1.98 V | at most 5 % | 0.071 % | ff_cold |
+| `icp_prediction` | 0.8 to 1.2 | 1.0001 to 1.0008 | tt_hot |
+| `ceff_ratio`, Ceff at 1 kHz over C | at least 16 | 20.81 | ss_cold |
+| `ceff_ratio_mc`, the same over 40 samples | at least 16 | 20.34 | sample 40 |
+| `ceff_ratio_range` and `ceff_ratio_supply` | at least 16 | 20.72 | ss_cold, VMULT = 0.4 V |
+| `impedance_phase`, lag from 20 to 500 kHz | at least 60 deg | 61.97 deg | ss_hot |
+| `impedance_phase_range` | at least 60 deg | 61.88 deg | ss_hot, VMULT = 0.4 V |
+| `impedance_phase_supply` | at least 60 deg | 61.83 deg | ss_hot, VDD = 1.62 V, VMULT = 1.4 V |
+| `ceff_prediction` | 0.8 to 1.2 | 0.991 to 1.007 | ss_cold |
+| `supply_current`, VDD plus IBIAS | at most 250 uA | 193.5 uA | ff_hot |
+| `control_leak`, DC current into VCTRL, servo closed | at most 10 % of Icp | 2.05 % | ff_hot |
+| `control_leak_supply` | at most 10 % of Icp | 2.85 % | ss_hot, VDD = 1.62 V |
+| `control_leak_mc`, over 40 samples | at most 10 % of Icp | 6.26 % | sample 39 |
+| `servo_unity_gain` | at most 100 Hz | 56.3 Hz | ss_cold |
+| `servo_unity_gain_supply` | at most 100 Hz | 60.2 Hz | ss_cold, VDD = 1.98 V |
+| `servo_recovery` | at most 50 ms | 2.01 ms | ss_hot |
+| `loop_margin`, Kvco 100 to 300 MHz/V, reference 8 to 12 MHz | at least 45 deg | 48.58 deg | ss_cold, 300 MHz/V, 8 MHz, VCTRL = 0.4 V |
+| `loop_margin_nominal`, 200 MHz/V at tt | at least 55 deg | 64.24 deg | 8 MHz |
+| `mismatch_prediction`, 400 copies in one deck | 0.8 to 1.2 | not measured | does not fit ngspice's memory; the stand-in over 40 samples reads 0.936 |
+
+The stretch rows: `area` reads 178,680 um2 against at most 30,000; `multiplier_phase_1k` reads 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and up to 49.7 deg elsewhere, because below a few kHz the uncascoded source makes the multiplier resistive (doc/sizing.md); `servo_tracking` reads 3.9 to 9.2 ms at five corners, and its transient stopped at ff_cold and tt_cold (doc/benches.md, Known trouble); `charge_sharing_step`, `output_noise` and `supply_ripple` have no bench yet. All seven faults of the specification are caught.
+
+### Loop filter
+
+The filter's impedance at VCTRL at tt, measured by cpf_loop on the extracted cell with the servo closed and R at its card's temperature factor, against the loop step's ideal R, C1 and C3:
+
+![Impedance of cp_filter at VCTRL at tt](doc/loop_impedance.png)
+
+Below about 20 kHz the multiplier turns resistive, so the phase rises above the ideal filter's -90 deg. About 1.1 pF more than C3 sits at VCTRL (the charge pump's switches and buffer, the servo's inputs and the wiring), which lowers the pole, and the multiplier's own lag falls from 84 deg at 100 kHz to 73 deg at 355 kHz; the phase peak lies about 1.5 deg under the ideal filter's. The open loop at the least margin of all 30 corner, Kvco and reference points:
+
+![Open loop at the least margin](doc/loop_bode.png)
+
+The least margin sits at the highest crossover, ss_cold with 300 MHz/V, where R is 1.37 times its value at tt and the half-period delay at 8 MHz costs 8.3 deg at 367 kHz. The loop step's ideal filter gives 52.3 deg there; the capacitance at VCTRL and the multiplier's lag take the rest (doc/benches.md, Loop margin). `achene-loop results` writes both plots from the last sign-off run.
+
+## Further documents
+
+| Document | Contents |
+|---|---|
+| `doc/sizing.md` | the device tables, the loop step and the sizing of each cell, with the committed design point's values |
+| `doc/layout.md` | how each cell is drawn, RC extraction and its cost, the centroid and guard-ring checks |
+| `doc/benches.md` | what each bench runs and prints, the starts of the top cell's benches, the loop margin study and known trouble |
+| `doc/verification.md` | the faults, the tests and their known misses, the time budget of CI and the timed CI runs |
+| `doc/design_review.rst` | the design review's findings with the test or run that covers each |
+| `doc/results.md` | the spec table of the last recorded sign-off run, written by `achene-loop results` |

@@ -40,6 +40,8 @@ The committed loop values, from `make design` on 2026-12-21 (`design/cp_filter.j
 
 The least C1 puts the worst extreme on the 45 deg limit with nothing to spare, and the crossover at the top of its range, since C1 falls as 1/fc^2. The card's R spread is wider than the 0.76 to 1.28 of the plan: the card writes tc1 as -1.47e-3 - 5e-7 rs, which is -2.47e-3/K at the nominal 2,000 ohm/sq, where the plan took -1.47e-3/K. With the wider spread the zero and pole sit 5.82 times either side of the crossover, not the 3.73 of a 60 deg loop, and C1 at 150 kHz would have been 60 % above the plan's example. `achene-loop loop` prints the margin at every joint extreme and writes them under `loop.table`.
 
+The loop step's filter is ideal: C1 is a plain capacitor and C3 the only capacitance at VCTRL. `cpf_loop` measures the margin on the built filter, which reads 3 to 4 deg under the loop step's at the high-Kvco extremes and has the most to spare at the low-Kvco extreme that the loop step sizes for (doc/benches.md, Loop margin).
+
 ## Sizing the multiplier
 
 The capacitor C runs from VMULT (bottom plate) to node A, the input of the sense unit MN0. MN1, 19 units wide, sinks 19 times the capacitor current from VMULT, so VMULT sees C (M + 1) below the mirror's pole. The nfet mirror is a low-voltage cascode mirror: the drains of MN0 and MN1 sit near 0.15 V, set by a bias stack that replicates the cascode over a linear-region device. The pfet side has no cascode (Design review findings, findings 13 and 20): the reference diode MPR on IREF, the unit MP0 into node A and the 19 x I0 source drive their drains directly, because at VDD = 1.62 V and VMULT = 1.4 V only 0.22 V is left for the source, and the first, cascoded source lost its output resistance there (a least lag of 15.76 deg at ff_hot, extracted). The 19 x I0 source is 16 pfet units plus the trim pfet MPT, three units wide, whose gate is the TRIM input; at the nominal trim voltage, which is the mirror's own gate voltage, MPT carries three units' current.

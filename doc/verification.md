@@ -44,44 +44,47 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_layout_library.py` | The layout library's placement procedures in tclsh against hand calculations: the rule values on the grid, the contact places along a tap strip (spans of one pitch, one unit more, just room for one contact, and a strip too short), row packing, the stacking of rows with their tracks, tap rows and ring gap, the ring bounds, the trunk columns, the split of mirror devices into units (and an odd finger count, refused), the instances found by name, the interleaving of unit groups in either order, a row just either side of the tap reach, a generated cell read at each of Magic's scales (and another scale, refused); for the top cell, cells placed in a row with unequal boxes, channel tracks of unequal widths, the vias across a track, a MiM array's size and contact places, a MiM unit over 30 um (refused), a cell's ports read from its labels at either scale (a label without a port line left out; a port line without a label, no ports, a garbled label line and a missing file refused), and the box of one cell's units written and read (a cell never placed and a garbled box refused) |
 | `tests/test_servo.py` | The servo's predictions against its schematic in ngspice, with IBIAS into the charge pump's reference device and both inputs and TRIM held: the unity-gain frequency against the formula by hand at tt, and against the gain from VCTRL to TRIM at tt and ss_cold (within 25 %); a signal part's current and gm/ID against one device at the same bias (within 15 % and 5 %); the drops across the nfet tail, the nfet pair and the level-shifted diodes at ff_cold with VDD = 1.62 V and VCTRL = 1.4 V (within 40 mV); the offset sigma at tt against a sum of each signal-path device's sensitivity to 1 mV on its gate weighted by its Vth sigma (within 20 %); the systematic offset at tt and ss_cold with VDD = 1.62 V (same sign, within a factor of 1.5), and at ff_hot as a known miss; the trip of each boost decision at tt with VDD = 1.62 V (within 30 %). Also the largest unity gain over VCTRL wherever it lies; the offset budget by hand and just either side of its limit, where the tool reports the miss; the committed design point's own miss; no split that meets the target, and no split or width to try |
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
-| `tests/test_start.py` | The starts of the top cell's benches (`benches/start.py`): an extracted node's name in the schematic's operating point (a piece of a port's net, of a subcell's net, of a top net), the nodes of a subcircuit with a continuation line, nodesets chosen by point with unequal values, a net missing from the operating point, a missing or garbled listing or netlist, signoff's variables unset, a deck without a start pass; and cpf_dc at tt on the extracted cell, from the schematic's operating points and from starts 30 mV off every net's value, with no stepping and the same Icp and leak |
+| `tests/test_start.py` | The starts of the top cell's benches (`benches/start.py`): an extracted node's name in the schematic's operating point (a piece of a port's net, of a subcell's net, of a top net), the nodes of a subcircuit with a continuation line, one node a net (the one with the net's own name, else the first piece, in either order), nodesets chosen by point with unequal values, a net missing from the operating point, a missing or garbled listing or netlist, signoff's variables unset, a deck without a start pass; and cpf_dc at tt on the extracted cell from the schematic's operating points with one nodeset a net and no stepping, and from starts 30 mV off every net's value with the same Icp and leak |
 | `tests/test_cpf_posts.py` | The post scripts of cpf_dc, cpf_servo and cpf_start: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled points file (a line without its value, a name out of order, a point short, twice or unknown, VCTRL off its point, a point left out) or form, the short form's seven points, each form's points under the other, a missing prediction, and the deck's points and forms against the script's. For both, VDD unset or not a number, and the one bench clamp of cpf_dc, cpf_servo and cpf_track, whose dead band is the post scripts' 0.5 V. For cpf_servo also a step whose state lies outside either rail or past the clamp's band, and a missing or garbled state. For cpf_start a missing, garbled, zero or negative recovery time, and the deck's largest of its four transients |
-| `tests/test_report.py` | `achene-loop results` on a sign-off report written for the test, and on a missing or garbled one |
+| `tests/test_report.py` | `achene-loop results` on a sign-off report and cpf_loop records written for the test: the table, both plots, the open loop of the least margin wherever it lies; a missing or garbled report, a run without cpf_loop, and a cpf_loop record without a field, short of an impedance, with a garbled margin or without points, each of which fails and writes nothing |
+| `tests/test_cpf_loop_post.py` | The post script of cpf_loop: the bench's deck run by ngspice on R, C1 and C3 as plain elements at the loop values (`tests/cases/cpf_loop_ideal.spice`), against the loop step's margin and crossover at 100 MHz/V and 8 MHz, 300 MHz/V and 12 MHz and 200 MHz/V and 8 MHz (within 0.5 deg and 1 %), and at ss_cold and ff_hot, whose R factors move the margin by more than 1.5 deg, against the loop step with R scaled; the rebuilt impedance against a hand calculation at 100 kHz; a margin 0.1 deg either side of 45 deg, which lands on its side; the least margin at either end of the VCTRL range; an impedance just either side of half and twice the loop step's, and the replica of R just either side of its range; a missing or garbled points, AC or R file, a point short, an UP point of the wrong sign, VMULT outside the rails, unequal frequency columns in one file or sweeps of unequal frequencies at two points, a sweep short of 10 MHz, an inductive point, Kvco, the reference or VDD unset or garbled, and a loop gain that never crosses 1, each of which fails; the deck's points and sweep against the script's |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
 
 | Test | Miss |
 |---|---|
+| `tests/test_start.py::test_extracted_bench_from_starts_30mv_off_needs_no_stepping` | With one nodeset a net, cpf_dc at tt on the extracted cell from starts 30 mV off every net's value needed gmin stepping at one point; with one nodeset a node it needed none. Both give the same Icp and leak. |
 | `tests/test_servo.py::test_systematic_offset_against_an_operating_point_hot` | At ff_hot with VDD = 1.62 V and VCTRL = 0.9 V the tool predicts a systematic offset of the servo about 1.5 mV above the schematic's. At 125 C the drain junctions carry 10 to 50 pA each against 30 to 90 pA of signal, and the prediction follows each diode's junction but not every one that ngspice sees. |
 
 ## Time budget
 
-Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at c292643 below, the first with cp_filter laid out and extracted with wire resistance: 3,401 s in all. The spec stage is most of it, and the top cell's four benches are most of that. Each of their runs loads the extracted cell of 1,201 devices, 12,532 resistors and 3,191 capacitors (1.0 to 1.8 GB in ngspice), solves the schematic pass, and then spends about 2.5 s on each fresh operating point, most of it in `reset`. Times of each run from its first file to its last in the same CI run, two runs at a time:
+Each stage of CI has a budget, and the whole run must end within 60 minutes on 2 cores. The measured times come from the 2-core run at 9db44f2 below: 3,108 s in all. The spec stage is most of it, and the top cell's five benches are most of that. Each of their runs loads the extracted cell of 1,201 devices, about 12,500 resistors and 3,191 capacitors (1.0 to 1.8 GB in ngspice) and solves the schematic pass. Each fresh operating point then takes about 0.3 s plus the `reset` before it, with one nodeset a net (doc/benches.md). The transients of cpf_start and cpf_track take most of their runs. Times of each run from its first file to its last in the same CI run, two runs at a time:
 
 | Bench | Runs | Corner run | Mismatch sample | In all |
 |---|---|---|---|---|
-| cp_dc | 7 corners and 40 samples | 18.6 s | 1.4 s (short form) | 184 s |
-| cp_supply | 7 | 3.2 s | no samples | 22 s |
-| capmult_ac | 49 corner and supply points and 40 samples | 3.8 s | 3.2 s (short form) | 315 s |
-| cpf_dc | 21 corner and supply points and 40 samples | 51.6 s (15 points) | 20.6 s (short form, 7 points) | 1,907 s |
-| cpf_servo | 21 corner and supply points | 31.4 s (6 steps) | no samples | 659 s |
-| cpf_start | 7 | 51.3 s (four 60 ms transients) | no samples | 359 s |
-| cpf_track | 7 | 191.2 s (one 60 ms transient, steps of at most 5 us) | no samples | 1,338 s |
+| cp_dc | 7 corners and 40 samples | 20.6 s | 1.4 s (short form) | 198 s |
+| cp_supply | 7 | 3.2 s | no samples | 23 s |
+| capmult_ac | 49 corner and supply points and 40 samples | 3.9 s | 3.1 s (short form) | 313 s |
+| cpf_dc | 21 corner and supply points and 40 samples | 23.5 s (15 points) | 12.1 s (short form, 7 points) | 977 s |
+| cpf_loop | 30 corner, Kvco and reference points | 14.0 s (5 points, 3 AC runs of 81 points) | no samples | 420 s |
+| cpf_servo | 21 corner and supply points | 15.1 s (6 steps) | no samples | 317 s |
+| cpf_start | 7 | 44.8 s (four 60 ms transients) | no samples | 313 s |
+| cpf_track | 7 | 175.4 s (one 60 ms transient, steps of at most 5 us; two of the seven stopped early) | no samples | 1,228 s |
 
-In all 4,784 s of runs, which the spec stage ran on 2 cores in 2,465 s. With 11 steps, cpf_servo took 80.3 s a run in the 2-core run at 21f8fd2, which took about 73 minutes in all with other work on the machine's other cores (see Timed CI runs). The room left on 2 cores is about 3 minutes. What would make more: a third core (the spec stage's runs are independent, and signoff runs as many at a time as there are cores); cpf_track with a largest step of 10 or 20 us (158 and 88 s at tt against about 200 s with 5 us, each on one core beside other runs, but it stopped at ss_cold; see doc/benches.md, Known trouble); a start that reaches the next point without `reset`, which ngspice does not offer for nodesets.
+In all 3,789 s of runs, which the spec stage ran on 2 cores in 2,029 s. In the 2-core run at c292643, with a nodeset on every node, the same benches but cpf_loop took 4,784 s of runs and the spec stage 2,465 s: cpf_dc took 51.6 s a corner run and cpf_servo 31.4 s. cpf_loop runs once for each Kvco and reference of its two rows' `at` at each corner, 30 runs, though its simulation does not depend on either. The room left on 2 cores is about 8 minutes. What would make more: a third core (the spec stage's runs are independent, and signoff runs as many at a time as there are cores); cpf_track with a largest step of 10 or 20 us (158 and 88 s at tt against about 200 s with 5 us, each on one core beside other runs, but it stopped at ss_cold; see doc/benches.md, Known trouble).
 
 | Stage | Budget on 2 cores | 2 cores |
 |---|---|---|
-| Python set-up (`.venv` from PyPI) | 1 min | 24 s |
-| Tables, 7 corners of 156 devices, and the Pelgrom decks | 4 min | 156 s |
+| Python set-up (`.venv` from PyPI) | 1 min | 20 s |
+| Tables, 7 corners of 156 devices, and the Pelgrom decks | 4 min | 163 s |
 | Netlists and GDS | 1 min | 4 s |
-| Layout checks, pytest and `signoff run`, whole | 54 min | 3,217 s (pytest 431 s, drc, lvs and pex 138 s, spec 2,465 s, faults 319 s) |
+| Layout checks, pytest and `signoff run`, whole | 54 min | 2,921 s (pytest 516 s, drc, lvs and pex 135 s, spec 2,029 s, faults 374 s) |
 | Loop and sizing (`make design`, not part of CI) | 3 min | about 120 s on 8 cores |
-| CI in all | 60 min | 3,401 s |
+| CI in all | 60 min | 3,108 s |
 
 ## Timed CI runs
 
-The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3, as did the runs at 21f8fd2 and c292643 for 22 minutes, with trial runs of cpf_dc, cpf_servo and cpf_track on the other cores during both, and the bench timings of RC extraction ran on cores 2 and 3 during the run at c4720d5.
+The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 to 22, each on a fresh clone of main beside the shared folder, with `bash .ci/run` from an empty HOME and an empty environment but PATH and PDK_ROOT. Other work ran on the other cores during the 2-core runs; the runs at 7afbee6 and 6005217 overlapped, on cores 0 and 1 and on cores 2 and 3, as did the runs at 21f8fd2 and c292643 for 22 minutes, with trial runs of cpf_dc, cpf_servo and cpf_track on the other cores during both, and the bench timings of RC extraction ran on cores 2 and 3 during the run at c4720d5. During the run at 9db44f2 the other six cores held only light work (editing and plotting).
 
 | Run | Commit | Cores | Time | Result |
 |---|---|---|---|---|
@@ -97,5 +100,6 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 and 21, each 
 | `taskset -c 0,1 bash .ci/run` | 21f8fd2 | 2 | 4,469 s | 469 tests passed, 1 known miss; `SIGNOFF FAIL`: two mismatch samples of cpf_dc were killed by a `pkill` aimed at trial runs on the other cores, whose pattern matched their command line; spec 3,597 s with cpf_servo at 11 steps; the seven faults pass (450 s) |
 | `taskset -c 2,3 bash .ci/run` | c292643 | 2 | 3,401 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cp_filter laid out and extracted with wire resistance |
 | `bash .ci/run` | 0513026 | 8 | 1,216 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; the same figures as at c292643 within 1.1e-4 of each, but for cpf_track (see doc/benches.md, Known trouble) |
+| `taskset -c 0,1 bash .ci/run` | 9db44f2 | 2 | 3,108 s | 520 tests passed, 2 known misses; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cpf_loop in, one nodeset a net |
 
-`doc/results.md` is the spec table of the 2-core run at c292643; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
+`doc/results.md` is the spec table of the 2-core run at 9db44f2, and `doc/loop_impedance.png` and `doc/loop_bode.png` are from the same run; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
