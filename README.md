@@ -2,6 +2,19 @@
 
 achene-loop sizes the analog core of an integer-N charge-pump PLL on SKY130 and proves each sizing on a block that it draws, lays out and signs off. The reference design is the clock source of an ultrasound transmit beamformer: a PLL whose 8 to 12 MHz reference is multiplied by 16. Release 1 is `cp_filter`, the charge pump with its capacitance-multiplied loop filter. Its four cells are laid out: `cap_multiplier`, which carries the loop filter's large capacitor, `charge_pump`, which also biases the multiplier, `dc_servo`, which holds the multiplier's DC error current at zero, and the top cell `cp_filter`, which places the three with the loop filter's R and C3.
 
+## The block
+
+cp_filter takes UP and DN from a phase-frequency detector and drives the VCO's control node VCTRL. The charge pump sources or sinks Icp into VCTRL. The loop filter is R in series with the multiplied capacitor C1 = (M + 1) C at VMULT, with C3 from VCTRL to ground, and the DC servo holds the multiplier's DC error current at zero so that no DC current flows in R. The committed design point (`design/cp_filter.json`, from `make design` on 2026-12-21; doc/sizing.md) has:
+
+| Item | Value |
+|---|---|
+| Icp | 6.5 uA, 13/20 of IBIAS |
+| R | 15.94 kOhm, res_xhigh_po_1p41 |
+| C1 = Ceff | 290.6 pF: a MiM C of 13.84 pF multiplied by M + 1 = 20 (21.0 predicted with the plates' own coupling) |
+| C3 | 8.84 pF of MiM |
+| Zero, crossover and pole at 200 MHz/V | 34.4 kHz, 200 kHz and 1164 kHz |
+| Supply current, VDD plus IBIAS | 193.5 uA at most over the corners (measured) |
+
 ## What you need
 
 | Tool | Used for |
@@ -121,7 +134,7 @@ The figures below come from the 2-core CI run at commit 9db44f2 (`bash .ci/run` 
 | `loop_margin_nominal`, 200 MHz/V at tt | at least 55 deg | 64.24 deg | 8 MHz |
 | `mismatch_prediction`, 400 copies in one deck | 0.8 to 1.2 | not measured | does not fit ngspice's memory; the stand-in over 40 samples reads 0.936 |
 
-The stretch rows: `area` reads 178,680 um2 against at most 30,000; `multiplier_phase_1k` reads 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and up to 49.7 deg elsewhere, because below a few kHz the uncascoded source makes the multiplier resistive (doc/sizing.md); `servo_tracking` reads 3.9 to 9.2 ms at five corners, and its transient stopped at ff_cold and tt_cold (doc/benches.md, Known trouble); `charge_sharing_step`, `output_noise` and `supply_ripple` have no bench yet. All seven faults of the specification are caught.
+The stretch rows: `area` reads 178,675 um2 against at most 30,000; `multiplier_phase_1k` reads 6.4 deg at ff_hot with VDD = 1.62 V and VMULT = 1.4 V and up to 49.7 deg elsewhere, because below a few kHz the uncascoded source makes the multiplier resistive (doc/sizing.md); `servo_tracking` reads 3.9 to 9.2 ms at five corners, and its transient stopped at ff_cold and tt_cold (doc/benches.md, Known trouble); `charge_sharing_step`, `output_noise` and `supply_ripple` have no bench yet. All seven faults of the specification are caught.
 
 ### Loop filter
 

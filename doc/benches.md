@@ -46,9 +46,11 @@ At tt and 200 MHz/V it was 64.24 deg at 8 MHz and 65.79 deg at 12 MHz, with the 
 
 The loop step sized the filter for 45.04 deg at its worst joint extreme: 100 MHz/V, R at 0.679 of its value at tt (ff_hot), the MiM 11.5 % low and Ceff = 16 C. The built block is worst elsewhere, because its Ceff is 20.8 to 21.1 C at every corner (row `ceff_ratio`), not 16 C, and a larger C1 keeps the zero low at ff_hot (53.35 deg there). Its least margin lies at the other end, ss_cold with 300 MHz/V, where R is 1.37 times its value at tt and the crossover highest. The loop step's ideal filter at that corner's R and MiM and a Ceff of 21 C gives 52.29 deg at 369 kHz; cpf_loop reads 48.58 deg at 367 kHz. The AC data of the same runs split the difference. Taken from the current through R, the admittance at VCTRL besides R's branch is 9.95 pF at tt and 11.15 pF at ss_cold near 200 kHz, against C3 = 8.84 pF at tt: the charge pump's switches and buffer, the servo's inputs and the wiring add about 1.1 pF, and its real part is slightly negative (-1.4 to -1.9 uS from 100 kHz to 1 MHz, the buffer's bootstrapped input). The multiplier's own lag is 84 deg at 100 kHz, 80 deg at 200 kHz and 73 deg at 355 kHz. With Icp, R, Ceff and the capacitance at VCTRL as measured, the ideal filter gives 65.24 deg at tt and 200 MHz/V (cpf_loop: 64.24 deg) and 50.74 deg at ss_cold and 300 MHz/V (cpf_loop: 48.58 deg). The capacitance at VCTRL therefore costs 1.1 to 3.9 deg, and the rest, 1.0 to 2.2 deg, is the multiplier's lag and the small real part at VCTRL, which the ideal filter leaves out; both grow with the crossover. The loop step models neither, so at the high-Kvco extremes its margins read 3 to 4 deg optimistic; the low-Kvco extreme that it sizes for is the one where the built block has the most to spare.
 
-The figures were taken from the run folders of that CI run (`cpf_loop_ac_*`, `cpf_loop_r.txt` and `cpf_loop.json`), with the ideal loop of `achene_loop/loop.py`. `tests/test_cpf_loop_post.py` holds the post script on plain R, C1 and C3 within 0.5 deg of the loop step, which is the hand check of the figure.
+At the supply crossings, `signoff sim signoff/cp_filter.toml cpf_loop --corner ss_cold --samples 0 --at vdd=1.62 --at kvco_mhz=100,300 --at fref_mhz=8` (and the same at ff_hot) on commit a335765 gave a least margin of 48.40 deg at ss_cold with 300 MHz/V (VCTRL = 1.4 V) and 53.41 deg at ff_hot with 100 MHz/V, within 0.2 deg of the same points at 1.8 V.
+
+The other figures of this section were taken from the run folders of the CI run at 9db44f2 (`cpf_loop_ac_*`, `cpf_loop_r.txt` and `cpf_loop.json`), with the ideal loop of `achene_loop/loop.py`. `tests/test_cpf_loop_post.py` holds the post script on plain R, C1 and C3 within 0.5 deg of the loop step, which is the hand check of the figure.
 
 ## Known trouble
 
-cpf_track on the extracted cp_filter stops at one corner with "Timestep too small" at the DN edge (30.2 ms; trouble with node ibias): at tt_cold in both 2-core CI runs at 21f8fd2 and c292643, and at tt in the 8-core CI run at 0513026, where tt_cold passed (4.10 ms). The RC network that Magic extracts from the same layout differs from run to run (16,928 and 16,917 lines of netlist in the runs at c292643 and 0513026, the devices in the same order), and the corner where the transient stops moved with it. Each other way tried by hand with `benches/start.py` on the extracted netlist of the layout at 21f8fd2 stopped at an edge at another corner: trapezoidal integration with a largest step of 10 or 20 us (ss_cold; at tt it gave 10.21 and 10.16 ms, against 7.78 ms with 5 us in the CI run), Gear integration (tt_cold passed at 4.10 ms; ff_cold, ss_cold and ss_hot stopped), gmin at 1e-15 S (tt_cold 5.66 ms; ff_cold stopped), `.option rshunt=1e12` (tt_cold stopped at once), UP and DN edges of 10 us in place of 1 us (tt_cold stopped), and 1 pF on the bench's IBIAS node (tt_cold with trapezoidal integration stopped; ff_cold with Gear passed at 4.44 ms and with gmin at 1e-15 S stopped). A largest step of 2 us passed tt_cold (5.14 ms) but took 524 s for that one corner, and was not run at the others. The row is a stretch row, so it gates nothing; it stays without a figure at the corners where the transient stops. With one nodeset a net (commit 905e24e on), the transient stopped at the end of the first ramp, where UP falls and VCTRL's ramp ends, again with trouble at node ibias: at ff_cold (0.2464 ms) and tt_cold (0.2756 ms) in the 2-core CI run at 9db44f2, and at ff_cold, ff_hot and ss_cold in a `signoff sim` of the same commit, whose extraction differed. On the netlist of that `signoff sim` at ff_cold, the run with a nodeset on every node, as before 905e24e, stopped at the same time (0.24637 ms), so the start does not cause it.
+cpf_track on the extracted cp_filter stops at one corner with "Timestep too small" at the DN edge (30.2 ms; trouble with node ibias): at tt_cold in both 2-core CI runs at 21f8fd2 and c292643, and at tt in the 8-core CI run at 0513026, where tt_cold passed (4.10 ms). The RC network that Magic extracts from the same layout differs from run to run (16,928 and 16,917 lines of netlist in the runs at c292643 and 0513026, the devices in the same order), and the corner where the transient stops moved with it. Each other way tried by hand with `benches/start.py` on the extracted netlist of the layout at 21f8fd2 stopped at an edge at another corner: trapezoidal integration with a largest step of 10 or 20 us (ss_cold; at tt it gave 10.21 and 10.16 ms, against 7.78 ms with 5 us in the CI run), Gear integration (tt_cold passed at 4.10 ms; ff_cold, ss_cold and ss_hot stopped), gmin at 1e-15 S (tt_cold 5.66 ms; ff_cold stopped), `.option rshunt=1e12` (tt_cold stopped at once), UP and DN edges of 10 us in place of 1 us (tt_cold stopped), and 1 pF on the bench's IBIAS node (tt_cold with trapezoidal integration stopped; ff_cold with Gear passed at 4.44 ms and with gmin at 1e-15 S stopped). A largest step of 2 us passed tt_cold (5.14 ms) but took 524 s for that one corner, and was not run at the others. The row is a stretch row, so it gates nothing; it stays without a figure at the corners where the transient stops. With one nodeset a net (commit 905e24e on), the transient stopped at the end of the first ramp, where UP falls and VCTRL's ramp ends, again with trouble at node ibias: at ff_cold (0.2464 ms) and tt_cold (0.2756 ms) in the 2-core CI run at 9db44f2, at ff_cold, ss_cold and tt_cold in the 8-core CI run at a335765, and at ff_cold, ff_hot and ss_cold in a `signoff sim` before 9db44f2, each with its own extraction. On the netlist of that `signoff sim` at ff_cold, the run with a nodeset on every node, as before 905e24e, stopped at the same time (0.24637 ms), so the start does not cause it.
 

@@ -10,14 +10,14 @@ The procedures that the cells use are in `layout/library.tcl`, which each cell s
 
 `layout/charge_pump.tcl` splits the 8 um long mirror sources into units of two fingers, one share of the reference current each, and interleaves the units of each mirror's reference and outputs along the rows (`interleave` in the library): MNR, MND, MNP, MNM, MNX and MNB in the nfet rows, MPR and MPU in the pfet rows. Drawn as one block each, they sat at different places along 330 um of supply track, and the first run with wire resistance gave a systematic UP/DOWN mismatch of 1.18 % at tt against 0.034 % with capacitance only, from drops of up to 2.4 mV on VSS and 1.3 mV on VDD; interleaved, it gives 0.075 % (single runs of cp_dc at tt on the two extracted netlists). It then packs the nfets into eight rows and the pfets into four, routed the same way. A p+ substrate ring tied to VSS surrounds the nfet rows and an n+ ring in an n-well tied to VDD surrounds the pfet rows, and a tap row crosses each ring between two rows of devices and joins its sides, so each row of devices sits in a closed ring of its own. The rings and tap rows are drawn in tap and local interconnect only, so the metal1 legs and the metal2 tracks cross them. Their contacts are single cuts spread at most 10 um apart (`contact_places`), not a cut every 0.34 um as the device generator draws its own rings: each contact is a node of the RC network, and a ladder of them along every strip made most of the first RC netlist. The kit's latch-up rules (LU.2 and LU.3) want every diffusion within 15 um of a tap contact, which is why the source fingers are at most 10 um wide, and why the last row of each kind has a tap row right above it, under its gate tracks: without it, Magic's full rules found 94 diffusion points of the top nfet and pfet rows out of reach. A row whose top would lie more than 10 um above the last tap row, because of the diffusion tracks under it, also gets a tap row of its own right under it, which its legs cross on metal1: the servo re-sized for the uncascoded multiplier source had an nfet row 18 diffusion points out of reach (Magic's LU.2). The cell is 206 by 217 um (44,724 um2), most of it the 8 um long sources that the mismatch needs. Magic finds no DRC error when it writes the cell.
 
-`layout/cp_filter.tcl` places the three cells' saved views as subcells in a row, 4 um apart: charge_pump, dc_servo and cap_multiplier, bottoms aligned (`row_origins`). A routing channel above the row holds one metal2 track a net (IREF, TRIM, VMULT, VCTRL, DN, UP, IBIAS, VSS and VDD from the bottom, the supplies 2 um wide), and each port of a cell rises to its net's track on metal3 from its label at the top of the cell's trunk (`read_mag_ports`, `channel_tracks`, `draw_channel`). C3, six MiM units of 26.99 um in three columns and two rows, lies over the servo, centred on the box of its capacitor's units, wholly over them: its 88 by 58 um cover about a quarter of that box, 162 by 126 um. Its bottom plates join on metal3 and rise to VSS, its top plates join on metal4 stripes and a bus above the array and rise to VCTRL; the script stops if the array, its bus or the columns above them would meet the servo's metal3, which lies only in its trunks at its right. R, the kit's res_xhigh_po_1p41 at the design point's length, lies above the charge pump, each end on a via stack to its track. Each of the seven ports is labelled on a metal3 pin from its track to the top edge, at the right end of the channel. The channel and the empty room above the two lower cells make the cell 568 by 315 um. Cell areas from signoff's lvs (2-core CI run below):
+`layout/cp_filter.tcl` places the three cells' saved views as subcells in a row, 4 um apart: charge_pump, dc_servo and cap_multiplier, bottoms aligned (`row_origins`). A routing channel above the row holds one metal2 track a net (IREF, TRIM, VMULT, VCTRL, DN, UP, IBIAS, VSS and VDD from the bottom, the supplies 2 um wide), and each port of a cell rises to its net's track on metal3 from its label at the top of the cell's trunk (`read_mag_ports`, `channel_tracks`, `draw_channel`). C3, six MiM units of 26.99 um in three columns and two rows, lies over the servo, centred on the box of its capacitor's units, wholly over them: its 88 by 58 um cover about a quarter of that box, 162 by 126 um. Its bottom plates join on metal3 and rise to VSS, its top plates join on metal4 stripes and a bus above the array and rise to VCTRL; the script stops if the array, its bus or the columns above them would meet the servo's metal3, which lies only in its trunks at its right. R, the kit's res_xhigh_po_1p41 at the design point's length, lies above the charge pump, each end on a via stack to its track. Each of the seven ports is labelled on a metal3 pin from its track to the top edge, at the right end of the channel. The channel and the empty room above the two lower cells make the cell 568 by 315 um. Cell areas from signoff's lvs (the 2-core CI run at 9db44f2, the same as at c292643):
 
 | Cell | Size | Area |
 |---|---|---|
 | `cap_multiplier` | 126 by 298 um | 37,707 um2 |
 | `charge_pump` | 206 by 217 um | 44,724 um2 |
 | `dc_servo` | 217 by 259 um | 56,160 um2 |
-| `cp_filter` | 568 by 315 um | 178,680 um2 |
+| `cp_filter` | 568 by 315 um | 178,675 um2 |
 
 The stretch row `area` asks for at most 30,000 um2 for cp_filter; the three cells alone take 138,591 um2, most of it the 8 um long sources of the charge pump, the 21 pfet units of the multiplier and the servo's 50 pF capacitor, so the row is far out of reach at this design point and is printed as unmet.
 

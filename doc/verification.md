@@ -101,5 +101,6 @@ The runs were made on this machine (8 cores, 24 GiB) on 2026-12-20 to 22, each o
 | `taskset -c 2,3 bash .ci/run` | c292643 | 2 | 3,401 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cp_filter laid out and extracted with wire resistance |
 | `bash .ci/run` | 0513026 | 8 | 1,216 s | 469 tests passed, 1 known miss; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; the same figures as at c292643 within 1.1e-4 of each, but for cpf_track (see doc/benches.md, Known trouble) |
 | `taskset -c 0,1 bash .ci/run` | 9db44f2 | 2 | 3,108 s | 520 tests passed, 2 known misses; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; cpf_loop in, one nodeset a net |
+| `bash .ci/run` | a335765 | 8 | 1,612 s | 522 tests passed, 2 known misses; `SIGNOFF OPEN`, every failure on the pending list; lock and the seven faults pass; the same loop margins as at 9db44f2; cpf_track stopped at ff_cold, ss_cold and tt_cold |
 
 `doc/results.md` is the spec table of the 2-core run at 9db44f2, and `doc/loop_impedance.png` and `doc/loop_bode.png` are from the same run; at 77c1bfe the 2-core and 8-core runs wrote the same values. The run at 727f886 had the charge pump without its guard-ring check and faults; the earlier runs at commit 1ff9638, before the charge pump, took 720 s on 2 cores and 474 s on 6.
