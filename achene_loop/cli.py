@@ -257,9 +257,10 @@ def _layout(args):
 def _results(args):
     values = designpoint.loop_values(args.design)
     try:
-        filter_values = (values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c3_pf"] * 1e-12)
+        filter_values = loop.Filter(values["icp_ua"] * 1e-6, values["c1_pf"] * 1e-12, values["r_kohm"] * 1e3,
+                                    values["c3_pf"] * 1e-12)
     except (KeyError, TypeError) as error:
-        raise DesignError(f"{args.design}: the loop values lack R, C1 or C3 ({error!r})") from None
+        raise DesignError(f"{args.design}: the loop values lack Icp, R, C1 or C3 ({error!r})") from None
     text = report.text(args.source, args.name)
     caption = f"{args.name} ({args.source}, commit {report.commit()})"
     impedance, bode, (run, vctrl, margin) = plots.write(args.source, args.plots, caption, filter_values)

@@ -30,6 +30,7 @@ MARGIN = sympy.atan(w / ZERO) - sympy.atan(w / POLE) - w * delay
 MAGNITUDE2 = sympy.simplify(sympy.Abs(OPEN_LOOP.subs(s, sympy.I * w)) ** 2)
 
 _magnitude2 = sympy.lambdify((w, icp, kvco, n, r, c1, c3), MAGNITUDE2, "numpy")
+_impedance = sympy.lambdify((s, r, c1, c3), FILTER, "numpy")
 _margin = sympy.lambdify((w, r, c1, c3, delay), MARGIN, "numpy")
 
 
@@ -84,6 +85,11 @@ class Filter:
     @property
     def pole_hz(self):
         return (self.c1 + self.c3) / (2 * math.pi * self.r * self.c1 * self.c3)
+
+
+def impedance(values, frequency):
+    """The filter's complex impedance at frequency."""
+    return complex(_impedance(2j * math.pi * frequency, values.r, values.c1, values.c3))
 
 
 def place(current, gain, divide, crossover_hz, spread):

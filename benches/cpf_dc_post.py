@@ -91,6 +91,12 @@ def check_point(path, state, point, vdd, icp_expected):
              f"{ICP_TOLERANCE * 100:g} % from the predicted Icp of {icp_expected:g} A")
 
 
+def pump_icp(points):
+    """Icp at 0.9 V: the mean of the pump's own currents with UP on and with DN on, less R's part."""
+    up, dn = points["up", 0.9], points["dn", 0.9]
+    return ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
+
+
 def leak_pct(icp, points, factor):
     """Largest error current in % of Icp from (current into VCTRL, part through R) pairs."""
     if not (icp > 0 and factor > 0):
@@ -119,9 +125,7 @@ def main():
     for (state, _), point in sorted(points.items()):
         check_point("cpf_dc_points.txt", state, point, vdd, icp_expected)
 
-    # Take Icp at 0.9 V from the pump's own currents with UP on and with DN on
-    up, dn = points["up", 0.9], points["dn", 0.9]
-    icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
+    icp = pump_icp(points)
 
     # Scale the part through R by the card's temperature factor, which ngspice 45 drops (Design review findings, finding 17)
     leaks = [(point[1], point[2]) for (state, _), point in points.items() if state == "off"]

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cpf_dc_post import check_point, read_points  # noqa: E402
+from cpf_dc_post import check_point, pump_icp, read_points  # noqa: E402
 from prediction_post import fail, predicted, signoff_vdd, table  # noqa: E402
 
 # The deck's points, numbered as cpf_dc numbers them: both off at each AC point, each switch on at 0.9 V
@@ -178,8 +178,7 @@ def main():
         fail(f"cpf_loop_points.txt holds other points than the deck's: {sorted(set(points) ^ POINTS)}")
     for (state, _), point in sorted(points.items()):
         check_point("cpf_loop_points.txt", state, point, vdd, icp_expected)
-    up, dn = points["up", 0.9], points["dn", 0.9]
-    icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
+    icp = pump_icp(points)
     rsim = read_resistor(folder / "cpf_loop_r.txt", loop[0])
 
     # Rebuild the impedance with R at the card's temperature factor, which ngspice 45 drops (Design
@@ -196,8 +195,10 @@ def main():
         check_impedance(f"{path.name}, R scaled", frequencies, impedance, loop)
         crossover, phase = margin(frequencies, impedance, icp, kvco, divide, fref, path.name)
         found.append((vctrl, crossover, phase))
+        gains = [open_loop(f, z, icp, kvco, divide, fref) for f, z in zip(frequencies, impedance)]
         record[f"{vctrl:.2f}"] = {"crossover_hz": crossover, "margin_deg": phase,
-                                  "impedance": [[z.real, z.imag] for z in impedance]}
+                                  "impedance": [[z.real, z.imag] for z in impedance],
+                                  "open_loop": [[g.real, g.imag] for g in gains]}
     vctrl, crossover, phase = least(found)
 
     # Keep the rebuilt impedance for the plots of achene-loop results

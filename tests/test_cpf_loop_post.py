@@ -1,5 +1,6 @@
 """The post script of cpf_loop against the loop step, R's scaling by hand, and its refusals."""
 
+import cmath
 import json
 import math
 import os
@@ -136,6 +137,8 @@ def test_rebuilt_impedance_against_a_hand_calculation():
     found = cpf_loop_post.rebuilt(vctrl, vmult, 16e3, 0.7)
     assert found.real == pytest.approx(10517.31, rel=1e-4)
     assert found.imag == pytest.approx(-5797.35, rel=1e-4)
+    # The loop step's filter, which the plots draw, at the same values
+    assert loop.impedance(loop.Filter(0.0, 300e-12, 11.2e3, 9e-12), 100e3) == pytest.approx(complex(10517.31, -5797.35), rel=1e-5)
     # With the factor at 1 the rebuilt impedance is the simulated one
     assert cpf_loop_post.rebuilt(vctrl, vmult, 16e3, 1.0) == pytest.approx(vctrl, rel=1e-12)
 
@@ -143,6 +146,14 @@ def test_rebuilt_impedance_against_a_hand_calculation():
 def test_synthetic_files_give_the_loop_steps_margin(tmp_path):
     found = figures(run_post(write_files(tmp_path), kvco="100", fref="8"))
     assert found["phase_margin_deg"] == pytest.approx(expected(100, 8)["margin_deg"], abs=0.05)
+    # The record for the plots holds the open loop, whose phase at the crossover is the margin less 180 deg
+    record = json.loads((tmp_path / "cpf_loop.json").read_text())
+    point = record["vctrl"]["0.90"]
+    frequencies = record["frequency_hz"]
+    index = min(range(len(frequencies)), key=lambda k: abs(math.log(frequencies[k] / point["crossover_hz"])))
+    gain = complex(*point["open_loop"][index])
+    assert abs(gain) == pytest.approx(1, rel=0.1)
+    assert math.degrees(cmath.phase(gain)) + 180 == pytest.approx(point["margin_deg"], abs=2)
 
 
 @pytest.mark.parametrize("target", [44.9, 45.1])

@@ -73,8 +73,9 @@ def test_run_without_cpf_loop_fails_and_writes_nothing(tmp_path):
 
 @pytest.mark.parametrize("change, words", [
     (lambda record: record.pop("kvco_hz"), "lacks kvco_hz"),
-    (lambda record: record["vctrl"]["0.40"]["impedance"].pop(), "impedances for"),
-    (lambda record: record.update(icp_a="six"), "unreadable cpf_loop record"),
+    (lambda record: record["vctrl"]["0.40"]["impedance"].pop(), "points of impedance for"),
+    (lambda record: record["vctrl"]["0.90"].pop("open_loop"), "unreadable cpf_loop record"),
+    (lambda record: record.update(kvco_hz="high"), "unreadable cpf_loop record"),
     (lambda record: record["vctrl"]["0.40"].update(margin_deg="wide"), "unreadable cpf_loop record"),
     (lambda record: record.update(vctrl={}), "lacks its points")])
 def test_garbled_cpf_loop_record_fails(tmp_path, change, words):

@@ -146,9 +146,7 @@ def test_perturbed_shifts_every_value():
 
 def points_and_post(folder):
     import cpf_dc_post
-    points = cpf_dc_post.read_points(folder / "cpf_dc_points.txt")
-    up, dn = points["up", 0.9], points["dn", 0.9]
-    icp = ((up[1] - up[2]) - (dn[1] - dn[2])) / 2
+    icp = cpf_dc_post.pump_icp(cpf_dc_post.read_points(folder / "cpf_dc_points.txt"))
     environment = os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
     done = subprocess.run([sys.executable, str(ROOT / "benches/cpf_dc_post.py")], cwd=ROOT, env=environment,
                           capture_output=True, text=True)

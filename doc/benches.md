@@ -15,7 +15,7 @@ Each row of the specification is read by a bench that signoff runs at every corn
 | `benches/cpf_servo.sp` | cp_filter with VCTRL held at each 0.2 V step from 0.4 to 1.4 V and an AC current into VMULT, 5 points a decade from 5 to 500 Hz. VMULT floats, so each step's operating point is the servo's balance, and the AC run follows it. Near its largest the unity gain is flat over VCTRL: on the extracted cell at every corner and supply point the largest over 0.1 V steps lay within 0.4 % of the largest over 50 mV steps (`signoff sim` of cpf_servo with C3 at the servo's top edge, its first place, before 21f8fd2), and the largest over 0.2 V steps within 1.35 % of the largest over 0.1 V steps (the 2-core CI run at 21f8fd2), against a limit of 100 Hz and figures under 61 Hz. Below the zero the admittance at VMULT is Y = 1/R + G + 1/(s L) + s Ceff, where the servo acts as the inductance L = C_int/(gm_s g_t) and G is what the multiplier leaves; the servo's loop gain R/(wL) is the imaginary part of Y R less w Ceff R, which is under 1 % of it near the crossing | its post script `benches/cpf_servo_post.py` checks each step's operating point (VMULT within the rails and within 0.5 V of VCTRL) and prints `unity_gain_hz`, the largest crossing of the loop gain through 1 times R's temperature factor, and the VCTRL where it lies |
 | `benches/cpf_start.sp` | cp_filter from VCTRL = VMULT = 0.4 V with UP held on and from 1.4 V with DN held on, TRIM preset at 0.05 V, where the trim pfets conduct most, and at 1.5 V (VDD - 0.3 V at 1.8 V), above the clamp, where they are off: four 60 ms transients, each timed from release until VCTRL passes the far end of 0.4 to 1.4 V | `travel_ms`, the longest time from release to VCTRL passing the far end, which the deck writes and `benches/cpf_start_post.py` prints; a transient that ends first counts as its whole 60 ms, past the row's 50 ms, never as a small number |
 | `benches/cpf_track.sp` | cp_filter with the servo closed and VCTRL held by a voltage source, as a PLL in lock holds it: at 0.4 V, ramped to 1.4 V with UP on at the pump's own slew (Icp over C1 + C3, so the pump carries the ramp), held 30 ms, ramped back with DN on and held 30 ms. The deck writes VCTRL, VMULT and the current of R's replica | its post script `benches/cpf_track_post.py` checks every point (VMULT within the rails and the bench clamp's band, VCTRL at its level through each hold, R's replica within 50 % of R) and prints `settle_ms`, the longer time from the end of a ramp until the current through R, divided by R's temperature factor, stays under 10 % of the corner's predicted Icp (stretch row `servo_tracking`). A hold that ends above that fails the run. The figure moves with the transient's largest step (at tt 2.10, 3.55, 2.73 and 2.44 ms with 20, 5, 1 and 0.5 us; the deck takes 5 us), because the servo's boost fires during the ramp; read it to about 1.5 ms |
-| `benches/cpf_loop.sp` | cp_filter with both switches off and the servo closed, VCTRL held at 0.4, 0.9 and 1.4 V through a 1e9 H choke that leaves it open in AC, and 1 A of AC current into VCTRL from 1 kHz to 10 MHz at 20 points a decade; UP on and DN on at 0.9 V for Icp. Each point is a fresh operating point. The deck writes V(VCTRL) and V(VMULT) of each AC run, at each point the values that cpf_dc writes (VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current), and R's replica | its post script `benches/cpf_loop_post.py` checks every point as cpf_dc's does, takes Icp at 0.9 V as cpf_dc does, and splits the filter at R: the current through R, (V(VCTRL) - V(VMULT))/R, gives the multiplier's impedance at VMULT and, from the rest of the 1 A, the admittance of C3 and everything else at VCTRL. It joins them again with R times its temperature factor at the corner and forms the open loop Icp Kvco Z(s)/(N s) exp(-s/(2 fref)), with Kvco and fref from the row's `at` (`SIGNOFF_KVCO_MHZ`, `SIGNOFF_FREF_MHZ`) and N from the design point. It prints `phase_margin_deg`, the least over the three VCTRL points, with `crossover_khz` and `least_at_v` there, each point's margin (`margin_040_deg` and so on) and `icp_ua`. The crossover is found on Z interpolated in log magnitude and phase between the AC points. The run fails where the gain does not fall through 1 exactly once in the sweep, and where Z, simulated or rebuilt, is not capacitive (a real part above 0 and an imaginary part below 0) at any point or lies outside half to twice the loop step's filter from 20 to 500 kHz. It writes `cpf_loop.json`, the rebuilt Z at each VCTRL with the margins, for the plots of `achene-loop results` |
+| `benches/cpf_loop.sp` | cp_filter with both switches off and the servo closed, VCTRL held at 0.4, 0.9 and 1.4 V through a 1e9 H choke that leaves it open in AC, and 1 A of AC current into VCTRL from 1 kHz to 10 MHz at 20 points a decade; UP on and DN on at 0.9 V for Icp. Each point is a fresh operating point. The deck writes V(VCTRL) and V(VMULT) of each AC run, at each point the values that cpf_dc writes (VCTRL, the current into VCTRL, its part through R, VMULT and the VDD current), and R's replica | its post script `benches/cpf_loop_post.py` checks every point as cpf_dc's does, takes Icp at 0.9 V as cpf_dc does, and splits the filter at R: the current through R, (V(VCTRL) - V(VMULT))/R, gives the multiplier's impedance at VMULT and, from the rest of the 1 A, the admittance of C3 and everything else at VCTRL. It joins them again with R times its temperature factor at the corner and forms the open loop Icp Kvco Z(s)/(N s) exp(-s/(2 fref)), with Kvco and fref from the row's `at` (`SIGNOFF_KVCO_MHZ`, `SIGNOFF_FREF_MHZ`) and N from the design point. It prints `phase_margin_deg`, the least over the three VCTRL points, with `crossover_khz` and `least_at_v` there, each point's margin (`margin_040_deg` and so on) and `icp_ua`. The crossover is found on Z interpolated in log magnitude and phase between the AC points. The run fails where the gain does not fall through 1 exactly once in the sweep, and where Z, simulated or rebuilt, is not capacitive (a real part above 0 and an imaginary part below 0) at any point or lies outside half to twice the loop step's filter from 20 to 500 kHz. It writes `cpf_loop.json`, the rebuilt Z and the open loop at each VCTRL with the margins, which `achene-loop results` plots |
 
 The five benches of cp_filter run on its extracted netlist through `benches/start.py`, which signoff runs as each bench's command (Design review findings, finding 31). On the cell extracted with wire resistance, the decks' own starts failed: one operating point of cpf_dc at tt with the deck's six nodesets went through gmin and source stepping for 7 minutes and failed, and on main at 7b427c2 a start from the 57 named nets changed the state that one point settled in by 2.7 % of Icp. So each deck runs twice. First on the schematic, with the corner's models from signoff: there every point converges in well under a second, and the deck's control block, with `start_pass` set, writes each point's operating point. Then on the extracted netlist, with a `.nodeset` on one node of each of its 67 nets off VSS, at the net's voltage at that point, chosen by the deck's parameter `pt`: the node that bears the net's name, or the first of its pieces where wire resistance left none with the bare name. The other pieces of a net follow it through their wire resistance. Each point is a fresh operating point after `reset`. Until commit 905e24e every one of the 3,725 nodes had a nodeset of its own, and each operating point took about 20 times as long, because ngspice searches every node for each nodeset while it loads the matrix. In a trial run of cpf_loop at tt on one core (its extracted netlist and starts from `signoff sim`), an operating point took 5.6 to 6.2 s with a nodeset a node and 0.28 to 0.30 s with one a net, and 81 AC points 7.3 s against 1.7 s, 59 s against 13 s for the whole run, with the same Icp within 2e-5. With one a net, `signoff sim` of cpf_dc, cpf_servo and cpf_start at every corner and supply point gave each row's worst figure within 1.5e-4 of the 2-core CI run at c292643 (2.8464 against 2.8463 % for `control_leak_supply`, 56.333 against 56.334 Hz, 2.0073 against 2.0076 ms), and no operating point needed gmin or source stepping (`start.txt` in each run folder counts them). Starts 30 mV off every net's value, which needed no stepping with a nodeset a node, needed gmin stepping at one point of cpf_dc at tt and then gave the same Icp and leak (a known miss of `tests/test_start.py`). A DC sweep from a converged point to one 50 mV away still needed stepping once in ten points, and UP on and DN on solved from the start of both off at the same VCTRL needed it in 16 of 19 corner and supply runs and 9 of 40 samples (a trial deck, not kept, under `signoff sim`), which is why each point starts afresh from its own. `tests/test_start.py` runs cpf_dc at tt on the extracted cell as signoff does, with no stepping, and again from starts 30 mV off every net's value, alternately up and down: both give the same Icp (6.43686 uA) and leak (0.6916 %, within 1e-5 %). cpf_start ties VCTRL, VMULT and TRIM to their starting values through 1 Ohm in the schematic pass, as `.ic` ties them in the transient's own operating point; cpf_track starts from its sources' values at time 0.
 

@@ -46,8 +46,8 @@ Seven faults of the specification are `[[fault]]` entries in `signoff/cp_filter.
 | `tests/test_topcell.py` | The top cell's R: the kit's resistor at the committed length read again in ngspice against the loop's R (within 0.1 %), its ends and body per um against the plan's 14.82 kOhm at 10 um, and a probe that prints nothing, refused |
 | `tests/test_start.py` | The starts of the top cell's benches (`benches/start.py`): an extracted node's name in the schematic's operating point (a piece of a port's net, of a subcell's net, of a top net), the nodes of a subcircuit with a continuation line, one node a net (the one with the net's own name, else the first piece, in either order), nodesets chosen by point with unequal values, a net missing from the operating point, a missing or garbled listing or netlist, signoff's variables unset, a deck without a start pass; and cpf_dc at tt on the extracted cell from the schematic's operating points with one nodeset a net and no stepping, and from starts 30 mV off every net's value with the same Icp and leak |
 | `tests/test_cpf_posts.py` | The post scripts of cpf_dc, cpf_servo and cpf_start: the largest leak, supply current and unity-gain frequency in any order, at either end and in another sweep, Icp as the mean of UP and DN at 0.9 V, the scaling of the part through R by hand, cases just either side of each limit, a crossing by hand and no crossing. For cpf_dc also a diverged state at an UP and at a DN point, VMULT just inside and outside either rail and the bench clamp's band, UP and DN pump currents just inside and outside 20 % of the prediction and with 2 uA through R, a wrong sign, a VDD current that does not flow out of VDD, the offset and its ratio to the predicted sigma by hand with either sign, a missing or garbled points file (a line without its value, a name out of order, a point short, twice or unknown, VCTRL off its point, a point left out) or form, the short form's seven points, each form's points under the other, a missing prediction, and the deck's points and forms against the script's. For both, VDD unset or not a number, and the one bench clamp of cpf_dc, cpf_servo and cpf_track, whose dead band is the post scripts' 0.5 V. For cpf_servo also a step whose state lies outside either rail or past the clamp's band, and a missing or garbled state. For cpf_start a missing, garbled, zero or negative recovery time, and the deck's largest of its four transients |
-| `tests/test_report.py` | `achene-loop results` on a sign-off report and cpf_loop records written for the test: the table, both plots, the open loop of the least margin wherever it lies; a missing or garbled report, a run without cpf_loop, and a cpf_loop record without a field, short of an impedance, with a garbled margin or without points, each of which fails and writes nothing |
-| `tests/test_cpf_loop_post.py` | The post script of cpf_loop: the bench's deck run by ngspice on R, C1 and C3 as plain elements at the loop values (`tests/cases/cpf_loop_ideal.spice`), against the loop step's margin and crossover at 100 MHz/V and 8 MHz, 300 MHz/V and 12 MHz and 200 MHz/V and 8 MHz (within 0.5 deg and 1 %), and at ss_cold and ff_hot, whose R factors move the margin by more than 1.5 deg, against the loop step with R scaled; the rebuilt impedance against a hand calculation at 100 kHz; a margin 0.1 deg either side of 45 deg, which lands on its side; the least margin at either end of the VCTRL range; an impedance just either side of half and twice the loop step's, and the replica of R just either side of its range; a missing or garbled points, AC or R file, a point short, an UP point of the wrong sign, VMULT outside the rails, unequal frequency columns in one file or sweeps of unequal frequencies at two points, a sweep short of 10 MHz, an inductive point, Kvco, the reference or VDD unset or garbled, and a loop gain that never crosses 1, each of which fails; the deck's points and sweep against the script's |
+| `tests/test_report.py` | `achene-loop results` on a sign-off report and cpf_loop records written for the test: the table, both plots, the open loop of the least margin wherever it lies; a missing or garbled report, a run without cpf_loop, and a cpf_loop record without a field, short of an impedance, without its open loop, with a garbled Kvco or margin or without points, each of which fails and writes nothing |
+| `tests/test_cpf_loop_post.py` | The post script of cpf_loop: the bench's deck run by ngspice on R, C1 and C3 as plain elements at the loop values (`tests/cases/cpf_loop_ideal.spice`), against the loop step's margin and crossover at 100 MHz/V and 8 MHz, 300 MHz/V and 12 MHz and 200 MHz/V and 8 MHz (within 0.5 deg and 1 %), and at ss_cold and ff_hot, whose R factors move the margin by more than 1.5 deg, against the loop step with R scaled; the rebuilt impedance and the loop step's filter against a hand calculation at 100 kHz; the open loop in the plots' record, unity at the crossover with the margin's phase; a margin 0.1 deg either side of 45 deg, which lands on its side; the least margin at either end of the VCTRL range; an impedance just either side of half and twice the loop step's, and the replica of R just either side of its range; a missing or garbled points, AC or R file, a point short, an UP point of the wrong sign, VMULT outside the rails, unequal frequency columns in one file or sweeps of unequal frequencies at two points, a sweep short of 10 MHz, an inductive point, Kvco, the reference or VDD unset or garbled, and a loop gain that never crosses 1, each of which fails; the deck's points and sweep against the script's |
 
 Test inputs written for the project are in `tests/cases`. A test case that fails stays in as a known miss, marked `xfail` with its reason, and is listed here; it does not fail CI. The known misses:
 
